@@ -1,0 +1,48 @@
+"""Turn one edge's raw measurements into Liberty quantities.
+
+Energy bookkeeping (Liberty internal_power, pJ): the supply energy over the
+edge's window, less leakage over that window, less the energy that charges
+the external load on a rising output (C V^2, which Liberty tools count as
+switching power, half on each edge).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from ..corner import Conditions
+from ..spice import MeasurementError, Sweep, render, template
+
+
+def meas_block(cond: Conditions, out: str, edges=(1, 2), pins=()) -> str:
+    th, v = cond.th, cond.vdd
+    lines = []
+    for e in edges:
+        lines.append(render(template("comb_meas.sp"), e=e, out=out, v50=f"{v*th['delay']:.6g}",
+                            vlo=f"{v*th['lower']:.6g}", vhi=f"{v*th['upper']:.6g}"))
+        for p in pins:
+            lines.append(render(template("pin_charge.sp"), e=e, pin=p))
+    return "\n".join(lines)
+
+
+def edge_values(sweep: Sweep, res: dict, e: int, cond: Conditions, t50_in: np.ndarray,
+                cl: np.ndarray, rising: np.ndarray) -> dict[str, np.ndarray]:
+    """Delay (ns), table transition (ns), internal energy (pJ) of edge `e` per point.
+
+    `rising` says per point whether the output should rise on this edge; an
+    output that ends short of its rail is a failed point, named.
+    """
+    v = cond.vdd
+    vend = res[f"vend_{e}"]
+    ok = np.where(rising, vend >= 0.98 * v, vend <= 0.02 * v)
+    if not ok.all():
+        i = int(np.flatnonzero(~ok)[0])
+        raise MeasurementError(f"{sweep.title}: output did not settle in window {e} at point "
+                               f"{sweep.labels[i]} (v={vend[i]:.3f} V)")
+    wa, wb = np.asarray(sweep.points[f"w{e}a"]), np.asarray(sweep.points[f"w{e}b"])
+    delay = res[f"o50_{e}"] - t50_in
+    trans = cond.table_slew(np.abs(res[f"ohi_{e}"] - res[f"olo_{e}"]))
+    e_supply = -v * res[f"q_{e}"]
+    e_leak = -v * res[f"ilk_{e}"] * (wb - wa)
+    e_int = e_supply - e_leak - np.where(rising, cl * v * v, 0.0)
+    # seconds -> ns, joules -> pJ
+    return {"delay": delay * 1e9, "transition": trans * 1e9, "energy": e_int * 1e12}

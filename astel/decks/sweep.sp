@@ -1,0 +1,32 @@
+* ASTEL sweep deck: {{title}}
+* Models are loaded once; the .control block loops over the points
+* (slew, load, temperature, input state) with alterparam/reset/tran/meas
+* and writes every measurement with wrdata. A measurement that fails leaves
+* the sentinel 1e30 in its row, which the reader turns into an error.
+.include "{{models}}"
+.include "{{netlist}}"
+.param vdd={{vdd}}
+{{params}}
+.options savecurrents=0 {{options}}
+VPWR vpwr 0 {vdd}
+VGND vgnd 0 0
+{{sources}}
+X0 {{ports}} {{cell}}
+{{loads}}
+.control
+set num_threads=1
+{{vectors}}
+let npt = length(p_tstop)
+{{results}}
+let k = 0
+while k < npt
+{{alters}}
+{{body}}
+  let k = k + 1
+end
+let idx = vector(npt)
+setscale idx
+set wr_singlescale
+wrdata {{outfile}} {{result_names}}
+.endc
+.end

@@ -1,0 +1,6 @@
+  reset
+  option temp = $&v_temp
+  tran $&v_tstep $&v_tstop 0 $&v_tstep
+{{meas}}
+{{store}}
+  destroy all

@@ -1,0 +1,128 @@
+"""Values read from the kit's shipped Liberty: units, thresholds, derate,
+operating conditions and each cell's table grids. Tables themselves are never
+taken from it (they are compared against, elsewhere)."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .text import LibertyError, cell_block, group_end, header
+
+SIMPLE = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
+          "pulling_resistance_unit", "delay_model",
+          "input_threshold_pct_rise", "input_threshold_pct_fall",
+          "output_threshold_pct_rise", "output_threshold_pct_fall",
+          "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+          "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+          "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+          "default_operating_conditions")
+
+
+@dataclass
+class Header:
+    source: str
+    attrs: dict[str, str]
+    capacitive_load_unit: str
+    operating_conditions: dict[str, dict[str, str]]
+    voltage_map: list[tuple[str, str]]
+
+    def num(self, key: str) -> float:
+        return float(self.attrs[key])
+
+    @property
+    def derate(self) -> float:
+        return self.num("slew_derate_from_library")
+
+    @property
+    def thresholds(self) -> dict[str, float]:
+        """Fractions of VDD: delay 50 %, slew lower/upper."""
+        a = self.num
+        if a("slew_lower_threshold_pct_rise") != a("slew_lower_threshold_pct_fall") or \
+           a("slew_upper_threshold_pct_rise") != a("slew_upper_threshold_pct_fall") or \
+           a("input_threshold_pct_rise") != a("output_threshold_pct_rise"):
+            raise LibertyError(f"{self.source}: asymmetric thresholds are not supported")
+        return {"delay": a("input_threshold_pct_rise") / 100,
+                "lower": a("slew_lower_threshold_pct_rise") / 100,
+                "upper": a("slew_upper_threshold_pct_rise") / 100}
+
+    @property
+    def voltage(self) -> float:
+        return float(self.operating_conditions[self.attrs["default_operating_conditions"]]["voltage"])
+
+    @property
+    def temperature(self) -> float:
+        return float(self.operating_conditions[self.attrs["default_operating_conditions"]]["temperature"])
+
+
+def _value(block: str, key: str) -> str | None:
+    m = re.search(rf"^\s*{key}\s*:\s*\"?([^\";]*)\"?\s*;", block, re.M)
+    return m.group(1).strip() if m else None
+
+
+def read_header(text: str, where: str) -> Header:
+    h = header(text, where)
+    attrs = {}
+    for k in SIMPLE:
+        v = _value(h, k)
+        if v is None:
+            raise LibertyError(f"{where}: header attribute {k} missing")
+        attrs[k] = v
+    m = re.search(r"capacitive_load_unit\s*\(\s*([^)]*)\)", h)
+    if not m:
+        raise LibertyError(f"{where}: capacitive_load_unit missing")
+    ocs = {}
+    for m2 in re.finditer(r'operating_conditions\s*\(\s*"?([\w.]+)"?\s*\)\s*\{([^}]*)\}', h):
+        ocs[m2.group(1)] = {k: v for k, v in re.findall(r"(\w+)\s*:\s*\"?([^\";]*)\"?\s*;", m2.group(2))}
+    vmap = re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-\d.eE]+)\s*\)', h)
+    return Header(where, attrs, m.group(1).strip(), ocs, vmap)
+
+
+def _floats(s: str) -> np.ndarray:
+    return np.array([float(x) for x in s.replace('"', "").replace("\\", "").split(",") if x.strip()])
+
+
+@dataclass
+class Grids:
+    """Index grids the kit uses for one cell (ns and pF)."""
+    slews: np.ndarray                       # delay tables, index_1
+    loads: np.ndarray                       # delay tables, index_2
+    constraint: tuple[np.ndarray, np.ndarray] | None = None   # (related CLK, constrained D)
+    input_power: np.ndarray | None = None
+    max_capacitance: dict[str, float] = field(default_factory=dict)
+
+
+def _first_table(block: str, kind: str) -> tuple[np.ndarray, np.ndarray | None] | None:
+    m = re.search(kind + r'\s*\(\s*"?\w*"?\s*\)\s*\{([^}]*)\}', block)
+    if not m:
+        return None
+    i1 = re.search(r'index_1\s*\(\s*"([^"]*)"', m.group(1))
+    i2 = re.search(r'index_2\s*\(\s*"([^"]*)"', m.group(1))
+    return _floats(i1.group(1)), (_floats(i2.group(1)) if i2 else None)
+
+
+def read_grids(text: str, cell: str, where: str) -> Grids:
+    blk = cell_block(text, cell, where)
+    t = _first_table(blk, "cell_rise")
+    if t is None:
+        raise LibertyError(f"{where}: {cell} has no cell_rise table to take the grid from")
+    g = Grids(t[0], t[1])
+    setup = re.search(r'timing_type\s*:\s*"?setup_rising', blk)
+    if setup:
+        # constraint grid: the vio table of the setup arc's timing group
+        for m in re.finditer(r"timing\s*\(\s*\)\s*\{", blk):
+            grp = blk[m.start():group_end(blk, m.end() - 1)]
+            if re.search(r'timing_type\s*:\s*"?setup_rising', grp):
+                c = _first_table(grp, "rise_constraint")
+                g.constraint = (c[0], c[1])
+                break
+    p = _first_table(blk, "rise_power")
+    if p is not None:
+        g.input_power = p[0]
+    for m in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', blk):
+        pin = blk[m.start():group_end(blk, m.end() - 1)]
+        mc = _value(pin, "max_capacitance")
+        if mc:
+            g.max_capacitance[m.group(1)] = float(mc)
+    return g

@@ -1,0 +1,202 @@
+"""Render sweep decks from templates, run ngspice in batch, read wrdata results.
+
+One ngspice process per deck, one thread per process, one run folder per
+deck, at most `nproc` processes at once (a plain process pool).
+"""
+from __future__ import annotations
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).parent / "decks"
+SENTINEL = 1e30  # written by the deck where a meas failed; never a value
+
+
+class MeasurementError(RuntimeError):
+    """A measurement that failed: names cell, arc and point."""
+
+
+def template(name: str) -> str:
+    return (DECKS / name).read_text()
+
+
+def render(text: str, **values) -> str:
+    """Fill {{name}} placeholders; a placeholder left unfilled is a bug."""
+    def sub(m):
+        key = m.group(1)
+        if key not in values:
+            raise KeyError(f"deck template placeholder {{{{{key}}}}} not given")
+        return str(values[key])
+    return re.sub(r"\{\{(\w+)\}\}", sub, text)
+
+
+def meas_names(meas: str) -> list[str]:
+    return [m.group(1).lower() for m in re.finditer(r"^\s*meas\s+\w+\s+(\w+)", meas, re.M)]
+
+
+def _vector(name: str, values) -> str:
+    """ngspice vector literal; `compose ... values` reads '-x' as subtraction,
+    so a vector with negatives is filled element by element."""
+    vals = [f"{x:.9g}" for x in values]
+    if not any(v.startswith("-") for v in vals):
+        return f"compose {name} values " + " ".join(vals)
+    return "\n".join([f"let {name} = vector({len(vals)})"] +
+                     [f"let {name}[{i}] = {v}" for i, v in enumerate(vals)])
+
+
+@dataclass
+class Sweep:
+    """One deck: a cell instance, its stimulus and a list of points.
+
+    `points` maps a name to one value per point; names in `alter` are netlist
+    .params changed with alterparam, the rest are read by the meas lines as
+    $&v_<name>. `temp`, `tstep` and `tstop` are always present.
+    """
+    title: str
+    cell: str
+    ports: list[str]
+    netlist: Path
+    models: Path
+    vdd: float
+    alter: dict[str, float]          # netlist .param defaults
+    sources: str
+    loads: str
+    meas: str
+    points: dict[str, list[float]]
+    labels: list[str]                # one per point, for error messages
+    options: str = "reltol=1e-4 trtol=1"
+    extra: dict = field(default_factory=dict)   # carried through for the caller
+    body: str | None = None          # loop body other than one tran + meas (bisection)
+    outputs: list[str] | None = None  # result names the body stores, if not the meas names
+    trans_per_point: int = 1
+
+    def names(self) -> list[str]:
+        return self.outputs if self.outputs is not None else meas_names(self.meas)
+
+    def __len__(self):
+        return len(self.labels)
+
+    def deck(self, outfile: str) -> str:
+        names = self.names()
+        vec = "\n".join(_vector(f"p_{k}", v) for k, v in self.points.items())
+        res = "\n".join(f"let r_{n} = vector(npt)*0 + {SENTINEL:g}" for n in names)
+        alters = "\n".join(f"  let v_{k} = p_{k}[k]" for k in self.points)
+        alters += "\n" + "\n".join(f"  alterparam {k} = $&v_{k}" for k in self.alter
+                                     if k in self.points)
+        store = "\n".join(f"  let const.r_{n}[const.k] = {n}" for n in names)
+        body = self.body or render(template("sweep_body.sp"), meas=self.meas, store=store)
+        params = "\n".join(f".param {k}={v:.9g}" for k, v in self.alter.items())
+        return render(template("sweep.sp"), title=self.title, models=self.models,
+                      netlist=self.netlist, vdd=self.vdd, params=params, options=self.options,
+                      sources=self.sources, ports=" ".join(self.ports), cell=self.cell,
+                      loads=self.loads, vectors=vec, results=res, alters=alters,
+                      body=body, outfile=outfile,
+                      result_names=" ".join(f"r_{n}" for n in names))
+
+    def split(self, n: int) -> list["Sweep"]:
+        """Cut into at most n decks of consecutive points (each loads models once)."""
+        m = len(self)
+        n = max(1, min(n, m))
+        bounds = np.linspace(0, m, n + 1).astype(int)
+        out = []
+        for a, b in zip(bounds[:-1], bounds[1:]):
+            if b > a:
+                out.append(replace(self, points={k: v[a:b] for k, v in self.points.items()},
+                                   labels=self.labels[a:b]))
+        return out
+
+
+@dataclass
+class RunStats:
+    processes: int = 0
+    transients: int = 0
+    cpu_s: float = 0.0
+    wall_s: float = 0.0
+
+    def add(self, o: "RunStats"):
+        self.processes += o.processes
+        self.transients += o.transients
+        self.cpu_s += o.cpu_s
+        self.wall_s += o.wall_s
+
+
+STATS = RunStats()
+
+
+def workroot() -> Path:
+    d = Path(os.environ.get("ASTEL_WORK", Path(tempfile.gettempdir()) / "astel_runs"))
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def run_sweep(sweep: Sweep) -> tuple[dict[str, np.ndarray], RunStats]:
+    """Run one deck in a fresh folder; every point must have every value."""
+    rundir = Path(tempfile.mkdtemp(prefix="run_", dir=workroot()))
+    deck = rundir / "deck.sp"
+    deck.write_text(sweep.deck("results.txt"))
+    t0 = time.time()
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=rundir,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                          stderr=subprocess.PIPE, text=True)
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    stats = RunStats(1, len(sweep) * sweep.trans_per_point, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime),
+                     time.time() - t0)
+    out = rundir / "results.txt"
+    if proc.returncode != 0 or not out.exists():
+        raise MeasurementError(f"{sweep.title}: ngspice failed (exit {proc.returncode}), "
+                               f"see {rundir/'ngspice.log'}")
+    names = sweep.names()
+    data = np.loadtxt(out, ndmin=2)
+    if data.shape != (len(sweep), len(names) + 1):
+        raise MeasurementError(f"{sweep.title}: results have shape {data.shape}, "
+                               f"expected {(len(sweep), len(names) + 1)}; see {rundir}")
+    res = {n: data[:, i + 1] for i, n in enumerate(names)}
+    for n, v in res.items():
+        bad = np.flatnonzero(v >= SENTINEL * 0.999)
+        if bad.size:
+            raise MeasurementError(f"{sweep.title}: measurement {n} failed at point "
+                                   f"{sweep.labels[bad[0]]} ({bad.size} point(s)); see {rundir}")
+    if not os.environ.get("ASTEL_KEEP_RUNS"):
+        shutil.rmtree(rundir, ignore_errors=True)
+    return res, stats
+
+
+def workers() -> int:
+    return max(1, min(os.cpu_count() or 1, int(os.environ.get("ASTEL_JOBS", os.cpu_count() or 1))))
+
+
+def run_all(sweeps: list[Sweep], chunks: int | None = None) -> list[dict[str, np.ndarray]]:
+    """Run sweeps over a pool; each sweep is cut so the pool stays busy.
+
+    Returns, per sweep, its measurements over all its points in order.
+    """
+    n = workers()
+    chunks = chunks or n
+    jobs, owner = [], []
+    for i, s in enumerate(sweeps):
+        # keep >= 8 points per deck so model loading stays a small share
+        parts = s.split(max(1, min(chunks, len(s) // 8)))
+        jobs += parts
+        owner += [i] * len(parts)
+    if n == 1 or len(jobs) == 1:
+        results = [run_sweep(j) for j in jobs]
+    else:
+        with ProcessPoolExecutor(max_workers=min(n, len(jobs))) as pool:
+            results = list(pool.map(run_sweep, jobs))
+    merged: list[dict[str, list]] = [dict() for _ in sweeps]
+    for i, (res, st) in zip(owner, results):
+        STATS.add(st)
+        for k, v in res.items():
+            merged[i].setdefault(k, []).append(v)
+    return [{k: np.concatenate(v) for k, v in m.items()} for m in merged]

@@ -1,0 +1,10 @@
+# Constraints for spine.v: the loads and input slews the calculator must reproduce.
+create_clock -name clk -period 5.0 [get_ports clk]
+set_input_transition 0.05 [get_ports {a b c}]
+set_input_transition 0.08 [get_ports clk]
+set_propagated_clock [all_clocks]
+set_input_delay 0.2 -clock clk [get_ports {a b c}]
+set_output_delay 0.2 -clock clk [get_ports {y0 y1 y2}]
+set_load 0.004 [get_ports y0]
+set_load 0.010 [get_ports y1]
+set_load 0.002 [get_ports y2]
