@@ -36,6 +36,7 @@ class Library:
     netlist_kind: str    # "spice" or "cdl"
     liberty_dir: Path
     mag_dir: Path | None
+    lef: Path
 
     def prefix(self) -> str:
         return self.name + "__"
@@ -59,6 +60,15 @@ class Library:
     @cached_property
     def netlist_text(self) -> str:
         return self.netlist.read_text()
+
+    def area(self, cell: str) -> float:
+        """Cell area (um^2) from the kit's LEF SIZE."""
+        name = self.cell_name(cell)
+        m = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                      self.lef.read_text(), re.M | re.S)
+        if not m:
+            raise MissingCell(f"{name}: no SIZE in {self.lef}")
+        return float(m.group(1)) * float(m.group(2))
 
     def has_cell(self, cell: str) -> bool:
         name = self.cell_name(cell)
@@ -92,11 +102,11 @@ class Kit:
         if short == "hd":
             r = self.pdk / "libs.ref" / "sky130_fd_sc_hd"
             return Library("sky130_fd_sc_hd", r, r / "spice" / "sky130_fd_sc_hd.spice", "spice",
-                           r / "lib", r / "mag")
+                           r / "lib", r / "mag", r / "lef" / "sky130_fd_sc_hd.lef")
         if short == "hdll":
             r = self.root / "sky130_fd_sc_hdll"
             if not r.exists():
                 raise NoKit(f"sky130_fd_sc_hdll not found under {self.root}")
             return Library("sky130_fd_sc_hdll", r, r / "cdl" / "sky130_fd_sc_hdll.cdl", "cdl",
-                           r / "nldm", None)
+                           r / "nldm", None, r / "lef" / "sky130_fd_sc_hdll_merged.lef")
         raise NoKit(f"unknown cell library {name!r} (hd, hdll)")

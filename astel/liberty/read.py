@@ -12,8 +12,7 @@ from pathlib import Path
 import numpy as np
 
 
-class LibertyError(ValueError):
-    """Malformed or incomplete Liberty: one line naming the file and what."""
+from .text import LibertyError
 
 
 # Strings and comments may hold braces or semicolons; they are matched whole so

@@ -1,0 +1,134 @@
+"""Characterise cells of one library at one corner into CellData.
+
+Every cell's sweeps (arcs, constraints, leakage) go to one process pool
+together so the cores stay busy; each sweep is cut into decks that each load
+the models once.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .arcs.clk_to_q import ClkPoint, clk_results, clk_sweep
+from .arcs.combinational import CombPoint, comb_results, comb_sweep
+from .arcs.constraint import ConstraintPoint, constraint_results, constraint_sweep
+from .arcs.leakage import leakage_results, leakage_sweep
+from .cells import CellLogic, logic, sensitizations, timing_sense
+from .corner import Conditions
+from .kit import Library
+from .liberty.header import Grids
+from .liberty.model import CellData, ConstraintArc, PinData, PowerArc, TimingArc
+from .netlist.schematic import CellNetlist
+from .spice import run_all
+
+COMB_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_KEYS = ("rise_power", "fall_power")
+CONSTRAINT_KINDS = ("setup_rising", "hold_rising")
+
+
+@dataclass
+class Job:
+    cell: str
+    net: CellNetlist
+    lg: CellLogic
+    grids: Grids
+    parts: dict          # what -> Sweep
+
+
+def grid_points(slews, loads):
+    return [(s, l) for s in slews for l in loads]
+
+
+def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
+         what: tuple[str, ...] = ("arcs", "constraints", "leakage")) -> Job:
+    lg = logic(net.cell)
+    parts = {}
+    name = net.cell.split("__")[-1]
+    tag = f"{lib.name.split('_')[-1]} {name} [{net.kind}]"
+    if "arcs" in what:
+        if lg.sequential:
+            pts = [ClkPoint(s, l) for s, l in grid_points(grids.slews, grids.loads)]
+            parts["clk"] = clk_sweep(net, lg, cond, pts, f"{tag} CLK->Q")
+        else:
+            for out in lg.outputs:
+                for pin in lg.inputs:
+                    sens = sensitizations(lg, out, pin)[0]
+                    pts = [CombPoint(sens, s, l) for s, l in grid_points(grids.slews, grids.loads)]
+                    parts[f"comb:{pin}:{out}"] = comb_sweep(net, lg, cond, pts, f"{tag} {pin}->{out}")
+    if "constraints" in what and lg.sequential:
+        cs, ds = grids.constraint
+        pts = [ConstraintPoint(k, r, a, b, float(grids.loads[0]))
+               for k in CONSTRAINT_KINDS for r in (True, False) for a in cs for b in ds]
+        parts["constraint"] = constraint_sweep(net, lg, cond, pts, f"{tag} setup/hold")
+    if "leakage" in what:
+        parts["leakage"] = leakage_sweep(net, lg, cond, f"{tag} leakage")
+    return Job(net.cell, net, lg, grids, parts)
+
+
+def _grid(vals: list[float], n1: int, n2: int) -> np.ndarray:
+    return np.array(vals, float).reshape(n1, n2)
+
+
+def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData:
+    lg, g = job.lg, job.grids
+    n1, n2 = len(g.slews), len(g.loads)
+    pins: dict[str, PinData] = {}
+    for p in lg.inputs:
+        pins[p] = PinData(p, "input", clock=(p == lg.clock), max_transition=float(g.slews[-1]))
+    for o, f in lg.outputs.items():
+        pins[o] = PinData(o, "output", function=f, max_capacitance=float(g.loads[-1]))
+    cd = CellData(job.cell, area, list(pins.values()), netlist_kind=job.net.kind)
+    for key, sw in job.parts.items():
+        res = results[key]
+        if key.startswith("comb:"):
+            _, pin, out = key.split(":")
+            rows = comb_results(sw, res, cond)
+            sense = timing_sense(sensitizations(lg, out, pin))
+            cd.timing.append(TimingArc(pin, out, sense, "combinational", g.slews, g.loads,
+                                       {k: _grid([r[k] for r in rows], n1, n2) for k in COMB_KEYS}))
+            cd.power.append(PowerArc(pin, out, g.slews, g.loads,
+                                     {k: _grid([r[k] for r in rows], n1, n2) for k in POWER_KEYS}))
+            pins[pin].rise_capacitance = float(np.median([r["rise_capacitance"] for r in rows]))
+            pins[pin].fall_capacitance = float(np.median([r["fall_capacitance"] for r in rows]))
+        elif key == "clk":
+            rows = clk_results(sw, res, cond, lg)
+            out = next(iter(lg.outputs))
+            clk = lg.ff.clocked_on
+            cd.timing.append(TimingArc(clk, out, "non_unate", "rising_edge", g.slews, g.loads,
+                                       {k: _grid([r[k] for r in rows], n1, n2) for k in COMB_KEYS}))
+            cd.power.append(PowerArc(clk, out, g.slews, g.loads,
+                                     {k: _grid([r[k] for r in rows], n1, n2) for k in POWER_KEYS}))
+            for p in (clk, lg.ff.next_state):
+                pins[p].rise_capacitance = float(np.median([r[f"{p.lower()}_rise_capacitance"] for r in rows]))
+                pins[p].fall_capacitance = float(np.median([r[f"{p.lower()}_fall_capacitance"] for r in rows]))
+        elif key == "constraint":
+            vals = constraint_results(sw, res)
+            cs, ds = g.constraint
+            k = 0
+            for kind in CONSTRAINT_KINDS:
+                tabs = {}
+                for rise in (True, False):
+                    tabs["rise_constraint" if rise else "fall_constraint"] = \
+                        vals[k:k + len(cs) * len(ds)].reshape(len(cs), len(ds))
+                    k += len(cs) * len(ds)
+                cd.constraints.append(ConstraintArc(lg.ff.next_state, lg.ff.clocked_on, kind,
+                                                    cs, ds, tabs))
+        elif key == "leakage":
+            cd.leakage = leakage_results(sw, res, cond)
+    if lg.sequential:
+        cd.ff = {"clocked_on": lg.ff.clocked_on, "next_state": lg.ff.next_state}
+        if lg.ff.clear:
+            cd.ff["clear"] = lg.ff.clear
+    return cd
+
+
+def characterize(lib: Library, cond: Conditions, nets: list[CellNetlist], grids: dict[str, Grids],
+                 what: tuple[str, ...] = ("arcs", "constraints", "leakage")) -> list[CellData]:
+    jobs = [plan(lib, cond, n, grids[n.cell], what) for n in nets]
+    flat = [(j, k, s) for j in jobs for k, s in j.parts.items()]
+    outs = run_all([s for _, _, s in flat])
+    per_job: dict[int, dict] = {}
+    for (j, k, _), r in zip(flat, outs):
+        per_job.setdefault(id(j), {})[k] = r
+    return [assemble(j, per_job[id(j)], cond, lib.area(j.cell)) for j in jobs]

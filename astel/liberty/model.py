@@ -1,0 +1,67 @@
+"""What characterisation produces for one cell, in Liberty's own terms
+(ns, pF, pJ for internal energy, nW for leakage)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+@dataclass
+class TimingArc:
+    related_pin: str
+    pin: str
+    timing_sense: str            # positive_unate / negative_unate / non_unate
+    timing_type: str             # combinational / rising_edge
+    slews: np.ndarray            # index_1, ns
+    loads: np.ndarray            # index_2, pF
+    tables: dict[str, np.ndarray]   # cell_rise, cell_fall, rise_transition, fall_transition
+    when: str | None = None
+
+
+@dataclass
+class PowerArc:
+    related_pin: str
+    pin: str
+    slews: np.ndarray
+    loads: np.ndarray
+    tables: dict[str, np.ndarray]   # rise_power, fall_power (pJ per output edge)
+    when: str | None = None
+
+
+@dataclass
+class ConstraintArc:
+    pin: str                     # D
+    related_pin: str             # CLK
+    timing_type: str             # setup_rising / hold_rising
+    clk_slews: np.ndarray        # index_1 related_pin_transition
+    d_slews: np.ndarray          # index_2 constrained_pin_transition
+    tables: dict[str, np.ndarray]   # rise_constraint, fall_constraint
+
+
+@dataclass
+class PinData:
+    name: str
+    direction: str
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    function: str | None = None
+    clock: bool = False
+    max_capacitance: float | None = None
+    max_transition: float | None = None
+
+
+@dataclass
+class CellData:
+    name: str
+    area: float
+    pins: list[PinData]
+    timing: list[TimingArc] = field(default_factory=list)
+    power: list[PowerArc] = field(default_factory=list)
+    constraints: list[ConstraintArc] = field(default_factory=list)
+    leakage: list[tuple[str, float]] = field(default_factory=list)   # (when, nW)
+    ff: dict[str, str] | None = None
+    netlist_kind: str = "schematic"
+
+    def pin(self, name: str) -> PinData:
+        return next(p for p in self.pins if p.name == name)
