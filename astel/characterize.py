@@ -6,7 +6,7 @@ the models once.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -36,6 +36,28 @@ class Job:
     parts: dict          # what -> Sweep
 
 
+# Combinational delay bends hard where a slow input meets a light load
+# (measured on the kit's 7x7 grid: bilinear error up to 4x the held-out
+# tolerance on inv_1/nand2_1 falls; with slews split in 3, still 2.75x along
+# the load axis), so both axes are split. CLK->Q held out within 0.4x on the
+# kit grid, so flops keep it. Slews in 4 leaves the worst comb point at 0.6x.
+SLEW_SPLIT = {False: 4, True: 1}
+LOAD_SPLIT = {False: 2, True: 1}
+
+
+def refine(axis, k: int) -> np.ndarray:
+    """Split each interval of a geometric grid into k geometric steps; the
+    kit's own points stay, so tables compare point for point."""
+    a = np.asarray(axis, float)
+    if k == 1:
+        return a
+    out = [a[0]]
+    for lo, hi in zip(a[:-1], a[1:]):
+        out += [lo * (hi / lo) ** (j / k) for j in range(1, k + 1)]
+    out[-1] = a[-1]
+    return np.array(out)
+
+
 def grid_points(slews, loads):
     return [(s, l) for s in slews for l in loads]
 
@@ -43,6 +65,8 @@ def grid_points(slews, loads):
 def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
          what: tuple[str, ...] = ("arcs", "constraints", "leakage")) -> Job:
     lg = logic(net.cell)
+    grids = replace(grids, slews=refine(grids.slews, SLEW_SPLIT[lg.sequential]),
+                    loads=refine(grids.loads, LOAD_SPLIT[lg.sequential]))
     parts = {}
     name = net.cell.split("__")[-1]
     tag = f"{lib.name.split('_')[-1]} {name} [{net.kind}]"

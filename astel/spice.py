@@ -45,9 +45,12 @@ def meas_names(meas: str) -> list[str]:
 
 
 def _vector(name: str, values) -> str:
-    """ngspice vector literal; `compose ... values` reads '-x' as subtraction,
-    so a vector with negatives is filled element by element."""
+    """ngspice vector literal. ngspice cannot index a one-value vector, so every
+    vector carries one spare copy of its last value (the loop count is given
+    separately); `compose ... values` reads '-x' as subtraction, so vectors with
+    negatives are filled element by element."""
     vals = [f"{x:.9g}" for x in values]
+    vals.append(vals[-1])
     if not any(v.startswith("-") for v in vals):
         return f"compose {name} values " + " ".join(vals)
     return "\n".join([f"let {name} = vector({len(vals)})"] +
@@ -89,14 +92,14 @@ class Sweep:
     def deck(self, outfile: str) -> str:
         names = self.names()
         vec = "\n".join(_vector(f"p_{k}", v) for k, v in self.points.items())
-        res = "\n".join(f"let r_{n} = vector(npt)*0 + {SENTINEL:g}" for n in names)
+        res = "\n".join(f"let r_{n} = vector(npt + 1)*0 + {SENTINEL:g}" for n in names)
         alters = "\n".join(f"  let v_{k} = p_{k}[k]" for k in self.points)
         alters += "\n" + "\n".join(f"  alterparam {k} = $&v_{k}" for k in self.alter
                                      if k in self.points)
         store = "\n".join(f"  let const.r_{n}[const.k] = {n}" for n in names)
         body = self.body or render(template("sweep_body.sp"), meas=self.meas, store=store)
         params = "\n".join(f".param {k}={v:.9g}" for k, v in self.alter.items())
-        return render(template("sweep.sp"), title=self.title, models=self.models,
+        return render(template("sweep.sp"), npt=len(self), title=self.title, models=self.models,
                       netlist=self.netlist, vdd=self.vdd, params=params, options=self.options,
                       sources=self.sources, ports=" ".join(self.ports), cell=self.cell,
                       loads=self.loads, vectors=vec, results=res, alters=alters,
@@ -157,7 +160,7 @@ def run_sweep(sweep: Sweep) -> tuple[dict[str, np.ndarray], RunStats]:
         raise MeasurementError(f"{sweep.title}: ngspice failed (exit {proc.returncode}), "
                                f"see {rundir/'ngspice.log'}")
     names = sweep.names()
-    data = np.loadtxt(out, ndmin=2)
+    data = np.loadtxt(out, ndmin=2)[:-1]      # the last row is the spare (see _vector)
     if data.shape != (len(sweep), len(names) + 1):
         raise MeasurementError(f"{sweep.title}: results have shape {data.shape}, "
                                f"expected {(len(sweep), len(names) + 1)}; see {rundir}")

@@ -17,10 +17,9 @@ from astel.check import sta, yosys
 from astel.kit import Kit
 from astel.liberty import read as libread
 
-CASES = Path(__file__).parent / "cases"
-DESIGN, TOP, SDC = CASES / "spine.v", "spine", CASES / "spine.sdc"
+from astel.check.agree import DESIGN, SDC, TOP, compare, disagreements, map_spine
+
 CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1")
-REL, ABS = 0.01, 0.0005          # agreement: max(1 %, 0.5 ps), in ns
 
 # SDC variants, made from spine.sdc at run time: the default times the flops off
 # a propagated clock; "ideal" uses set_clock_transition; "extreme" pushes input
@@ -50,29 +49,9 @@ def liberty(hd, tmp_path_factory) -> Path:
     return path
 
 
-def map_spine(liberty: Path, hd, workdir: Path) -> Path:
-    # insbuf puts the buffer on the port feed-through, so clkbuf_8 is timed too.
-    return yosys.map_design(DESIGN, liberty, TOP, workdir / "spine_mapped.v",
-                            buffer=(hd.cell_name("clkbuf_8"), "A", "X"))
-
-
 @pytest.fixture(scope="module")
 def mapped(liberty, hd, tmp_path_factory) -> Path:
-    return map_spine(liberty, hd, tmp_path_factory.mktemp("map"))
-
-
-def compare(liberty: Path, netlist_path: Path, sdc: Path):
-    """(pairs, worst delay diff, worst slew diff) of sta vs astel; asserts same arcs."""
-    lib = libread.read(liberty)
-    nl = verilog.read(netlist_path)
-    ref = {r.key: r for r in sta.run_dcalc(liberty, netlist_path, TOP, sdc,
-                                           sta.delay_arcs(nl, lib))}
-    ours = {r.key: r for r in dcalc.compute(nl, lib, dcalc.read_sdc(sdc, nl.ports))}
-    assert set(ref) == set(ours), f"arc sets differ: {sorted(set(ref) ^ set(ours))[:4]}"
-    pairs = [(ref[k], ours[k]) for k in sorted(ref)]
-    wd = max(abs(a.delay - b.delay) for a, b in pairs)
-    ws = max(abs(a.slew - b.slew) for a, b in pairs)
-    return pairs, wd, ws
+    return map_spine(liberty, hd.cell_name("clkbuf_8"), tmp_path_factory.mktemp("map"))
 
 
 def test_sta_reads_extract_clean(liberty):
@@ -100,9 +79,7 @@ def test_dcalc_agrees_with_report_dcalc(liberty, mapped, tmp_path, variant):
     sdc.write_text(SDC_VARIANTS[variant](SDC.read_text()))
     pairs, wd, ws = compare(liberty, mapped, sdc)
     assert len(pairs) == 38        # 9 inv/nand2 stages, 4 flops, 1 buffer; 2 edges each
-    bad = [(a.key, a.delay, b.delay, a.slew, b.slew) for a, b in pairs
-           if abs(a.delay - b.delay) > max(REL * abs(a.delay), ABS)
-           or abs(a.slew - b.slew) > max(REL * abs(a.slew), ABS)]
+    bad = disagreements(pairs)
     assert not bad, f"{variant}: {len(bad)} arcs off, first {bad[0]}"
     # The loads and input slews OpenSTA used are ours too (to its printed 6 digits).
     for a, b in pairs:

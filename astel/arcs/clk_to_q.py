@@ -13,7 +13,7 @@ import numpy as np
 
 from ..cells import CellLogic
 from ..corner import Conditions
-from ..netlist.schematic import CellNetlist
+from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import Sweep, render, template
 from .edges import edge_values, meas_block
 from .stimulus import T_START, tstep, window
@@ -72,7 +72,7 @@ def clk_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[Cl
     for e, pin in ((1, clk), (3, clk), (4, d), (5, d)):
         meas += "\n" + render(template("pin_charge.sp"), e=e, pin=pin)
     labels = [f"{clk}->{out} slew={p.slew:.4g}ns load={p.load:.4g}pF" for p in points]
-    return Sweep(title, net.cell, list(net.ports), net.path, cond.models, cond.vdd, alter,
+    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, cond.vdd, alter,
                  sources, f"CL {out} 0 {{cl}}", meas, pts, labels, extra={"points": points})
 
 

@@ -12,7 +12,7 @@ import numpy as np
 
 from ..cells import CellLogic, Sensitization
 from ..corner import Conditions
-from ..netlist.schematic import CellNetlist
+from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import Sweep, render, template
 from .edges import edge_values, meas_block
 from .stimulus import T_START, tstep, window
@@ -50,10 +50,9 @@ def comb_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[C
     alter["td"] = T_START
     pts = {k: [float(x) for x in v] for k, v in pts.items()}
     sources = "\n".join(render(template("comb_source.sp"), pin=p) for p in lg.inputs)
-    ports = [p if p in lg.inputs or p in lg.outputs else p.lower() for p in net.ports]
     labels = [f"{p.sens.pin}->{out} when({p.sens.when() or '1'}) slew={p.slew:.4g}ns "
               f"load={p.load:.4g}pF" for p in points]
-    return Sweep(title, net.cell, ports, net.path, cond.models, cond.vdd, alter, sources,
+    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, cond.vdd, alter, sources,
                  f"CL {out} 0 {{cl}}", meas_block(cond, out, pins=lg.inputs), pts, labels,
                  extra={"points": points})
 

@@ -15,7 +15,7 @@ import numpy as np
 
 from ..cells import CellLogic
 from ..corner import Conditions
-from ..netlist.schematic import CellNetlist
+from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import MeasurementError, Sweep, render, template
 from .clk_to_q import inactive_levels
 from .stimulus import T_START, tstep, window
@@ -74,7 +74,7 @@ def constraint_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions,
     labels = [f"{p.kind} D {'rise' if p.d_rise else 'fall'} clk_slew={p.clk_slew:.4g}ns "
               f"d_slew={p.d_slew:.4g}ns" for p in points]
     # alterparam on te1/te2 is implicit: they are expressions of off
-    return Sweep(title, net.cell, list(net.ports), net.path, cond.models, v, alter, sources,
+    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, v, alter, sources,
                  f"CL {out} 0 {{cl}}", "", pts, labels, body=body,
                  outputs=["dref", "lofail", "off", "gap"], trans_per_point=STEPS + 2,
                  extra={"points": points})

@@ -1,9 +1,11 @@
 """Turn one edge's raw measurements into Liberty quantities.
 
-Energy bookkeeping (Liberty internal_power, pJ): the supply energy over the
-edge's window, less leakage over that window, less the energy that charges
-the external load on a rising output (C V^2, which Liberty tools count as
-switching power, half on each edge).
+Energy bookkeeping (Liberty internal_power, pJ), the kit's own accounting:
+the supply energy over the edge's window, less leakage over that window, less
+half C V^2 of the external load on every output edge, which tools add back as
+switching power. Per edge this is the supply energy of the event; a rise then
+carries +C V^2/2 and a fall -C V^2/2 against the other common split (rise
+E - C V^2, fall E), and a full cycle sums the same in both.
 """
 from __future__ import annotations
 
@@ -43,6 +45,6 @@ def edge_values(sweep: Sweep, res: dict, e: int, cond: Conditions, t50_in: np.nd
     trans = cond.table_slew(np.abs(res[f"ohi_{e}"] - res[f"olo_{e}"]))
     e_supply = -v * res[f"q_{e}"]
     e_leak = -v * res[f"ilk_{e}"] * (wb - wa)
-    e_int = e_supply - e_leak - np.where(rising, cl * v * v, 0.0)
+    e_int = e_supply - e_leak - 0.5 * cl * v * v
     # seconds -> ns, joules -> pJ
     return {"delay": delay * 1e9, "transition": trans * 1e9, "energy": e_int * 1e12}

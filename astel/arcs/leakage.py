@@ -8,7 +8,7 @@ import numpy as np
 
 from ..cells import CellLogic, evaluate
 from ..corner import Conditions
-from ..netlist.schematic import CellNetlist
+from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import MeasurementError, Sweep, render, template
 from .stimulus import tstep
 
@@ -61,7 +61,7 @@ def leakage_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, title: str)
     alter.update({"t0": T0, "t1": T1, "tr": TR})
     pts = {k: [float(x) for x in val] for k, val in pts.items()}
     labels = [when_of(s) for s in sts]
-    return Sweep(title, net.cell, list(net.ports), net.path, cond.models, v, alter,
+    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, v, alter,
                  "\n".join(sources), "", render(template("leak_meas.sp"), out=out), pts, labels,
                  extra={"states": sts, "logic": lg, "output": out})
 

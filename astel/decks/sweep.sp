@@ -16,7 +16,7 @@ X0 {{ports}} {{cell}}
 .control
 set num_threads=1
 {{vectors}}
-let npt = length(p_tstop)
+let npt = {{npt}}
 {{results}}
 let k = 0
 while k < npt
@@ -24,7 +24,7 @@ while k < npt
 {{body}}
   let k = k + 1
 end
-let idx = vector(npt)
+let idx = vector(npt + 1)
 setscale idx
 set wr_singlescale
 wrdata {{outfile}} {{result_names}}

@@ -31,8 +31,19 @@ def subckt_text(text: str, cell: str, where: str) -> str:
 
 
 def ports_of(subckt: str) -> tuple[str, ...]:
-    head = subckt.splitlines()[0].split()
-    return tuple(t for t in head[2:] if "=" not in t)
+    m = re.search(r"^\.subckt\s+(.*)$", subckt, re.M | re.I)
+    if not m:
+        raise LookupError("no .subckt line")
+    return tuple(t for t in m.group(1).split()[1:] if "=" not in t)
+
+
+# Bulk pins tie to their rails: VPB (n-well) to VPWR, VNB (p-well) to VGND.
+SUPPLY_NODE = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+def port_nodes(ports) -> list[str]:
+    """Deck node for each subckt port: supplies and bulks to the rails, signals by name."""
+    return [SUPPLY_NODE.get(p, p) for p in ports]
 
 
 def save(cell: str, text: str, kind: str) -> CellNetlist:

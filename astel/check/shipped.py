@@ -1,0 +1,137 @@
+"""Compare ASTEL's tables with the kit's shipped Liberty, point for point on
+the kit's own grid (ASTEL's grids contain it), per arc class."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..calc.table import lookup
+from ..liberty.read import Library
+
+DELAY_BOUND = {"schematic": 0.25, "extracted": 0.10}
+POWER_BOUND = 0.50
+CLASSES = ("comb_delay", "clk_q_delay", "transition", "setup_hold", "internal_power", "pin_capacitance")
+
+
+@dataclass
+class Point:
+    cls: str
+    cell: str
+    what: str
+    ours: float
+    kit: float
+
+    @property
+    def rel(self) -> float:
+        return (self.ours - self.kit) / abs(self.kit) if self.kit else float("inf")
+
+
+def bound(cls: str, kind: str) -> float | None:
+    """Gated classes: delays and transitions at the delay bound, internal power at 50 %.
+    setup/hold values cross zero, so their relative error is reported, not gated."""
+    if cls in ("comb_delay", "clk_q_delay", "transition"):
+        return DELAY_BOUND[kind]
+    if cls == "internal_power":
+        return POWER_BOUND
+    return None
+
+
+def _grid_points(tab):
+    i1 = tab.index_1 if tab.index_1 is not None else [0.0]
+    i2 = tab.index_2 if tab.index_2 is not None else [None]
+    for a, x in enumerate(i1):
+        for b, y in enumerate(i2):
+            yield a, b, x, y
+
+
+def _compare_table(out, cls, cell, what, mine, kit):
+    names = mine.variables
+    for a, b, x, y in _grid_points(kit):
+        kv = float(kit.values[a, b] if kit.values.ndim == 2 else kit.values[a])
+        if names and names[0] in ("related_pin_transition",):
+            ov = lookup(mine, x, y, what) if y is None else _lookup_constraint(mine, x, y)
+        else:
+            ov = lookup(mine, x, y if y is not None else 0.0, what)
+        out.append(Point(cls, cell, what, ov, kv))
+
+
+def _lookup_constraint(tab, clk, d):
+    from ..calc.table import interp2
+    return interp2(tab.index_1, tab.index_2, tab.values, clk, d)
+
+
+def compare(ours: Library, kit: Library) -> list[Point]:
+    pts: list[Point] = []
+    for name, c in ours.cells.items():
+        k = kit.cell(name)
+        for pname, p in c.pins.items():
+            kp = k.pins[pname]
+            if p.direction == "input":
+                for rf in ("rise", "fall"):
+                    pts.append(Point("pin_capacitance", name, f"{pname} {rf}_capacitance",
+                                     p.cap(rf), kp.cap(rf)))
+            for t in p.timing:
+                kt = next((x for x in kp.timing if x.related_pin == t.related_pin
+                           and x.timing_type == t.timing_type), None)
+                if kt is None:
+                    continue
+                for tname, tab in t.tables.items():
+                    if tname not in kt.tables:
+                        continue
+                    if t.timing_type.startswith(("setup", "hold")):
+                        cls = "setup_hold"
+                    elif "transition" in tname:
+                        cls = "transition"
+                    else:
+                        cls = "clk_q_delay" if t.timing_type == "rising_edge" else "comb_delay"
+                    _compare_table(pts, cls, name, f"{t.related_pin}->{pname} {t.timing_type} {tname}",
+                                   tab, kt.tables[tname])
+            for w in p.internal_power:
+                kw = next((x for x in kp.internal_power if x.related_pin == w.related_pin), None)
+                if kw is None:
+                    continue
+                for tname, tab in w.tables.items():
+                    if tname in kw.tables:
+                        _compare_table(pts, "internal_power", name,
+                                       f"{w.related_pin}->{pname} {tname}", tab, kw.tables[tname])
+    return pts
+
+
+def medians(pts: list[Point]) -> dict[str, dict]:
+    out = {}
+    for cls in CLASSES:
+        sel = [p for p in pts if p.cls == cls]
+        if not sel:
+            continue
+        rel = np.array([abs(p.rel) for p in sel])
+        absd = np.array([abs(p.ours - p.kit) for p in sel])
+        out[cls] = {"n": len(sel), "median_rel": float(np.median(rel)),
+                    "median_abs": float(np.median(absd)),
+                    "median_signed": float(np.median([p.rel for p in sel]))}
+    return out
+
+
+def histograms(pts: list[Point], path_prefix, title: str) -> list:
+    """One PNG per arc class of the signed relative error."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    files = []
+    for cls in CLASSES:
+        sel = np.array([p.rel for p in pts if p.cls == cls and np.isfinite(p.rel)])
+        if not sel.size:
+            continue
+        fig, ax = plt.subplots(figsize=(5, 3.2))
+        ax.hist(np.clip(sel * 100, -100, 100), bins=40, color="#4472c4")
+        ax.axvline(0, color="k", lw=0.8)
+        ax.set_xlabel("(ASTEL - shipped) / |shipped|, % (clipped at +-100)")
+        ax.set_ylabel("points")
+        ax.set_title(f"{title}: {cls} (n={sel.size}, median |err| {np.median(np.abs(sel))*100:.1f} %)",
+                     fontsize=8)
+        fig.tight_layout()
+        f = f"{path_prefix}_{cls}.png"
+        fig.savefig(f, dpi=90)
+        plt.close(fig)
+        files.append(f)
+    return files

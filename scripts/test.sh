@@ -1,0 +1,6 @@
+#!/usr/bin/env bash
+# Set up, then every test (a fresh ngspice run of the spine sample included).
+set -euo pipefail
+cd "$(dirname "$0")/.."
+bash scripts/setup.sh
+python3 -m pytest -q -p no:cacheprovider tests

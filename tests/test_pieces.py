@@ -1,0 +1,81 @@
+"""Small pieces: templates, measurement errors, atomic writes, gap list, logic."""
+from __future__ import annotations
+
+import os
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from astel import gaps
+from astel.arcs.combinational import CombPoint, comb_sweep
+from astel.cells import LOGIC, evaluate, sensitizations, timing_sense
+from astel.corner import conditions
+from astel.fsutil import atomic_write
+from astel.kit import Kit
+from astel.netlist.schematic import schematic
+from astel.spice import MeasurementError, render, run_sweep
+
+
+def test_render_refuses_missing_placeholder():
+    with pytest.raises(KeyError, match="nope"):
+        render("a {{nope}} b")
+
+
+def test_failed_measurement_names_cell_arc_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("ASTEL_WORK", str(tmp_path))
+    kit = Kit()
+    hd = kit.library("hd")
+    cond = conditions(kit, hd, "tt_025C_1v80")
+    lg = LOGIC["inv_1"]
+    sens = sensitizations(lg, "Y", "A")[0]
+    sw = comb_sweep(schematic(hd, "inv_1"), lg, cond, [CombPoint(sens, 0.1, 0.01)], "hd inv_1 A->Y")
+    # a window that closes before the output moves: the 50 % crossing cannot be found
+    sw = replace(sw, points={**sw.points, "w1b": [sw.points["w1a"][0] + 1e-12]})
+    with pytest.raises(MeasurementError) as e:
+        run_sweep(sw)
+    msg = str(e.value)
+    assert "hd inv_1 A->Y" in msg and "slew=0.1ns load=0.01pF" in msg and "\n" not in msg
+
+
+def test_atomic_write_keeps_old_file_on_failure(tmp_path):
+    p = tmp_path / "x.lib"
+    atomic_write(p, "old")
+
+    class Boom(str):
+        def __str__(self):
+            raise RuntimeError("boom")
+
+    with pytest.raises(TypeError):
+        atomic_write(p, 12345)          # not text: nothing written
+    assert p.read_text() == "old"
+    assert [f for f in os.listdir(tmp_path)] == ["x.lib"]
+
+
+def test_gap_verdicts(tmp_path):
+    g = tmp_path / "GAPS.md"
+    g.write_text("| id | figure | bound | measured |\n|---|---|---|---|\n| a.b | x | 1 | 2 |\n")
+    assert gaps.verdict("a.b", False, "2", g) is None
+    assert "still has a row" in gaps.verdict("a.b", True, "0", g)
+    assert "no row" in gaps.verdict("c.d", False, "3", g)
+    assert gaps.verdict("c.d", True, "0", g) is None
+
+
+def test_logic_and_senses():
+    assert evaluate("!(A&B)", {"A": 1, "B": 1}) == 0
+    assert timing_sense(sensitizations(LOGIC["xor2_1"], "X", "A")) == "non_unate"
+    assert timing_sense(sensitizations(LOGIC["clkbuf_8"], "X", "A")) == "positive_unate"
+    assert [s.when() for s in sensitizations(LOGIC["nand2_1"], "Y", "A")] == ["B"]
+
+
+def test_single_point_sweep_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("ASTEL_WORK", str(tmp_path))
+    kit = Kit()
+    hd = kit.library("hd")
+    cond = conditions(kit, hd, "tt_025C_1v80")
+    lg = LOGIC["inv_1"]
+    sens = sensitizations(lg, "Y", "A")[0]
+    sw = comb_sweep(schematic(hd, "inv_1"), lg, cond, [CombPoint(sens, 0.1, 0.01)], "hd inv_1 A->Y")
+    res, st = run_sweep(sw)
+    assert st.processes == 1 and st.transients == 1
+    assert 0.05e-9 < res["o50_1"][0] - sw.points["w1a"][0] < 0.5e-9

@@ -1,0 +1,105 @@
+"""The spine's sign-off checks on a fresh ngspice run (see conftest)."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from astel import gaps
+from astel.check import sta
+from astel.check.agree import SDC, compare, disagreements, map_spine
+from astel.calc import verilog
+from astel.kit import Kit
+from astel.liberty import read as libread
+from astel.spine import KINDS
+
+HD = Kit().library("hd")
+CELLS = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1")]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_opensta_reads_written_liberty_clean(spine_result, kind):
+    k = spine_result.kinds[kind]
+    assert k.sta_lines == []
+    assert sta.read_check([k.built.liberty]) == []
+
+
+def test_opensta_reads_fault_liberty_clean(spine_result):
+    assert sta.read_check([spine_result.fault_liberty]) == []
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_liberty_carries_what_tools_need(spine_result, kind):
+    lib = libread.read(spine_result.kinds[kind].built.liberty)
+    assert sorted(lib.cells) == sorted(CELLS)
+    text = spine_result.kinds[kind].built.liberty.read_text()
+    for word in ("operating_conditions", "pg_pin", "related_pin", "timing_sense", "timing_type",
+                 "internal_power", "leakage_power", "when", "function", "ff (", "setup_rising",
+                 "hold_rising", "rising_edge", "slew_derate_from_library"):
+        assert word in text, word
+    ff = lib.cell(HD.cell_name("dfxtp_1"))
+    assert ff.ff["clocked_on"] == "CLK" and ff.ff["next_state"] == "D"
+    assert len(ff.leakage_when) == 8
+    for c in lib.cells.values():
+        for p in c.pins.values():
+            for t in p.timing + p.internal_power:
+                for tab in t.tables.values():
+                    assert np.isfinite(tab.values).all()
+            if p.direction == "input":
+                assert 0.5e-3 < p.cap("rise") < 10e-3 and 0.5e-3 < p.cap("fall") < 10e-3
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_yosys_maps_and_dcalc_agrees_with_opensta(spine_result, kind, tmp_path):
+    lib = spine_result.kinds[kind].built.liberty
+    mapped = map_spine(lib, HD.cell_name("clkbuf_8"), tmp_path)      # check -assert inside
+    used = {i.cell for i in verilog.read(mapped).instances}
+    assert used == set(CELLS)
+    pairs, wd, ws = compare(lib, mapped, SDC)
+    assert len(pairs) == 38
+    bad = disagreements(pairs)
+    assert not bad, f"{kind}: {len(bad)} arcs off, first {bad[0]}"
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_heldout_has_enough_points(spine_result, kind):
+    s = spine_result.kinds[kind].heldout_summary
+    assert set(s) == {"comb_delay", "comb_transition", "internal_energy", "clk_q_delay",
+                      "clk_q_transition"}
+    assert all(v["n"] >= 20 for v in s.values()), {k: v["n"] for k, v in s.items()}
+
+
+def test_flop_heldout_uses_the_method_loads(spine_result):
+    k = spine_result.kinds["schematic"]
+    loads = {round(r.load / k.cin_inv, 6) for r in k.heldout if r.cls.startswith("clk_q")}
+    assert loads == {4.0, 16.0, 64.0}
+
+
+def test_figures_agree_with_gap_list(spine_result):
+    """Held-out worst error and shipped medians: a miss needs its GAPS.md row,
+    a met figure must not keep one."""
+    assert len(spine_result.figures) == 2 * (5 + 4)
+    problems = [gaps.verdict(f.id, f.met, f.measured) for f in spine_result.figures]
+    assert [p for p in problems if p] == []
+
+
+def test_no_stale_gap_rows(spine_result):
+    known = {f.id for f in spine_result.figures}
+    spine_rows = [r for r in gaps.listed() if r.startswith("spine.")]
+    assert set(spine_rows) <= known
+
+
+def test_planted_fault_caught_on_its_own_arc(spine_result):
+    rows = spine_result.fault_rows
+    out = [r for r in rows if not r.ok]
+    assert out, "doubled output PMOS length went unnoticed"
+    assert all(r.arc == "CLK->Q" for r in out)
+    # the Q rise is driven by the PMOS: caught there, by value
+    rise = [r for r in out if r.table == "cell_rise"]
+    assert rise and min(abs(r.err) / r.tol for r in rise) > 1
+    assert max(r.err for r in rise) > 0       # slower, not a garbage number
+
+
+def test_benchmark_counts(spine_result):
+    st = spine_result.stats
+    assert st.processes > 0 and st.transients > st.processes and st.cpu_s > 0
+    assert 0 < spine_result.load_cpu_s
