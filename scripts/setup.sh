@@ -3,7 +3,7 @@
 # tools and the kit it drives are where this machine kind keeps them.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+PIP_ROOT_USER_ACTION=ignore python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 for tool in ngspice sta yosys magic netgen; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not on PATH" >&2; exit 1; }
 done

@@ -1,0 +1,71 @@
+# ASTEL
+
+ASTEL characterises sky130 standard cells with ngspice, writes its own Liberty
+(timing, internal and leakage power, setup/hold), and uses it as a delay and
+energy calculator that checks itself against OpenSTA `report_dcalc`, direct
+transistor-level runs and the kit's shipped tables.
+
+## Two commands on a fresh machine
+
+```sh
+bash scripts/main.sh    # set up, then the main job on its embedded default (the hd tt spine)
+bash scripts/test.sh    # set up, then every test (CI runs this through .ci/run)
+```
+
+`scripts/main.sh` characterises inv_1, nand2_1, clkbuf_8 and dfxtp_1 of
+sky130_fd_sc_hd at tt 25 C 1.80 V from two netlists (the kit's schematic, and
+a Magic extraction of the kit's layout that netgen matches to it), writes
+`samples/astel_sky130_fd_sc_hd__tt_025C_1v80{,_ext}.lib`, and writes
+`reports/spine.md` with its histograms. It takes about 4 minutes on 8 cores.
+
+`.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: about
+9 minutes on 2 cores (measured with `taskset -c 0,1`), inside the 60-minute
+budget.
+
+## What is needed
+
+- Python 3.11 with numpy, matplotlib, liberty-parser and pytest
+  (`requirements.txt` lists only what ASTEL imports; scipy and pandas come with
+  the fitting and study work).
+- ngspice 45, OpenSTA (`sta`), Yosys, Magic and Netgen on `PATH`.
+- sky130 under `$PDK_ROOT` (`sky130A` with sky130_fd_sc_hd; `sky130_fd_sc_hdll`
+  beside it). Anything else stops with a one-line `nokit` error.
+
+## How it works
+
+Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> check.
+
+- `astel/kit.py`: the kit, its libraries, cells (a missing cell is reported by
+  name, never invented), LEF areas, shipped Liberty files.
+- `astel/models.py`: a trimmed per-corner model file (the fet sections the
+  cells use) generated into `~/.cache/astel` (`ASTEL_CACHE`); loads in ~0.05 s
+  instead of ~5 s. Never committed.
+- `astel/netlist/`: the kit's schematic subcircuit; Magic extraction of the
+  kit layout (with ad/as/pd/ps and parasitic capacitance) checked by netgen.
+- `astel/decks/*.sp`: deck templates. Each deck loads the models once; its
+  `.control` block loops over the points (slew, load, temperature, input state)
+  with `alterparam`/`reset`/`tran`/`meas` and writes results with `wrdata`. A
+  failed `meas` is an error naming cell, arc and point.
+- `astel/spice.py`: renders and runs decks, one thread per ngspice, one run
+  folder per deck, a process pool of at most `nproc` (`ASTEL_JOBS` caps it).
+- `astel/arcs/`: combinational arcs, CLK->Q, setup/hold by bisection (fixed step
+  count), leakage per `when` state; `edges.py` holds the energy bookkeeping.
+- `astel/liberty/`: header values read from the kit's Liberty (units,
+  thresholds, derate, operating conditions, grids), the writer, and the reader
+  (liberty-parser).
+- `astel/calc/`: NLDM lookup as OpenSTA does it and a per-stage delay/slew
+  calculator on a Yosys netlist.
+- `astel/check/`: OpenSTA and Yosys runs, held-out points, shipped-table
+  comparison, planted faults.
+
+Table grids are the kit's own for each cell; combinational arcs split each
+slew interval in 4 and each load interval in 2 (measured need: the held-out
+error on the kit's 7x7 grid reached 4x the tolerance at slow slews and light
+loads). Internal energy follows the kit's accounting (supply energy of the
+edge, less leakage, less half C V^2 of the load).
+
+## Gap list
+
+`GAPS.md` holds every figure not yet met, with its measured value. A check
+whose figure misses passes only while its row is listed, and fails if a met
+figure keeps a row. No release is tagged while it holds a row.
