@@ -13,6 +13,9 @@ def atomic_write(path: Path | str, text: str) -> Path:
     try:
         with os.fdopen(fd, "w") as f:
             f.write(text)
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(tmp, 0o666 & ~umask)      # mkstemp's 0600 is not what a report wants
         os.replace(tmp, path)
     except BaseException:
         if os.path.exists(tmp):

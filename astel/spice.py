@@ -11,7 +11,6 @@ import resource
 import shutil
 import subprocess
 import tempfile
-import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -124,13 +123,11 @@ class RunStats:
     processes: int = 0
     transients: int = 0
     cpu_s: float = 0.0
-    wall_s: float = 0.0
 
     def add(self, o: "RunStats"):
         self.processes += o.processes
         self.transients += o.transients
         self.cpu_s += o.cpu_s
-        self.wall_s += o.wall_s
 
 
 STATS = RunStats()
@@ -147,14 +144,12 @@ def run_sweep(sweep: Sweep) -> tuple[dict[str, np.ndarray], RunStats]:
     rundir = Path(tempfile.mkdtemp(prefix="run_", dir=workroot()))
     deck = rundir / "deck.sp"
     deck.write_text(sweep.deck("results.txt"))
-    t0 = time.time()
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     proc = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=rundir,
                           stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                           stderr=subprocess.PIPE, text=True)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    stats = RunStats(1, len(sweep) * sweep.trans_per_point, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime),
-                     time.time() - t0)
+    stats = RunStats(1, len(sweep) * sweep.trans_per_point, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime))
     out = rundir / "results.txt"
     if proc.returncode != 0 or not out.exists():
         raise MeasurementError(f"{sweep.title}: ngspice failed (exit {proc.returncode}), "
@@ -176,7 +171,9 @@ def run_sweep(sweep: Sweep) -> tuple[dict[str, np.ndarray], RunStats]:
 
 
 def workers() -> int:
-    return max(1, min(os.cpu_count() or 1, int(os.environ.get("ASTEL_JOBS", os.cpu_count() or 1))))
+    """Pool size: the cores this process may use (not the machine's), capped by ASTEL_JOBS."""
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(cores, int(os.environ.get("ASTEL_JOBS", cores))))
 
 
 def run_all(sweeps: list[Sweep], chunks: int | None = None) -> list[dict[str, np.ndarray]]:

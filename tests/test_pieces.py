@@ -22,14 +22,20 @@ def test_render_refuses_missing_placeholder():
         render("a {{nope}} b")
 
 
-def test_failed_measurement_names_cell_arc_point(tmp_path, monkeypatch):
+@pytest.fixture
+def inv_sweep(tmp_path, monkeypatch):
+    """One point of hd inv_1 A->Y at 0.1 ns and 10 fF."""
     monkeypatch.setenv("ASTEL_WORK", str(tmp_path))
     kit = Kit()
     hd = kit.library("hd")
-    cond = conditions(kit, hd, "tt_025C_1v80")
     lg = LOGIC["inv_1"]
     sens = sensitizations(lg, "Y", "A")[0]
-    sw = comb_sweep(schematic(hd, "inv_1"), lg, cond, [CombPoint(sens, 0.1, 0.01)], "hd inv_1 A->Y")
+    return comb_sweep(schematic(hd, "inv_1"), lg, conditions(kit, hd, "tt_025C_1v80"),
+                      [CombPoint(sens, 0.1, 0.01)], "hd inv_1 A->Y")
+
+
+def test_failed_measurement_names_cell_arc_point(inv_sweep):
+    sw = inv_sweep
     # a window that closes before the output moves: the 50 % crossing cannot be found
     sw = replace(sw, points={**sw.points, "w1b": [sw.points["w1a"][0] + 1e-12]})
     with pytest.raises(MeasurementError) as e:
@@ -41,11 +47,6 @@ def test_failed_measurement_names_cell_arc_point(tmp_path, monkeypatch):
 def test_atomic_write_keeps_old_file_on_failure(tmp_path):
     p = tmp_path / "x.lib"
     atomic_write(p, "old")
-
-    class Boom(str):
-        def __str__(self):
-            raise RuntimeError("boom")
-
     with pytest.raises(TypeError):
         atomic_write(p, 12345)          # not text: nothing written
     assert p.read_text() == "old"
@@ -68,14 +69,8 @@ def test_logic_and_senses():
     assert [s.when() for s in sensitizations(LOGIC["nand2_1"], "Y", "A")] == ["B"]
 
 
-def test_single_point_sweep_runs(tmp_path, monkeypatch):
-    monkeypatch.setenv("ASTEL_WORK", str(tmp_path))
-    kit = Kit()
-    hd = kit.library("hd")
-    cond = conditions(kit, hd, "tt_025C_1v80")
-    lg = LOGIC["inv_1"]
-    sens = sensitizations(lg, "Y", "A")[0]
-    sw = comb_sweep(schematic(hd, "inv_1"), lg, cond, [CombPoint(sens, 0.1, 0.01)], "hd inv_1 A->Y")
+def test_single_point_sweep_runs(inv_sweep):
+    sw = inv_sweep
     res, st = run_sweep(sw)
     assert st.processes == 1 and st.transients == 1
     assert 0.05e-9 < res["o50_1"][0] - sw.points["w1a"][0] < 0.5e-9

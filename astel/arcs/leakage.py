@@ -10,7 +10,6 @@ from ..cells import CellLogic, evaluate
 from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import MeasurementError, Sweep, render, template
-from .stimulus import tstep
 
 T0, T1, TR = 0.2e-9, 1.5e-9, 20e-12
 SETTLE = 1e-6     # after the last move; the mean is taken over the last third

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..calc.table import lookup
+from ..calc.table import interp1, interp2
 from ..liberty.read import Library
 
 DELAY_BOUND = {"schematic": 0.25, "extracted": 0.10}
@@ -37,28 +37,17 @@ def bound(cls: str, kind: str) -> float | None:
     return None
 
 
-def _grid_points(tab):
-    i1 = tab.index_1 if tab.index_1 is not None else [0.0]
-    i2 = tab.index_2 if tab.index_2 is not None else [None]
-    for a, x in enumerate(i1):
-        for b, y in enumerate(i2):
-            yield a, b, x, y
-
-
 def _compare_table(out, cls, cell, what, mine, kit):
-    names = mine.variables
-    for a, b, x, y in _grid_points(kit):
-        kv = float(kit.values[a, b] if kit.values.ndim == 2 else kit.values[a])
-        if names and names[0] in ("related_pin_transition",):
-            ov = lookup(mine, x, y, what) if y is None else _lookup_constraint(mine, x, y)
-        else:
-            ov = lookup(mine, x, y if y is not None else 0.0, what)
-        out.append(Point(cls, cell, what, ov, kv))
-
-
-def _lookup_constraint(tab, clk, d):
-    from ..calc.table import interp2
-    return interp2(tab.index_1, tab.index_2, tab.values, clk, d)
+    """Our table at each of the kit table's grid points (axes in the same order)."""
+    if mine.variables != kit.variables:
+        raise ValueError(f"{cell} {what}: axes {mine.variables} differ from the kit's {kit.variables}")
+    for a, x in enumerate(kit.index_1):
+        if kit.values.ndim == 1:
+            out.append(Point(cls, cell, what, interp1(mine.index_1, mine.values, x), float(kit.values[a])))
+            continue
+        for b, y in enumerate(kit.index_2):
+            out.append(Point(cls, cell, what, interp2(mine.index_1, mine.index_2, mine.values, x, y),
+                             float(kit.values[a, b])))
 
 
 def compare(ours: Library, kit: Library) -> list[Point]:

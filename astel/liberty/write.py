@@ -89,8 +89,17 @@ def _cell(c: CellData, t: Templates) -> list[str]:
     return out
 
 
+def _group(group: str, attrs: dict, template: str, idx, tables: dict, kinds) -> list[str]:
+    """A timing or internal_power group inside a pin: attributes, then its tables."""
+    out = [f"{IND*3}{group} () {{"]
+    out += [f"{IND*4}{k} : {v};" for k, v in attrs.items() if v]
+    for kind in kinds:
+        out += _table(kind, template, idx, tables[kind], 4)
+    return out + [f"{IND*3}}}"]
+
+
 def _pin(c: CellData, p, t: Templates) -> list[str]:
-    d2, d3, d4 = IND * 2, IND * 3, IND * 4
+    d2, d3 = IND * 2, IND * 3
     out = [f"{d2}pin ({_q(p.name)}) {{", f"{d3}direction : {p.direction};",
            f"{d3}related_power_pin : VPWR;", f"{d3}related_ground_pin : VGND;"]
     if p.direction == "input":
@@ -107,37 +116,21 @@ def _pin(c: CellData, p, t: Templates) -> list[str]:
         out.append(f"{d3}max_capacitance : {p.max_capacitance:.6g};")
     if p.function:
         out.append(f"{d3}function : {_q(p.function)};")
-    for a in c.timing:
-        if a.pin != p.name:
-            continue
-        name = t.get("delay_template", DELAY_VARS, (len(a.slews), len(a.loads)))
-        out += [f"{d3}timing () {{", f"{d4}related_pin : {_q(a.related_pin)};",
-                f"{d4}timing_sense : {a.timing_sense};", f"{d4}timing_type : {a.timing_type};"]
-        if a.when:
-            out.append(f"{d4}when : {_q(a.when)};")
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            out += _table(kind, name, [a.slews, a.loads], a.tables[kind], 4)
-        out.append(f"{d3}}}")
-    for a in c.constraints:
-        if a.pin != p.name:
-            continue
-        name = t.get("constraint_template", CONSTRAINT_VARS, (len(a.clk_slews), len(a.d_slews)))
-        out += [f"{d3}timing () {{", f"{d4}related_pin : {_q(a.related_pin)};",
-                f"{d4}timing_type : {a.timing_type};"]
-        for kind in ("rise_constraint", "fall_constraint"):
-            out += _table(kind, name, [a.clk_slews, a.d_slews], a.tables[kind], 4)
-        out.append(f"{d3}}}")
-    for a in c.power:
-        if a.pin != p.name:
-            continue
-        name = t.get("power_template", POWER_VARS, (len(a.slews), len(a.loads)))
-        out += [f"{d3}internal_power () {{", f"{d4}related_pin : {_q(a.related_pin)};",
-                f"{d4}related_pg_pin : VPWR;"]
-        if a.when:
-            out.append(f"{d4}when : {_q(a.when)};")
-        for kind in ("rise_power", "fall_power"):
-            out += _table(kind, name, [a.slews, a.loads], a.tables[kind], 4)
-        out.append(f"{d3}}}")
+    for a in (a for a in c.timing if a.pin == p.name):
+        out += _group("timing", {"related_pin": _q(a.related_pin), "timing_sense": a.timing_sense,
+                                 "timing_type": a.timing_type, "when": a.when and _q(a.when)},
+                      t.get("delay_template", DELAY_VARS, (len(a.slews), len(a.loads))),
+                      [a.slews, a.loads], a.tables,
+                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    for a in (a for a in c.constraints if a.pin == p.name):
+        out += _group("timing", {"related_pin": _q(a.related_pin), "timing_type": a.timing_type},
+                      t.get("constraint_template", CONSTRAINT_VARS, (len(a.clk_slews), len(a.d_slews))),
+                      [a.clk_slews, a.d_slews], a.tables, ("rise_constraint", "fall_constraint"))
+    for a in (a for a in c.power if a.pin == p.name):
+        out += _group("internal_power", {"related_pin": _q(a.related_pin), "related_pg_pin": "VPWR",
+                                         "when": a.when and _q(a.when)},
+                      t.get("power_template", POWER_VARS, (len(a.slews), len(a.loads))),
+                      [a.slews, a.loads], a.tables, ("rise_power", "fall_power"))
     out.append(f"{d2}}}")
     return out
 

@@ -18,7 +18,6 @@ from __future__ import annotations
 
 import re
 import subprocess
-import time
 from pathlib import Path
 
 from astel.fsutil import atomic_write
