@@ -119,13 +119,28 @@ def extract_cell(kit, lib, cell: str, workdir) -> Path:
     if not raw.is_file() or raw.stat().st_size == 0:
         raise RuntimeError(f"{step}: magic produced no .spice")
 
-    text = _reorder_ports(raw.read_text(), fullname, ports, step)
+    text = _canonical_caps(_reorder_ports(raw.read_text(), fullname, ports, step))
     out = workdir / f"{fullname}.spice"
     header = (f"* {fullname}: Magic extraction of {mag.name} (extract all, ext2spice lvs, cthresh 0)\n"
               f"* geometry in um, no suffix: use with the kit models' .option scale=1.0u\n"
               f"* port order = kit schematic: {' '.join(ports)}\n")
     atomic_write(out, header + text)
     return out
+
+
+def _canonical_caps(text: str) -> str:
+    """Capacitors sorted by their nodes and renumbered. Magic writes them in hash
+    order, which changes ngspice's matrix order and so the last digits of every
+    result from run to run; sorted, the same layout gives the same numbers."""
+    lines = text.splitlines()
+    caps = [ln for ln in lines if ln[:1] in "Cc" and len(ln.split()) >= 4]
+    if not caps:
+        return text
+    first = lines.index(caps[0])
+    rest = [ln for ln in lines if ln not in caps]
+    ordered = sorted(caps, key=lambda ln: (sorted(ln.split()[1:3]), ln.split()[3]))
+    renamed = [" ".join([f"C{i}", *ln.split()[1:]]) for i, ln in enumerate(ordered)]
+    return "\n".join(rest[:first] + renamed + rest[first:]) + "\n"
 
 
 def _reorder_ports(text: str, fullname: str, ports: list[str], step: str) -> str:

@@ -20,7 +20,7 @@ Points the tables never saw (grid-cell centres; for dfxtp_1 Q the loads 4, 16, 6
 | schematic | clk_q_transition | 42 | 0 | 0.06 | dfxtp_1 CLK->Q fall_transition @ 0.429 ns, 32.9 fF: 143.70 vs 143.26 (ps or fJ) |
 | extracted | comb_delay | 288 | 0 | 0.25 | inv_1 A->Y cell_fall @ 1.1 ns, 7.45 fF: 148.48 vs 150.37 (ps or fJ) |
 | extracted | comb_transition | 288 | 0 | 0.20 | clkbuf_8 A->X fall_transition @ 0.313 ns, 1.28 fF: 27.03 vs 27.42 (ps or fJ) |
-| extracted | internal_energy | 330 | 0 | 0.14 | clkbuf_8 A->X fall_power @ 0.0388 ns, 29.1 fF: 5.54 vs 5.68 (ps or fJ) |
+| extracted | internal_energy | 330 | 0 | 0.13 | dfxtp_1 CLK->Q fall_power @ 0.0152 ns, 38.7 fF: -21.04 vs -21.18 (ps or fJ) |
 | extracted | clk_q_delay | 42 | 0 | 0.29 | dfxtp_1 CLK->Q cell_fall @ 0.988 ns, 9.69 fF: 500.14 vs 507.56 (ps or fJ) |
 | extracted | clk_q_transition | 42 | 0 | 0.10 | dfxtp_1 CLK->Q fall_transition @ 0.429 ns, 38.7 fF: 173.56 vs 172.73 (ps or fJ) |
 
@@ -44,7 +44,7 @@ Histograms (schematic): [spine_schematic_comb_delay](spine_schematic_comb_delay.
 | extracted | transition | 490 | 8.6 % | +6.6 % | 0.008868 | 10 % |
 | extracted | setup_hold | 36 | 11.3 % | +6.7 % | 0.01804 | - |
 | extracted | internal_power | 490 | 10.2 % | +2.9 % | 0.003327 | 50 % |
-| extracted | pin_capacitance | 12 | 8.2 % | +8.2 % | 0.0001642 | - |
+| extracted | pin_capacitance | 12 | 8.2 % | +8.2 % | 0.0001643 | - |
 
 Histograms (extracted): [spine_extracted_comb_delay](spine_extracted_comb_delay.png), [spine_extracted_clk_q_delay](spine_extracted_clk_q_delay.png), [spine_extracted_transition](spine_extracted_transition.png), [spine_extracted_setup_hold](spine_extracted_setup_hold.png), [spine_extracted_internal_power](spine_extracted_internal_power.png), [spine_extracted_pin_capacitance](spine_extracted_pin_capacitance.png)
 
@@ -62,5 +62,5 @@ dfxtp_1 with its output PMOS channel length doubled, characterised and held out 
 
 - ngspice processes started: 136
 - transients run: 4210
-- ngspice CPU seconds: 966; whole job wall clock: 217 s
-- model + netlist loading: 0.050 CPU s a process, 0.7 % of the ngspice CPU time
+- ngspice CPU seconds: 894; whole job wall clock: 204 s
+- model + netlist loading: 0.048 CPU s a process, 0.7 % of the ngspice CPU time
