@@ -12,7 +12,8 @@ from pathlib import Path
 from .characterize import characterize
 from .corner import Conditions, conditions
 from .kit import Kit, Library
-from .liberty.header import Grids, read_grids
+from .liberty import read as libread
+from .liberty.header import Grids, grids_of
 from .liberty.model import CellData
 from .liberty.write import write_liberty
 from .models import cache_dir
@@ -55,8 +56,16 @@ def library_name(lib: Library, corner: str, kind: str) -> str:
 
 
 def grids_for(lib: Library, corner: str, nets: list[CellNetlist]) -> dict[str, Grids]:
-    text = lib.shipped_liberty_text(corner)
-    return {n.cell: read_grids(text, n.cell, f"{lib.name} {corner}") for n in nets}
+    kit = shipped_cells(lib, corner, sorted({n.cell for n in nets}))
+    return {n.cell: grids_of(kit.cell(n.cell)) for n in nets}
+
+
+def shipped_cells(lib: Library, corner: str, cells) -> libread.Library:
+    """The kit's shipped Liberty, cut to the named cells first (a whole library
+    takes liberty-parser ~10 s)."""
+    where = str(lib.shipped_liberty(corner))
+    return libread.parse(libread.extract_cells(lib.shipped_liberty_text(corner),
+                                               [lib.cell_name(c) for c in cells], where), where)
 
 
 def build(kit: Kit, lib: Library, corner: str, cells, kind: str, outdir: Path) -> Built:

@@ -16,7 +16,7 @@ from .check import shipped as sh
 from .check import sta
 from .check.faults import output_pmos_long
 from .corner import Conditions, conditions
-from .flow import SPINE_CELLS, SPINE_CORNER, Built, build, grids_for, library_name
+from .flow import SPINE_CELLS, SPINE_CORNER, Built, build, grids_for, library_name, shipped_cells
 from .kit import Kit, Library
 from .liberty import read as libread
 from .liberty.write import write_liberty
@@ -89,10 +89,7 @@ def run(outdir: Path, kit: Kit | None = None) -> SpineResult:
     lib = kit.library("hd")
     cond = conditions(kit, lib, SPINE_CORNER)
     outdir = Path(outdir)
-    shipped_text = lib.shipped_liberty_text(SPINE_CORNER)
-    kit_lib = libread.parse(libread.extract_cells(
-        shipped_text, [lib.cell_name(c) for c in SPINE_CELLS], str(lib.shipped_liberty(SPINE_CORNER))),
-        str(lib.shipped_liberty(SPINE_CORNER)))
+    kit_lib = shipped_cells(lib, SPINE_CORNER, SPINE_CELLS)
     kinds = {}
     for kind in KINDS:
         b = build(kit, lib, SPINE_CORNER, SPINE_CELLS, kind, outdir)

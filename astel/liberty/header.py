@@ -4,11 +4,11 @@ taken from it (they are compared against, elsewhere)."""
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
-from .text import LibertyError, cell_block, group_end, header
+from .text import LibertyError, header
 
 SIMPLE = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
           "pulling_resistance_unit", "delay_model",
@@ -79,50 +79,22 @@ def read_header(text: str, where: str) -> Header:
     return Header(where, attrs, m.group(1).strip(), ocs, vmap)
 
 
-def _floats(s: str) -> np.ndarray:
-    return np.array([float(x) for x in s.replace('"', "").replace("\\", "").split(",") if x.strip()])
-
-
 @dataclass
 class Grids:
     """Index grids the kit uses for one cell (ns and pF)."""
     slews: np.ndarray                       # delay tables, index_1
     loads: np.ndarray                       # delay tables, index_2
     constraint: tuple[np.ndarray, np.ndarray] | None = None   # (related CLK, constrained D)
-    input_power: np.ndarray | None = None
-    max_capacitance: dict[str, float] = field(default_factory=dict)
 
 
-def _first_table(block: str, kind: str) -> tuple[np.ndarray, np.ndarray | None] | None:
-    m = re.search(kind + r'\s*\(\s*"?\w*"?\s*\)\s*\{([^}]*)\}', block)
-    if not m:
-        return None
-    i1 = re.search(r'index_1\s*\(\s*"([^"]*)"', m.group(1))
-    i2 = re.search(r'index_2\s*\(\s*"([^"]*)"', m.group(1))
-    return _floats(i1.group(1)), (_floats(i2.group(1)) if i2 else None)
-
-
-def read_grids(text: str, cell: str, where: str) -> Grids:
-    blk = cell_block(text, cell, where)
-    t = _first_table(blk, "cell_rise")
-    if t is None:
-        raise LibertyError(f"{where}: {cell} has no cell_rise table to take the grid from")
-    g = Grids(t[0], t[1])
-    setup = re.search(r'timing_type\s*:\s*"?setup_rising', blk)
-    if setup:
-        # constraint grid: the vio table of the setup arc's timing group
-        for m in re.finditer(r"timing\s*\(\s*\)\s*\{", blk):
-            grp = blk[m.start():group_end(blk, m.end() - 1)]
-            if re.search(r'timing_type\s*:\s*"?setup_rising', grp):
-                c = _first_table(grp, "rise_constraint")
-                g.constraint = (c[0], c[1])
-                break
-    p = _first_table(blk, "rise_power")
-    if p is not None:
-        g.input_power = p[0]
-    for m in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', blk):
-        pin = blk[m.start():group_end(blk, m.end() - 1)]
-        mc = _value(pin, "max_capacitance")
-        if mc:
-            g.max_capacitance[m.group(1)] = float(mc)
+def grids_of(cell) -> Grids:
+    """The kit's grids for one cell (astel.liberty.read.Cell of the shipped library)."""
+    timing = [t for p in cell.pins.values() for t in p.timing]
+    delay = next((t.tables["cell_rise"] for t in timing if "cell_rise" in t.tables), None)
+    if delay is None:
+        raise LibertyError(f"{cell.name}: no cell_rise table to take the grid from")
+    g = Grids(delay.index_1, delay.index_2)
+    setup = next((t.tables["rise_constraint"] for t in timing if t.timing_type == "setup_rising"), None)
+    if setup is not None:
+        g.constraint = (setup.index_1, setup.index_2)
     return g
