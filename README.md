@@ -19,7 +19,7 @@ a Magic extraction of the kit's layout that netgen matches to it), writes
 `reports/spine.md` with its histograms. It takes about 4 minutes on 8 cores.
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: about
-9 minutes on 2 cores (measured with `taskset -c 0,1`), inside the 60-minute
+7.5 to 8.5 minutes on 2 cores (measured with `taskset -c 0,1`), inside the 60-minute
 budget.
 
 ## What is needed
