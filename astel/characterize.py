@@ -90,13 +90,17 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
     return Job(net.cell, net, lg, grids, parts)
 
 
-def _grid(vals: list[float], n1: int, n2: int) -> np.ndarray:
-    return np.array(vals, float).reshape(n1, n2)
+def _add_arc(cd: CellData, g: Grids, rows: list[dict], pin: str, out: str, sense: str,
+             timing_type: str) -> None:
+    """The timing and internal_power groups of one arc, from its per-point rows."""
+    grid = lambda keys: {k: np.array([r[k] for r in rows], float).reshape(len(g.slews), len(g.loads))
+                         for k in keys}
+    cd.timing.append(TimingArc(pin, out, sense, timing_type, g.slews, g.loads, grid(COMB_KEYS)))
+    cd.power.append(PowerArc(pin, out, g.slews, g.loads, grid(POWER_KEYS)))
 
 
 def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData:
     lg, g = job.lg, job.grids
-    n1, n2 = len(g.slews), len(g.loads)
     pins: dict[str, PinData] = {}
     for p in lg.inputs:
         pins[p] = PinData(p, "input", clock=(p == lg.clock), max_transition=float(g.slews[-1]))
@@ -108,21 +112,13 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
         if key.startswith("comb:"):
             _, pin, out = key.split(":")
             rows = comb_results(sw, res, cond)
-            sense = timing_sense(sensitizations(lg, out, pin))
-            cd.timing.append(TimingArc(pin, out, sense, "combinational", g.slews, g.loads,
-                                       {k: _grid([r[k] for r in rows], n1, n2) for k in COMB_KEYS}))
-            cd.power.append(PowerArc(pin, out, g.slews, g.loads,
-                                     {k: _grid([r[k] for r in rows], n1, n2) for k in POWER_KEYS}))
+            _add_arc(cd, g, rows, pin, out, timing_sense(sensitizations(lg, out, pin)), "combinational")
             pins[pin].rise_capacitance = float(np.median([r["rise_capacitance"] for r in rows]))
             pins[pin].fall_capacitance = float(np.median([r["fall_capacitance"] for r in rows]))
         elif key == "clk":
             rows = clk_results(sw, res, cond, lg)
-            out = next(iter(lg.outputs))
             clk = lg.ff.clocked_on
-            cd.timing.append(TimingArc(clk, out, "non_unate", "rising_edge", g.slews, g.loads,
-                                       {k: _grid([r[k] for r in rows], n1, n2) for k in COMB_KEYS}))
-            cd.power.append(PowerArc(clk, out, g.slews, g.loads,
-                                     {k: _grid([r[k] for r in rows], n1, n2) for k in POWER_KEYS}))
+            _add_arc(cd, g, rows, clk, next(iter(lg.outputs)), "non_unate", "rising_edge")
             for p in (clk, lg.ff.next_state):
                 pins[p].rise_capacitance = float(np.median([r[f"{p.lower()}_rise_capacitance"] for r in rows]))
                 pins[p].fall_capacitance = float(np.median([r[f"{p.lower()}_fall_capacitance"] for r in rows]))

@@ -21,6 +21,7 @@ import subprocess
 from pathlib import Path
 
 from astel.fsutil import atomic_write
+from astel.netlist.schematic import ports_of, subckt_text
 
 HERE = Path(__file__).resolve().parent
 EXTRACT_TCL = HERE / "extract.tcl"
@@ -57,21 +58,11 @@ def _join_continuations(text: str) -> list[str]:
 
 def schematic_subckt(lib, fullname: str) -> tuple[str, list[str]]:
     """The single `.subckt fullname ... .ends` block of the kit netlist and its ports."""
-    lines = _join_continuations(lib.netlist_text)
-    start = None
-    for i, ln in enumerate(lines):
-        f = ln.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == fullname:
-            start = i
-            break
-    if start is None:
-        raise RuntimeError(f"schematic {fullname}: no .subckt in {lib.netlist}")
-    for j in range(start + 1, len(lines)):
-        if lines[j].split()[:1] and lines[j].split()[0].lower() == ".ends":
-            block = lines[start:j + 1]
-            ports = [p for p in block[0].split()[2:] if "=" not in p]
-            return "\n".join(block) + "\n", ports
-    raise RuntimeError(f"schematic {fullname}: .subckt without .ends in {lib.netlist}")
+    try:
+        block = subckt_text(lib.netlist_text, fullname, str(lib.netlist))
+    except LookupError as e:
+        raise RuntimeError(f"schematic {fullname}: {e}") from None
+    return block, list(ports_of(block))
 
 
 def _run(cmd: list[str], cwd: Path, stdin: str | None, what: str, log: Path) -> subprocess.CompletedProcess:

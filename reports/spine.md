@@ -62,5 +62,5 @@ dfxtp_1 with its output PMOS channel length doubled, characterised and held out 
 
 - ngspice processes started: 136
 - transients run: 4210
-- ngspice CPU seconds: 885; whole job wall clock: 198 s
-- model + netlist loading: 0.050 CPU s a process, 0.8 % of the ngspice CPU time
+- ngspice CPU seconds: 1018; whole job wall clock: 229 s
+- model + netlist loading: 0.054 CPU s a process, 0.7 % of the ngspice CPU time
