@@ -12,7 +12,7 @@ import numpy as np
 
 from .arcs.clk_to_q import ClkPoint, clk_results, clk_sweep
 from .arcs.combinational import CombPoint, comb_results, comb_sweep
-from .arcs.constraint import ConstraintPoint, constraint_results, constraint_sweep
+from .arcs.constraint import DEGRADE, ConstraintPoint, constraint_results, constraint_sweep
 from .arcs.leakage import leakage_results, leakage_sweep
 from .cells import CellLogic, logic, sensitizations, timing_sense
 from .corner import Conditions
@@ -99,6 +99,17 @@ def _add_arc(cd: CellData, g: Grids, rows: list[dict], pin: str, out: str, sense
     cd.power.append(PowerArc(pin, out, g.slews, g.loads, grid(POWER_KEYS)))
 
 
+def cap_point(g: Grids) -> int:
+    """Row index of the pin-capacitance point: the middle entry of both axes.
+
+    Definition (the harness, astel/check/direct/capacitance.py, states the
+    same): the charge the pin's source delivers over its linear ramp, over
+    VDD, at the middle transition and load of the pin's delay table; other
+    inputs sensitising; a flop's D with the clock low and settled.
+    """
+    return (len(g.slews) // 2) * len(g.loads) + len(g.loads) // 2
+
+
 def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData:
     lg, g = job.lg, job.grids
     pins: dict[str, PinData] = {}
@@ -113,15 +124,17 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
             _, pin, out = key.split(":")
             rows = comb_results(sw, res, cond)
             _add_arc(cd, g, rows, pin, out, timing_sense(sensitizations(lg, out, pin)), "combinational")
-            pins[pin].rise_capacitance = float(np.median([r["rise_capacitance"] for r in rows]))
-            pins[pin].fall_capacitance = float(np.median([r["fall_capacitance"] for r in rows]))
+            mid = rows[cap_point(g)]
+            pins[pin].rise_capacitance = float(mid["rise_capacitance"])
+            pins[pin].fall_capacitance = float(mid["fall_capacitance"])
         elif key == "clk":
             rows = clk_results(sw, res, cond, lg)
             clk = lg.ff.clocked_on
             _add_arc(cd, g, rows, clk, next(iter(lg.outputs)), "non_unate", "rising_edge")
+            mid = rows[cap_point(g)]
             for p in (clk, lg.ff.next_state):
-                pins[p].rise_capacitance = float(np.median([r[f"{p.lower()}_rise_capacitance"] for r in rows]))
-                pins[p].fall_capacitance = float(np.median([r[f"{p.lower()}_fall_capacitance"] for r in rows]))
+                pins[p].rise_capacitance = float(mid[f"{p.lower()}_rise_capacitance"])
+                pins[p].fall_capacitance = float(mid[f"{p.lower()}_fall_capacitance"])
         elif key == "constraint":
             vals = constraint_results(sw, res)
             cs, ds = g.constraint
@@ -133,7 +146,7 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
                         vals[k:k + len(cs) * len(ds)].reshape(len(cs), len(ds))
                     k += len(cs) * len(ds)
                 cd.constraints.append(ConstraintArc(lg.ff.next_state, lg.ff.clocked_on, kind,
-                                                    cs, ds, tabs))
+                                                    cs, ds, tabs, DEGRADE * 100))
         elif key == "leakage":
             cd.leakage = leakage_results(sw, res, cond)
     if lg.sequential:

@@ -1,13 +1,21 @@
-"""reports/spine.md: Cin(inv_1), held-out worst errors, shipped-table medians,
-histograms per arc class, the planted fault and the benchmark figures."""
+"""reports/spine.md: Cin(inv_1), every Liberty entry type against the
+independent harness, shipped-table medians with histograms, leakage per state
+beside the kit's, the planted fault and the benchmark figures."""
 from __future__ import annotations
 
 from pathlib import Path
 
+from .arcs import stimulus
 from .arcs.constraint import DEGRADE, STEPS
 from .check import shipped as sh
+from .check.direct import leakage as hleak
+from .check.direct.rows import MARGIN, bound_text
 from .fsutil import atomic_write
 from .spine import SpineResult
+
+
+def _short(cell: str) -> str:
+    return cell.split("__")[-1]
 
 
 def spine_report(res: SpineResult, reports: Path) -> Path:
@@ -21,19 +29,30 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
     for kind, k in res.kinds.items():
         L.append(f"- {kind}: Cin(inv_1.A) = {k.cin_inv*1e3:.3f} fF; flop held-out loads "
                  f"4/16/64 x Cin = {', '.join(f'{m*k.cin_inv*1e3:.2f}' for m in (4, 16, 64))} fF")
-    L += ["", "## Held-out points against direct ngspice", "",
-          "Points the tables never saw (grid-cell centres; for dfxtp_1 Q the loads 4, 16, 64 x "
-          "Cin(inv_1)), run directly on the same netlist. Bound: max(5 %, 2 ps) for delay and "
-          "transition, max(5 %, 1 fJ) for internal energy.", "",
-          "| netlist | arc class | points | out of bound | worst err / tol | worst point |",
-          "|---|---|---|---|---|---|"]
+    L += ["", "## Every entry type against the independent harness", "",
+          "The harness (`astel/check/direct/`) writes its own decks as a SPICE user would "
+          "(written-out PWL sources, `.meas` in the deck, `.op` for DC), one point per deck, "
+          "and shares no template, stimulus or measurement code with the characterisation. "
+          "Timing and energy are checked at points the tables never saw (grid-cell centres; "
+          "for dfxtp_1 the loads 4, 16, 64 x Cin(inv_1)), pairing edges from the written "
+          "timing_sense; capacitance at its defining point; setup/hold by probes at the written "
+          f"value +- {MARGIN*1e3:g} ps; leakage by DC operating points.", "",
+          "| netlist | class | entry | points | out of bound | worst err / tol | bound | worst point |",
+          "|---|---|---|---|---|---|---|---|"]
     for kind, k in res.kinds.items():
-        for cls, s in k.heldout_summary.items():
+        for (cls, entry), s in k.direct_summary.items():
             w = s["worst"]
-            L.append(f"| {kind} | {cls} | {s['n']} | {s['fails']} | {s['ratio']:.2f} | "
-                     f"{w.cell.split('__')[-1]} {w.arc} {w.table} @ {w.slew:.3g} ns, "
-                     f"{w.load*1e3:.3g} fF: {w.lib*1e3:.2f} vs {w.spice*1e3:.2f} (ps or fJ) |")
-    L += ["", "## Against the kit's shipped tables", "",
+            L.append(f"| {kind} | {cls} | {entry} | {s['n']} | {s['fails']} | {w.ratio:.2f} | "
+                     f"{bound_text(cls)} | {_short(w.cell)} {w.arc} at {w.point}: "
+                     f"{w.lib:.5g} vs {w.direct:.5g} |")
+    L += ["", "Units: ns, pJ, pF, nW. For setup/hold the harness value is its own boundary "
+          f"(the smallest probe, in {MARGIN*1e3/2:g} ps steps, from which every later one passes).", "",
+          "## Numerics", "",
+          f"Characterisation runs at reltol {stimulus.RELTOL:g}, a max step of 1/{stimulus.MAXSTEP[0]} of the input "
+          f"edge within {stimulus.MAXSTEP[1]*1e12:g}-{stimulus.MAXSTEP[2]*1e12:g} ps, sources and "
+          "loads altered in place without `reset`. The study that chose them, every kit grid point "
+          "against the harness, is in [numerics.md](numerics.md).", "",
+          "## Against the kit's shipped tables", "",
           "Point for point on the kit's own grid (ASTEL's grids contain it). Bounds: delay and "
           "transition 25 % plain, 10 % extracted; internal power 50 %; setup/hold and pin "
           "capacitance are reported (setup/hold values cross zero).", "",
@@ -50,17 +69,29 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
     L += ["Internal energy follows the kit's accounting (supply energy of the edge less "
           "leakage and half C V^2 of the load on each edge); the other common split (rise "
           "E - C V^2, fall E) moves each edge by C V^2 / 2 and sums the same over a cycle.", "",
-          "## Setup and hold", "",
+          "Pin capacitance is defined as the charge the pin's source delivers over its linear "
+          "ramp, over VDD, at the middle transition and load of the pin's delay table (other "
+          "inputs sensitising; a flop's D with the clock low and settled).", ""]
+    if res.kit_lib is not None:
+        L += ["## Leakage per state", "",
+              "DC operating points (gmin 1e-18 S; the flop's stored state set from a loading "
+              "transient), every supply counted. ASTEL, the harness and the kit's shipped table.", ""]
+        for kind, k in res.kinds.items():
+            L += [f"### {kind}", ""] + hleak.kit_table(k.ours, res.kit_lib, k.direct) + [""]
+    L += ["## Setup and hold", "",
           f"Bisection on the D-to-CLK offset, {STEPS} steps after a bracket check (the lower "
           f"bracket must fail). Pass: Q crosses 50 % of its new value by CLK(50 %) + "
           f"{1+DEGRADE:.2f} x the CLK->Q delay with D far from the edge (the kit's "
-          f"violation_delay_degrade_pct), and ends on the new value.", "",
+          f"violation_delay_degrade_pct, written on each group), and ends on the new value.", "",
           "## Planted fault", ""]
     bad = [r for r in res.fault_rows if not r.ok]
-    by = sorted({(r.arc, r.table) for r in bad})
-    L += [f"dfxtp_1 with its output PMOS channel length doubled, characterised and held out "
-          f"against the unmodified kit netlist: {len(bad)}/{len(res.fault_rows)} values out of "
-          f"tolerance, on {', '.join(f'{a} {t}' for a, t in by)}.", "",
+    by = sorted({(r.arc, r.entry) for r in bad})
+    worst = max(bad, key=lambda r: r.ratio) if bad else None
+    L += [f"dfxtp_1 with its output PMOS channel length doubled, characterised and checked by "
+          f"the harness on the unmodified kit netlist: {len(bad)}/{len(res.fault_rows)} values out "
+          f"of tolerance, on {', '.join(f'{a} {t}' for a, t in by)}"
+          + (f"; worst {worst.entry} at {worst.point}: {worst.lib:.5g} ns written against "
+             f"{worst.direct:.5g} ({worst.ratio:.1f}x tol)." if worst else "."), "",
           "## Benchmark", "",
           f"- ngspice processes started: {res.stats.processes}",
           f"- transients run: {res.stats.transients}",

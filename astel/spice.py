@@ -19,6 +19,7 @@ import numpy as np
 
 DECKS = Path(__file__).parent / "decks"
 SENTINEL = 1e30  # written by the deck where a meas failed; never a value
+TIMEOUT_S = 3600  # a hung ngspice, not a slow one (the largest deck takes ~2 min)
 
 
 class MeasurementError(RuntimeError):
@@ -60,9 +61,16 @@ def _vector(name: str, values) -> str:
 class Sweep:
     """One deck: a cell instance, its stimulus and a list of points.
 
-    `points` maps a name to one value per point; names in `alter` are netlist
-    .params changed with alterparam, the rest are read by the meas lines as
-    $&v_<name>. `temp`, `tstep` and `tstop` are always present.
+    `points` maps a name to one value per point (read in the deck as
+    $&v_<name>; `temp`, `tstep`, `tstop` and `tmax` are always present).
+    Per point the deck alters the sources and loads in place, without
+    `reset` (1.1x faster: 24.7 against 27.8 CPU s on the spine cells' kit
+    grids at the same settings), and sets `option temp` again,
+    which a reset-less loop would otherwise lose:
+    - `pwl`: source name -> (node, point names of its breakpoints t0 v0 t1 v1 ...);
+    - `caps`: capacitor name -> (node, point name of its value in F);
+    - `alter`: netlist .params changed with alterparam; a body that uses
+      them must `reset` itself (the leakage decks do).
     """
     title: str
     cell: str
@@ -71,12 +79,13 @@ class Sweep:
     models: Path
     vdd: float
     alter: dict[str, float]          # netlist .param defaults
-    sources: str
-    loads: str
+    sources: str                     # fixed sources (DC levels), as netlist lines
     meas: str
     points: dict[str, list[float]]
     labels: list[str]                # one per point, for error messages
-    options: str = "reltol=1e-4 trtol=1"
+    pwl: dict[str, tuple[str, list[str]]] = field(default_factory=dict)
+    caps: dict[str, tuple[str, str]] = field(default_factory=dict)
+    options: str = "reltol=1e-6"
     extra: dict = field(default_factory=dict)   # carried through for the caller
     body: str | None = None          # loop body other than one tran + meas (bisection)
     outputs: list[str] | None = None  # result names the body stores, if not the meas names
@@ -88,20 +97,38 @@ class Sweep:
     def __len__(self):
         return len(self.labels)
 
+    def _elements(self) -> str:
+        """Source and capacitor lines at the first point's values."""
+        first = lambda key: f"{self.points[key][0]:.9g}"
+        lines = [f"{name} {node} 0 pwl({' '.join(first(k) for k in keys)})"
+                 for name, (node, keys) in self.pwl.items()]
+        lines += [f"{name} {node} 0 {first(key)}" for name, (node, key) in self.caps.items()]
+        return "\n".join(lines)
+
+    def _alters(self) -> str:
+        """Per point: read the point's values, then alter sources and loads."""
+        lines = [f"  let v_{k} = p_{k}[k]" for k in self.points]
+        lines += [f"  alterparam {k} = $&v_{k}" for k in self.alter if k in self.points]
+        for name, (_, keys) in self.pwl.items():
+            vec = f"pw_{name.lower()}"
+            lines.append(f"  let {vec} = vector({len(keys)})")
+            lines += [f"  let {vec}[{i}] = v_{k}" for i, k in enumerate(keys)]
+            lines.append(f"  alter @{name.lower()}[pwl] = {vec}")
+        lines += [f"  alter {name.lower()} = $&v_{key}" for name, (_, key) in self.caps.items()]
+        return "\n".join(lines)
+
     def deck(self, outfile: str) -> str:
         names = self.names()
         vec = "\n".join(_vector(f"p_{k}", v) for k, v in self.points.items())
         res = "\n".join(f"let r_{n} = vector(npt + 1)*0 + {SENTINEL:g}" for n in names)
-        alters = "\n".join(f"  let v_{k} = p_{k}[k]" for k in self.points)
-        alters += "\n" + "\n".join(f"  alterparam {k} = $&v_{k}" for k in self.alter
-                                     if k in self.points)
         store = "\n".join(f"  let const.r_{n}[const.k] = {n}" for n in names)
         body = self.body or render(template("sweep_body.sp"), meas=self.meas, store=store)
         params = "\n".join(f".param {k}={v:.9g}" for k, v in self.alter.items())
+        sources = "\n".join(x for x in (self.sources, self._elements()) if x)
         return render(template("sweep.sp"), npt=len(self), title=self.title, models=self.models,
                       netlist=self.netlist, vdd=self.vdd, params=params, options=self.options,
-                      sources=self.sources, ports=" ".join(self.ports), cell=self.cell,
-                      loads=self.loads, vectors=vec, results=res, alters=alters,
+                      sources=sources, ports=" ".join(self.ports), cell=self.cell,
+                      vectors=vec, results=res, alters=self._alters(),
                       body=body, outfile=outfile,
                       result_names=" ".join(f"r_{n}" for n in names))
 
@@ -145,9 +172,13 @@ def run_sweep(sweep: Sweep) -> tuple[dict[str, np.ndarray], RunStats]:
     deck = rundir / "deck.sp"
     deck.write_text(sweep.deck("results.txt"))
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=rundir,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                          stderr=subprocess.PIPE, text=True)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=rundir,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                              stderr=subprocess.PIPE, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{sweep.title}: ngspice gave no result in {TIMEOUT_S} s "
+                               f"(a hung run, not a slow one); deck kept in {rundir}") from None
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     stats = RunStats(1, len(sweep) * sweep.trans_per_point, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime))
     out = rundir / "results.txt"

@@ -11,9 +11,10 @@ from pathlib import Path
 
 from . import spice
 from .characterize import characterize
-from .check import heldout as ho
 from .check import shipped as sh
 from .check import sta
+from .check.direct import harness, timing
+from .check.direct.rows import Row, bound_text, summary
 from .check.faults import output_pmos_long
 from .corner import Conditions, conditions
 from .flow import SPINE_CELLS, SPINE_CORNER, Built, build, grids_for, library_name, shipped_cells
@@ -36,14 +37,15 @@ class Figure:
 @dataclass
 class KindResult:
     built: Built
+    ours: libread.Library      # the written Liberty, read back
     sta_lines: list[str]
     cin_inv: float
-    heldout: list[ho.Row]
+    direct: list[Row]          # the independent harness, every entry type
     shipped: list[sh.Point]
 
     @property
-    def heldout_summary(self):
-        return ho.summary(self.heldout)
+    def direct_summary(self):
+        return summary(self.direct)
 
     @property
     def medians(self):
@@ -54,11 +56,12 @@ class KindResult:
 class SpineResult:
     outdir: Path
     kinds: dict[str, KindResult]
-    fault_rows: list[ho.Row]
+    fault_rows: list[Row]
     fault_liberty: Path
     stats: spice.RunStats
     wall_s: float
     load_cpu_s: float
+    kit_lib: libread.Library = None   # the kit's shipped cells, for comparison
     figures: list[Figure] = field(default_factory=list)
 
 
@@ -95,8 +98,8 @@ def run(outdir: Path, kit: Kit | None = None) -> SpineResult:
         b = build(kit, lib, SPINE_CORNER, SPINE_CELLS, kind, outdir)
         ours = libread.read(b.liberty)
         c = cin(ours, lib)
-        kinds[kind] = KindResult(b, sta.read_check([b.liberty]), c,
-                                 ho.heldout(ours, b.nets, cond, c), sh.compare(ours, kit_lib))
+        kinds[kind] = KindResult(b, ours, sta.read_check([b.liberty]), c,
+                                 harness.check(ours, b.nets, cond.models, c), sh.compare(ours, kit_lib))
     # planted fault: dfxtp_1 with its output PMOS twice as long, checked against
     # direct runs of the kit's own netlist
     ref = schematic(lib, "dfxtp_1")
@@ -105,9 +108,9 @@ def run(outdir: Path, kit: Kit | None = None) -> SpineResult:
     name = library_name(lib, SPINE_CORNER, "schematic") + "_fault_pmos_l2x"
     fpath = write_liberty(outdir / f"{name}.lib", name, cond.header, data,
                           "planted fault: dfxtp_1 output PMOS channel length doubled")
-    frows = ho.heldout(libread.read(fpath), [ref], cond, kinds["schematic"].cin_inv)
+    frows = timing.check(libread.read(fpath), [ref], cond.models, kinds["schematic"].cin_inv)
     res = SpineResult(outdir, kinds, frows, fpath, spice.STATS, time.time() - t0,
-                      load_cost(cond, ref.path))
+                      load_cost(cond, ref.path), kit_lib)
     res.figures = figures(res)
     return res
 
@@ -115,13 +118,12 @@ def run(outdir: Path, kit: Kit | None = None) -> SpineResult:
 def figures(res: SpineResult) -> list[Figure]:
     out = []
     for kind, k in res.kinds.items():
-        for cls, s in k.heldout_summary.items():
+        for (cls, entry), s in k.direct_summary.items():
             w = s["worst"]
-            out.append(Figure(f"spine.heldout.{kind}.{cls}", s["fails"] == 0,
-                              f"worst {abs(w.err)/w.tol:.2f}x tol ({w.cell.split('__')[-1]} {w.arc} "
-                              f"{w.table} at {w.slew:.4g} ns, {w.load*1e3:.3g} fF: "
-                              f"{w.lib:.5g} vs {w.spice:.5g}); {s['fails']}/{s['n']} out",
-                              "max(5 %, 2 ps) delay/transition; max(5 %, 1 fJ) energy"))
+            out.append(Figure(f"spine.direct.{kind}.{cls}.{entry}", s["fails"] == 0,
+                              f"worst {w.ratio:.2f}x tol ({w.cell.split('__')[-1]} {w.arc} at "
+                              f"{w.point}: {w.lib:.5g} vs {w.direct:.5g}); {s['fails']}/{s['n']} out",
+                              bound_text(cls)))
         for cls, m in k.medians.items():
             b = sh.bound(cls, kind)
             if b is None:
@@ -130,3 +132,4 @@ def figures(res: SpineResult) -> list[Figure]:
                               f"median |err| {m['median_rel']*100:.1f} % over {m['n']} points",
                               f"<= {b*100:.0f} %"))
     return out
+

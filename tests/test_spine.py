@@ -34,7 +34,8 @@ def test_liberty_carries_what_tools_need(spine_result, kind):
     text = spine_result.kinds[kind].built.liberty.read_text()
     for word in ("operating_conditions", "pg_pin", "related_pin", "timing_sense", "timing_type",
                  "internal_power", "leakage_power", "when", "function", "ff (", "setup_rising",
-                 "hold_rising", "rising_edge", "slew_derate_from_library"):
+                 "hold_rising", "rising_edge", "slew_derate_from_library",
+                 "violation_delay_degrade_pct"):
         assert word in text, word
     ff = lib.cell(HD.cell_name("dfxtp_1"))
     assert ff.ff["clocked_on"] == "CLK" and ff.ff["next_state"] == "D"
@@ -60,24 +61,42 @@ def test_yosys_maps_and_dcalc_agrees_with_opensta(spine_result, kind, tmp_path):
     assert not bad, f"{kind}: {len(bad)} arcs off, first {bad[0]}"
 
 
+ENTRY_TYPES = {
+    ("comb_delay", "cell_rise"), ("comb_delay", "cell_fall"),
+    ("comb_transition", "rise_transition"), ("comb_transition", "fall_transition"),
+    ("comb_energy", "rise_power"), ("comb_energy", "fall_power"),
+    ("clk_q_delay", "cell_rise"), ("clk_q_delay", "cell_fall"),
+    ("clk_q_transition", "rise_transition"), ("clk_q_transition", "fall_transition"),
+    ("clk_q_energy", "rise_power"), ("clk_q_energy", "fall_power"),
+    ("pin_capacitance", "capacitance"), ("pin_capacitance", "rise_capacitance"),
+    ("pin_capacitance", "fall_capacitance"), ("leakage", "leakage_power"),
+    ("leakage", "cell_leakage_power"), ("setup_rising", "rise_constraint"),
+    ("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint"),
+    ("hold_rising", "fall_constraint")}
+
+
 @pytest.mark.parametrize("kind", KINDS)
-def test_heldout_has_enough_points(spine_result, kind):
-    s = spine_result.kinds[kind].heldout_summary
-    assert set(s) == {"comb_delay", "comb_transition", "internal_energy", "clk_q_delay",
-                      "clk_q_transition"}
-    assert all(v["n"] >= 20 for v in s.values()), {k: v["n"] for k, v in s.items()}
+def test_harness_checks_every_entry_type(spine_result, kind):
+    s = spine_result.kinds[kind].direct_summary
+    assert set(s) == ENTRY_TYPES
+    n = {k: v["n"] for k, v in s.items()}
+    assert all(v >= 21 for k, v in n.items() if k[0].startswith(("comb_", "clk_q_"))), n
+    assert n[("pin_capacitance", "rise_capacitance")] == 6          # every input pin
+    assert n[("leakage", "leakage_power")] == 2 + 4 + 2 + 8         # every when
+    assert all(n[(k, t)] == 9 for k in ("setup_rising", "hold_rising")
+               for t in ("rise_constraint", "fall_constraint"))   # every table entry
 
 
-def test_flop_heldout_uses_the_method_loads(spine_result):
+def test_flop_points_use_the_method_loads(spine_result):
     k = spine_result.kinds["schematic"]
-    loads = {round(r.load / k.cin_inv, 6) for r in k.heldout if r.cls.startswith("clk_q")}
+    loads = {round(r.at[1] / k.cin_inv, 6) for r in k.direct if r.cls.startswith("clk_q")}
     assert loads == {4.0, 16.0, 64.0}
 
 
 def test_figures_agree_with_gap_list(spine_result):
     """Held-out worst error and shipped medians: a miss needs its GAPS.md row,
     a met figure must not keep one."""
-    assert len(spine_result.figures) == 2 * (5 + 4)
+    assert len(spine_result.figures) == 2 * (len(ENTRY_TYPES) + 4)
     problems = [gaps.verdict(f.id, f.met, f.measured) for f in spine_result.figures]
     assert [p for p in problems if p] == []
 
@@ -94,7 +113,7 @@ def test_planted_fault_caught_on_its_own_arc(spine_result):
     assert out, "doubled output PMOS length went unnoticed"
     assert all(r.arc == "CLK->Q" for r in out)
     # the Q rise is driven by the PMOS: caught there, by value
-    rise = [r for r in out if r.table == "cell_rise"]
+    rise = [r for r in out if r.entry == "cell_rise"]
     assert rise and min(abs(r.err) / r.tol for r in rise) > 1
     assert max(r.err for r in rise) > 0       # slower, not a garbage number
 

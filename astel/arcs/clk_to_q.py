@@ -16,10 +16,13 @@ from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import Sweep, render, template
 from .edges import edge_values, meas_block
-from .stimulus import T_START, tstep, window
+from .stimulus import T_START, options, tmax, tstep, window
 
-D_SLEW = 0.05   # ns, table transition of D, away from the clock edges
 HOLD_OFF = 0.5e-9
+# D moves this long after the clock's fall has ended, so the flop's internal
+# nodes have settled: at 0.1 ns the extracted dfxtp_1's D rise and fall
+# capacitance moved by 5 % in opposite directions (their mean did not).
+D_AFTER_CLK = 0.5e-9
 SETUP_MARGIN = 1.0e-9
 
 
@@ -45,35 +48,43 @@ def clk_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[Cl
     clk, d = lg.ff.clocked_on, lg.ff.next_state
     n = len(points)
     tr = np.array([cond.ramp(p.slew) * 1e-9 for p in points])
-    trd = cond.ramp(D_SLEW) * 1e-9
+    trd = tr      # D ramps like the clock, far from its edges (D's pin capacitance point)
     cl = np.array([p.load for p in points])
     tp = window(tr, cl, net.cell)
     c1 = np.full(n, T_START)
     c1f = c1 + tr + HOLD_OFF + 0.5e-9
-    d1 = c1f + tr + 0.1e-9
+    d1 = c1f + tr + D_AFTER_CLK
     c2 = d1 + trd + SETUP_MARGIN
     c2f = c2 + tp
-    d2 = c2f + tr + 0.1e-9
+    d2 = c2f + tr + D_AFTER_CLK
     c3 = d2 + trd + SETUP_MARGIN
     tstop = c3 + tp + 0.05e-9   # past the last window so its end is inside the run
-    pts = {"temp": np.full(n, cond.temp), "tr": tr, "cl": cl * 1e-12, "c1": c1, "c1f": c1f,
-           "c2": c2, "c2f": c2f, "c3": c3, "d1": d1, "d2": d2,
-           "tstep": tstep(tp), "tstop": tstop,
-           # windows: 1 Q rises, 2 Q falls, 3 clock falls, 4 D rises, 5 D falls
-           "w1a": c2, "w1b": c2f, "w1c": c2 + 0.9 * tp, "w2a": c3, "w2b": c3 + tp, "w2c": c3 + 0.9 * tp,
-           "w3a": c2f, "w3b": d2, "w4a": d1, "w4b": c2, "w5a": d2, "w5b": c3}
-    alter = {k: float(pts[k][0]) for k in ("tr", "cl", "c1", "c1f", "c2", "c2f", "c3", "d1", "d2")}
-    alter["trd"] = trd
+    pts = {"temp": np.full(n, cond.temp), "tr": tr, "cl": cl * 1e-12, "z": np.zeros(n),
+           "hi": np.full(n, cond.vdd), "c1": c1, "c1r": c1 + tr, "c1f": c1f, "c1fr": c1f + tr,
+           "c2": c2, "c2r": c2 + tr, "c2f": c2f, "c2fr": c2f + tr, "c3": c3, "c3r": c3 + tr,
+           "d1": d1, "d1r": d1 + trd, "d2": d2, "d2r": d2 + trd,
+           "tstep": tstep(tp), "tmax": tmax(tr), "tstop": tstop,
+           # windows: 1 Q rises, 2 Q falls, 3 clock falls, 4 D rises, 5 D falls;
+           # r = end of the input ramp
+           "w1a": c2, "w1b": c2f, "w1c": c2 + 0.9 * tp, "w1r": c2 + tr,
+           "w2a": c3, "w2b": c3 + tp, "w2c": c3 + 0.9 * tp,
+           "w3a": c2f, "w3b": d2, "w3r": c2f + tr, "w4a": d1, "w4b": c2, "w4r": d1 + trd,
+           "w5a": d2, "w5b": c3, "w5r": d2 + trd}
     pts = {k: [float(x) for x in v] for k, v in pts.items()}
-    sources = render(template("ff_clock.sp"), clk=clk, d=d)
-    for p, lv in inactive_levels(lg, cond.vdd).items():
-        sources += "\n" + render(template("dc_source.sp"), pin=p, level=lv)
+    # clock: initialising edge c1 (captures D low), falls c1f; edge c2 (Q rises),
+    # falls c2f; edge c3 (Q falls). D rises at d1 while the clock is low, falls at d2.
+    pwl = {f"V_{clk}": (clk, ["z", "z", "c1", "z", "c1r", "hi", "c1f", "hi", "c1fr", "z",
+                              "c2", "z", "c2r", "hi", "c2f", "hi", "c2fr", "z", "c3", "z", "c3r", "hi"]),
+           f"V_{d}": (d, ["z", "z", "d1", "z", "d1r", "hi", "d2", "hi", "d2r", "z"])}
+    sources = "\n".join(render(template("dc_source.sp"), pin=p, level=lv)
+                        for p, lv in inactive_levels(lg, cond.vdd).items())
     meas = meas_block(cond, out)
     for e, pin in ((1, clk), (3, clk), (4, d), (5, d)):
         meas += "\n" + render(template("pin_charge.sp"), e=e, pin=pin)
     labels = [f"{clk}->{out} slew={p.slew:.4g}ns load={p.load:.4g}pF" for p in points]
-    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, cond.vdd, alter,
-                 sources, f"CL {out} 0 {{cl}}", meas, pts, labels, extra={"points": points})
+    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, cond.vdd, {},
+                 sources, meas, pts, labels, pwl=pwl, caps={"CL": (out, "cl")},
+                 options=options(), extra={"points": points})
 
 
 def clk_results(sweep: Sweep, res: dict, cond: Conditions, lg: CellLogic) -> list[dict]:

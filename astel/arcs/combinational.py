@@ -13,9 +13,9 @@ import numpy as np
 from ..cells import CellLogic, Sensitization
 from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, port_nodes
-from ..spice import Sweep, render, template
+from ..spice import Sweep
 from .edges import edge_values, meas_block
-from .stimulus import T_START, tstep, window
+from .stimulus import T_START, options, tmax, tstep, window
 
 
 @dataclass(frozen=True)
@@ -27,34 +27,39 @@ class CombPoint:
 
 def comb_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[CombPoint],
                title: str) -> Sweep:
-    out = points[0].sens.output
-    if any(p.sens.output != out for p in points):
-        raise ValueError(f"{title}: one output per sweep")
+    out, pin = points[0].sens.output, points[0].sens.pin
+    if any((p.sens.output, p.sens.pin) != (out, pin) for p in points):
+        raise ValueError(f"{title}: one arc (input pin, output) per sweep")
     ramp = np.array([cond.ramp(p.slew) * 1e-9 for p in points])
     cl = np.array([p.load for p in points])
     tp = window(ramp, cl, net.cell)
-    pts = {"temp": [cond.temp] * len(points), "tr": ramp, "tp": tp, "cl": cl * 1e-12,
-           "tstep": tstep(tp), "tstop": T_START + 2 * tp + ramp,
-           "w1a": np.full(len(points), T_START), "w1b": T_START + tp, "w1c": T_START + 0.9 * tp,
-           "w2a": T_START + tp, "w2b": T_START + 2 * tp, "w2c": T_START + 1.9 * tp}
-    for pin in lg.inputs:
+    n = len(points)
+    pts = {"temp": [cond.temp] * n, "tr": ramp, "tp": tp, "cl": cl * 1e-12,
+           "tstep": tstep(tp), "tmax": tmax(ramp), "tstop": T_START + 2 * tp + ramp,
+           "z": np.zeros(n), "t1": np.full(n, T_START), "t2": T_START + ramp,
+           "t3": T_START + tp, "t4": T_START + tp + ramp,
+           # windows: 1 the input rises, 2 it falls; r = end of the input ramp
+           "w1a": np.full(n, T_START), "w1b": T_START + tp, "w1c": T_START + 0.9 * tp,
+           "w1r": T_START + ramp,
+           "w2a": T_START + tp, "w2b": T_START + 2 * tp, "w2c": T_START + 1.9 * tp,
+           "w2r": T_START + tp + ramp}
+    pwl = {}
+    for p_in in lg.inputs:
         v0, v1 = [], []
         for p in points:
-            side = dict(p.sens.side)
-            lo = cond.vdd * side.get(pin, 0)
+            lo = cond.vdd * dict(p.sens.side).get(p_in, 0)
             v0.append(lo)
-            v1.append(cond.vdd if pin == p.sens.pin else lo)
-        pts[f"v0_{pin}"], pts[f"v1_{pin}"] = v0, v1
-    alter = {k: float(np.asarray(v)[0]) for k, v in pts.items()
-             if k in ("tr", "tp", "cl") or k.startswith(("v0_", "v1_"))}
-    alter["td"] = T_START
+            v1.append(cond.vdd if p_in == pin else lo)
+        pts[f"v0_{p_in}"], pts[f"v1_{p_in}"] = v0, v1
+        # up at t1..t2, down at t3..t4 (a side input keeps v0 = v1)
+        pwl[f"V_{p_in}"] = (p_in, ["z", f"v0_{p_in}", "t1", f"v0_{p_in}", "t2", f"v1_{p_in}",
+                                   "t3", f"v1_{p_in}", "t4", f"v0_{p_in}"])
     pts = {k: [float(x) for x in v] for k, v in pts.items()}
-    sources = "\n".join(render(template("comb_source.sp"), pin=p) for p in lg.inputs)
     labels = [f"{p.sens.pin}->{out} when({p.sens.when() or '1'}) slew={p.slew:.4g}ns "
               f"load={p.load:.4g}pF" for p in points]
-    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, cond.vdd, alter, sources,
-                 f"CL {out} 0 {{cl}}", meas_block(cond, out, pins=lg.inputs), pts, labels,
-                 extra={"points": points})
+    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, cond.vdd, {}, "",
+                 meas_block(cond, out, pins=(pin,)), pts, labels, pwl=pwl,
+                 caps={"CL": (out, "cl")}, options=options(), extra={"points": points})
 
 
 def comb_results(sweep: Sweep, res: dict, cond: Conditions) -> list[dict]:

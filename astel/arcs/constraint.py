@@ -18,7 +18,7 @@ from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import MeasurementError, Sweep, render, template
 from .clk_to_q import inactive_levels
-from .stimulus import T_START, tstep, window
+from .stimulus import T_START, options, tmax, tstep, window
 
 STEPS = 13          # bisection steps: a ~3 ns bracket to < 0.5 ps
 DEGRADE = 0.10      # violation_delay_degrade_pct / 100
@@ -57,27 +57,32 @@ def constraint_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions,
     c2m = early + np.maximum(hi + trd, 1.5 * trd - lo) + 0.3e-9
     tq = window(tr, cl, net.cell)
     tend = c2m + np.maximum(hi, 0) + trd + tq
-    pts = {"temp": np.full(n, cond.temp), "tr": tr, "trd": trd, "cl": cl * 1e-12, "c1": c1,
-           "c1f": c1f, "early": early, "c2m": c2m, "tend": tend, "ks": setup.astype(float),
+    te1 = np.where(setup, c2m - hi - trd / 2, early)      # D's edges at off = hi
+    te2 = np.where(setup, tend + 1e-9, c2m + hi - trd / 2)
+    pts = {"temp": np.full(n, cond.temp), "tr": tr, "trd": trd, "cl": cl * 1e-12,
+           "z": np.zeros(n), "vdd": np.full(n, v), "c1": c1, "c1r": c1 + tr, "c1f": c1f,
+           "c1fr": c1f + tr, "c2a": c2m - tr / 2, "c2b": c2m + tr / 2,
+           "early": early, "c2m": c2m, "tend": tend, "ks": setup.astype(float),
            "d0": d0, "d1": d1, "d2": d2, "sgn": sgn, "hi": hi, "lo": lo,
-           "tstep": tstep(tq), "tstop": tend + 0.05e-9}
-    alter = {k: float(pts[k][0]) for k in ("tr", "trd", "cl", "c1", "c1f", "early", "c2m",
-                                           "tend", "ks", "d0", "d1", "d2")}
-    alter["off"] = float(hi[0])
+           "tstep": tstep(tq), "tmax": tmax(np.minimum(tr, trd)), "tstop": tend + 0.05e-9}
     pts = {k: [float(x) for x in val] for k, val in pts.items()}
     clk, d = lg.ff.clocked_on, lg.ff.next_state
-    sources = render(template("constraint_source.sp"), clk=clk, d=d)
-    for p, lv in inactive_levels(lg, v).items():
-        sources += "\n" + render(template("dc_source.sp"), pin=p, level=lv)
-    body = render(template("constraint_body.sp"), out=out, v50=f"{v*cond.th['delay']:.6g}",
-                  nbis=STEPS, push=f"{1 + DEGRADE:.6g}", vmargin=f"{0.4*v:.6g}")
+    # clock: init edge c1 (captures d0), falls c1f, measured edge centred on c2m
+    pwl = {f"V_{clk}": (clk, ["z", "z", "c1", "z", "c1r", "vdd", "c1f", "vdd", "c1fr", "z",
+                              "c2a", "z", "c2b", "vdd"])}
+    first = [0.0, d0[0], te1[0], d0[0], te1[0] + trd[0], d1[0], te2[0], d1[0], te2[0] + trd[0], d2[0]]
+    sources = [f"V_{d} {d} 0 pwl({' '.join(f'{x:.9g}' for x in first)})"]
+    sources += [render(template("dc_source.sp"), pin=p, level=lv)
+                for p, lv in inactive_levels(lg, v).items()]
+    body = render(template("constraint_body.sp"), out=out, d=d.lower(),
+                  v50=f"{v*cond.th['delay']:.6g}", nbis=STEPS, push=f"{1 + DEGRADE:.6g}",
+                  vmargin=f"{0.4*v:.6g}")
     labels = [f"{p.kind} D {'rise' if p.d_rise else 'fall'} clk_slew={p.clk_slew:.4g}ns "
               f"d_slew={p.d_slew:.4g}ns" for p in points]
-    # alterparam on te1/te2 is implicit: they are expressions of off
-    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, v, alter, sources,
-                 f"CL {out} 0 {{cl}}", "", pts, labels, body=body,
-                 outputs=["dref", "lofail", "off", "gap"], trans_per_point=STEPS + 2,
-                 extra={"points": points})
+    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, v, {},
+                 "\n".join(sources), "", pts, labels, pwl=pwl, caps={"CL": (out, "cl")},
+                 options=options(), body=body, outputs=["dref", "lofail", "off", "gap"],
+                 trans_per_point=STEPS + 2, extra={"points": points})
 
 
 def constraint_results(sweep: Sweep, res: dict) -> np.ndarray:

@@ -24,4 +24,29 @@ def window(ramp_s: np.ndarray, load_pf: np.ndarray, cell: str, intrinsic_s: floa
 
 
 def tstep(window_s: np.ndarray) -> np.ndarray:
+    """Output step of the transient (its points for meas come from the solver's own steps)."""
     return np.clip(window_s / 200, 2e-12, 50e-12)
+
+
+# Numerics, chosen by scripts/numerics.py (reports/numerics.md): every kit
+# grid point of the spine cells against the independent harness. At reltol
+# 1e-6 the solver's own step control resolves a fast output edge inside a slow
+# input ramp (1e-4 left clkbuf_8 rise_transition 1.1x the tolerance off, 1e-5
+# nand2_1 rise_transition 1.3x; on flops 1e-5 left CLK->Q transition and
+# energy 0.3x off, 1e-6 0.06x at the same CPU); the max step keeps long quiet
+# stretches from jumping past an edge, and a floor of 5 ps rather than 1 ps
+# halves the CPU with no value changed. Setup/hold at these settings sit
+# within 1 ps of a run at a max step ten times smaller. Module values, so the
+# study can try others.
+RELTOL = 1e-6
+MAXSTEP = (20, 5e-12, 50e-12)           # a twentieth of the input edge, within 5 to 50 ps
+
+
+def tmax(ramp_s: np.ndarray) -> np.ndarray:
+    """Max time step (s) of a point whose input ramps over `ramp_s`."""
+    per, lo, hi = MAXSTEP
+    return np.clip(np.asarray(ramp_s, float) / per, lo, hi)
+
+
+def options() -> str:
+    return f"reltol={RELTOL:g}"

@@ -1,8 +1,9 @@
 * ASTEL sweep deck: {{title}}
 * Models are loaded once; the .control block loops over the points
-* (slew, load, temperature, input state) with alterparam/reset/tran/meas
-* and writes every measurement with wrdata. A measurement that fails leaves
-* the sentinel 1e30 in its row, which the reader turns into an error.
+* (slew, load, temperature, input state): per point it alters the sources
+* and loads in place, runs tran and meas, and at the end writes every
+* measurement with wrdata. A measurement that fails leaves the sentinel
+* 1e30 in its row, which the reader turns into an error.
 .include "{{models}}"
 .include "{{netlist}}"
 .param vdd={{vdd}}
@@ -12,7 +13,6 @@ VPWR vpwr 0 {vdd}
 VGND vgnd 0 0
 {{sources}}
 X0 {{ports}} {{cell}}
-{{loads}}
 .control
 set num_threads=1
 {{vectors}}

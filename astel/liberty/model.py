@@ -37,6 +37,7 @@ class ConstraintArc:
     clk_slews: np.ndarray        # index_1 related_pin_transition
     d_slews: np.ndarray          # index_2 constrained_pin_transition
     tables: dict[str, np.ndarray]   # rise_constraint, fall_constraint
+    degrade_pct: float | None = None   # violation_delay_degrade_pct: the criterion
 
 
 @dataclass

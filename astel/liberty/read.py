@@ -103,6 +103,7 @@ class Timing:
     timing_type: str            # "combinational" when absent, as Liberty defines
     when: str | None
     tables: dict = field(default_factory=dict)   # cell_rise, rise_transition, rise_constraint, ...
+    degrade_pct: float | None = None             # violation_delay_degrade_pct (constraints)
 
 
 @dataclass
@@ -260,7 +261,9 @@ def _pin(pg, templates, where) -> Pin:
             raise LibertyError(f"{where} timing: no related_pin")
         t = Timing(related_pin=str(rel), timing_sense=_plain(tg.get("timing_sense")),
                    timing_type=str(_plain(tg.get("timing_type", "combinational"))),
-                   when=_plain(tg.get("when")))
+                   when=_plain(tg.get("when")),
+                   degrade_pct=_float(tg.get("violation_delay_degrade_pct"), where,
+                                      "violation_delay_degrade_pct"))
         _tables(tg, templates, f"{where} timing from {rel}", t.tables)
         pin.timing.append(t)
     for ig in pg.get_groups("internal_power"):

@@ -123,7 +123,8 @@ def _pin(c: CellData, p, t: Templates) -> list[str]:
                       [a.slews, a.loads], a.tables,
                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
     for a in (a for a in c.constraints if a.pin == p.name):
-        out += _group("timing", {"related_pin": _q(a.related_pin), "timing_type": a.timing_type},
+        out += _group("timing", {"related_pin": _q(a.related_pin), "timing_type": a.timing_type,
+                                 "violation_delay_degrade_pct": a.degrade_pct and f"{a.degrade_pct:g}"},
                       t.get("constraint_template", CONSTRAINT_VARS, (len(a.clk_slews), len(a.d_slews))),
                       [a.clk_slews, a.d_slews], a.tables, ("rise_constraint", "fall_constraint"))
     for a in (a for a in c.power if a.pin == p.name):

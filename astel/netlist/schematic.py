@@ -46,6 +46,45 @@ def port_nodes(ports) -> list[str]:
     return [SUPPLY_NODE.get(p, p) for p in ports]
 
 
+# Terminal count per element letter; X lines carry all their nodes before the
+# subckt name (the last token before any name=value).
+_TERMINALS = {"M": 4, "C": 2, "R": 2, "L": 2, "D": 2, "Q": 3}
+
+
+def internal_nodes(net: CellNetlist) -> list[str]:
+    """Nodes of the cell's device, C and R lines that are not ports, in first-use
+    order (for a flop: the stored state a DC solution must be told about)."""
+    text = re.sub(r"\n\+", " ", net.text)        # join continuation lines
+    ports = {p.lower() for p in net.ports}
+    seen: dict[str, None] = {}
+    inside = False
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = True
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or head.startswith("."):
+            continue
+        kind = head[0].upper()
+        if kind == "X":
+            plain = [t for t in tok[1:] if "=" not in t]
+            nodes = plain[:-1]
+        elif kind in _TERMINALS:
+            nodes = tok[1:1 + _TERMINALS[kind]]
+        else:
+            continue
+        for n in nodes:
+            if n.lower() not in ports and n != "0":
+                seen.setdefault(n)
+    return list(seen)
+
+
 def save(cell: str, text: str, kind: str) -> CellNetlist:
     """Write a cell netlist into the cache under a content-addressed name."""
     key = hashlib.sha1(text.encode()).hexdigest()[:10]

@@ -1,0 +1,105 @@
+"""Input pin capacitance by its stated definition (decks/pin_cap.sp).
+
+rise_capacitance (fall_capacitance): the charge the pin's source delivers
+over its linear 0 -> VDD (VDD -> 0) ramp, over VDD, at the middle entry of
+both axes of the pin's delay table (its own timing group as related_pin; a
+flop's CLK and D take the rising_edge group's), the output loaded with that
+middle load; other inputs at the arc's sensitising state, a flop's D moved
+with its clock low, its CLK rising with D high after an edge that stored D
+low (Q rises after the measured edge). A flop's D moves a settle time
+after the clock's fall has ended (characterisation: 0.5 ns): sooner, the
+internal nodes still move and couple into the charge. `capacitance` is the
+mean of rise and fall.
+"""
+from __future__ import annotations
+
+from ...liberty.read import Cell, Library, Timing
+from ...netlist.schematic import CellNetlist
+from . import run as runner
+from .rows import Row, tol_for
+from .timing import RELTOL, T0, maxstep_ps, settle_ns
+from .view import View, inactive, nodes, pwl, side_state, view
+
+
+def middle(tm: Timing) -> tuple[float, float]:
+    t = tm.tables["cell_rise"]
+    return float(t.index_1[len(t.index_1) // 2]), float(t.index_2[len(t.index_2) // 2])
+
+
+def _deck(c: Cell, net: CellNetlist, models, v: View, pin: str, out: str, tm: Timing) -> runner.Deck:
+    slew, load = middle(tm)
+    ramp = v.ramp_ns(slew)
+    settle = settle_ns(ramp, tm, slew, load, f"{c.name} {pin}")
+    src, held = [], inactive(c)
+    ff = c.ff or {}
+    if tm.timing_type == "rising_edge":
+        clk, d = ff["clocked_on"], ff["next_state"]
+        # clock pulse that stores D low, then D rises, the clock pulses, D falls
+        c0, d1 = T0, T0 + ramp + 2 * settle    # D moves a settle time after the clock fell
+        c1 = d1 + ramp + settle
+        d2 = c1 + ramp + settle + ramp + settle
+        stop = d2 + ramp + settle
+        src.append(f"V{clk} {clk.lower()} 0 " + pwl(
+            [(0, 0), (c0, 0), (c0 + ramp, v.vdd), (c0 + settle, v.vdd), (c0 + settle + ramp, 0),
+             (c1, 0), (c1 + ramp, v.vdd), (c1 + ramp + settle, v.vdd), (c1 + 2 * ramp + settle, 0)]))
+        src.append(f"V{d} {d.lower()} 0 " + pwl(
+            [(0, 0), (d1, 0), (d1 + ramp, v.vdd), (d2, v.vdd), (d2 + ramp, 0)]))
+        t1, t3 = (c1, c1 + ramp + settle) if pin == clk else (d1, d2)
+        cond = (f"{clk} pulses at {c0:.4g} and {c1:.4g} ns, {d} rises at {d1:.4g} ns and falls at "
+                f"{d2:.4g} ns (clock low)")
+    else:
+        side, _ = side_state(c, out, pin, tm.when)
+        t1 = T0
+        t3 = t1 + ramp + settle
+        stop = t3 + ramp + settle
+        src.append(f"V{pin} {pin.lower()} 0 " + pwl(
+            [(0, 0), (t1, 0), (t1 + ramp, v.vdd), (t3, v.vdd), (t3 + ramp, 0)]))
+        src += [f"V{p} {p.lower()} 0 {x * v.vdd:.6g}" for p, x in side.items()]
+        cond = "other inputs " + (", ".join(f"{p}={x}" for p, x in side.items()) or "none")
+    src += [f"V{p} {p.lower()} 0 {x * v.vdd:.6g}" for p, x in held.items()]
+    title = f"{c.name} pin {pin} capacitance slew={slew:.4g}ns load={load:.4g}pF"
+    text = runner.deck_text("pin_cap.sp", title=title, cell=net.cell, pin=pin.lower(),
+                            models=models, netlist=net.path, temp=v.temp, vdd=v.vdd,
+                            reltol=RELTOL, nodes=nodes(net.ports), sources="\n".join(src),
+                            out=out.lower(), load=load, slew=slew, ramp=ramp,
+                            condition=cond, t1=t1, t2=t1 + ramp, t3=t3, t4=t3 + ramp,
+                            stop=stop, maxstep=maxstep_ps(ramp))
+    return runner.Deck(title, text, ("q_rise", "q_fall"), info=dict(pin=pin, cell=c))
+
+
+def _arc_for(c: Cell, pin: str) -> tuple[str, Timing]:
+    """The output and timing group whose middle point defines `pin`'s capacitance."""
+    ff = c.ff or {}
+    for oname, o in c.pins.items():
+        for tm in o.timing:
+            if pin in (ff.get("clocked_on"), ff.get("next_state")):
+                if tm.timing_type == "rising_edge":
+                    return oname, tm
+            elif tm.related_pin == pin and tm.timing_type == "combinational":
+                return oname, tm
+    raise runner.HarnessError(f"{c.name}: no timing group defines pin {pin}'s capacitance point")
+
+
+def check(lib: Library, nets: list[CellNetlist], models) -> list[Row]:
+    v = view(lib)
+    decks = []
+    for net in nets:
+        c = lib.cell(net.cell)
+        for pname, p in c.pins.items():
+            if p.direction == "input":
+                out, tm = _arc_for(c, pname)
+                decks.append(_deck(c, net, models, v, pname, out, tm))
+    rows = []
+    for d, res in zip(decks, runner.run(decks)):
+        c, pin = d.info["cell"], d.info["pin"]
+        p = c.pins[pin]
+        got = {"rise_capacitance": abs(res["q_rise"]) / v.vdd * 1e12,
+               "fall_capacitance": abs(res["q_fall"]) / v.vdd * 1e12}
+        got["capacitance"] = (got["rise_capacitance"] + got["fall_capacitance"]) / 2
+        for entry, val in got.items():
+            lib_val = getattr(p, entry)
+            if lib_val is None:
+                raise runner.HarnessError(f"{c.name} pin {pin}: no {entry} written")
+            rows.append(Row("pin_capacitance", entry, c.name, f"pin {pin}", d.title.split(" capacitance ")[1],
+                            lib_val, val, tol_for("capacitance", val)))
+    return rows

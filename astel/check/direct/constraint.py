@@ -1,0 +1,168 @@
+"""setup_rising and hold_rising, probed around the written value
+(decks/setup_hold.sp: one deck per table entry, one flop per offset).
+
+Criterion, read from the Liberty under test: its `violation_delay_degrade_pct`
+(the kit's 10 %): with D's edge at the offset, Q must cross 50 % toward the
+captured value by CLK(50 %) + (1 + degrade) x the CLK->Q delay with D settled
+long before, and end on that value. Offsets are D(50 %) to CLK(50 %): before
+the edge for setup, after it for hold; passing grows with the offset.
+
+The written value plus MARGIN must pass and minus MARGIN must fail. MARGIN
+is 10 ps: ASTEL bisects to under 0.5 ps, and the harness's own boundary sat
+on the written value or one probe (5 ps) later on every dfxtp_1 entry of
+both netlists at tt (reports/spine.md). A factor of 2 or setup written as
+hold moves a value by 30 ps or more; swapped rise and fall tables show on
+the entries where the two differ by over 10 ps (17 of 18 at hd tt: one
+setup entry has them 6.6 ps apart). Probes sit at
+MARGIN/2 steps over +-MARGIN, so the report also gives where the harness's
+own boundary lies (to MARGIN/2; beyond the probes it is MARGIN out).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from ...liberty.read import Cell, Library, Timing
+from ...netlist.schematic import CellNetlist
+from . import run as runner
+from .rows import MARGIN, Row
+from .timing import RELTOL, T0, settle_ns
+from .view import View, inactive, nodes, pwl, view
+
+STEPS = np.arange(-2, 3) / 2         # probe offsets, in MARGIN: -1, -1/2, 0, 1/2, 1
+# Max step: 5 ps gave the same verdict on every probe as 0.5 ps (six dfxtp_1
+# decks at tt, each 4-8x the CPU); 20 ps moved one boundary by a probe.
+MAXSTEP_PS = 5.0
+END_FRACTION = 0.9                   # Q ends past 90 % of its rail
+KINDS = ("setup_rising", "hold_rising")
+
+
+def _axes(tab) -> tuple[np.ndarray, np.ndarray]:
+    """(related CLK transitions, constrained D transitions) whatever the axis order."""
+    if tab.variables[:2] == ("related_pin_transition", "constrained_pin_transition"):
+        return tab.index_1, tab.index_2
+    if tab.variables[:2] == ("constrained_pin_transition", "related_pin_transition"):
+        return tab.index_2, tab.index_1
+    raise runner.HarnessError(f"constraint table axes {tab.variables} are not CLK and D transitions")
+
+
+def _deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, clkq: Timing, pin: str,
+          table: str, i: int, j: int, load: float) -> runner.Deck:
+    tab = tm.tables[table]
+    cs, ds = _axes(tab)
+    clk_slew, d_slew = float(cs[i]), float(ds[j])
+    value = float(tab.values[i, j] if tab.variables[0] == "related_pin_transition" else tab.values[j, i])
+    degrade = tm.degrade_pct
+    if degrade is None:
+        raise runner.HarnessError(f"{c.name} {pin} {tm.timing_type}: no violation_delay_degrade_pct "
+                                  f"to take the criterion from")
+    setup = tm.timing_type == "setup_rising"
+    rising = table == "rise_constraint"
+    # setup: D moves d0 -> d1 (its constrained edge) before the clock, d1 is captured;
+    # hold: D sits at d1 (captured), its constrained edge d1 -> d0 comes after the clock
+    d1 = (1 if rising else 0) if setup else (0 if rising else 1)
+    d0 = 1 - d1
+    r, rd = v.ramp_ns(clk_slew), v.ramp_ns(d_slew)
+    high = settle_ns(r, clkq, clk_slew, load, f"{c.name} CLK->Q")
+    offs = value + STEPS * MARGIN
+    gap = 1.5 + 2 * r + rd
+    c0 = T0
+    e1 = c0 + high + r + 0.2                  # D -> d1, long before c1
+    c1 = e1 + rd + gap
+    e2 = c1 + high + r + 0.2                  # D -> d0, long before c2
+    c2 = e2 + rd + gap
+    e3 = c2 + high + r + 0.2                  # clock low again; hold probes go to d1 here
+    pre = gap + max(0.0, offs.max()) + max(0.0, -offs.min()) + rd
+    c3 = e3 + pre
+    c3m = c3 + r / 2
+    tend = c3 + r + max(0.0, offs.max()) + rd + high
+    stop = tend + 0.05
+    clk_wave = [(0, 0)]
+    for a in (c0, c1, c2):
+        clk_wave += [(a, 0), (a + r, v.vdd), (a + high, v.vdd), (a + high + r, 0)]
+    clk_wave += [(c3, 0), (c3 + r, v.vdd)]
+    ff = c.ff or {}
+    clk, d = ff["clocked_on"], ff["next_state"]
+    lv = lambda x: x * v.vdd
+    insts, probes = [], []
+    qname = c.pins[[n for n, p in c.pins.items() if p.direction == "output"][0]].name
+    port_nodes = nodes(net.ports).split()
+    qedge = "RISE" if d1 else "FALL"
+    for k, off in enumerate(offs):
+        wave = [(0, lv(d0)), (e1, lv(d0)), (e1 + rd, lv(d1)), (e2, lv(d1)), (e2 + rd, lv(d0))]
+        if setup:
+            t = c3m - off - rd / 2            # d0 -> d1 with its 50 % at c3m - off
+            wave += [(t, lv(d0)), (t + rd, lv(d1))]
+        else:
+            t = c3m + off - rd / 2            # d1 -> d0 with its 50 % at c3m + off
+            wave += [(e3, lv(d0)), (e3 + rd, lv(d1)), (t, lv(d1)), (t + rd, lv(d0))]
+        here = [f"d_{k}" if n == d.lower() else f"q_{k}" if n == qname.lower() else n
+                for n in port_nodes]
+        insts += [f"V{d}_{k} d_{k} 0 " + pwl(wave), f"X{k} {' '.join(here)} {net.cell}",
+                  f"CL{k} q_{k} 0 {load:.6g}p"]
+        probes += [f".meas tran tq_{k} WHEN v(q_{k})={v.v50 * v.vdd:.6g} TD={c3:.6g}n {qedge}=1",
+                   f".meas tran ve_{k} FIND v(q_{k}) AT={tend:.6g}n"]
+    title = (f"{c.name} {pin} {tm.timing_type} {table} clk_slew={clk_slew:.4g}ns "
+             f"d_slew={d_slew:.4g}ns value={value:.4g}ns")
+    text = runner.deck_text(
+        "setup_hold.sp", title=title, cell=net.cell, kind=tm.timing_type, d=d, clk=clk,
+        clkn=clk.lower(), q=qname, edge="rise" if rising else "fall", nprobe=len(offs),
+        value=value, c0=c0, c1=c1, c2=c2, c3=c3, c3m=c3m, ramp=r, rd=rd, clk_slew=clk_slew,
+        d_slew=d_slew, d1v="VDD" if d1 else "0 V", push=1 + degrade / 100,
+        end_pct=f"{END_FRACTION * 100:g}", tend=tend, models=models, netlist=net.path,
+        temp=v.temp, reltol=RELTOL, vdd=v.vdd, clk_pwl=pwl(clk_wave),
+        held="\n".join(f"V{p} {p.lower()} 0 {x * v.vdd:.6g}" for p, x in inactive(c).items()),
+        instances="\n".join(insts), stop=stop, maxstep=MAXSTEP_PS,
+        v50=v.v50 * v.vdd, qedge=qedge, probes="\n".join(probes))
+    return runner.Deck(title, text, ("dref",),
+                       optional=tuple(f"{x}_{k}" for k in range(len(offs)) for x in ("tq", "ve")),
+                       info=dict(cell=c, pin=pin, tm=tm, table=table, value=value, offs=offs,
+                                 d1=d1, c3m=c3m, push=1 + degrade / 100,
+                                 point=f"CLK {clk_slew:.4g} ns, D {d_slew:.4g} ns"))
+
+
+def passes(deck: runner.Deck, res: dict, v: View) -> np.ndarray:
+    i = deck.info
+    limit = i["c3m"] * 1e-9 + i["push"] * res["dref"]
+    out = []
+    for k in range(len(i["offs"])):
+        tq, ve = res.get(f"tq_{k}"), res.get(f"ve_{k}")
+        on_time = tq is not None and tq <= limit
+        end = ve is not None and (ve / v.vdd > END_FRACTION if i["d1"] else ve / v.vdd < 1 - END_FRACTION)
+        out.append(bool(on_time and end))
+    return np.array(out)
+
+
+def check(lib: Library, nets: list[CellNetlist], models, only=None) -> list[Row]:
+    """Rows for every setup/hold table entry; `only(kind, table, i, j)` picks some."""
+    v = view(lib)
+    decks = []
+    for net in nets:
+        c = lib.cell(net.cell)
+        if not c.ff:
+            continue
+        clkq = next(t for p in c.pins.values() for t in p.timing if t.timing_type == "rising_edge")
+        load = float(clkq.tables["cell_rise"].index_2[0])
+        for pin, p in c.pins.items():
+            for tm in p.timing:
+                if tm.timing_type not in KINDS:
+                    continue
+                for table in ("rise_constraint", "fall_constraint"):
+                    n1, n2 = tm.tables[table].values.shape
+                    decks += [_deck(c, net, models, v, tm, clkq, pin, table, i, j, load)
+                              for i in range(n1) for j in range(n2)
+                              if only is None or only(tm.timing_type, table, i, j)]
+    rows = []
+    for d, res in zip(decks, runner.run(decks)):
+        i = d.info
+        ok = passes(d, res, v)
+        # the harness's own boundary: the smallest probe from which every larger one passes
+        good = [k for k in range(len(ok)) if ok[k:].all()]
+        step = (i["offs"][1] - i["offs"][0])
+        est = float(i["offs"][good[0]]) if good else float(i["offs"][-1] + step)
+        if good and good[0] == 0 and ok.all():
+            est = float(i["offs"][0] - step)      # passes even at -MARGIN: at least a step early
+        minus, plus = int(np.argmin(np.abs(STEPS + 1))), int(np.argmin(np.abs(STEPS - 1)))
+        verdict = bool(ok[plus] and not ok[minus])
+        rows.append(Row(i["tm"].timing_type, i["table"], i["cell"].name, f"{i['pin']} vs CLK",
+                        i["point"], i["value"], est, MARGIN, verdict))
+    return rows

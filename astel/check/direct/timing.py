@@ -1,0 +1,228 @@
+"""Delay, transition and internal energy of combinational and rising_edge
+arcs, one point per deck (decks/comb_arc.sp, decks/clk_arc.sp).
+
+Edges are paired from the written Liberty: for a combinational group its
+timing_sense says which output edge an input edge makes (positive_unate:
+the same; negative_unate: the other; non_unate: the function under the side
+state); for rising_edge the clock's rise. A wrong sense or type therefore
+measures the wrong output edge and shows as a value far off.
+
+Internal energy, the kit's bookkeeping restated: the energy every supply
+(VPWR and VPB) delivers from the start of the input edge to the start of the
+next one, less half C V^2 of the external load, which tools add back as
+switching power. Leakage over that window is not taken off: at most ~1e-17 J
+(10 nW over 1 ns), a ten-thousandth of the 1 fJ bound.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ...calc.table import lookup
+from ...liberty.read import Cell, Library, Timing
+from ...netlist.schematic import CellNetlist
+from . import run as runner
+from .rows import Row, tol_for
+from .view import View, inactive, nodes, pwl, side_state, view
+
+RELTOL = 1e-6
+T0 = 0.1          # ns, first edge
+D_SLEW = 0.05     # ns, the flop's D edges, far from the clock
+SETUP_GAP = 1.0   # ns from D's ramp end to CLK's ramp start
+FLOP_LOADS = (4, 16, 64)   # x Cin(inv_1): the load-sensitive method
+COMB_POINTS = 36  # per combinational arc, grid-cell centres
+SEED = 130
+
+
+def maxstep_ps(ramp_ns: float) -> float:
+    """Tight: a fortieth of the input ramp, between 0.5 and 5 ps."""
+    return float(np.clip(ramp_ns * 1e3 / 40, 0.5, 5.0))
+
+
+def settle_ns(ramp: float, tm: Timing, slew: float, load: float, where: str) -> float:
+    """Time after an edge's start by which the output has surely settled:
+    four times the Liberty's own delay plus transition there, and the ramp."""
+    d = max(lookup(tm.tables[k], slew, load, where) for k in ("cell_rise", "cell_fall"))
+    t = max(lookup(tm.tables[k], slew, load, where) for k in ("rise_transition", "fall_transition"))
+    return ramp + 4 * (abs(d) + abs(t)) + 0.3
+
+
+# --- points ----------------------------------------------------------------------
+
+def off_grid(axis) -> np.ndarray:
+    a = np.asarray(axis, float)
+    return np.sqrt(a[:-1] * a[1:])
+
+
+def comb_points(tm: Timing, n: int = COMB_POINTS) -> list[tuple[float, float]]:
+    """n grid-cell centres (geometric midpoints on both axes), drawn with a fixed seed."""
+    t = tm.tables["cell_rise"]
+    cells = [(s, l) for s in off_grid(t.index_1) for l in off_grid(t.index_2)]
+    pick = np.random.default_rng(SEED).choice(len(cells), size=min(n, len(cells)), replace=False)
+    return [cells[i] for i in sorted(pick)]
+
+
+def flop_points(tm: Timing, cin_inv: float) -> list[tuple[float, float]]:
+    """Clock slews between the grid's and past its last midpoint, at 4, 16, 64 x Cin(inv_1)."""
+    a = np.asarray(tm.tables["cell_rise"].index_1, float)
+    slews = np.append(off_grid(a), a[-2] ** 0.25 * a[-1] ** 0.75)
+    return [(float(s), cin_inv * m) for s in slews for m in FLOP_LOADS]
+
+
+def grid_points(tm: Timing) -> list[tuple[float, float]]:
+    t = tm.tables["cell_rise"]
+    return [(float(s), float(l)) for s in t.index_1 for l in t.index_2]
+
+
+# --- decks -----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arc:
+    cell: Cell
+    net: CellNetlist
+    pin: str          # output
+    tm: Timing
+
+
+def _common(v: View, net: CellNetlist, models, title: str) -> dict:
+    return dict(title=title, models=models, netlist=net.path, temp=v.temp, vdd=v.vdd,
+                reltol=RELTOL, nodes=nodes(net.ports), cell=net.cell, v50=v.v50 * v.vdd,
+                lower_pct=f"{v.lower*100:g}", upper_pct=f"{v.upper*100:g}")
+
+
+def comb_deck(arc: Arc, v: View, models, slew: float, load: float) -> runner.Deck:
+    c, tm = arc.cell, arc.tm
+    side, follows = side_state(c, arc.pin, tm.related_pin, tm.when)
+    if tm.timing_sense in ("positive_unate", "negative_unate"):
+        follows = tm.timing_sense == "positive_unate"     # pair edges as written
+    ramp = v.ramp_ns(slew)
+    where = f"{c.name} {tm.related_pin}->{arc.pin}"
+    settle = settle_ns(ramp, tm, slew, load, where)
+    t1, t3 = T0, T0 + settle
+    t5 = t3 + settle
+    stop = t5 + 0.05
+    src = [f"V{tm.related_pin} {tm.related_pin.lower()} 0 "
+           + pwl([(0, 0), (t1, 0), (t1 + ramp, v.vdd), (t3, v.vdd), (t3 + ramp, 0)])]
+    src += [f"V{p} {p.lower()} 0 {lv * v.vdd:.6g}" for p, lv in side.items()]
+    up, dn = ("RISE", "FALL") if follows else ("FALL", "RISE")
+    lo, hi = v.lower * v.vdd, v.upper * v.vdd
+    fr = lambda e: (lo, hi) if e == "RISE" else (hi, lo)
+    title = (f"{where} {tm.timing_sense} when({tm.when or ','.join(f'{k}={x}' for k, x in side.items()) or '1'})"
+             f" slew={slew:.4g}ns load={load:.4g}pF")
+    text = runner.deck_text("comb_arc.sp", **_common(v, arc.net, models, title),
+                            related=tm.related_pin.lower(), pin=arc.pin, out=arc.pin.lower(),
+                            sense=tm.timing_sense, side=side or "none", t1=t1, t3=t3, t5=t5, stop=stop,
+                            ramp=ramp, slew=slew, sources="\n".join(src), load=load,
+                            maxstep=maxstep_ps(ramp), up=up, dn=dn,
+                            up_from=fr(up)[0], up_to=fr(up)[1], dn_from=fr(dn)[0], dn_to=fr(dn)[1])
+    return runner.Deck(title, text, ("d_up", "s_up", "q_up_vpwr", "q_up_vpb", "v_up",
+                                     "d_dn", "s_dn", "q_dn_vpwr", "q_dn_vpb", "v_dn"),
+                       info=dict(arc=arc, slew=slew, load=load, rise_on_up=(up == "RISE")))
+
+
+def clk_deck(arc: Arc, v: View, models, slew: float, load: float) -> runner.Deck:
+    c, tm = arc.cell, arc.tm
+    if tm.timing_type != "rising_edge":
+        raise runner.HarnessError(f"{c.name} {tm.related_pin}->{arc.pin}: the harness times "
+                                  f"rising_edge flops, not {tm.timing_type}")
+    clk, d = tm.related_pin, (c.ff or {}).get("next_state")
+    if not d:
+        raise runner.HarnessError(f"{c.name}: no ff next_state to drive")
+    ramp, rd = v.ramp_ns(slew), v.ramp_ns(D_SLEW)
+    where = f"{c.name} {clk}->{arc.pin}"
+    high = settle_ns(ramp, tm, slew, load, where)
+    c0 = T0
+    c0f = c0 + high
+    dr = c0f + ramp + 0.2
+    c1 = dr + rd + SETUP_GAP
+    c1f = c1 + high
+    df = c1f + ramp + 0.2
+    c2 = df + rd + SETUP_GAP
+    c2f = c2 + high
+    stop = c2f + ramp + 0.1
+    wave = [(0, 0)]
+    for a, b in ((c0, c0f), (c1, c1f), (c2, c2f)):
+        wave += [(a, 0), (a + ramp, v.vdd), (b, v.vdd), (b + ramp, 0)]
+    src = [f"V{clk} {clk.lower()} 0 " + pwl(wave),
+           f"V{d} {d.lower()} 0 " + pwl([(0, 0), (dr, 0), (dr + rd, v.vdd), (df, v.vdd), (df + rd, 0)])]
+    held = inactive(c)
+    src += [f"V{p} {p.lower()} 0 {lv * v.vdd:.6g}" for p, lv in held.items()]
+    title = f"{where} rising_edge slew={slew:.4g}ns load={load:.4g}pF"
+    text = runner.deck_text("clk_arc.sp", **_common(v, arc.net, models, title),
+                            clk=clk.lower(), d=d.lower(), out=arc.pin.lower(),
+                            timing_type=tm.timing_type,
+                            held=", ".join(f"{p}={x}" for p, x in held.items()) or "no other inputs",
+                            c0=c0, c1=c1, c2=c2, c1f=c1f, c2f=c2f, high=high, stop=stop,
+                            ramp=ramp, slew=slew, sources="\n".join(src), load=load,
+                            maxstep=maxstep_ps(ramp), vlo=v.lower * v.vdd, vhi=v.upper * v.vdd)
+    return runner.Deck(title, text, ("d_up", "s_up", "q_up_vpwr", "q_up_vpb", "v_up",
+                                     "d_dn", "s_dn", "q_dn_vpwr", "q_dn_vpb", "v_dn"),
+                       info=dict(arc=arc, slew=slew, load=load, rise_on_up=True))
+
+
+# --- rows ------------------------------------------------------------------------
+
+ENTRIES = (("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "transition"),
+           ("fall_transition", "transition"), ("rise_power", "energy"), ("fall_power", "energy"))
+
+
+def measured(deck: runner.Deck, res: dict, v: View) -> dict[str, float]:
+    """Liberty quantities (ns, pJ) of the output's rise and fall from one deck."""
+    load = deck.info["load"]
+    out = {}
+    for e in ("up", "dn"):
+        end = res[f"v_{e}"] / v.vdd
+        if 0.1 < end < 0.9:
+            raise runner.HarnessError(f"{deck.title}: output still moving at the end of the "
+                                      f"{e} edge ({res[f'v_{e}']:.3f} V)")
+        rises = deck.info["rise_on_up"] == (e == "up")
+        k = "rise" if rises else "fall"
+        e_supply = -v.vdd * (res[f"q_{e}_vpwr"] + res[f"q_{e}_vpb"]) * 1e12     # pJ
+        out[f"cell_{k}"] = res[f"d_{e}"] * 1e9
+        out[f"{k}_transition"] = abs(res[f"s_{e}"]) * 1e9 / v.derate
+        out[f"{k}_power"] = e_supply - 0.5 * load * v.vdd ** 2
+    return out
+
+
+def arcs_of(lib: Library, nets: list[CellNetlist]) -> list[Arc]:
+    out = []
+    for net in nets:
+        c = lib.cell(net.cell)
+        for pname, p in c.pins.items():
+            for tm in p.timing:
+                if tm.timing_type in ("combinational", "rising_edge"):
+                    out.append(Arc(c, net, pname, tm))
+    return out
+
+
+def check(lib: Library, nets: list[CellNetlist], models, cin_inv: float,
+          points: str = "heldout") -> list[Row]:
+    """Rows for every combinational and rising_edge arc of `nets`' cells in `lib`.
+    points: "heldout" (grid-cell centres; flops at 4/16/64 x Cin(inv_1)) or "grid"."""
+    v = view(lib)
+    decks = []
+    for arc in arcs_of(lib, nets):
+        seq = arc.tm.timing_type == "rising_edge"
+        pts = grid_points(arc.tm) if points == "grid" else \
+            flop_points(arc.tm, cin_inv) if seq else comb_points(arc.tm)
+        make = clk_deck if seq else comb_deck
+        decks += [make(arc, v, models, s, l) for s, l in pts]
+    rows = []
+    for deck, res in zip(decks, runner.run(decks)):
+        arc, s, l = deck.info["arc"], deck.info["slew"], deck.info["load"]
+        got = measured(deck, res, v)
+        seq = arc.tm.timing_type == "rising_edge"
+        power = next((w for w in arc.cell.pins[arc.pin].internal_power
+                      if w.related_pin == arc.tm.related_pin and w.when == arc.tm.when), None)
+        for entry, q in ENTRIES:
+            src = power if q == "energy" else arc.tm
+            if src is None or entry not in src.tables:
+                raise runner.HarnessError(f"{arc.cell.name} {arc.tm.related_pin}->{arc.pin}: "
+                                          f"no {entry} table to check")
+            val = lookup(src.tables[entry], s, l, f"{arc.cell.name} {entry}")
+            rows.append(Row(("clk_q_" if seq else "comb_") + q, entry, arc.cell.name,
+                            f"{arc.tm.related_pin}->{arc.pin}" + (f" when {arc.tm.when}" if arc.tm.when else ""),
+                            f"{s:.4g} ns, {l*1e3:.4g} fF", val, got[entry], tol_for(q, got[entry]),
+                            at=(s, l)))
+    return rows

@@ -43,26 +43,44 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
 - `astel/netlist/`: the kit's schematic subcircuit; Magic extraction of the
   kit layout (with ad/as/pd/ps and parasitic capacitance) checked by netgen.
 - `astel/decks/*.sp`: deck templates. Each deck loads the models once; its
-  `.control` block loops over the points (slew, load, temperature, input state)
-  with `alterparam`/`reset`/`tran`/`meas` and writes results with `wrdata`. A
+  `.control` block loops over the points (slew, load, temperature, input state),
+  altering sources and loads in place (`alter @v_a[pwl]`, `alter cl`, `option
+  temp`; no `reset`), with `tran`/`meas`, and writes results with `wrdata`.
+  Leakage decks `alterparam` their `.nodeset`s, `reset` and run `op`. A
   failed `meas` is an error naming cell, arc and point.
 - `astel/spice.py`: renders and runs decks, one thread per ngspice, one run
   folder per deck, a process pool of at most `nproc` (`ASTEL_JOBS` caps it).
 - `astel/arcs/`: combinational arcs, CLK->Q, setup/hold by bisection (fixed step
-  count), leakage per `when` state; `edges.py` holds the energy bookkeeping.
+  count), leakage per `when` state from a DC operating point (gmin 1e-18 S, a
+  flop's stored state set by `.nodeset` from a loading transient); `edges.py`
+  holds the energy bookkeeping; `stimulus.py` the numerics (reltol 1e-6, max
+  step a twentieth of the input edge within 5-50 ps, chosen by
+  `scripts/numerics.py`, see `reports/numerics.md`).
 - `astel/liberty/`: header values read from the kit's Liberty (units,
   thresholds, derate, operating conditions, grids), the writer, and the reader
   (liberty-parser).
 - `astel/calc/`: NLDM lookup as OpenSTA does it and a per-stage delay/slew
   calculator on a Yosys netlist.
-- `astel/check/`: OpenSTA and Yosys runs, held-out points, shipped-table
-  comparison, planted faults.
+- `astel/check/`: OpenSTA and Yosys runs, shipped-table comparison, planted
+  faults, and `direct/`, the independent harness: plain hand-style decks
+  (written-out PWL, `.meas` in the deck, `.op` for DC), one point per deck,
+  sharing no template, stimulus or measurement code with `astel/arcs/`. It
+  reads the written Liberty as a user would (thresholds, derate, functions,
+  senses, `when`, `violation_delay_degrade_pct`) and checks every entry type:
+  delay, transition and internal energy at points the tables never saw (flops
+  at 4, 16, 64 x Cin(inv_1)), pin capacitance at its defining point, setup and
+  hold by probes at the written value +-10 ps, leakage per `when` by `.op`.
 
 Table grids are the kit's own for each cell; combinational arcs split each
 slew interval in 4 and each load interval in 2 (measured need: the held-out
 error on the kit's 7x7 grid reached 4x the tolerance at slow slews and light
 loads). Internal energy follows the kit's accounting (supply energy of the
-edge, less leakage, less half C V^2 of the load).
+edge, less leakage, less half C V^2 of the load). Pin capacitance is the
+charge the pin's source delivers over its linear ramp, over VDD, at the middle
+transition and load of the pin's delay table (other inputs sensitising; a
+flop's D with its clock low). Studies behind the settings:
+`python3 scripts/numerics.py` (transient numerics) and
+`python3 scripts/leak_gmin.py` (gmin for leakage).
 
 ## Gap list
 

@@ -4,25 +4,63 @@ Cells inv_1, nand2_1, clkbuf_8, dfxtp_1; two netlists: the kit's schematic (plai
 
 ## Input capacitance of inv_1
 
-- schematic: Cin(inv_1.A) = 2.055 fF; flop held-out loads 4/16/64 x Cin = 8.22, 32.88, 131.52 fF
-- extracted: Cin(inv_1.A) = 2.421 fF; flop held-out loads 4/16/64 x Cin = 9.69, 38.74, 154.97 fF
+- schematic: Cin(inv_1.A) = 1.850 fF; flop held-out loads 4/16/64 x Cin = 7.40, 29.60, 118.41 fF
+- extracted: Cin(inv_1.A) = 2.179 fF; flop held-out loads 4/16/64 x Cin = 8.72, 34.86, 139.45 fF
 
-## Held-out points against direct ngspice
+## Every entry type against the independent harness
 
-Points the tables never saw (grid-cell centres; for dfxtp_1 Q the loads 4, 16, 64 x Cin(inv_1)), run directly on the same netlist. Bound: max(5 %, 2 ps) for delay and transition, max(5 %, 1 fJ) for internal energy.
+The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (written-out PWL sources, `.meas` in the deck, `.op` for DC), one point per deck, and shares no template, stimulus or measurement code with the characterisation. Timing and energy are checked at points the tables never saw (grid-cell centres; for dfxtp_1 the loads 4, 16, 64 x Cin(inv_1)), pairing edges from the written timing_sense; capacitance at its defining point; setup/hold by probes at the written value +- 10 ps; leakage by DC operating points.
 
-| netlist | arc class | points | out of bound | worst err / tol | worst point |
-|---|---|---|---|---|---|
-| schematic | comb_delay | 288 | 0 | 0.32 | inv_1 A->Y cell_fall @ 1.1 ns, 7.45 fF: 134.67 vs 136.88 (ps or fJ) |
-| schematic | comb_transition | 288 | 0 | 0.20 | clkbuf_8 A->X fall_transition @ 1.1 ns, 15.6 fF: 55.27 vs 55.83 (ps or fJ) |
-| schematic | internal_energy | 330 | 0 | 0.19 | clkbuf_8 A->X fall_power @ 0.0388 ns, 29.1 fF: -8.61 vs -8.43 (ps or fJ) |
-| schematic | clk_q_delay | 42 | 0 | 0.40 | dfxtp_1 CLK->Q cell_fall @ 0.988 ns, 8.22 fF: 280.06 vs 285.82 (ps or fJ) |
-| schematic | clk_q_transition | 42 | 0 | 0.06 | dfxtp_1 CLK->Q fall_transition @ 0.429 ns, 32.9 fF: 143.70 vs 143.26 (ps or fJ) |
-| extracted | comb_delay | 288 | 0 | 0.25 | inv_1 A->Y cell_fall @ 1.1 ns, 7.45 fF: 148.48 vs 150.37 (ps or fJ) |
-| extracted | comb_transition | 288 | 0 | 0.20 | clkbuf_8 A->X fall_transition @ 0.313 ns, 1.28 fF: 27.03 vs 27.42 (ps or fJ) |
-| extracted | internal_energy | 330 | 0 | 0.13 | dfxtp_1 CLK->Q fall_power @ 0.0152 ns, 38.7 fF: -21.04 vs -21.18 (ps or fJ) |
-| extracted | clk_q_delay | 42 | 0 | 0.29 | dfxtp_1 CLK->Q cell_fall @ 0.988 ns, 9.69 fF: 500.14 vs 507.56 (ps or fJ) |
-| extracted | clk_q_transition | 42 | 0 | 0.10 | dfxtp_1 CLK->Q fall_transition @ 0.429 ns, 38.7 fF: 173.56 vs 172.73 (ps or fJ) |
+| netlist | class | entry | points | out of bound | worst err / tol | bound | worst point |
+|---|---|---|---|---|---|---|---|
+| schematic | comb_delay | cell_rise | 144 | 0 | 0.15 | max(5 %, 2 ps) | inv_1 A->Y at 0.8901 ns, 32.5 fF: 0.65701 vs 0.66208 |
+| schematic | comb_delay | cell_fall | 144 | 0 | 0.33 | max(5 %, 2 ps) | inv_1 A->Y at 1.097 ns, 7.448 fF: 0.13469 vs 0.13697 |
+| schematic | comb_transition | rise_transition | 144 | 0 | 0.23 | max(5 %, 2 ps) | inv_1 A->Y at 0.7223 ns, 32.5 fF: 0.39962 vs 0.39509 |
+| schematic | comb_transition | fall_transition | 144 | 0 | 0.20 | max(5 %, 2 ps) | nand2_1 A->Y at 0.5862 ns, 49.68 fF: 0.40617 vs 0.40205 |
+| schematic | comb_energy | rise_power | 144 | 0 | 0.08 | max(5 %, 1 fJ) | nand2_1 B->Y at 0.8901 ns, 1.034 fF: 0.009904 vs 0.0099858 |
+| schematic | comb_energy | fall_power | 144 | 0 | 0.11 | max(5 %, 1 fJ) | clkbuf_8 A->X at 1.097 ns, 15.59 fF: 0.012075 vs 0.011963 |
+| schematic | clk_q_delay | cell_rise | 21 | 0 | 0.32 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 0.988 ns, 7.401 fF: 0.32781 vs 0.33319 |
+| schematic | clk_q_delay | cell_fall | 21 | 0 | 0.42 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 0.988 ns, 7.401 fF: 0.27676 vs 0.28264 |
+| schematic | clk_q_transition | rise_transition | 21 | 0 | 0.05 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 1.217 ns, 7.401 fF: 0.08494 vs 0.084721 |
+| schematic | clk_q_transition | fall_transition | 21 | 0 | 0.04 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 0.4286 ns, 29.6 fF: 0.12964 vs 0.12936 |
+| schematic | clk_q_energy | rise_power | 21 | 0 | 0.04 | max(5 %, 1 fJ) | dfxtp_1 CLK->Q at 0.035 ns, 7.401 fF: 0.030712 vs 0.030779 |
+| schematic | clk_q_energy | fall_power | 21 | 0 | 0.06 | max(5 %, 1 fJ) | dfxtp_1 CLK->Q at 0.01518 ns, 7.401 fF: 0.0089044 vs 0.0089636 |
+| schematic | pin_capacitance | rise_capacitance | 6 | 0 | 0.01 | 5 % | nand2_1 pin B at slew=0.1225ns load=0.009128pF: 0.0019147 vs 0.0019136 |
+| schematic | pin_capacitance | fall_capacitance | 6 | 0 | 0.04 | 5 % | clkbuf_8 pin A at slew=0.1225ns load=0.02132pF: 0.0029628 vs 0.0029568 |
+| schematic | pin_capacitance | capacitance | 6 | 0 | 0.02 | 5 % | clkbuf_8 pin A at slew=0.1225ns load=0.02132pF: 0.003109 vs 0.0031057 |
+| schematic | setup_rising | rise_constraint | 9 | 0 | 0.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.01 ns, D 0.01 ns: 0.035864 vs 0.035864 |
+| schematic | setup_rising | fall_constraint | 9 | 0 | 0.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.5 ns, D 0.5 ns: 0.21644 vs 0.22144 |
+| schematic | hold_rising | rise_constraint | 9 | 0 | 0.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.01 ns, D 0.01 ns: -0.020366 vs -0.020366 |
+| schematic | hold_rising | fall_constraint | 9 | 0 | 0.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.01 ns, D 0.01 ns: -0.037966 vs -0.037966 |
+| schematic | leakage | leakage_power | 16 | 0 | 0.08 | 2 % | nand2_1 when !A&!B at DC, gmin 1e-18 S: 5.8666e-05 vs 5.8577e-05 |
+| schematic | leakage | cell_leakage_power | 4 | 0 | 0.00 | 2 % | nand2_1 cell at mean of 4 when states: 0.0014845 vs 0.0014844 |
+| extracted | comb_delay | cell_rise | 144 | 0 | 0.14 | max(5 %, 2 ps) | inv_1 A->Y at 0.8901 ns, 32.5 fF: 0.66489 vs 0.66973 |
+| extracted | comb_delay | cell_fall | 144 | 0 | 0.27 | max(5 %, 2 ps) | inv_1 A->Y at 1.097 ns, 7.448 fF: 0.14848 vs 0.15052 |
+| extracted | comb_transition | rise_transition | 144 | 0 | 0.22 | max(5 %, 2 ps) | nand2_1 A->Y at 0.7223 ns, 30.62 fF: 0.39331 vs 0.38907 |
+| extracted | comb_transition | fall_transition | 144 | 0 | 0.19 | max(5 %, 2 ps) | nand2_1 A->Y at 0.5862 ns, 49.68 fF: 0.41142 vs 0.40751 |
+| extracted | comb_energy | rise_power | 144 | 0 | 0.11 | max(5 %, 1 fJ) | nand2_1 B->Y at 0.8901 ns, 1.034 fF: 0.012313 vs 0.012426 |
+| extracted | comb_energy | fall_power | 144 | 0 | 0.09 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.07267 ns, 29.15 fF: 0.0051714 vs 0.0052604 |
+| extracted | clk_q_delay | cell_rise | 21 | 0 | 0.28 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 0.988 ns, 8.716 fF: 0.51463 vs 0.52184 |
+| extracted | clk_q_delay | cell_fall | 21 | 0 | 0.30 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 0.988 ns, 8.716 fF: 0.49623 vs 0.50368 |
+| extracted | clk_q_transition | rise_transition | 21 | 0 | 0.04 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 1.217 ns, 8.716 fF: 0.10813 vs 0.10792 |
+| extracted | clk_q_transition | fall_transition | 21 | 0 | 0.09 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 0.01518 ns, 34.86 fF: 0.15712 vs 0.15644 |
+| extracted | clk_q_energy | rise_power | 21 | 0 | 0.03 | max(5 %, 1 fJ) | dfxtp_1 CLK->Q at 0.01518 ns, 8.716 fF: 0.051936 vs 0.052014 |
+| extracted | clk_q_energy | fall_power | 21 | 0 | 0.05 | max(5 %, 1 fJ) | dfxtp_1 CLK->Q at 0.01518 ns, 34.86 fF: -0.014822 vs -0.014768 |
+| extracted | pin_capacitance | rise_capacitance | 6 | 0 | 0.03 | 5 % | dfxtp_1 pin D at slew=0.1225ns load=0.009002pF: 0.001771 vs 0.0017734 |
+| extracted | pin_capacitance | fall_capacitance | 6 | 0 | 0.05 | 5 % | nand2_1 pin A at slew=0.1225ns load=0.009128pF: 0.0021166 vs 0.0021217 |
+| extracted | pin_capacitance | capacitance | 6 | 0 | 0.03 | 5 % | nand2_1 pin A at slew=0.1225ns load=0.009128pF: 0.0021272 vs 0.0021299 |
+| extracted | setup_rising | rise_constraint | 9 | 0 | 0.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.01 ns, D 0.01 ns: 0.073314 vs 0.073314 |
+| extracted | setup_rising | fall_constraint | 9 | 0 | 0.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.01 ns, D 0.01 ns: 0.11396 vs 0.11896 |
+| extracted | hold_rising | rise_constraint | 9 | 0 | 0.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.01 ns, D 0.01 ns: -0.031283 vs -0.031283 |
+| extracted | hold_rising | fall_constraint | 9 | 0 | 0.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.01 ns, D 0.01 ns: -0.03351 vs -0.03351 |
+| extracted | leakage | leakage_power | 16 | 0 | 0.28 | 2 % | nand2_1 when !A&!B at DC, gmin 1e-18 S: 1.7661e-05 vs 1.7563e-05 |
+| extracted | leakage | cell_leakage_power | 4 | 0 | 0.00 | 2 % | nand2_1 cell at mean of 4 when states: 0.0014484 vs 0.0014483 |
+
+Units: ns, pJ, pF, nW. For setup/hold the harness value is its own boundary (the smallest probe, in 5 ps steps, from which every later one passes).
+
+## Numerics
+
+Characterisation runs at reltol 1e-06, a max step of 1/20 of the input edge within 5-50 ps, sources and loads altered in place without `reset`. The study that chose them, every kit grid point against the harness, is in [numerics.md](numerics.md).
 
 ## Against the kit's shipped tables
 
@@ -30,37 +68,93 @@ Point for point on the kit's own grid (ASTEL's grids contain it). Bounds: delay 
 
 | netlist | arc class | points | median abs rel err | median signed | median abs | bound |
 |---|---|---|---|---|---|---|
-| schematic | comb_delay | 392 | 12.5 % | -4.8 % | 0.02379 | 25 % |
-| schematic | clk_q_delay | 98 | 33.5 % | -33.5 % | 0.1197 | 25 % |
-| schematic | transition | 490 | 12.5 % | -6.4 % | 0.008511 | 25 % |
-| schematic | setup_hold | 36 | 29.0 % | -4.4 % | 0.0408 | - |
-| schematic | internal_power | 490 | 7.0 % | -1.6 % | 0.002571 | 50 % |
-| schematic | pin_capacitance | 12 | 15.4 % | -15.4 % | 0.0003605 | - |
+| schematic | comb_delay | 392 | 12.5 % | -4.8 % | 0.02378 | 25 % |
+| schematic | clk_q_delay | 98 | 33.6 % | -33.6 % | 0.1198 | 25 % |
+| schematic | transition | 490 | 12.6 % | -6.6 % | 0.008722 | 25 % |
+| schematic | setup_hold | 36 | 29.0 % | -4.4 % | 0.04094 | - |
+| schematic | internal_power | 490 | 7.0 % | -1.6 % | 0.00261 | 50 % |
+| schematic | pin_capacitance | 12 | 21.7 % | -21.7 % | 0.0005401 | - |
 
 Histograms (schematic): [spine_schematic_comb_delay](spine_schematic_comb_delay.png), [spine_schematic_clk_q_delay](spine_schematic_clk_q_delay.png), [spine_schematic_transition](spine_schematic_transition.png), [spine_schematic_setup_hold](spine_schematic_setup_hold.png), [spine_schematic_internal_power](spine_schematic_internal_power.png), [spine_schematic_pin_capacitance](spine_schematic_pin_capacitance.png)
 
-| extracted | comb_delay | 392 | 7.2 % | +4.7 % | 0.01469 | 10 % |
-| extracted | clk_q_delay | 98 | 3.3 % | +3.1 % | 0.01667 | 10 % |
-| extracted | transition | 490 | 8.6 % | +6.6 % | 0.008868 | 10 % |
-| extracted | setup_hold | 36 | 11.3 % | +6.7 % | 0.01804 | - |
-| extracted | internal_power | 490 | 10.2 % | +2.9 % | 0.003327 | 50 % |
-| extracted | pin_capacitance | 12 | 8.2 % | +8.2 % | 0.0001643 | - |
+| extracted | comb_delay | 392 | 7.2 % | +4.8 % | 0.01473 | 10 % |
+| extracted | clk_q_delay | 98 | 3.3 % | +3.1 % | 0.01632 | 10 % |
+| extracted | transition | 490 | 8.6 % | +6.5 % | 0.00904 | 10 % |
+| extracted | setup_hold | 36 | 11.3 % | +6.6 % | 0.01781 | - |
+| extracted | internal_power | 490 | 10.3 % | +2.9 % | 0.003326 | 50 % |
+| extracted | pin_capacitance | 12 | 5.3 % | -5.0 % | 0.0001135 | - |
 
 Histograms (extracted): [spine_extracted_comb_delay](spine_extracted_comb_delay.png), [spine_extracted_clk_q_delay](spine_extracted_clk_q_delay.png), [spine_extracted_transition](spine_extracted_transition.png), [spine_extracted_setup_hold](spine_extracted_setup_hold.png), [spine_extracted_internal_power](spine_extracted_internal_power.png), [spine_extracted_pin_capacitance](spine_extracted_pin_capacitance.png)
 
 Internal energy follows the kit's accounting (supply energy of the edge less leakage and half C V^2 of the load on each edge); the other common split (rise E - C V^2, fall E) moves each edge by C V^2 / 2 and sums the same over a cycle.
 
+Pin capacitance is defined as the charge the pin's source delivers over its linear ramp, over VDD, at the middle transition and load of the pin's delay table (other inputs sensitising; a flop's D with the clock low and settled).
+
+## Leakage per state
+
+DC operating points (gmin 1e-18 S; the flop's stored state set from a loading transient), every supply counted. ASTEL, the harness and the kit's shipped table.
+
+### schematic
+
+| cell | when | ASTEL (pW) | direct (pW) | kit (pW) | ASTEL / kit |
+|---|---|---:|---:|---:|---:|
+| clkbuf_8 | !A | 21.94 | 21.94 | 6.866 | 3.2 |
+| clkbuf_8 | A | 6.027 | 6.027 | 7.514 | 0.802 |
+| clkbuf_8 | cell_leakage_power | 13.98 | 13.98 | 7.19 | 1.94 |
+| dfxtp_1 | !CLK&!D&!Q | 16.73 | 16.73 | 8.052 | 2.08 |
+| dfxtp_1 | !CLK&!D&Q | 12.66 | 12.66 | 8.397 | 1.51 |
+| dfxtp_1 | !CLK&D&!Q | 18.36 | 18.36 | 9.23 | 1.99 |
+| dfxtp_1 | !CLK&D&Q | 14.14 | 14.14 | 8.149 | 1.73 |
+| dfxtp_1 | CLK&!D&!Q | 12.56 | 12.56 | 8.047 | 1.56 |
+| dfxtp_1 | CLK&!D&Q | 10.34 | 10.34 | 8.468 | 1.22 |
+| dfxtp_1 | CLK&D&!Q | 20.68 | 20.68 | 9.126 | 2.27 |
+| dfxtp_1 | CLK&D&Q | 18.31 | 18.31 | 8.041 | 2.28 |
+| dfxtp_1 | cell_leakage_power | 15.47 | 15.47 | 8.439 | 1.83 |
+| inv_1 | !A | 0.2218 | 0.2217 | 0.1958 | 1.13 |
+| inv_1 | A | 2.725 | 2.725 | 10.46 | 0.261 |
+| inv_1 | cell_leakage_power | 1.473 | 1.473 | 5.327 | 0.277 |
+| nand2_1 | !A&!B | 0.05867 | 0.05858 | 0.03006 | 1.95 |
+| nand2_1 | !A&B | 0.2217 | 0.2216 | 0.2796 | 0.793 |
+| nand2_1 | A&!B | 0.2083 | 0.2082 | 0.2199 | 0.947 |
+| nand2_1 | A&B | 5.449 | 5.449 | 7.942 | 0.686 |
+| nand2_1 | cell_leakage_power | 1.484 | 1.484 | 2.118 | 0.701 |
+
+### extracted
+
+| cell | when | ASTEL (pW) | direct (pW) | kit (pW) | ASTEL / kit |
+|---|---|---:|---:|---:|---:|
+| clkbuf_8 | !A | 21.76 | 21.76 | 6.866 | 3.17 |
+| clkbuf_8 | A | 5.851 | 5.851 | 7.514 | 0.779 |
+| clkbuf_8 | cell_leakage_power | 13.81 | 13.81 | 7.19 | 1.92 |
+| dfxtp_1 | !CLK&!D&!Q | 16.47 | 16.47 | 8.052 | 2.05 |
+| dfxtp_1 | !CLK&!D&Q | 12.4 | 12.4 | 8.397 | 1.48 |
+| dfxtp_1 | !CLK&D&!Q | 18.12 | 18.12 | 9.23 | 1.96 |
+| dfxtp_1 | !CLK&D&Q | 13.89 | 13.89 | 8.149 | 1.7 |
+| dfxtp_1 | CLK&!D&!Q | 12.32 | 12.32 | 8.047 | 1.53 |
+| dfxtp_1 | CLK&!D&Q | 10.08 | 10.08 | 8.468 | 1.19 |
+| dfxtp_1 | CLK&D&!Q | 20.44 | 20.44 | 9.126 | 2.24 |
+| dfxtp_1 | CLK&D&Q | 18.05 | 18.05 | 8.041 | 2.24 |
+| dfxtp_1 | cell_leakage_power | 15.22 | 15.22 | 8.439 | 1.8 |
+| inv_1 | !A | 0.205 | 0.2049 | 0.1958 | 1.05 |
+| inv_1 | A | 2.708 | 2.708 | 10.46 | 0.259 |
+| inv_1 | cell_leakage_power | 1.456 | 1.456 | 5.327 | 0.273 |
+| nand2_1 | !A&!B | 0.01766 | 0.01756 | 0.03006 | 0.588 |
+| nand2_1 | !A&B | 0.2049 | 0.2049 | 0.2796 | 0.733 |
+| nand2_1 | A&!B | 0.1572 | 0.1571 | 0.2199 | 0.715 |
+| nand2_1 | A&B | 5.414 | 5.414 | 7.942 | 0.682 |
+| nand2_1 | cell_leakage_power | 1.448 | 1.448 | 2.118 | 0.684 |
+
 ## Setup and hold
 
-Bisection on the D-to-CLK offset, 13 steps after a bracket check (the lower bracket must fail). Pass: Q crosses 50 % of its new value by CLK(50 %) + 1.10 x the CLK->Q delay with D far from the edge (the kit's violation_delay_degrade_pct), and ends on the new value.
+Bisection on the D-to-CLK offset, 13 steps after a bracket check (the lower bracket must fail). Pass: Q crosses 50 % of its new value by CLK(50 %) + 1.10 x the CLK->Q delay with D far from the edge (the kit's violation_delay_degrade_pct, written on each group), and ends on the new value.
 
 ## Planted fault
 
-dfxtp_1 with its output PMOS channel length doubled, characterised and held out against the unmodified kit netlist: 50/126 values out of tolerance, on CLK->Q cell_fall, CLK->Q cell_rise, CLK->Q rise_power, CLK->Q rise_transition.
+dfxtp_1 with its output PMOS channel length doubled, characterised and checked by the harness on the unmodified kit netlist: 51/126 values out of tolerance, on CLK->Q cell_fall, CLK->Q cell_rise, CLK->Q rise_power, CLK->Q rise_transition; worst cell_rise at 0.01518 ns, 118.4 fF: 1.9224 ns written against 1.0435 (16.8x tol).
 
 ## Benchmark
 
-- ngspice processes started: 136
-- transients run: 4210
-- ngspice CPU seconds: 1018; whole job wall clock: 229 s
-- model + netlist loading: 0.054 CPU s a process, 0.7 % of the ngspice CPU time
+- ngspice processes started: 613
+- transients run: 4358
+- ngspice CPU seconds: 1009; whole job wall clock: 189 s
+- model + netlist loading: 0.033 CPU s a process, 2.0 % of the ngspice CPU time
