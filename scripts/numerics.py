@@ -121,7 +121,8 @@ def main(argv=None) -> int:
     L = ["# Numerics study: hd tt, schematic netlists", "",
          f"Cells {', '.join(a.cells)}; every point of the kit's 7x7 grid of every arc. Made by "
          "`python3 scripts/numerics.py`. Error / tol is |ASTEL - harness| over the held-out bound "
-         "(max(5 %, 2 ps) for delay and transition, max(5 %, 1 fJ) for energy).", ""]
+         "(max(5 %, 2 ps) for delay and transition, max(5 %, 1 fJ) for energy). The setting "
+         "marked (chosen) is the one `astel/arcs/stimulus.py` uses, which states why.", ""]
 
     # 1. the harness against itself, tighter
     t0 = time.time()

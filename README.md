@@ -16,10 +16,11 @@ bash scripts/test.sh    # set up, then every test (CI runs this through .ci/run)
 sky130_fd_sc_hd at tt 25 C 1.80 V from two netlists (the kit's schematic, and
 a Magic extraction of the kit's layout that netgen matches to it), writes
 `samples/astel_sky130_fd_sc_hd__tt_025C_1v80{,_ext}.lib`, and writes
-`reports/spine.md` with its histograms. It takes about 4 minutes on 8 cores.
+`reports/spine.md` with its histograms. It takes about 3 minutes on 8 cores
+(189 s measured: 613 ngspice processes, 1009 ngspice CPU s).
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: about
-7.5 to 8.5 minutes on 2 cores (measured with `taskset -c 0,1`), inside the 60-minute
+10 minutes on 2 cores (616 s measured with `taskset -c 0,1`), inside the 60-minute
 budget.
 
 ## What is needed
