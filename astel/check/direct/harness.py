@@ -7,11 +7,10 @@ from . import capacitance, constraint, leakage, timing
 from .rows import Row
 
 
-def check(lib: Library, nets: list[CellNetlist], models, cin_inv: float,
-          points: str = "heldout") -> list[Row]:
+def check(lib: Library, nets: list[CellNetlist], models, cin_inv: float) -> list[Row]:
     """Delay, transition and internal energy (held-out points; flops at 4, 16,
     64 x Cin(inv_1)), pin capacitance, setup/hold probes and leakage."""
-    return (timing.check(lib, nets, models, cin_inv, points)
+    return (timing.check(lib, nets, models, cin_inv)
             + capacitance.check(lib, nets, models)
             + constraint.check(lib, nets, models)
             + leakage.check(lib, nets, models))

@@ -70,11 +70,6 @@ def flop_points(tm: Timing, cin_inv: float) -> list[tuple[float, float]]:
     return [(float(s), cin_inv * m) for s in slews for m in FLOP_LOADS]
 
 
-def grid_points(tm: Timing) -> list[tuple[float, float]]:
-    t = tm.tables["cell_rise"]
-    return [(float(s), float(l)) for s in t.index_1 for l in t.index_2]
-
-
 # --- decks -----------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -196,16 +191,14 @@ def arcs_of(lib: Library, nets: list[CellNetlist]) -> list[Arc]:
     return out
 
 
-def check(lib: Library, nets: list[CellNetlist], models, cin_inv: float,
-          points: str = "heldout") -> list[Row]:
-    """Rows for every combinational and rising_edge arc of `nets`' cells in `lib`.
-    points: "heldout" (grid-cell centres; flops at 4/16/64 x Cin(inv_1)) or "grid"."""
+def check(lib: Library, nets: list[CellNetlist], models, cin_inv: float) -> list[Row]:
+    """Rows for every combinational and rising_edge arc of `nets`' cells in `lib`, at
+    points the tables never saw (grid-cell centres; flops at 4/16/64 x Cin(inv_1))."""
     v = view(lib)
     decks = []
     for arc in arcs_of(lib, nets):
         seq = arc.tm.timing_type == "rising_edge"
-        pts = grid_points(arc.tm) if points == "grid" else \
-            flop_points(arc.tm, cin_inv) if seq else comb_points(arc.tm)
+        pts = flop_points(arc.tm, cin_inv) if seq else comb_points(arc.tm)
         make = clk_deck if seq else comb_deck
         decks += [make(arc, v, models, s, l) for s, l in pts]
     rows = []
