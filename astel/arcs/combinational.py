@@ -34,7 +34,7 @@ def comb_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[C
     cl = np.array([p.load for p in points])
     tp = window(ramp, cl, net.cell)
     n = len(points)
-    pts = {"temp": [cond.temp] * n, "tr": ramp, "tp": tp, "cl": cl * 1e-12,
+    pts = {"temp": [cond.temp] * n, "tr": ramp, "cl": cl * 1e-12,
            "tstep": tstep(tp), "tmax": tmax(ramp), "tstop": T_START + 2 * tp + ramp,
            "z": np.zeros(n), "t1": np.full(n, T_START), "t2": T_START + ramp,
            "t3": T_START + tp, "t4": T_START + tp + ramp,

@@ -59,7 +59,7 @@ def constraint_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions,
     tend = c2m + np.maximum(hi, 0) + trd + tq
     te1 = np.where(setup, c2m - hi - trd / 2, early)      # D's edges at off = hi
     te2 = np.where(setup, tend + 1e-9, c2m + hi - trd / 2)
-    pts = {"temp": np.full(n, cond.temp), "tr": tr, "trd": trd, "cl": cl * 1e-12,
+    pts = {"temp": np.full(n, cond.temp), "trd": trd, "cl": cl * 1e-12,
            "z": np.zeros(n), "vdd": np.full(n, v), "c1": c1, "c1r": c1 + tr, "c1f": c1f,
            "c1fr": c1f + tr, "c2a": c2m - tr / 2, "c2b": c2m + tr / 2,
            "early": early, "c2m": c2m, "tend": tend, "ks": setup.astype(float),
