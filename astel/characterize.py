@@ -10,10 +10,14 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from .arcs.bisect import DEGRADE
+from .arcs.clear import ClearPoint, clear_pin, clear_results, clear_sweep
 from .arcs.clk_to_q import ClkPoint, clk_results, clk_sweep
 from .arcs.combinational import CombPoint, comb_results, comb_sweep
-from .arcs.constraint import DEGRADE, ConstraintPoint, constraint_results, constraint_sweep
+from .arcs.constraint import CLEAR_KINDS, D_KINDS, ConstraintPoint, constraint_results, constraint_sweep
+from .arcs.hidden import hidden_results, hidden_sweep
 from .arcs.leakage import leakage_results, leakage_sweep
+from .arcs.pulse_width import PulsePoint, pulse_results, pulse_sweep
 from .cells import CellLogic, logic, sensitizations, timing_sense
 from .corner import Conditions
 from .kit import Library
@@ -24,7 +28,6 @@ from . import spice
 
 COMB_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_KEYS = ("rise_power", "fall_power")
-CONSTRAINT_KINDS = ("setup_rising", "hold_rising")
 
 
 @dataclass
@@ -80,11 +83,27 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
                     sens = sensitizations(lg, out, pin)[0]
                     pts = [CombPoint(sens, s, l) for s, l in grid_points(grids.slews, grids.loads)]
                     parts[f"comb:{pin}:{out}"] = comb_sweep(net, lg, cond, pts, f"{tag} {pin}->{out}")
+    if "arcs" in what and lg.sequential:
+        load0 = float(grids.loads[0])
+        if lg.ff.clear:
+            pts = [ClearPoint(s, l) for s, l in grid_points(grids.slews, grids.loads)]
+            parts["clear"] = clear_sweep(net, lg, cond, pts, f"{tag} {clear_pin(lg)}->Q clear")
+        parts["hidden"] = hidden_sweep(net, lg, cond, grids.slews, load0, f"{tag} hidden power")
     if "constraints" in what and lg.sequential:
         cs, ds = grids.constraint
-        pts = [ConstraintPoint(k, r, a, b, float(grids.loads[0]))
-               for k in CONSTRAINT_KINDS for r in (True, False) for a in cs for b in ds]
+        load0 = float(grids.loads[0])
+        pts = [ConstraintPoint(k, r, a, b, load0)
+               for k in D_KINDS for r in (True, False) for a in cs for b in ds]
         parts["constraint"] = constraint_sweep(net, lg, cond, pts, f"{tag} setup/hold")
+        if lg.ff.clear:
+            pts = [ConstraintPoint(k, True, a, b, load0) for k in CLEAR_KINDS for a in cs for b in ds]
+            parts["recovery"] = constraint_sweep(net, lg, cond, pts, f"{tag} recovery/removal")
+        pulses = [(lg.ff.clocked_on, True), (lg.ff.clocked_on, False)]
+        pulses += [(clear_pin(lg), False)] if lg.ff.clear else []
+        for pin, high in pulses:
+            pts = [PulsePoint(pin, high, s, load0) for s in grids.pulse]
+            parts[f"pulse:{pin}:{int(high)}"] = pulse_sweep(
+                net, lg, cond, pts, f"{tag} min_pulse_width {pin} {'high' if high else 'low'}")
     if "leakage" in what:
         parts["leakage"] = leakage_sweep(net, lg, cond, f"{tag} leakage")
     return Job(net.cell, net, lg, grids, parts)
@@ -115,7 +134,7 @@ def max_capacitance(cd: CellData, pin: str, max_tr: float) -> float:
     output transition of `pin` (rise or fall, any input slew up to max_tr) passes
     max_tr, each table linear between its loads; the grid's last load if none does."""
     rows = [(a.loads, row) for a in cd.timing if a.pin == pin
-            for t in ("rise_transition", "fall_transition")
+            for t in ("rise_transition", "fall_transition") if t in a.tables
             for s, row in zip(a.slews, a.tables[t]) if s <= max_tr * (1 + 1e-9)]
     worst = lambda load: max(float(np.interp(load, x, y)) for x, y in rows)
     lo, hi = float(rows[0][0][0]), float(rows[0][0][-1])
@@ -156,18 +175,44 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
             for p in (clk, lg.ff.next_state):
                 pins[p].rise_capacitance = float(mid[f"{p.lower()}_rise_capacitance"])
                 pins[p].fall_capacitance = float(mid[f"{p.lower()}_fall_capacitance"])
-        elif key == "constraint":
+        elif key == "clear":
+            rows = clear_results(sw, res, cond)
+            rb, q = clear_pin(lg), next(iter(lg.outputs))
+            tab = lambda k: np.array([r[k] for r in rows], float).reshape(len(g.slews), len(g.loads))
+            cd.timing.append(TimingArc(rb, q, "positive_unate", "clear", g.slews, g.loads,
+                                       {k: tab(k) for k in ("cell_fall", "fall_transition")}))
+            cd.power.append(PowerArc(rb, q, g.slews, g.loads, {"fall_power": tab("fall_power")}))
+            mid = rows[cap_point(g)]
+            pins[rb].rise_capacitance = float(mid["rise_capacitance"])
+            pins[rb].fall_capacitance = float(mid["fall_capacitance"])
+        elif key == "hidden":
+            for (pin, when), tabs in hidden_results(sw, res, cond).items():
+                cd.power.append(PowerArc(None, pin, g.slews, None, tabs, when))
+        elif key in ("constraint", "recovery"):
             vals = constraint_results(sw, res)
-            cs, ds = g.constraint
+            n = len(g.constraint[0]) * len(g.constraint[1])
+            kinds = D_KINDS if key == "constraint" else CLEAR_KINDS
+            edges = (True, False) if key == "constraint" else (True,)
+            pin = lg.ff.next_state if key == "constraint" else clear_pin(lg)
             k = 0
-            for kind in CONSTRAINT_KINDS:
+            for kind in kinds:
                 tabs = {}
-                for rise in (True, False):
+                for rise in edges:
                     tabs["rise_constraint" if rise else "fall_constraint"] = \
-                        vals[k:k + len(cs) * len(ds)].reshape(len(cs), len(ds))
-                    k += len(cs) * len(ds)
-                cd.constraints.append(ConstraintArc(lg.ff.next_state, lg.ff.clocked_on, kind,
-                                                    cs, ds, tabs, DEGRADE * 100))
+                        vals[k:k + n].reshape(len(g.constraint[0]), len(g.constraint[1]))
+                    k += n
+                cd.constraints.append(ConstraintArc(pin, lg.ff.clocked_on, kind, *g.constraint,
+                                                    tabs, DEGRADE * 100))
+        elif key.startswith("pulse:"):
+            _, pin, high = key.split(":")
+            table = "rise_constraint" if high == "1" else "fall_constraint"
+            arc = next((a for a in cd.constraints if a.pin == pin and a.timing_type == "min_pulse_width"),
+                       None)
+            if arc is None:
+                arc = ConstraintArc(pin, pin, "min_pulse_width", g.pulse, None, {}, DEGRADE * 100,
+                                    next(iter(lg.outputs)))
+                cd.constraints.append(arc)
+            arc.tables[table] = pulse_results(sw, res)
         elif key == "leakage":
             cd.leakage = leakage_results(sw, res, cond)
     for o in lg.outputs:

@@ -6,9 +6,11 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import numpy as np
+
 from .arcs import stimulus
 from .bounds import FLOP_LOAD_MULTIPLES, SHIPPED_DELAY, SHIPPED_POWER
-from .arcs.constraint import DEGRADE, STEPS
+from .arcs.bisect import DEGRADE, STEPS
 from .check import faults as fl
 from .check import shipped as sh
 from .check.direct import leakage as hleak
@@ -21,11 +23,129 @@ def _short(cell: str) -> str:
     return cell.split("__")[-1]
 
 
+FLOP_CLASSES = (("CLK->Q", ("clk_q_delay", "clk_q_transition", "clk_q_energy")),
+                ("RESET_B->Q", ("clear_delay", "clear_transition", "clear_energy")),
+                ("hidden power", ("hidden_energy",)), ("pin cap", ("pin_capacitance",)))
+CONSTRAINTS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
+
+def _worst(rows) -> str:
+    """Worst |err| / tol over rows, with the share out of bound."""
+    if not rows:
+        return "-"
+    w = max(rows, key=lambda r: (not r.ok, r.ratio))
+    out = sum(not r.ok for r in rows)
+    return f"{w.ratio:.2f} ({len(rows)}{f', {out} out' if out else ''})"
+
+
+def _probes(rows) -> str:
+    """Constraint probes: entries passing the gate, and the widest distance
+    between the written value and the harness's own boundary (ps)."""
+    if not rows:
+        return "-"
+    ok = sum(r.ok for r in rows)
+    far = max(abs(r.err) for r in rows) * 1e3
+    return f"{ok}/{len(rows)}, {far:.0f} ps"
+
+
+def flop_sections(res: SpineResult) -> list[str]:
+    """Per flop, corner and netlist: every timed arc and constraint against the
+    harness, constraints and hidden power beside the kit, and report_power."""
+    flops = sorted({r.cell for k in res.groups.values() for r in k.direct
+                    if r.cls in ("clk_q_delay", "setup_rising")})
+    L = ["## Flops", "",
+         "Per flop, corner and netlist, against the independent harness: worst |error| / "
+         "tolerance (points, out of bound) for CLK->Q and RESET_B->Q (delay, transition, energy "
+         f"at {', '.join(map(str, FLOP_LOAD_MULTIPLES))} x Cin(inv_1)), hidden power per `when` "
+         "and pin capacitance; for each constraint, the table entries whose written value "
+         f"+ {MARGIN*1e3:g} ps passes and - {MARGIN*1e3:g} ps fails, and the widest distance from "
+         "the written value to the harness's own boundary.", "",
+         "| corner | netlist | flop | " + " | ".join(n for n, _ in FLOP_CLASSES) + " | "
+         + " | ".join(CONSTRAINTS) + " |",
+         "|---|---|---|" + "---|" * (len(FLOP_CLASSES) + len(CONSTRAINTS))]
+    for (corner, kind), k in res.groups.items():
+        for f in flops:
+            mine = [r for r in k.direct if r.cell == f]
+            cols = [_worst([r for r in mine if r.cls in cls]) for _, cls in FLOP_CLASSES]
+            cols += [_probes([r for r in mine if r.cls == c]) for c in CONSTRAINTS]
+            L.append(f"| {corner} | {kind} | {_short(f)} | " + " | ".join(cols) + " |")
+    L += ["", f"Constraints by bisection ({STEPS} steps after a bracket check), one deck template "
+          "for every kind (`astel/arcs/bisect.py`). Criteria: the kit's "
+          f"violation_delay_degrade_pct ({DEGRADE*100:g} %, written on each group): Q reaches 50 % "
+          f"of its new value by the check edge's 50 % point + {1+DEGRADE:.2f} x the delay with the "
+          "event far from its limit, and ends there (setup, hold, recovery, min_pulse_width); for "
+          "removal, Q never crosses 50 % (the clock edge during the clear is not taken). "
+          "min_pulse_width has a floor, the pin's full 0-100 % ramp (a narrower pulse never reaches "
+          "the rail); the kit writes the same floor.", ""]
+    kit = [(c, kd, k) for (c, kd), k in res.groups.items() if k.shipped is not None]
+    if kit:
+        L += ["### Constraints beside the kit's tables", "",
+              "Median of ASTEL - kit over each table's entries (ps), per flop; the kit's tables "
+              "at the corners it ships.", "",
+              "| corner | netlist | flop | " + " | ".join(CONSTRAINTS) + " |",
+              "|---|---|---|" + "---|" * len(CONSTRAINTS)]
+        for corner, kind, k in kit:
+            for f in flops:
+                cols = []
+                for c in CONSTRAINTS:
+                    d = [(p.ours - p.kit) * 1e3 for p in k.shipped if p.cell == f and p.cls == c]
+                    cols.append(f"{float(np.median(d)):+.0f} ({len(d)})" if d else "-")
+                L.append(f"| {corner} | {kind} | {_short(f)} | " + " | ".join(cols) + " |")
+        L.append("")
+    L += ["### Hidden power per `when`", "",
+          "Input-pin internal_power (fJ) at the middle transition of the grid: ASTEL's table, "
+          "the harness's worst |error| / tolerance over its points for that group, and the kit's "
+          "one group per pin (no `when`) where it ships the corner. The `when` gives the state; "
+          "pins it does not name sit low.", "",
+          "| corner | netlist | flop | pin | when | rise | fall | harness worst | kit rise | kit fall |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, kind), k in res.groups.items():
+        kit_lib = res.kit_libs.get(corner)
+        for f in flops:
+            c = k.ours.cell(f)
+            for pname, p in c.pins.items():
+                for w in p.internal_power:
+                    if w.related_pin is not None:
+                        continue
+                    val = lambda t, tab: "-" if tab is None else \
+                        f"{float(np.interp(t, tab.index_1, tab.values)) * 1e3:.2f}"
+                    mid = lambda tabs: next(iter(tabs.values())).index_1
+                    x = float(mid(w.tables)[len(mid(w.tables)) // 2])
+                    rows = [r for r in k.direct if r.cell == f and r.cls == "hidden_energy"
+                            and r.arc.startswith(f"{pname} ") and (w.when or "") in r.arc]
+                    kp = kit_lib.cell(f).pins[pname].internal_power if kit_lib is not None else []
+                    kw = next((g for g in kp if g.related_pin is None), None)
+                    kt = kw.tables if kw else {}
+                    L.append(f"| {corner} | {kind} | {_short(f)} | {pname} | {w.when or '-'} | "
+                             f"{val(x, w.tables.get('rise_power'))} | {val(x, w.tables.get('fall_power'))} | "
+                             f"{_worst(rows)} | {val(x, kt.get('rise_power')) if kw else '-'} | "
+                             f"{val(x, kt.get('fall_power')) if kw else '-'} |")
+    L += ["", "The rising clock edge that switches Q is booked on Q (CLK->Q rise_power and "
+          "fall_power); the falling edge after it has D = Q and is booked under CLK's "
+          "fall_power of that state; the clear's fall with Q high is booked on Q (RESET_B->Q "
+          "fall_power). The kit books part of every clock edge under CLK (no `when`) and the rest "
+          "on Q, which is why ASTEL's CLK->Q energy runs above the kit's on the extracted netlist.", ""]
+    pw = [(c, kd, k) for (c, kd), k in res.groups.items() if k.power is not None]
+    if pw:
+        L += ["## OpenSTA report_power: ASTEL's library beside the kit's", "",
+              "The spine design (`tests/cases/spine.v`, with its async-reset flop) mapped by Yosys "
+              "onto ASTEL's library, the same netlist and SDC timed and powered by OpenSTA "
+              "(`astel/check/power.py`) with each library. Each flop's internal power is then "
+              "rebuilt group by group from the Liberty tables at the calculator's slews and loads "
+              "and OpenSTA's activities, and must sum to report_power's own figure (it does, to "
+              "1e-4), so the difference between the libraries is read group by group.", ""]
+        for corner, kind, k in pw:
+            bad = [x for rows in k.power.off.values() for x in rows]
+            L += [f"### {corner} {kind}", "", k.power.markdown(),
+                  f"Rebuild against report_power: {'every instance reconciled' if not bad else f'{len(bad)} not reconciled'}.", ""]
+    return L
+
+
 def spine_report(res: SpineResult, reports: Path) -> Path:
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
     L = ["# Spine report: sky130_fd_sc_hd at " + ", ".join(res.corners), "",
-         "Cells inv_1, nand2_1, clkbuf_8, dfxtp_1; two netlists: the kit's schematic (plain) "
+         "Cells " + ", ".join(sorted({_short(c) for k in res.groups.values() for c in k.ours.cells})) + "; two netlists: the kit's schematic (plain) "
          "and Magic's extraction of the kit layout (checked against the schematic by netgen). "
          "Made by `python -m astel spine`; every number is from ASTEL's own ngspice runs.", "",
          "## Corners", "",
@@ -52,7 +172,7 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
           "(written-out PWL sources, `.meas` in the deck, `.op` for DC), one point per deck, "
           "and shares no template, stimulus or measurement code with the characterisation. "
           "Timing and energy are checked at points the tables never saw (grid-cell centres; "
-          f"for dfxtp_1 the loads {', '.join(map(str, FLOP_LOAD_MULTIPLES))} x Cin(inv_1)), "
+          f"for the flops the loads {', '.join(map(str, FLOP_LOAD_MULTIPLES))} x Cin(inv_1)), "
           "pairing edges from the written "
           "timing_sense; capacitance at its defining point; setup/hold by probes at the written "
           f"value +- {MARGIN*1e3:g} ps; leakage by DC operating points.", "",
@@ -97,12 +217,15 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
     L += ["Internal energy follows the kit's accounting (supply energy of the edge less "
           "leakage and half C V^2 of the load on each edge); the other common split (rise "
           "E - C V^2, fall E) moves each edge by C V^2 / 2 and sums the same over a cycle. "
-          "One difference stands: on a flop the kit books the clock's own edge energy under "
-          "CLK's internal_power and the rest on Q, while ASTEL, which writes no CLK "
-          "internal_power yet, books the whole clock edge on Q (clk_q_energy above; GAPS.md).", "",
+          "One difference stands: on a flop the kit books part of every clock edge under CLK's "
+          "internal_power (no `when`) and the rest on Q, while ASTEL books a clock edge that "
+          "switches Q wholly on Q and only the edges that leave Q as it is under CLK, per "
+          "`when` (clk_q_energy above; hidden power below; GAPS.md).", "",
           "Pin capacitance is defined as the charge the pin's source delivers over its linear "
           "ramp, over VDD, at the middle transition and load of the pin's delay table (other "
-          "inputs sensitising; a flop's D with the clock low and settled).", ""]
+          "inputs sensitising; a flop's D with the clock low and settled; a clear at the middle "
+          "of its clear arc's table, falling with Q high and rising with Q low).", ""]
+    L += flop_sections(res)
     L += ["## Leakage per state", "",
           "DC operating points (gmin 1e-18 S; the flop's stored state set from a loading "
           "transient), every supply counted. ASTEL, the harness and the kit's shipped table "

@@ -17,6 +17,7 @@ from pathlib import Path
 from . import spice
 from . import characterize as ch
 from .bounds import CORNERS as SPEC_CORNERS
+from .check import power as pw
 from .check import shipped as sh
 from .check import sta
 from .check.direct import harness, timing
@@ -56,6 +57,7 @@ class LibraryResult:
     cin_inv: float
     direct: list[Row] = field(default_factory=list)       # the independent harness
     shipped: list[sh.Point] | None = None   # None: the kit ships no table at this corner
+    power: pw.Comparison | None = None      # report_power beside the kit's, where it ships the corner
 
     @property
     def direct_summary(self):
@@ -126,6 +128,7 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
         k = LibraryResult(g.built, g.cond, ours, sta.read_check([g.liberty]), ours.cin_inv())
         if g.cond.name in shipped:
             k.shipped = sh.compare(ours, shipped[g.cond.name])
+            k.power = pw.compare_spine(g.liberty, outdir / f"power_{g.cond.name}_{g.kind}")
         groups[(g.cond.name, g.kind)] = k
         harness.submit(pool, ours, k.built.nets, g.cond.models, k.cin_inv, then=k.direct.extend)
         if (g.cond.name, g.kind) == (SPINE_CORNER, "schematic"):

@@ -44,7 +44,9 @@ def test_sample_reads_maps_and_times(path, tmp_path):
     assert sta.read_check([path]) == []
     lib = libread.read(path)
     buf = next(n for n in lib.cells if n.endswith("__clkbuf_8"))
-    mapped = map_spine(path, buf, tmp_path)
+    # a library without an async-clear flop maps the design's reset-free variant
+    mapped = map_spine(path, buf, tmp_path,
+                       async_reset=any(c.ff and "clear" in c.ff for c in lib.cells.values()))
     assert {i.cell for i in verilog.read(mapped).instances} <= set(lib.cells)
     pairs, _, _ = compare(path, mapped, spine_sdc(path, tmp_path / "spine.sdc"))
     assert pairs and disagreements(pairs) == []

@@ -15,7 +15,9 @@ from astel.liberty import read as libread
 from astel.spine import KINDS
 
 HD = Kit().library("hd")
-CELLS = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1")]
+CELLS = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")]
+# what Yosys maps the spine design to: dfflibmap takes the smaller-area dfxtp_1 for $_DFF_P_
+MAPPED = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1")]
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -56,9 +58,10 @@ def test_yosys_maps_and_dcalc_agrees_with_opensta(spine_result, kind, tmp_path):
     lib = spine_result.at(kind).built.liberty
     mapped = map_spine(lib, HD.cell_name("clkbuf_8"), tmp_path)      # check -assert inside
     used = {i.cell for i in verilog.read(mapped).instances}
-    assert used == set(CELLS)
+    assert used == set(MAPPED)
     pairs, wd, ws = compare(lib, mapped, spine_sdc(lib, tmp_path / "spine.sdc"))
-    assert len(pairs) == 38
+    # 20 arcs x 2 edges (4 inv_1, 5 nand2_1 x 2 inputs, 5 CLK->Q, the buffer) + the clear's one
+    assert len(pairs) == 41
     bad = disagreements(pairs)
     assert not bad, f"{kind}: {len(bad)} arcs off, first {bad[0]}"
 

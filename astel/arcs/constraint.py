@@ -1,11 +1,18 @@
-"""setup_rising and hold_rising of D against CLK, by bisection.
+"""Constraints of a pin against CLK's rising edge, by bisection (arcs/bisect.py):
+setup_rising and hold_rising of D, recovery_rising and removal_rising of an
+asynchronous clear (RESET_B).
 
-Criterion (stated here and in the report): the offset passes when Q crosses
-50 % of its new value no later than CLK(50 %) + (1 + degrade) x the CLK->Q
-delay measured with D far from the edge, and Q ends on the new value; degrade
-is the kit's `violation_delay_degrade_pct` (10 %). The offset is D(50 %) to
-CLK(50 %), before the edge for setup, after it for hold. Bisection runs a fixed
-number of steps, and the lower bracket must fail, else the point is an error.
+Offsets are the constrained pin's 50 % point to CLK's 50 % point: before the
+edge for setup and recovery, after it for hold and removal; passing grows
+with the offset in each. Criteria (the kit's violation_delay_degrade_pct,
+10 %):
+- setup/hold: Q crosses 50 % toward the captured D by CLK(50 %) + 1.1 x the
+  CLK->Q delay with D far from the edge, and ends on it;
+- recovery: the clear released (RESET_B rising) before the edge with D high:
+  Q rises by CLK(50 %) + 1.1 x the CLK->Q delay with the release far before;
+- removal: the clear held through the edge and released after it with D high:
+  Q never crosses 50 % (the edge must not be taken).
+The lower bracket must fail, else the point is an error.
 """
 from __future__ import annotations
 
@@ -15,89 +22,89 @@ import numpy as np
 
 from ..cells import CellLogic
 from ..corner import Conditions
-from ..netlist.schematic import CellNetlist, port_nodes
-from ..spice import MeasurementError, Sweep, render, template
+from ..netlist.schematic import CellNetlist
+from ..spice import Sweep
+from . import bisect
+from .bisect import BisectPoint, DEGRADE, STEPS  # noqa: F401  (the report states them)
 from .clk_to_q import inactive_levels
-from .stimulus import T_START, options, tmax, tstep, window
+from .stimulus import T_START, tmax, tstep, window
 
-STEPS = 13          # bisection steps: a ~3 ns bracket to < 0.5 ps
-# Decks: as many as the pool has workers, several values each. One deck per
-# value cost 27 % more ngspice CPU (six dfxtp_1 tt values: 30.5 against 24.0 s;
-# a value after another starts its bisection's transients from a solved
-# circuit), and made the four-corner spine slower with the pool already full
-# (629 against 574 s wall, reports/pool.md).
-DEGRADE = 0.10      # violation_delay_degrade_pct / 100
+D_KINDS = ("setup_rising", "hold_rising")
+CLEAR_KINDS = ("recovery_rising", "removal_rising")
 
 
 @dataclass(frozen=True)
 class ConstraintPoint:
-    kind: str        # setup_rising / hold_rising
-    d_rise: bool     # constrained D edge rises (rise_constraint) or falls
+    kind: str        # setup_rising / hold_rising / recovery_rising / removal_rising
+    d_rise: bool     # constrained pin's edge rises (rise_constraint) or falls
     clk_slew: float  # ns
-    d_slew: float    # ns
+    d_slew: float    # ns, the constrained pin's transition
     load: float      # pF on Q
+
+
+def _point(net: CellNetlist, cond: Conditions, p: ConstraintPoint) -> BisectPoint:
+    v = cond.vdd
+    tr, trd = cond.ramp(p.clk_slew) * 1e-9, cond.ramp(p.d_slew) * 1e-9
+    before = p.kind in ("setup_rising", "recovery_rising")
+    if p.kind in CLEAR_KINDS:
+        if not p.d_rise:
+            raise ValueError(f"{p.kind}: only the clear's release (rise_constraint) is a constraint")
+        # the clear pin: low (asserted) from the start, released at the offset
+        d0, d1, d2 = 0.0, 0.0 if not before else v, v
+    else:
+        # setup: D d0 -> d1 = its constrained edge, captured value d1.
+        # hold: D goes to the captured value early, then its constrained edge after the clock.
+        cap = v if p.d_rise == before else 0.0
+        d0, d1, d2 = (v - cap, cap, cap) if before else (v - cap, cap, v - cap)
+    hi = 1.0e-9 + trd + tr / 2 if before else 1.0e-9 + trd / 2 + tr / 2
+    lo = -(0.5e-9 + tr / 2 + trd / 2) if before else -(0.8e-9 + trd / 2)
+    c1 = T_START
+    c1f = c1 + tr + 0.8e-9
+    early = c1f + tr + 0.1e-9
+    c2m = early + max(hi + trd, 1.5 * trd - lo) + 0.3e-9
+    tq = float(window(np.array([tr]), np.array([p.load]), net.cell)[0])
+    tend = c2m + max(hi, 0.0) + trd + tq
+    if before:      # the edge d0 -> d1 moves with the offset, 50 % at c2m - off
+        e1 = (c2m - trd / 2, -1.0)
+        e2 = (tend + 1e-9, 0.0)
+    else:           # early to d1; the edge d1 -> d2 moves, 50 % at c2m + off
+        e1 = (early, 0.0)
+        e2 = (c2m - trd / 2, 1.0)
+    moving = [(0.0, 0.0, d0), (e1[0], e1[1], d0), (e1[0] + trd, e1[1], d1),
+              (e2[0], e2[1], d1), (e2[0] + trd, e2[1], d2)]
+    clk = [(0.0, 0.0), *bisect.clock_pulse(c1, tr, c1f - c1, v), (c2m - tr / 2, 0.0), (c2m + tr / 2, v)]
+    removal = p.kind == "removal_rising"
+    # Q's value after the event: the captured D (setup/hold), D high (recovery),
+    # the clear's 0 held (removal)
+    final = d1 if p.kind in D_KINDS else (v if not removal else 0.0)
+    label = (f"{p.kind} {'rise' if p.d_rise else 'fall'} clk_slew={p.clk_slew:.4g}ns "
+             f"pin_slew={p.d_slew:.4g}ns")
+    return BisectPoint(label, moving, {"clk": clk}, lo, hi, hi,
+                       c2m - (tr / 2 if removal else 0.0), 0.0, 1.0 if final > 0 else -1.0, tend,
+                       p.load * 1e-12, float(tmax(np.array([min(tr, trd)]))[0]),
+                       float(tstep(np.array([tq]))[0]), stay=removal, extra={"point": p})
 
 
 def constraint_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions,
                      points: list[ConstraintPoint], title: str) -> Sweep:
+    """One deck's worth of points; all of D's kinds or all of the clear's."""
+    clear = {p.kind in CLEAR_KINDS for p in points}
+    if len(clear) != 1:
+        raise ValueError(f"{title}: D's constraints and the clear's go in separate decks")
     out = next(iter(lg.outputs))
-    n = len(points)
-    v = cond.vdd
-    tr = np.array([cond.ramp(p.clk_slew) * 1e-9 for p in points])
-    trd = np.array([cond.ramp(p.d_slew) * 1e-9 for p in points])
-    cl = np.array([p.load for p in points])
-    setup = np.array([p.kind == "setup_rising" for p in points])
-    rise = np.array([p.d_rise for p in points])
-    # setup: D d0 -> d1 = its constrained edge, captured value d1.
-    # hold: D goes to the captured value early, then its constrained edge after the clock.
-    d0 = np.where(setup, np.where(rise, 0, v), np.where(rise, v, 0))
-    d1 = np.where(setup, np.where(rise, v, 0), np.where(rise, 0, v))
-    d2 = np.where(setup, d1, d0)
-    sgn = np.where(d1 > 0, 1.0, -1.0)       # Q must end at d1
-    hi = np.where(setup, 1.0e-9 + trd + tr / 2, 1.0e-9 + trd / 2 + tr / 2)
-    lo = np.where(setup, -(0.5e-9 + tr / 2 + trd / 2), -(0.8e-9 + trd / 2))
-    c1 = np.full(n, T_START)
-    c1f = c1 + tr + 0.8e-9
-    early = c1f + tr + 0.1e-9
-    c2m = early + np.maximum(hi + trd, 1.5 * trd - lo) + 0.3e-9
-    tq = window(tr, cl, net.cell)
-    tend = c2m + np.maximum(hi, 0) + trd + tq
-    te1 = np.where(setup, c2m - hi - trd / 2, early)      # D's edges at off = hi
-    te2 = np.where(setup, tend + 1e-9, c2m + hi - trd / 2)
-    pts = {"temp": np.full(n, cond.temp), "trd": trd, "cl": cl * 1e-12,
-           "z": np.zeros(n), "vdd": np.full(n, v), "c1": c1, "c1r": c1 + tr, "c1f": c1f,
-           "c1fr": c1f + tr, "c2a": c2m - tr / 2, "c2b": c2m + tr / 2,
-           "early": early, "c2m": c2m, "tend": tend, "ks": setup.astype(float),
-           "d0": d0, "d1": d1, "d2": d2, "sgn": sgn, "hi": hi, "lo": lo,
-           "tstep": tstep(tq), "tmax": tmax(np.minimum(tr, trd)), "tstop": tend + 0.05e-9}
-    pts = {k: [float(x) for x in val] for k, val in pts.items()}
-    clk, d = lg.ff.clocked_on, lg.ff.next_state
-    # clock: init edge c1 (captures d0), falls c1f, measured edge centred on c2m
-    pwl = {f"V_{clk}": (clk, ["z", "z", "c1", "z", "c1r", "vdd", "c1f", "vdd", "c1fr", "z",
-                              "c2a", "z", "c2b", "vdd"])}
-    first = [0.0, d0[0], te1[0], d0[0], te1[0] + trd[0], d1[0], te2[0], d1[0], te2[0] + trd[0], d2[0]]
-    sources = [f"V_{d} {d} 0 pwl({' '.join(f'{x:.9g}' for x in first)})"]
-    sources += [render(template("dc_source.sp"), pin=p, level=lv)
-                for p, lv in inactive_levels(lg, v).items()]
-    body = render(template("constraint_body.sp"), out=out, d=d.lower(),
-                  v50=f"{v*cond.th['delay']:.6g}", nbis=STEPS, push=f"{1 + DEGRADE:.6g}",
-                  vmargin=f"{0.4*v:.6g}")
-    labels = [f"{p.kind} D {'rise' if p.d_rise else 'fall'} clk_slew={p.clk_slew:.4g}ns "
-              f"d_slew={p.d_slew:.4g}ns" for p in points]
-    return Sweep(title, net.cell, port_nodes(net.ports), net.path, cond.models, v, {},
-                 "\n".join(sources), "", pts, labels, pwl=pwl, caps={"CL": (out, "cl")},
-                 options=options(), body=body, outputs=["dref", "lofail", "off", "gap"],
-                 trans_per_point=STEPS + 2, extra={"points": points},
-                 min_points=1)        # spread over every worker (pieces)
+    held = inactive_levels(lg, cond.vdd)
+    if clear.pop():
+        mov = lg.ff.clear.lstrip("!")
+        dc = {lg.ff.next_state: cond.vdd, **{p: lv for p, lv in held.items() if p != mov}}
+    else:
+        mov, dc = lg.ff.next_state, held
+    bps = [_point(net, cond, p) for p in points]
+    # the deck's clock source is named after the cell's clock pin
+    for b in bps:
+        b.fixed = {lg.ff.clocked_on: b.fixed.pop("clk")}
+    return bisect.sweep(net, out, cond, mov, bps, dc, title)
 
 
 def constraint_results(sweep: Sweep, res: dict) -> np.ndarray:
     """Constraint value (ns) per point."""
-    bad = np.flatnonzero(res["lofail"] < 0.5)
-    if bad.size:
-        raise MeasurementError(f"{sweep.title}: lower bracket passes at point "
-                               f"{sweep.labels[bad[0]]}: widen the search, not the tolerance")
-    bad = np.flatnonzero(res["dref"] <= 0)
-    if bad.size:
-        raise MeasurementError(f"{sweep.title}: no reference CLK->Q at {sweep.labels[bad[0]]}")
-    return res["off"] * 1e9
+    return bisect.results(sweep, res)

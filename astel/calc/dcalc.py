@@ -9,7 +9,14 @@ Model (no wires, as in a Yosys netlist without parasitics):
   a propagated clock its input transition. A net's slew per edge is the worst
   (largest) over all arcs that drive it: that is the slew OpenSTA's dcalc looks
   up with on the downstream pins.
-- Flops: only the CLK->Q arc (rising_edge/falling_edge) is a delay; D is an end.
+- Flops: the CLK->Q arc (rising_edge/falling_edge) is a delay; D is an end.
+  An asynchronous clear (preset) arc is a delay to Q falling (rising) only,
+  whatever tables it holds; its input edge follows its timing_sense (dfrtp's
+  positive_unate clear: RESET_B fall -> Q fall). OpenSTA times it in
+  report_dcalc but, unless `sta_preset_clear_arcs_enabled` is set, leaves it
+  out of the slew on Q (report_edges: "Disabled by
+  sta_preset_clear_arcs_enabled"), so Q's slew then comes from CLK->Q alone;
+  an SDC line `set sta_preset_clear_arcs_enabled 1` turns it on for both.
 """
 from __future__ import annotations
 
@@ -26,6 +33,8 @@ _OTHER = {RISE: FALL, FALL: RISE}
 # Three-state arcs are left out: their delay is not a plain table lookup.
 DELAY_TYPES = {"combinational", "combinational_rise", "combinational_fall",
                "rising_edge", "falling_edge", "preset", "clear"}
+# Asynchronous arcs: OpenSTA makes only the arc into this output edge.
+ASYNC_OUTPUT_EDGE = {"clear": "fall", "preset": "rise"}
 
 
 class DcalcError(ValueError):
@@ -39,6 +48,7 @@ class Constraints:
     input_transition: dict = field(default_factory=dict)   # port -> {rise: ns, fall: ns}
     loads: dict = field(default_factory=dict)              # port -> pF
     clocks: dict = field(default_factory=dict)             # name -> {ports, propagated, transition, period}
+    preset_clear_arcs: bool = False     # OpenSTA's sta_preset_clear_arcs_enabled (off by default)
 
 
 def _sdc_ports(arg: str, where: str, ports) -> list[str]:
@@ -78,6 +88,13 @@ def _tcl_words(line: str) -> list[str]:
     return words
 
 
+# Tcl variables an SDC file may set: OpenSTA's name -> Constraints field. The
+# SDC-standard timing_enable_preset_clear_arcs is not traced by OpenSTA 3.1.0
+# (setting it changed no slew, measured), so it is refused rather than read.
+_SDC_VARIABLES = {"sta_preset_clear_arcs_enabled": "preset_clear_arcs"}
+_TCL_BOOL = {"1": True, "true": True, "yes": True, "on": True,
+             "0": False, "false": False, "no": False, "off": False}
+
 # SDC commands that do not change a delay calculation.
 _SDC_IGNORED = {"set_input_delay", "set_output_delay", "set_false_path", "set_multicycle_path",
                 "set_max_delay", "set_min_delay", "set_clock_uncertainty", "set_clock_latency",
@@ -88,8 +105,9 @@ def read_sdc(path, ports: dict | None = None) -> Constraints:
     """The subset of SDC that sets up delay calculation.
 
     Reads create_clock, set_propagated_clock, set_clock_transition,
-    set_input_transition and set_load; timing-only commands are ignored; any
-    other command is an error, since it might change the answer unseen.
+    set_input_transition, set_load and `set sta_preset_clear_arcs_enabled`;
+    timing-only commands are ignored; any other command (or variable) is an
+    error, since it might change the answer unseen.
     """
     path = Path(path)
     try:
@@ -105,6 +123,13 @@ def read_sdc(path, ports: dict | None = None) -> Constraints:
         where = f"{path}:{n}"
         w = _tcl_words(line)
         cmd, args = w[0], w[1:]
+        if cmd == "set":
+            field_name = _SDC_VARIABLES.get(args[0] if args else "")
+            if field_name is None or len(args) != 2 or args[1].lower() not in _TCL_BOOL:
+                raise DcalcError(f"{where}: `{line}` is not understood by astel dcalc "
+                                 f"(it reads only set {' / '.join(_SDC_VARIABLES)} 0|1)")
+            setattr(c, field_name, _TCL_BOOL[args[1].lower()])
+            continue
         opts, pos = {}, []
         i = 0
         while i < len(args):
@@ -187,8 +212,9 @@ class ArcResult:
 
 
 def _edge_pairs(t):
-    """(input edge, output edge) pairs an arc can produce."""
-    outs = {"combinational_rise": (RISE,), "combinational_fall": (FALL,)}.get(t.timing_type, EDGES)
+    """(input edge, output edge) pairs an arc can produce (OpenSTA's LibertyBuilder)."""
+    outs = {"combinational_rise": (RISE,), "combinational_fall": (FALL,),
+            "clear": (FALL,), "preset": (RISE,)}.get(t.timing_type, EDGES)
     if t.timing_type == "rising_edge":
         ins = (RISE,)
     elif t.timing_type == "falling_edge":
@@ -209,8 +235,22 @@ def _edge_pairs(t):
     return pairs
 
 
+@dataclass
+class Propagation:
+    """What compute() finds: every arc, and the slew and load of every net
+    per edge (ns, pF), as OpenSTA's graph holds them for its power report."""
+    results: list
+    slews: dict          # net -> {edge: ns}; the slew every pin on the net sees
+    loads: dict          # net -> {edge: pF}; total capacitance, driver pin included
+
+
 def compute(netlist, library, constraints: Constraints) -> list[ArcResult]:
     """Delay and output slew of every delay arc in `netlist` (astel.calc.verilog.Netlist)."""
+    return propagate(netlist, library, constraints).results
+
+
+def propagate(netlist, library, constraints: Constraints) -> Propagation:
+    """compute(), keeping the nets' slews and loads."""
     where = f"module {netlist.module}"
     # Net connectivity.
     drivers, sinks = {}, {}          # net -> [(inst, cell, pin)]
@@ -309,10 +349,17 @@ def compute(netlist, library, constraints: Constraints) -> list[ArcResult]:
                                   lookup(dt, s_in, c, w), lookup(st, s_in, c, w), s_in, c)
                     results.append(r)
                     prev = out_slew.setdefault(onet, {})
+                    if t.timing_type in ASYNC_OUTPUT_EDGE and not constraints.preset_clear_arcs:
+                        continue      # timed, but not part of Q's slew (module docstring)
                     prev[oe] = max(prev.get(oe, 0.0), r.slew)
             for net, s in out_slew.items():
                 slew[net] = {e: s.get(e, 0.0) for e in EDGES}
-    return results
+    nets = set(drivers) | set(sinks) | {netlist.net(p) for p in netlist.ports}
+    loads = {n: {e: load(n, e) for e in EDGES} for n in nets if n not in netlist.constants}
+    # A pin tied to a constant: OpenSTA's graph holds slew 0 there (report_dcalc
+    # prints input_net_transition = 0 on such an arc).
+    slew.update({n: {e: 0.0 for e in EDGES} for n in netlist.constants})
+    return Propagation(results, slew, loads)
 
 
 def compute_files(verilog, liberty, sdc) -> list[ArcResult]:

@@ -31,10 +31,29 @@ def spine_sdc(liberty: Path, out: Path, **override) -> Path:
     return atomic_write(Path(out), Template(SDC_TEMPLATE.read_text()).substitute(fields))
 
 
-def map_spine(liberty: Path, buffer_cell: str, workdir: Path) -> Path:
+NO_ASYNC_RESET = "SPINE_NO_ASYNC_RESET"     # spine.v's macro: q4 without its reset
+
+
+def map_spine(liberty: Path, buffer_cell: str, workdir: Path, *, async_reset: bool = True,
+              dont_use=()) -> Path:
+    """spine.v mapped onto `liberty` by Yosys; the netlist path.
+
+    async_reset=True maps q4 as written, a flop with an asynchronous clear
+    (dfrtp_1): a library without such a flop is a one-line YosysError naming
+    $_DFF_PN0_. async_reset=False maps the variant where q4 is a plain flop
+    (rst_n stays an unused port, so spine.sdc serves both), for libraries that
+    hold no dfrtp_1.
+    """
     # insbuf puts the buffer on the port feed-through, so clkbuf_8 is timed too.
-    return yosys.map_design(DESIGN, liberty, TOP, Path(workdir) / "spine_mapped.v",
-                            buffer=(buffer_cell, "A", "X"))
+    try:
+        return yosys.map_design(DESIGN, liberty, TOP, Path(workdir) / "spine_mapped.v",
+                                buffer=(buffer_cell, "A", "X"), dont_use=dont_use,
+                                defines=() if async_reset else (NO_ASYNC_RESET,))
+    except yosys.YosysError as e:
+        if async_reset and "$_DFF_PN0_" in str(e):
+            raise yosys.YosysError(f"{e}; map_spine(..., async_reset=False) maps spine.v "
+                                   f"without it") from None
+        raise
 
 
 def compare(liberty: Path, netlist_path: Path, sdc: Path):

@@ -11,9 +11,14 @@ from ..calc.table import interp1, interp2
 from ..liberty.read import Library
 
 # Arc classes as a timing engineer reads them, named as the harness names them:
-# combinational and CLK->Q apart, setup and hold apart; energy is internal_power.
+# combinational, CLK->Q and the clear apart, each constraint kind apart;
+# energy is internal_power (hidden: an input pin's own groups).
 CLASSES = ("comb_delay", "comb_transition", "comb_energy", "clk_q_delay", "clk_q_transition",
-           "clk_q_energy", "setup_rising", "hold_rising", "pin_capacitance")
+           "clk_q_energy", "clear_delay", "clear_transition", "clear_energy", "hidden_energy",
+           "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
+           "pin_capacitance")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                    "min_pulse_width")
 
 
 @dataclass
@@ -31,8 +36,10 @@ class Point:
 
 def bound(cls: str, kind: str) -> float | None:
     """Gated classes: delays and transitions at the delay bound of the netlist kind,
-    internal energy at the power bound. Setup/hold values cross zero, so their
-    relative error is reported, not gated; pin capacitance is reported."""
+    internal energy (hidden power too) at the power bound. Constraint values
+    cross zero (setup, hold, recovery, removal) or sit on a ramp floor
+    (min_pulse_width), so their error is reported, not gated; pin
+    capacitance is reported."""
     if cls.endswith(("_delay", "_transition")):
         return SHIPPED_DELAY[kind]
     if cls.endswith("_energy"):
@@ -46,10 +53,23 @@ def met(median_rel: float, cls: str, kind: str) -> bool:
 
 
 def _timing_class(timing_type: str, table: str) -> str:
-    if timing_type in ("setup_rising", "hold_rising"):
+    if timing_type in CONSTRAINT_TYPES:
         return timing_type
     q = "transition" if "transition" in table else "delay"
-    return ("clk_q_" if timing_type == "rising_edge" else "comb_") + q
+    return {"rising_edge": "clk_q_", "clear": "clear_"}.get(timing_type, "comb_") + q
+
+
+def power_class(cell, related_pin: str | None) -> str:
+    """An internal_power group's class: an input pin's own (hidden), the clock's
+    arc, the clear's arc, or a combinational arc."""
+    ff = cell.ff or {}
+    if related_pin is None:
+        return "hidden_energy"
+    if related_pin == ff.get("clocked_on"):
+        return "clk_q_energy"
+    if related_pin == (ff.get("clear") or "").lstrip("!"):
+        return "clear_energy"
+    return "comb_energy"
 
 
 def _compare_table(out, cls, cell, what, mine, kit):
@@ -89,11 +109,13 @@ def compare(ours: Library, kit: Library) -> list[Point]:
                 kw = next((x for x in kp.internal_power if x.related_pin == w.related_pin), None)
                 if kw is None:
                     continue
-                cls = "clk_q_energy" if w.related_pin == (c.ff or {}).get("clocked_on") else "comb_energy"
+                cls = power_class(c, w.related_pin)
+                what = (f"{w.related_pin}->{pname}" if w.related_pin else f"{pname}") + \
+                    (f" when {w.when}" if w.when else "")
                 for tname, tab in w.tables.items():
-                    if tname in kw.tables:
-                        _compare_table(pts, cls, name,
-                                       f"{w.related_pin}->{pname} {tname}", tab, kw.tables[tname])
+                    # a scalar 0 (the kit's rise_power of a clear arc) is no table to compare
+                    if tname in kw.tables and kw.tables[tname].values.ndim:
+                        _compare_table(pts, cls, name, f"{what} {tname}", tab, kw.tables[tname])
     return pts
 
 

@@ -94,7 +94,13 @@ def read_check(liberty_paths, timeout: float = 300.0) -> list[str]:
 
 
 def delay_arcs(netlist, library):
-    """(instance, cell, from_pin, to_pin) for every delay arc of every mapped instance."""
+    """(instance, cell, from_pin, to_pin) for every delay arc of every mapped instance.
+
+    An arc from a pin tied to a constant is left out, as astel's dcalc leaves
+    it: OpenSTA disables it ("Disabled by constant") and report_dcalc would
+    only look its tables up at slew 0, e.g. RESET_B->Q of a dfrtp_1 that Yosys
+    uses, RESET_B tied high, as a plain flop in a library without dfxtp.
+    """
     arcs = []
     for inst in netlist.instances:
         cell = library.cell(inst.cell)
@@ -105,7 +111,8 @@ def delay_arcs(netlist, library):
             for t in pin.timing:
                 if t.timing_type in DELAY_TYPES and t.related_pin not in seen:
                     seen.add(t.related_pin)
-                    if inst.pins.get(t.related_pin) is None:
+                    rel = inst.pins.get(t.related_pin)
+                    if rel is None or rel in netlist.constants:
                         continue
                     arcs.append((inst.name, inst.cell, t.related_pin, pin.name))
     return arcs

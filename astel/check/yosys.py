@@ -1,7 +1,9 @@
 """Map a small design onto a Liberty library with Yosys (template yosys_map.ys)."""
 from __future__ import annotations
 
+import json
 import os
+import re
 import subprocess
 from pathlib import Path
 from string import Template
@@ -23,14 +25,48 @@ def _first_error(log: str) -> str:
     return lines[-1] if lines else "no output"
 
 
+# Yosys's flop cells by the letters after $_DFF_: clock edge, reset level, reset value.
+_DFF = re.compile(r"\(type (\$_DFF_([PN])([PN])([01])_)\) cannot be legalized")
+
+
+def _explain(line: str) -> str:
+    """Yosys's own error, plus what a flop it could not legalise needs from the library."""
+    m = _DFF.search(line)
+    if m is None:
+        return line
+    edge = {"P": "rising", "N": "falling"}[m.group(2)]
+    level = {"P": "high", "N": "low"}[m.group(3)]
+    kind = {"0": "clear", "1": "preset"}[m.group(4)]
+    sky130 = " such as sky130's dfrtp_1" if m.group(1) == "$_DFF_PN0_" else ""
+    return (f"{line} (the library has no {edge}-edge flop with an active-{level} "
+            f"asynchronous {kind}{sky130})")
+
+
+def unmapped_cells(json_path) -> dict:
+    """{cell type: [instance names]} of Yosys's own cells ($...) left in a netlist JSON."""
+    data = json.loads(Path(json_path).read_text())
+    left = {}
+    for mod in data.get("modules", {}).values():
+        for name, cell in mod.get("cells", {}).items():
+            if cell["type"].startswith("$"):
+                left.setdefault(cell["type"], []).append(name)
+    return left
+
+
 def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use=(),
-               timeout: float = 300.0) -> Path:
+               defines=(), timeout: float = 300.0) -> Path:
     """Synthesise `top` from `verilog` onto the cells of `liberty`; write `out_verilog`.
 
     buffer: optional (cell, in_pin, out_pin); Yosys `insbuf` puts one on each
       direct net-to-net connection (assigns to ports), so buffers get timed too.
     dont_use: cell names (globs) kept out of dfflibmap and abc.
-    The filled script and Yosys log are kept beside out_verilog (.ys, .log).
+    defines: Verilog macro names defined for read_verilog (design variants).
+    A design Yosys cannot put wholly onto the library's cells (a flop with an
+    asynchronous clear and no dfrtp_1 in the library; a $display left as a
+    $print cell, found in Yosys's JSON) is a one-line error naming the Yosys
+    cell type, never a netlist.
+    The filled script, Yosys log and JSON netlist are kept beside out_verilog
+    (.ys, .log, .json).
     """
     verilog, liberty, out = Path(verilog), Path(liberty), Path(out_verilog)
     what = f"design {verilog} (top {top}) on library {liberty}"
@@ -40,6 +76,9 @@ def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use
     for s in (str(verilog), str(liberty), str(out)):
         if '"' in s:
             raise YosysError(f"yosys: cannot map {what}: path holds a double quote")
+    for d in defines:
+        if not re.fullmatch(r"[A-Za-z_]\w*", d):
+            raise YosysError(f"yosys: cannot map {what}: define {d!r} is not a macro name")
     du = "".join(f" -dont_use {c}" for c in dont_use)
     insbuf = ""
     if buffer is not None:
@@ -47,11 +86,13 @@ def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use
         insbuf = f"insbuf -buf {cell} {pin_in} {pin_out}"
     script = Template(TEMPLATE.read_text()).substitute(
         liberty=liberty.resolve(), verilog=verilog.resolve(), top=top,
-        out=out.resolve(), dont_use=du, insbuf=insbuf)
+        out=out.resolve(), dont_use=du, insbuf=insbuf,
+        defines="".join(f" -D{d}" for d in defines), json=out.with_suffix(".json").resolve())
     out.parent.mkdir(parents=True, exist_ok=True)
     ys = atomic_write(out.with_suffix(".ys"), script)
-    if out.exists():
-        out.unlink()        # so a failed run cannot leave an old netlist looking fresh
+    for old in (out, out.with_suffix(".json")):
+        if old.exists():
+            old.unlink()    # so a failed run cannot leave an old netlist looking fresh
     # abc hangs in some environments unless its temporary files go to /tmp.
     env = dict(os.environ, TMPDIR="/tmp")
     try:
@@ -62,5 +103,12 @@ def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use
     except subprocess.TimeoutExpired:
         raise YosysError(f"yosys: cannot map {what}: no result after {timeout:.0f} s") from None
     if r.returncode != 0 or not out.is_file():
-        raise YosysError(f"yosys: cannot map {what}: {_first_error(r.stderr + r.stdout)}")
+        raise YosysError(f"yosys: cannot map {what}: {_explain(_first_error(r.stderr + r.stdout))}")
+    left = unmapped_cells(out.with_suffix(".json"))
+    if left:
+        kind, names = sorted(left.items())[0]
+        out.unlink()
+        raise YosysError(f"yosys: cannot map {what}: no library cell for {kind} "
+                         f"({len(names)} left, first {names[0]}; "
+                         f"{sum(map(len, left.values()))} Yosys cell(s) unmapped in all)")
     return out

@@ -85,6 +85,7 @@ class Grids:
     slews: np.ndarray                       # delay tables, index_1
     loads: np.ndarray                       # delay tables, index_2
     constraint: tuple[np.ndarray, np.ndarray] | None = None   # (related CLK, constrained D)
+    pulse: np.ndarray | None = None         # min_pulse_width, index_1 (the pin's transition)
 
 
 def grids_of(cell) -> Grids:
@@ -97,4 +98,8 @@ def grids_of(cell) -> Grids:
     setup = next((t.tables["rise_constraint"] for t in timing if t.timing_type == "setup_rising"), None)
     if setup is not None:
         g.constraint = (setup.index_1, setup.index_2)
+    mpw = next((t.tables.get("rise_constraint", t.tables.get("fall_constraint")) for t in timing
+                if t.timing_type == "min_pulse_width"), None)
+    if mpw is not None:
+        g.pulse = mpw.index_1
     return g

@@ -21,23 +21,25 @@ class TimingArc:
 
 @dataclass
 class PowerArc:
-    related_pin: str
+    related_pin: str | None      # None: an input pin's own (hidden) power
     pin: str
     slews: np.ndarray
-    loads: np.ndarray
-    tables: dict[str, np.ndarray]   # rise_power, fall_power (pJ per output edge)
+    loads: np.ndarray | None     # None: 1-D over the pin's transition
+    tables: dict[str, np.ndarray]   # rise_power and/or fall_power (pJ per edge)
     when: str | None = None
 
 
 @dataclass
 class ConstraintArc:
-    pin: str                     # D
-    related_pin: str             # CLK
-    timing_type: str             # setup_rising / hold_rising
+    pin: str                     # D, RESET_B; the pulsing pin for min_pulse_width
+    related_pin: str             # CLK; the pulsing pin itself for min_pulse_width
+    timing_type: str             # setup_rising / hold_rising / recovery_rising /
+                                 # removal_rising / min_pulse_width
     clk_slews: np.ndarray        # index_1 related_pin_transition
-    d_slews: np.ndarray          # index_2 constrained_pin_transition
-    tables: dict[str, np.ndarray]   # rise_constraint, fall_constraint
+    d_slews: np.ndarray | None   # index_2 constrained_pin_transition; None: 1-D
+    tables: dict[str, np.ndarray]   # rise_constraint and/or fall_constraint
     degrade_pct: float | None = None   # violation_delay_degrade_pct: the criterion
+    related_output_pin: str | None = None   # min_pulse_width: the output that shows it
 
 
 @dataclass

@@ -89,12 +89,18 @@ def _cell(c: CellData, t: Templates) -> list[str]:
     return out
 
 
-def _group(group: str, attrs: dict, template: str, idx, tables: dict, kinds) -> list[str]:
-    """A timing or internal_power group inside a pin: attributes, then its tables."""
+TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_constraint", "fall_constraint", "rise_power", "fall_power")
+
+
+def _group(group: str, attrs: dict, template: str, idx, tables: dict) -> list[str]:
+    """A timing or internal_power group inside a pin: attributes, then the
+    tables it holds (a clear arc has only falls, a pulse width maybe one)."""
     out = [f"{IND*3}{group} () {{"]
     out += [f"{IND*4}{k} : {v};" for k, v in attrs.items() if v]
-    for kind in kinds:
-        out += _table(kind, template, idx, tables[kind], 4)
+    for kind in TABLE_ORDER:
+        if kind in tables:
+            out += _table(kind, template, idx, tables[kind], 4)
     return out + [f"{IND*3}}}"]
 
 
@@ -120,18 +126,21 @@ def _pin(c: CellData, p, t: Templates) -> list[str]:
         out += _group("timing", {"related_pin": _q(a.related_pin), "timing_sense": a.timing_sense,
                                  "timing_type": a.timing_type, "when": a.when and _q(a.when)},
                       t.get("delay_template", DELAY_VARS, (len(a.slews), len(a.loads))),
-                      [a.slews, a.loads], a.tables,
-                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+                      [a.slews, a.loads], a.tables)
     for a in (a for a in c.constraints if a.pin == p.name):
-        out += _group("timing", {"related_pin": _q(a.related_pin), "timing_type": a.timing_type,
+        idx = [a.clk_slews] if a.d_slews is None else [a.clk_slews, a.d_slews]
+        out += _group("timing", {"related_pin": _q(a.related_pin),
+                                 "related_output_pin": a.related_output_pin and _q(a.related_output_pin),
+                                 "timing_type": a.timing_type,
                                  "violation_delay_degrade_pct": a.degrade_pct and f"{a.degrade_pct:g}"},
-                      t.get("constraint_template", CONSTRAINT_VARS, (len(a.clk_slews), len(a.d_slews))),
-                      [a.clk_slews, a.d_slews], a.tables, ("rise_constraint", "fall_constraint"))
+                      t.get("constraint_template", CONSTRAINT_VARS[:len(idx)], tuple(map(len, idx))),
+                      idx, a.tables)
     for a in (a for a in c.power if a.pin == p.name):
-        out += _group("internal_power", {"related_pin": _q(a.related_pin), "related_pg_pin": "VPWR",
-                                         "when": a.when and _q(a.when)},
-                      t.get("power_template", POWER_VARS, (len(a.slews), len(a.loads))),
-                      [a.slews, a.loads], a.tables, ("rise_power", "fall_power"))
+        idx = [a.slews] if a.loads is None else [a.slews, a.loads]
+        out += _group("internal_power", {"related_pin": a.related_pin and _q(a.related_pin),
+                                         "related_pg_pin": "VPWR", "when": a.when and _q(a.when)},
+                      t.get("power_template", POWER_VARS[:len(idx)], tuple(map(len, idx))),
+                      idx, a.tables)
     out.append(f"{d2}}}")
     return out
 

@@ -1,8 +1,13 @@
-// Spine design for the calculator checks: four flops with a little inverting
+// Spine design for the calculator checks: five flops with a little inverting
 // logic between them, so every cell type (inv, nand2, flop, buffer) shows up
 // with fanouts of one to three and both port-driven and flop-driven inputs.
+// q4 has an asynchronous active-low reset (dfrtp: a clear arc RESET_B->Q and a
+// port-driven rst_n net). Defining SPINE_NO_ASYNC_RESET makes q4 a plain flop,
+// for libraries that hold no flop with a clear; rst_n stays a port (unused) so
+// one SDC serves both.
 module spine (
     input  wire clk,
+    input  wire rst_n,
     input  wire a,
     input  wire b,
     input  wire c,
@@ -10,7 +15,7 @@ module spine (
     output wire y1,
     output wire y2
 );
-    reg q0, q1, q2, q3;
+    reg q0, q1, q2, q3, q4;
 
     // Next-state logic: nand/inverter mixes so ABC keeps several stages.
     wire n0 = ~(a & b);
@@ -25,7 +30,18 @@ module spine (
         q3 <= ~n3;
     end
 
+`ifdef SPINE_NO_ASYNC_RESET
+    always @(posedge clk)
+        q4 <= q0;
+`else
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            q4 <= 1'b0;
+        else
+            q4 <= q0;
+`endif
+
     assign y0 = ~q3;
-    assign y1 = n2 & q0;
+    assign y1 = n2 & q4;
     assign y2 = q3;
 endmodule
