@@ -239,7 +239,11 @@ def submit(pool, lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
         parts: dict[str, list] = {}
         for k, v in zip(owner, values):
             parts.setdefault(k, []).append(v)
-        then(assemble(job, {k: spice.merge(v) for k, v in parts.items()}, cond, lib.area(job.cell)))
+        try:
+            cd = assemble(job, {k: spice.merge(v) for k, v in parts.items()}, cond, lib.area(job.cell))
+        except spice.MeasurementError as e:     # deck titles name cell and arc; add the corner
+            raise spice.MeasurementError(f"{cond.name}: {e}") from None
+        then(cd)
     pool.gather(tasks, done)
 
 

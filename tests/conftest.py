@@ -1,7 +1,10 @@
-"""One spine run per test session, on CI's fixed sample: the four hd spine
-cells at tt 25 C, schematic and extracted netlists, plus the planted faults;
-ngspice afresh, models written afresh into this session's own cache. The
-other corners are checked through their committed samples (test_samples.py)."""
+"""One spine run per test session, on CI's fixed sample: hd's inv_1, nand2_1,
+clkbuf_8, dfxtp_1 and dfrtp_1 (every arc kind: combinational, CLK->Q, the
+clear, hidden power, setup/hold, recovery/removal, min_pulse_width) at tt
+25 C, schematic and extracted netlists, plus the planted faults; ngspice
+afresh, models written afresh into this session's own cache. dfxtp_4 (dfxtp_1's
+arcs on a bigger output stage) and the other corners are checked through their
+committed samples (test_samples.py), to keep CI inside its 2-core budget."""
 from __future__ import annotations
 
 import os
@@ -9,6 +12,7 @@ import os
 import pytest
 
 CI_CORNERS = ("tt_025C_1v80",)
+CI_CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1")
 
 
 @pytest.fixture(scope="session")
@@ -16,4 +20,4 @@ def spine_result(tmp_path_factory):
     os.environ["ASTEL_CACHE"] = str(tmp_path_factory.mktemp("cache"))   # models afresh
     os.environ["ASTEL_WORK"] = str(tmp_path_factory.mktemp("runs"))
     from astel import spine
-    return spine.run(tmp_path_factory.mktemp("spine"), corners=CI_CORNERS)
+    return spine.run(tmp_path_factory.mktemp("spine"), corners=CI_CORNERS, cells=CI_CELLS)

@@ -15,7 +15,9 @@ from astel.liberty import read as libread
 from astel.spine import KINDS
 
 HD = Kit().library("hd")
-CELLS = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")]
+from conftest import CI_CELLS  # noqa: E402  (CI's fixed sample)
+
+CELLS = [HD.cell_name(c) for c in CI_CELLS]
 # what Yosys maps the spine design to: dfflibmap takes the smaller-area dfxtp_1 for $_DFF_P_
 MAPPED = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1")]
 
@@ -73,11 +75,16 @@ ENTRY_TYPES = {
     ("clk_q_delay", "cell_rise"), ("clk_q_delay", "cell_fall"),
     ("clk_q_transition", "rise_transition"), ("clk_q_transition", "fall_transition"),
     ("clk_q_energy", "rise_power"), ("clk_q_energy", "fall_power"),
+    ("clear_delay", "cell_fall"), ("clear_transition", "fall_transition"),
+    ("clear_energy", "fall_power"),
+    ("hidden_energy", "rise_power"), ("hidden_energy", "fall_power"),
     ("pin_capacitance", "capacitance"), ("pin_capacitance", "rise_capacitance"),
     ("pin_capacitance", "fall_capacitance"), ("leakage", "leakage_power"),
     ("leakage", "cell_leakage_power"), ("setup_rising", "rise_constraint"),
     ("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint"),
-    ("hold_rising", "fall_constraint")}
+    ("hold_rising", "fall_constraint"), ("recovery_rising", "rise_constraint"),
+    ("removal_rising", "rise_constraint"), ("min_pulse_width", "rise_constraint"),
+    ("min_pulse_width", "fall_constraint")}
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -86,17 +93,25 @@ def test_harness_checks_every_entry_type(spine_result, kind):
     assert set(s) == ENTRY_TYPES
     n = {k: v["n"] for k, v in s.items()}
     assert all(v >= 21 for k, v in n.items() if k[0].startswith(("comb_", "clk_q_"))), n
-    assert n[("pin_capacitance", "rise_capacitance")] == 6          # every input pin
-    assert n[("leakage", "leakage_power")] == 2 + 4 + 2 + 8         # every when
-    assert all(n[(k, t)] == 9 for k in ("setup_rising", "hold_rising")
-               for t in ("rise_constraint", "fall_constraint"))   # every table entry
+    assert n[("pin_capacitance", "rise_capacitance")] == 1 + 2 + 1 + 2 + 3     # every input pin
+    assert n[("leakage", "leakage_power")] == 2 + 4 + 2 + 8 + 12      # every when
+    # every table entry: 3x3 setup/hold on both flops, recovery/removal on dfrtp_1;
+    # min_pulse_width 3 per pulse: CLK high and low on both, RESET_B low
+    assert all(n[(k, t)] == 18 for k in ("setup_rising", "hold_rising")
+               for t in ("rise_constraint", "fall_constraint"))
+    assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 9
+    assert n[("min_pulse_width", "rise_constraint")] == 6
+    assert n[("min_pulse_width", "fall_constraint")] == 9
+    # hidden power: every `when` group at several transitions, both edges where written
+    assert n[("hidden_energy", "fall_power")] > n[("hidden_energy", "rise_power")] > 0
 
 
 def test_figures_agree_with_gap_list(spine_result):
     """Held-out worst error and shipped medians: a miss needs its GAPS.md row,
     a met figure must not keep one."""
     gated = [c for c in sh.CLASSES if sh.bound(c, "schematic") is not None]
-    assert len(gated) == 6           # delay, transition, energy; combinational and CLK->Q
+    # delay, transition, energy of combinational, CLK->Q and clear arcs; hidden energy
+    assert len(gated) == 10
     assert len(spine_result.figures) == 2 * (len(ENTRY_TYPES) + len(gated))
     problems = [gaps.verdict(f.id, f.met, f.measured) for f in spine_result.figures]
     assert [p for p in problems if p] == []

@@ -75,7 +75,7 @@ def hidden_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, slews, load:
     t = [T_START + k * tw for k in range(len(ev))]
     pts = {"temp": np.full(n, cond.temp), "tr": tr, "cl": cl * 1e-12, "z": np.zeros(n),
            "hi": np.full(n, cond.vdd), "tstep": tstep(tw), "tmax": tmax(tr),
-           "tstop": t[-1] + tw}
+           "tstop": t[-1] + tw + 0.05e-9}   # the last window ends inside the run
     level = {p: (1 if p == (clear_pin(lg) if lg.ff.clear else None) else 0) for p in pins}
     pwl = {p: ["z", "hi" if level[p] else "z"] for p in pins}
     meas = []

@@ -55,6 +55,10 @@ from ..netlist.schematic import CellNetlist, internal_nodes, port_nodes
 from ..spice import MeasurementError, Sweep, render, template
 
 GMIN = 1e-18          # S; see the module docstring
+# DC Newton iterations before ngspice gives up on the op (its default, 100,
+# left extracted dfrtp_1 at ff -40 C, CLK&D&!RESET_B&!Q, on a transient-op
+# fallback 1e-6 A off KCL; 1000 converges it, and converged states do not move)
+ITL1 = 1000
 # Supply and ground sides of one op agree within 1.4e-15 A on every converged
 # op measured (9 hd cells, both netlists, tt 25/100 C, ss and ff -40/100 C);
 # ops that ngspice ends with its transient-op fallback miss by 1e-8 A or more.
@@ -133,7 +137,7 @@ def leakage_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, title: str,
     return Sweep(title=title, cell=net.cell, ports=port_nodes(net.ports), netlist=net.path,
                  models=cond.models, vdd=v, alter=alter,
                  sources="\n".join(sources + ([nodeset] if nodeset else [])), meas="",
-                 points=pts, labels=labels, options=f"reltol=1e-4 trtol=1 gmin={gmin:g}",
+                 points=pts, labels=labels, options=f"reltol=1e-4 trtol=1 gmin={gmin:g} itl1={ITL1}",
                  body=body, outputs=["ivpwr", "ivgnd", "vout"], trans_per_point=1 if seq else 0,
                  extra={"states": sts, "logic": lg, "output": out})
 
