@@ -14,10 +14,10 @@ from .arcs.bisect import DEGRADE
 from .arcs.clear import ClearPoint, clear_pin, clear_results, clear_sweep
 from .arcs.clk_to_q import ClkPoint, clk_results, clk_sweep
 from .arcs.combinational import CombPoint, comb_results, comb_sweep
-from .arcs.constraint import CLEAR_KINDS, D_KINDS, ConstraintPoint, constraint_results, constraint_sweep
+from .arcs.constraint import CLEAR_KINDS, D_KINDS, HISTORIES, ConstraintPoint, constraint_results, constraint_sweep
 from .arcs.hidden import hidden_results, hidden_sweep
 from .arcs.leakage import leakage_results, leakage_sweep
-from .arcs.pulse_width import PulsePoint, pulse_results, pulse_sweep
+from .arcs.pulse_width import DATA, PulsePoint, pulse_results, pulse_sweep
 from .cells import CellLogic, logic, sensitizations, timing_sense
 from .corner import Conditions
 from .kit import Library
@@ -96,12 +96,14 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
                for k in D_KINDS for r in (True, False) for a in cs for b in ds]
         parts["constraint"] = constraint_sweep(net, lg, cond, pts, f"{tag} setup/hold")
         if lg.ff.clear:
-            pts = [ConstraintPoint(k, True, a, b, load0) for k in CLEAR_KINDS for a in cs for b in ds]
+            pts = [ConstraintPoint(k, True, a, b, load0, h)
+                   for h in HISTORIES for k in CLEAR_KINDS for a in cs for b in ds]
             parts["recovery"] = constraint_sweep(net, lg, cond, pts, f"{tag} recovery/removal")
         pulses = [(lg.ff.clocked_on, True), (lg.ff.clocked_on, False)]
         pulses += [(clear_pin(lg), False)] if lg.ff.clear else []
         for pin, high in pulses:
-            pts = [PulsePoint(pin, high, s, load0) for s in grids.pulse]
+            datas = DATA if pin == lg.ff.clocked_on else (0,)
+            pts = [PulsePoint(pin, high, s, load0, dt) for dt in datas for s in grids.pulse]
             parts[f"pulse:{pin}:{int(high)}"] = pulse_sweep(
                 net, lg, cond, pts, f"{tag} min_pulse_width {pin} {'high' if high else 'low'}")
     if "leakage" in what:
@@ -190,6 +192,8 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
                 cd.power.append(PowerArc(None, pin, g.slews, None, tabs, when))
         elif key in ("constraint", "recovery"):
             vals = constraint_results(sw, res)
+            if key == "recovery":       # the worse (larger) over the clear's histories
+                vals = vals.reshape(len(HISTORIES), -1).max(axis=0)
             n = len(g.constraint[0]) * len(g.constraint[1])
             kinds = D_KINDS if key == "constraint" else CLEAR_KINDS
             edges = (True, False) if key == "constraint" else (True,)
@@ -212,7 +216,8 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
                 arc = ConstraintArc(pin, pin, "min_pulse_width", g.pulse, None, {}, DEGRADE * 100,
                                     next(iter(lg.outputs)))
                 cd.constraints.append(arc)
-            arc.tables[table] = pulse_results(sw, res)
+            # the worse (larger) over Q rising and Q falling
+            arc.tables[table] = pulse_results(sw, res).reshape(-1, len(g.pulse)).max(axis=0)
         elif key == "leakage":
             cd.leakage = leakage_results(sw, res, cond)
     for o in lg.outputs:

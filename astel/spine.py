@@ -112,7 +112,9 @@ def load_cost(cond: Conditions, netlist: Path, runs: int = 3) -> float:
 
 
 def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS,
-        store: Store | None = None) -> SpineResult:
+        store: Store | None = None, sample: bool = False) -> SpineResult:
+    """Characterise, write and check every library. sample: the harness takes its
+    fixed small set of points (CI's fresh run) instead of every held-out point."""
     t0 = time.time()
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     kit = kit or Kit()
@@ -130,7 +132,8 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
             k.shipped = sh.compare(ours, shipped[g.cond.name])
             k.power = pw.compare_spine(g.liberty, outdir / f"power_{g.cond.name}_{g.kind}")
         groups[(g.cond.name, g.kind)] = k
-        harness.submit(pool, ours, k.built.nets, g.cond.models, k.cin_inv, then=k.direct.extend)
+        harness.submit(pool, ours, k.built.nets, g.cond.models, k.cin_inv, then=k.direct.extend,
+                       sample=sample)
         if (g.cond.name, g.kind) == (SPINE_CORNER, "schematic"):
             for f in FAULTS:
                 plant(pool, f, g, k, outdir, faults.append)

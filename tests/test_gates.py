@@ -19,7 +19,8 @@ from astel import bounds, gaps
 from astel.check import sta, yosys
 from astel.check import shipped as sh
 from astel.check.agree import disagreements
-from astel.check.direct import constraint
+from astel.check.direct import constraint, pulse
+from astel.check.direct import run as runner
 from astel.check.direct.rows import Row, tol_for
 from astel.check.sta import DcalcRecord
 from astel.kit import Kit
@@ -85,6 +86,33 @@ def test_constraint_gate(cid, boundary_off, must):
     true = written + boundary_off * margin
     ok = offs >= true
     assert constraint.verdict(ok) is must, cid
+
+
+@pytest.mark.parametrize("cid, boundary_off, must", [
+    ("abs-high-inside", 1 - E, True), ("abs-high-past", 1 + E, False),
+    ("abs-low-inside", -(1 - E), True), ("abs-low-past", -(1 + E), False)])
+def test_pulse_width_gate(cid, boundary_off, must):
+    """min_pulse_width probes, away from the ramp floor: as setup/hold."""
+    margin = P["constraint_margin_ns"]
+    value, floor = 0.2, 0.0167
+    w, below = pulse.widths(value, floor)
+    ok = w >= value + boundary_off * margin
+    d = runner.Deck("gate", "", (), info=dict(widths=w, value=value, floor=floor, minus_below=below))
+    assert pulse.judge(d, ok)[0] is must, cid
+
+
+@pytest.mark.parametrize("cid, boundary_off, must", [
+    ("floor-high-inside", 1 - E, True), ("floor-high-past", 1 + E, False)])
+def test_pulse_width_gate_at_the_floor(cid, boundary_off, must):
+    """Written at the ramp floor: no narrower pulse exists, so only value + margin
+    is judged; a flop needing more than that fails."""
+    margin = P["constraint_margin_ns"]
+    floor = 0.5 / 0.6
+    w, below = pulse.widths(floor, floor)
+    assert below
+    ok = w >= floor + boundary_off * margin
+    d = runner.Deck("gate", "", (), info=dict(widths=w, value=floor, floor=floor, minus_below=below))
+    assert pulse.judge(d, ok)[0] is must, cid
 
 
 # --- medians against the kit's shipped tables ----------------------------------------

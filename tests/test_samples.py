@@ -102,6 +102,6 @@ def harness_rows():
 def test_sample_agrees_with_fresh_direct_runs(harness_rows, path):
     rows = harness_rows[path.name]
     kinds = {(r.cls, r.entry) for r in rows}
-    assert len(kinds) == 21, sorted(kinds)        # every entry type, as in the spine run
+    assert len(kinds) == 30, sorted(kinds)        # every entry type, as in the spine run
     bad = [r for r in rows if not r.ok]
     assert not bad, f"{len(bad)} out, first {bad[0]}"

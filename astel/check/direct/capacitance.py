@@ -10,6 +10,11 @@ low (Q rises after the measured edge). A flop's D moves a settle time
 after the clock's fall has ended (characterisation: 0.5 ns): sooner, the
 internal nodes still move and couple into the charge. `capacitance` is the
 mean of rise and fall.
+
+A flop's asynchronous clear (RESET_B): the middle transition and load of its
+own clear timing group; CLK low, D high; its clearing edge with Q = 1 (a
+clock pulse stored D first, and the edge clears Q), its releasing edge with
+Q = 0 (after the clear), each a settle time after what came before.
 """
 from __future__ import annotations
 
@@ -17,12 +22,12 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .rows import Row, tol_for
-from .timing import RELTOL, T0, maxstep_ps, settle_ns
-from .view import View, inactive, nodes, pwl, side_state, view
+from .timing import RELTOL, T0, delay_table, maxstep_ps, settle_ns
+from .view import View, flop, inactive, nodes, pwl, side_state, view
 
 
 def middle(tm: Timing) -> tuple[float, float]:
-    t = tm.tables["cell_rise"]
+    t = delay_table(tm)
     return float(t.index_1[len(t.index_1) // 2]), float(t.index_2[len(t.index_2) // 2])
 
 
@@ -32,7 +37,27 @@ def _deck(c: Cell, net: CellNetlist, models, v: View, pin: str, out: str, tm: Ti
     settle = settle_ns(ramp, tm, slew, load, f"{c.name} {pin}")
     src, held = [], inactive(c)
     ff = c.ff or {}
-    if tm.timing_type == "rising_edge":
+    if tm.timing_type == "clear":
+        fl = flop(c)
+        clkq = next(t for t in c.pins[out].timing if t.timing_type == "rising_edge")
+        high = settle_ns(ramp, clkq, slew, load, f"{c.name} {fl.clk}->{out}")
+        off, on = fl.clear_off * v.vdd, (1 - fl.clear_off) * v.vdd
+        # a clock pulse stores D = 1; the pin clears Q, then releases with Q = 0
+        c0 = T0
+        ta = c0 + high + ramp + high           # a settle time after the clock's fall has ended
+        tb = ta + ramp + settle
+        stop = tb + ramp + settle
+        src.append(f"V{fl.clk} {fl.clk.lower()} 0 " + pwl(
+            [(0, 0), (c0, 0), (c0 + ramp, v.vdd), (c0 + high, v.vdd), (c0 + high + ramp, 0)]))
+        src.append(f"V{fl.d} {fl.d.lower()} 0 {v.vdd:.6g}")
+        src.append(f"V{pin} {pin.lower()} 0 " + pwl([(0, off), (ta, off), (ta + ramp, on),
+                                                       (tb, on), (tb + ramp, off)]))
+        # t1 is the rising edge, t3 the falling one, whichever comes first
+        t1, t3 = (tb, ta) if fl.clear_off else (ta, tb)
+        cond = (f"{fl.d} high, {fl.clk} pulses at {c0:.4g} ns (stores 1), {pin} clears {out} at "
+                f"{ta:.4g} ns and releases at {tb:.4g} ns ({out} low)")
+        held = {}
+    elif tm.timing_type == "rising_edge":
         clk, d = ff["clocked_on"], ff["next_state"]
         # clock pulse that stores D low, then D rises, the clock pulses, D falls
         c0, d1 = T0, T0 + ramp + 2 * settle    # D moves a settle time after the clock fell
@@ -75,7 +100,7 @@ def _arc_for(c: Cell, pin: str) -> tuple[str, Timing]:
             if pin in (ff.get("clocked_on"), ff.get("next_state")):
                 if tm.timing_type == "rising_edge":
                     return oname, tm
-            elif tm.related_pin == pin and tm.timing_type == "combinational":
+            elif tm.related_pin == pin and tm.timing_type in ("combinational", "clear"):
                 return oname, tm
     raise runner.HarnessError(f"{c.name}: no timing group defines pin {pin}'s capacitance point")
 

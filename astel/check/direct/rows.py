@@ -1,8 +1,10 @@
 """A harness result: one Liberty value beside its direct run, with its bound.
 
 Bounds come from astel/bounds.py (the spec): delay and transition max(5 %,
-2 ps), internal energy max(5 %, 1 fJ), pin capacitance 5 %, leakage 2 %;
-setup/hold: the written value plus the margin must pass and minus it fail.
+2 ps), internal energy max(5 %, 1 fJ) (hidden power too), pin capacitance
+5 %, leakage 2 %; setup/hold, recovery/removal and min_pulse_width: the
+written value plus the margin must pass and minus it fail (a pulse width
+whose minus lies below its pin's full ramp, the floor: plus must pass).
 """
 from __future__ import annotations
 
@@ -17,8 +19,11 @@ def bound_text(cls: str) -> str:
     q = cls.rsplit("_", 1)[-1]
     if q in HELDOUT:
         return HELDOUT[q].text(HELDOUT_UNIT.get(q, ""))
-    if cls in ("setup_rising", "hold_rising"):
+    if cls in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising"):
         return f"value + {MARGIN*1e3:g} ps passes, - {MARGIN*1e3:g} ps fails"
+    if cls == "min_pulse_width":
+        return (f"value + {MARGIN*1e3:g} ps passes, - {MARGIN*1e3:g} ps fails "
+                f"(where - {MARGIN*1e3:g} ps lies below the pin's ramp, the floor: + passes)")
     raise KeyError(cls)
 
 
@@ -28,7 +33,8 @@ def tol_for(quantity: str, direct: float) -> float:
 
 @dataclass
 class Row:
-    cls: str         # comb_delay, clk_q_transition, pin_capacitance, leakage, setup_rising ...
+    cls: str         # comb_delay, clk_q_transition, clear_delay, hidden_energy, pin_capacitance,
+                     # leakage, setup_rising, recovery_rising, min_pulse_width ...
     entry: str       # the Liberty entry: cell_rise, rise_power, fall_capacitance, ...
     cell: str
     arc: str         # "A->Y", "CLK->Q", "pin A", "when !A", "D vs CLK"

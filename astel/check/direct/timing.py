@@ -44,10 +44,21 @@ def maxstep_ps(ramp_ns: float) -> float:
 
 def settle_ns(ramp: float, tm: Timing, slew: float, load: float, where: str) -> float:
     """Time after an edge's start by which the output has surely settled:
-    four times the Liberty's own delay plus transition there, and the ramp."""
-    d = max(lookup(tm.tables[k], slew, load, where) for k in ("cell_rise", "cell_fall"))
-    t = max(lookup(tm.tables[k], slew, load, where) for k in ("rise_transition", "fall_transition"))
-    return ramp + 4 * (abs(d) + abs(t)) + 0.3
+    four times the Liberty's own delay plus transition there, and the ramp.
+    A group with one output edge only (clear: cell_fall, fall_transition) takes that."""
+    d = max(abs(lookup(tm.tables[k], slew, load, where)) for k in ("cell_rise", "cell_fall")
+            if k in tm.tables)
+    t = max(abs(lookup(tm.tables[k], slew, load, where))
+            for k in ("rise_transition", "fall_transition") if k in tm.tables)
+    return ramp + 4 * (d + t) + 0.3
+
+
+def delay_table(tm: Timing):
+    """The group's first delay table (cell_rise, else cell_fall): its axes are the group's."""
+    for k in ("cell_rise", "cell_fall"):
+        if k in tm.tables:
+            return tm.tables[k]
+    raise runner.HarnessError(f"timing group from {tm.related_pin} ({tm.timing_type}): no delay table")
 
 
 # --- points ----------------------------------------------------------------------
@@ -67,7 +78,7 @@ def comb_points(tm: Timing, n: int = COMB_POINTS) -> list[tuple[float, float]]:
 
 def flop_points(tm: Timing, cin_inv: float) -> list[tuple[float, float]]:
     """Clock slews between the grid's and past its last midpoint, at 4, 16, 64 x Cin(inv_1)."""
-    a = np.asarray(tm.tables["cell_rise"].index_1, float)
+    a = np.asarray(delay_table(tm).index_1, float)
     slews = np.append(off_grid(a), a[-2] ** 0.25 * a[-1] ** 0.75)
     return [(float(s), cin_inv * m) for s in slews for m in FLOP_LOADS]
 

@@ -104,3 +104,48 @@ def inactive(cell: Cell) -> dict[str, int]:
 def pwl(points: list[tuple[float, float]]) -> str:
     """PWL(...) written out, times in ns, volts."""
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A flop's pins as its ff group and functions name them."""
+    clk: str
+    d: str
+    q: str                   # the output whose function is the ff's state variable
+    clear: str | None        # the asynchronous clear pin, if any
+    clear_off: int | None    # its level that leaves the flop alone
+
+
+def flop(cell: Cell) -> Flop:
+    ff = cell.ff or {}
+    clk, nxt = (ff.get("clocked_on") or "").strip(), (ff.get("next_state") or "").strip()
+    if not re.fullmatch(r"\w+", clk) or not re.fullmatch(r"\w+", nxt):
+        raise HarnessError(f"{cell.name}: ff group without a single clocked_on pin and a single "
+                           f"next_state pin (clocked_on {clk!r}, next_state {nxt!r})")
+    names = ff.get("names") or []
+    qs = [n for n, p in cell.pins.items() if p.direction == "output" and p.function
+          and names and p.function.strip() == names[0]]
+    if not qs:
+        raise HarnessError(f"{cell.name}: no output whose function is the ff's state "
+                           f"variable {names[:1]}")
+    if ff.get("preset"):
+        raise HarnessError(f"{cell.name}: the harness times flops with a clear, not a preset")
+    off = inactive(cell)
+    clear = next(iter(off), None)
+    return Flop(clk, nxt, qs[0], clear, off.get(clear) if clear else None)
+
+
+def hidden_state(cell: Cell, pin: str, when: str | None) -> dict[str, int]:
+    """Levels of every input but `pin`, and of the stored output, for an input
+    pin's internal_power group. The convention (ASTEL's and the harness's):
+    the `when` gives the state; a pin it does not name sits low, Q included.
+    A group without `when` (the kit's) is the all-low state."""
+    fl = flop(cell)
+    st = state_of(when) if when else {}
+    known = set(inputs(cell)) | {fl.q}
+    extra = sorted(set(st) - known)
+    if extra:
+        raise HarnessError(f"{cell.name} pin {pin} when {when}: {extra[0]} is not an input or {fl.q}")
+    if pin in st:
+        raise HarnessError(f"{cell.name} pin {pin} when {when}: the when names the toggling pin")
+    return {p: st.get(p, 0) for p in inputs(cell) + [fl.q] if p != pin}

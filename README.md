@@ -1,7 +1,8 @@
 # ASTEL
 
 ASTEL characterises sky130 standard cells with ngspice, writes its own Liberty
-(timing, internal and leakage power, setup/hold), and uses it as a delay and
+(timing, internal, hidden and leakage power, setup/hold, recovery/removal,
+min_pulse_width), and uses it as a delay and
 energy calculator that checks itself against OpenSTA `report_dcalc`, direct
 transistor-level runs and the kit's shipped tables.
 
@@ -12,24 +13,23 @@ bash scripts/main.sh    # set up, then the main job on its embedded default (the
 bash scripts/test.sh    # set up, then every test (CI runs this through .ci/run)
 ```
 
-`scripts/main.sh` characterises inv_1, nand2_1, clkbuf_8 and dfxtp_1 of
-sky130_fd_sc_hd at the spec's corners (tt 25 C 1.80 V, ss 125 C 1.60 V,
+`scripts/main.sh` characterises inv_1, nand2_1, clkbuf_8, dfxtp_1, dfxtp_4
+and dfrtp_1 of sky130_fd_sc_hd at the spec's corners (tt 25 C 1.80 V, ss 125 C 1.60 V,
 ff -40 C 1.95 V, and ss 150 C 1.60 V marked as model extrapolation) from two
 netlists (the kit's schematic, and a Magic extraction of the kit's layout
 that netgen matches to it; ss 150 C from the schematic only), checks every
 library with the independent harness, writes
 `samples/astel_sky130_fd_sc_hd__<corner>[_ext].lib` and `reports/spine.md`
-with its histograms. It takes about 11 minutes on 8 cores (648 s measured
-from nothing: 2214 ngspice processes, 15186 transients, 5100 ngspice CPU s,
-7.9 of 8 cores busy; `reports/pool.md` compares the phased shape). A re-run
-takes every stored deck result from `build/spine/results` and redoes nothing.
+with its histograms and the OpenSTA `report_power` comparison. MAIN_TIME A
+re-run takes every stored deck result from `build/spine/results` and redoes
+nothing.
 
-`.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: about
-16 minutes on 2 cores (961 s measured with `taskset -c 0,1`, 128 tests), inside
-the 60-minute budget. It runs ngspice afresh on CI's fixed sample (the four
-spine cells at tt, both netlists, the planted faults) and checks every
-committed sample at its own corner (OpenSTA, Yosys, the calculator, the spec,
-and a fixed set of independent-harness points on fresh direct runs).
+`.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: CI_TIME
+It runs ngspice afresh on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1
+and dfrtp_1 at tt, both netlists, the planted faults: every arc kind) and
+checks every committed sample at its own corner, dfxtp_4 included (OpenSTA,
+Yosys, the calculator, the spec, and a fixed set of independent-harness
+points on fresh direct runs).
 
 ## Running many corners
 
@@ -63,8 +63,14 @@ python3 -m astel spine [--corners ...] [--fresh]
   already done (`--fresh` starts over). Ctrl-C or SIGTERM stops the workers
   and ngspice within seconds and says so in one line; finished results and
   earlier Liberty files stay. Defaults: the spec's corners and both
-  netlists; hd and the spine cells (hdll waits for CDL conversion, the other
-  requested cells for their own arc kinds).
+  netlists; hd and the spine cells (hdll waits for CDL conversion; o21ai_1,
+  xor2_1 and mux2i_1 for every sensitising state, issue 9).
+- Constraints are found by bisection with a fixed step count, every kind on
+  one deck template (`astel/arcs/bisect.py`), values spread over every worker,
+  several to a deck: one deck per value measured 27 % more CPU
+  (`reports/pool.md`), and a bracket taken from a neighbouring entry saves
+  only log2(wide / narrow) of 15 transients (3 of 15 for a bracket 8x
+  narrower) while the kit's 3x3 grids put neighbours 100-400 ps apart.
 
 ## What is needed
 
@@ -101,8 +107,11 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   pair, the extrapolation mark), its operating conditions and grid source.
 - `astel/flow.py`: the run plan (`plan_run`) for libraries x corners x
   netlists x cells, and `build`, the phased form for one library.
-- `astel/arcs/`: combinational arcs, CLK->Q, setup/hold by bisection (fixed step
-  count), leakage per `when` state from a DC operating point (gmin 1e-18 S, a
+- `astel/arcs/`: one small module per arc kind: combinational arcs, CLK->Q,
+  the clear (RESET_B->Q), hidden power (`hidden.py`), setup/hold and
+  recovery/removal (`constraint.py`), min_pulse_width (`pulse_width.py`),
+  all three by bisection on one deck (`bisect.py`, fixed step count),
+  leakage per `when` state from a DC operating point (gmin 1e-18 S, a
   flop's stored state set by `.nodeset` from a loading transient); `edges.py`
   holds the energy bookkeeping; `stimulus.py` the numerics (reltol 1e-6, max
   step a twentieth of the input edge within 5-50 ps, chosen by
@@ -111,25 +120,46 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   thresholds, derate, operating conditions, grids), the writer, and the reader
   (liberty-parser).
 - `astel/calc/`: NLDM lookup as OpenSTA does it and a per-stage delay/slew
-  calculator on a Yosys netlist.
+  calculator on a Yosys netlist (the clear arc included, as OpenSTA times it).
+- `astel/check/power.py`: OpenSTA `report_power` on the spine design with
+  ASTEL's library and with the kit's, and each flop's internal power rebuilt
+  group by group from the Liberty tables (it must sum to report_power's), so
+  the difference between the libraries is read per group.
 - `astel/check/`: OpenSTA and Yosys runs, shipped-table comparison, planted
   faults, and `direct/`, the independent harness: plain hand-style decks
   (written-out PWL, `.meas` in the deck, `.op` for DC), one point per deck,
   sharing no template, stimulus or measurement code with `astel/arcs/`. It
   reads the written Liberty as a user would (thresholds, derate, functions,
   senses, `when`, `violation_delay_degrade_pct`) and checks every entry type:
-  delay, transition and internal energy at points the tables never saw (flops
-  at 4, 16, 64 x Cin(inv_1)), pin capacitance at its defining point, setup and
-  hold by probes at the written value +-10 ps, leakage per `when` by `.op`.
+  delay, transition and internal energy at points the tables never saw (flops'
+  CLK->Q and clear arcs at 4, 16, 64 x Cin(inv_1)), hidden power per `when`,
+  pin capacitance at its defining point, setup, hold, recovery, removal and
+  min_pulse_width by probes at the written value +-10 ps, leakage per `when`
+  by `.op`.
 
 Table grids are the kit's own for each cell; combinational arcs split each
 slew interval in 4 and each load interval in 2 (measured need: the held-out
 error on the kit's 7x7 grid reached 4x the tolerance at slow slews and light
 loads). Internal energy follows the kit's accounting (supply energy of the
-edge, less leakage, less half C V^2 of the load). Pin capacitance is the
+edge, less leakage, less half C V^2 of the load). On a flop an edge that
+switches Q is booked wholly on Q (CLK->Q, RESET_B->Q); input edges that
+leave Q as it is are hidden power on the input pin, one group per `when`:
+CLK with D, Q "!D&!Q" and "D&Q" (rise and fall) and "D&!Q", "!D&Q" (fall only:
+that rise switches Q), D with "!CLK" and "CLK", RESET_B with "!Q" (dfrtp_1's
+`when`s add RESET_B); pins a `when` does not name sit low. OpenSTA weighs each
+group by the probability of its `when` and counts an uncovered state as 0, so
+the groups cover every state. Constraints follow the kit's
+`violation_delay_degrade_pct` (10 %): Q takes its new value by the check edge
++ 1.1 x its delay with the event far away; removal: Q never crosses 50 %.
+Recovery/removal take the worse of two histories of the clear (held from the
+start, or having just cleared a high Q: 63-69 ps apart on removal at tt), and
+CLK's min_pulse_width the worse of Q rising and Q falling; a pulse narrower
+than its full 0-100 % ramp never reaches the rail, so that ramp is the floor
+(the kit writes the same). Pin capacitance is the
 charge the pin's source delivers over its linear ramp, over VDD, at the middle
 transition and load of the pin's delay table (other inputs sensitising; a
-flop's D with its clock low). Limits follow the kit's convention from ASTEL's
+flop's D with its clock low; a clear at its clear arc's middle point, falling
+with Q high, rising with Q low). Limits follow the kit's convention from ASTEL's
 own tables: every input's `max_transition` is the library's
 `default_max_transition`, and an output's `max_capacitance` is the load where
 its worst output transition reaches it (the grid's last load if it never
@@ -156,7 +186,8 @@ does). Studies behind the settings:
 - `tests/test_gates.py` tries every gate just inside (must pass) and just
   past (must fail) its bound, too high and too low, relative and absolute:
   held-out delay, transition, energy, capacitance, leakage, setup/hold
-  probes, shipped medians, the calculator against `report_dcalc`, OpenSTA
+  (recovery/removal) probes, min_pulse_width probes off and at the ramp
+  floor, shipped medians, the calculator against `report_dcalc`, OpenSTA
   warnings, Yosys `check`, the gap list.
 - Planted faults (`astel/check/faults.py`, one line each): internal energy
   x1000 on nand2_1 A->Y, `negative_unate` on clkbuf_8 A->X, dfxtp_1 with its
