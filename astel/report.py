@@ -112,7 +112,7 @@ def flop_sections(res: SpineResult) -> list[str]:
                     mid = lambda tabs: next(iter(tabs.values())).index_1
                     x = float(mid(w.tables)[len(mid(w.tables)) // 2])
                     rows = [r for r in k.direct if r.cell == f and r.cls == "hidden_energy"
-                            and r.arc.startswith(f"{pname} ") and (w.when or "") in r.arc]
+                            and r.arc == f"{pname} when {w.when}"]
                     kp = kit_lib.cell(f).pins[pname].internal_power if kit_lib is not None else []
                     kw = next((g for g in kp if g.related_pin is None), None)
                     kt = kw.tables if kw else {}
@@ -214,6 +214,18 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
         hist.append(f"Histograms ({corner} {kind}): "
                     + ", ".join(f"[{Path(f).stem.split(kind + '_', 1)[1]}]({Path(f).name})" for f in files))
     L += [""] + [x for h in hist for x in (h, "")]
+    split = [(c, kd, sh.clk_q_energy_kit_split(k.ours, res.kit_libs[c]))
+             for (c, kd), k in res.groups.items() if k.shipped is not None]
+    if split:
+        L += ["The two energy accountings side by side, CLK->Q internal energy against the kit's "
+              "(median |error| over the kit's grid): ASTEL books a clock edge that switches Q wholly "
+              "on Q; the kit books the clock's own share under CLK. Taking ASTEL's hidden CLK rise "
+              "energy (the mean of its D = Q `when`s, same transition) off its Q tables restates them "
+              "in the kit's split:", "",
+              "| corner | netlist | as written | in the kit's split | points |", "|---|---|---|---|---|"]
+        L += [f"| {c} | {kd} | {m['written']*100:.1f} % | {m['kit_split']*100:.1f} % | {m['n']} |"
+              for c, kd, m in split]
+        L.append("")
     L += ["Internal energy follows the kit's accounting (supply energy of the edge less "
           "leakage and half C V^2 of the load on each edge); the other common split (rise "
           "E - C V^2, fall E) moves each edge by C V^2 / 2 and sums the same over a cycle. "

@@ -119,6 +119,40 @@ def compare(ours: Library, kit: Library) -> list[Point]:
     return pts
 
 
+def clk_q_energy_kit_split(ours: Library, kit: Library) -> dict:
+    """Median |relative error| of every flop's CLK->Q rise_power and fall_power
+    against the kit's, as written and restated in the kit's split (ASTEL's
+    hidden CLK rise energy, the mean of its `when`s that hold rise_power, at
+    the same transition, taken off): the measured comparison of the two
+    energy accountings."""
+    written, split = [], []
+    for name, c in ours.cells.items():
+        ff = c.ff or {}
+        clk = ff.get("clocked_on")
+        if not clk:
+            continue
+        hid = [w.tables["rise_power"] for w in c.pins[clk].internal_power
+               if w.related_pin is None and "rise_power" in w.tables]
+        for qname, q in c.pins.items():
+            mine = next((w for w in q.internal_power if w.related_pin == clk), None)
+            theirs = next((w for w in kit.cell(name).pins[qname].internal_power
+                           if w.related_pin == clk), None) if mine else None
+            if mine is None or theirs is None or not hid:
+                continue
+            for t in ("rise_power", "fall_power"):
+                m, k = mine.tables[t], theirs.tables[t]
+                for a, x in enumerate(k.index_1):
+                    h = float(np.mean([interp1(g.index_1, g.values, x) for g in hid]))
+                    for b, y in enumerate(k.index_2):
+                        v, kv = interp2(m.index_1, m.index_2, m.values, x, y), float(k.values[a, b])
+                        written.append(abs(v - kv) / abs(kv))
+                        split.append(abs(v - h - kv) / abs(kv))
+    if not written:
+        return {"n": 0, "written": float("nan"), "kit_split": float("nan")}
+    return {"n": len(written), "written": float(np.median(written)),
+            "kit_split": float(np.median(split))}
+
+
 def medians(pts: list[Point]) -> dict[str, dict]:
     out = {}
     for cls in CLASSES:

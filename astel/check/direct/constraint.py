@@ -136,34 +136,41 @@ def passes(deck: runner.Deck, res: dict, v: View) -> np.ndarray:
     return np.array(out)
 
 
-def decks(lib: Library, nets: list[CellNetlist], models, only=None) -> list[runner.Deck]:
-    """One deck per setup/hold table entry; `only(kind, table, i, j)` picks some."""
-    v = view(lib)
-    out = []
+def flop_groups(lib: Library, nets: list[CellNetlist], kinds):
+    """(net, cell, pin, timing group) of every flop timing group of one of `kinds`."""
     for net in nets:
         c = lib.cell(net.cell)
         if not c.ff:
             continue
-        clkq = next(t for p in c.pins.values() for t in p.timing if t.timing_type == "rising_edge")
-        load = float(clkq.tables["cell_rise"].index_2[0])
         for pin, p in c.pins.items():
             for tm in p.timing:
-                if tm.timing_type not in KINDS:
-                    continue
-                for table in ("rise_constraint", "fall_constraint"):
-                    n1, n2 = tm.tables[table].values.shape
-                    out += [_deck(c, net, models, v, tm, clkq, pin, table, i, j, load)
-                            for i in range(n1) for j in range(n2)
-                            if only is None or only(tm.timing_type, table, i, j)]
+                if tm.timing_type in kinds:
+                    yield net, c, pin, tm
+
+
+def decks(lib: Library, nets: list[CellNetlist], models, only=None) -> list[runner.Deck]:
+    """One deck per setup/hold table entry; `only(kind, table, i, j)` picks some."""
+    v = view(lib)
+    out = []
+    for net, c, pin, tm in flop_groups(lib, nets, KINDS):
+        clkq = next(t for p in c.pins.values() for t in p.timing if t.timing_type == "rising_edge")
+        load = float(clkq.tables["cell_rise"].index_2[0])
+        for table in ("rise_constraint", "fall_constraint"):
+            n1, n2 = tm.tables[table].values.shape
+            out += [_deck(c, net, models, v, tm, clkq, pin, table, i, j, load)
+                    for i in range(n1) for j in range(n2)
+                    if only is None or only(tm.timing_type, table, i, j)]
     return out
 
 
-def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Row]:
+def rows(lib: Library, decks: list[runner.Deck], results: list[dict], judge=None) -> list[Row]:
+    """A row per probed entry; `judge(deck, results, view)` gives the pass per probe
+    (this module's `passes`; recovery/removal bring their own)."""
     v = view(lib)
     out = []
     for d, res in zip(decks, results):
         i = d.info
-        ok = passes(d, res, v)
+        ok = (judge or passes)(d, res, v)
         out.append(Row(i["tm"].timing_type, i["table"], i["cell"].name, f"{i['pin']} vs CLK",
                        i["point"], i["value"], boundary(i["offs"], ok), MARGIN, verdict(ok)))
     return out

@@ -36,7 +36,7 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .clear import clk_group
-from .constraint import END_FRACTION, MAXSTEP_PS, STEPS
+from .constraint import END_FRACTION, MAXSTEP_PS, STEPS, flop_groups
 from .recovery import _clear_group
 from .rows import MARGIN, Row
 from .timing import D_SLEW, RELTOL, T0, settle_ns
@@ -270,19 +270,12 @@ def decks(lib: Library, nets: list[CellNetlist], models, only=None) -> list[runn
     """One deck per min_pulse_width table entry; `only(pin, table, i)` picks some."""
     v = view(lib)
     out = []
-    for net in nets:
-        c = lib.cell(net.cell)
-        if not c.ff:
-            continue
-        for pin, p in c.pins.items():
-            for tm in p.timing:
-                if tm.timing_type != KIND:
-                    continue
-                for table in ("rise_constraint", "fall_constraint"):
-                    if table in tm.tables:
-                        n = len(tm.tables[table].values)
-                        out += [deck(c, net, models, v, tm, pin, table, i) for i in range(n)
-                                if only is None or only(pin, table, i)]
+    for net, c, pin, tm in flop_groups(lib, nets, (KIND,)):
+        for table in ("rise_constraint", "fall_constraint"):
+            if table in tm.tables:
+                n = len(tm.tables[table].values)
+                out += [deck(c, net, models, v, tm, pin, table, i) for i in range(n)
+                        if only is None or only(pin, table, i)]
     return out
 
 

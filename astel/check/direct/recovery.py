@@ -23,7 +23,8 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .clear import clk_group
-from .constraint import END_FRACTION, MAXSTEP_PS, _axes, boundary, probe_offsets, verdict
+from .constraint import END_FRACTION, MAXSTEP_PS, _axes, flop_groups, probe_offsets
+from .constraint import rows as constraint_rows
 from .rows import MARGIN, Row
 from .timing import RELTOL, T0, settle_ns
 from .view import View, flop, nodes, pwl, view
@@ -147,32 +148,18 @@ def decks(lib: Library, nets: list[CellNetlist], models, only=None) -> list[runn
     """One deck per recovery/removal table entry; `only(kind, table, i, j)` picks some."""
     v = view(lib)
     out = []
-    for net in nets:
-        c = lib.cell(net.cell)
-        if not c.ff:
-            continue
-        for pin, p in c.pins.items():
-            for tm in p.timing:
-                if tm.timing_type not in KINDS:
-                    continue
-                if "fall_constraint" in tm.tables:
-                    raise runner.HarnessError(f"{c.name} {pin} {tm.timing_type}: a fall_constraint "
-                                              f"(only the clear's release is constrained)")
-                n1, n2 = tm.tables["rise_constraint"].values.shape
-                out += [deck(c, net, models, v, tm, pin, i, j) for i in range(n1) for j in range(n2)
-                        if only is None or only(tm.timing_type, "rise_constraint", i, j)]
+    for net, c, pin, tm in flop_groups(lib, nets, KINDS):
+        if "fall_constraint" in tm.tables:
+            raise runner.HarnessError(f"{c.name} {pin} {tm.timing_type}: a fall_constraint "
+                                      f"(only the clear's release is constrained)")
+        n1, n2 = tm.tables["rise_constraint"].values.shape
+        out += [deck(c, net, models, v, tm, pin, i, j) for i in range(n1) for j in range(n2)
+                if only is None or only(tm.timing_type, "rise_constraint", i, j)]
     return out
 
 
 def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Row]:
-    v = view(lib)
-    out = []
-    for d, res in zip(decks, results):
-        i = d.info
-        ok = passes(d, res, v)
-        out.append(Row(i["tm"].timing_type, i["table"], i["cell"].name, f"{i['pin']} vs CLK",
-                       i["point"], i["value"], boundary(i["offs"], ok), MARGIN, verdict(ok)))
-    return out
+    return constraint_rows(lib, decks, results, judge=passes)
 
 
 def submit(pool, lib: Library, nets: list[CellNetlist], models, then, only=None) -> None:
