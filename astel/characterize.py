@@ -46,6 +46,10 @@ class Job:
 # kit grid, so flops keep it. Slews in 4 leaves the worst comb point at 0.6x.
 SLEW_SPLIT = {False: 4, True: 1}
 LOAD_SPLIT = {False: 2, True: 1}
+# The clear (RESET_B->Q) is a gate path, not a clocked one: on the kit's slews
+# its fall_transition held out at 1.25x the bound between the ss grid's last
+# two slews (2.3 and 5 ns); its slews are split in 2.
+CLEAR_SLEW_SPLIT = 2
 
 
 def refine(axis, k: int) -> np.ndarray:
@@ -86,7 +90,8 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
     if "arcs" in what and lg.sequential:
         load0 = float(grids.loads[0])
         if lg.ff.clear:
-            pts = [ClearPoint(s, l) for s, l in grid_points(grids.slews, grids.loads)]
+            pts = [ClearPoint(s, l) for s, l in grid_points(refine(grids.slews, CLEAR_SLEW_SPLIT),
+                                                             grids.loads)]
             parts["clear"] = clear_sweep(net, lg, cond, pts, f"{tag} {clear_pin(lg)}->Q clear")
         parts["hidden"] = hidden_sweep(net, lg, cond, grids.slews, load0, f"{tag} hidden power")
     if "constraints" in what and lg.sequential:
@@ -180,11 +185,12 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
         elif key == "clear":
             rows = clear_results(sw, res, cond)
             rb, q = clear_pin(lg), next(iter(lg.outputs))
-            tab = lambda k: np.array([r[k] for r in rows], float).reshape(len(g.slews), len(g.loads))
-            cd.timing.append(TimingArc(rb, q, "positive_unate", "clear", g.slews, g.loads,
+            gc = replace(g, slews=np.array([p.slew for p in sw.extra["points"][::len(g.loads)]]))
+            tab = lambda k: np.array([r[k] for r in rows], float).reshape(len(gc.slews), len(gc.loads))
+            cd.timing.append(TimingArc(rb, q, "positive_unate", "clear", gc.slews, gc.loads,
                                        {k: tab(k) for k in ("cell_fall", "fall_transition")}))
-            cd.power.append(PowerArc(rb, q, g.slews, g.loads, {"fall_power": tab("fall_power")}))
-            mid = rows[cap_point(g)]
+            cd.power.append(PowerArc(rb, q, gc.slews, gc.loads, {"fall_power": tab("fall_power")}))
+            mid = rows[cap_point(gc)]
             pins[rb].rise_capacitance = float(mid["rise_capacitance"])
             pins[rb].fall_capacitance = float(mid["fall_capacitance"])
         elif key == "hidden":

@@ -20,4 +20,6 @@ def spine_result(tmp_path_factory):
     os.environ["ASTEL_CACHE"] = str(tmp_path_factory.mktemp("cache"))   # models afresh
     os.environ["ASTEL_WORK"] = str(tmp_path_factory.mktemp("runs"))
     from astel import spine
-    return spine.run(tmp_path_factory.mktemp("spine"), corners=CI_CORNERS, cells=CI_CELLS)
+    # the harness's fixed sample of points (every entry type; the main job checks every point)
+    return spine.run(tmp_path_factory.mktemp("spine"), corners=CI_CORNERS, cells=CI_CELLS,
+                     sample=True)

@@ -92,18 +92,23 @@ def test_harness_checks_every_entry_type(spine_result, kind):
     s = spine_result.at(kind).direct_summary
     assert set(s) == ENTRY_TYPES
     n = {k: v["n"] for k, v in s.items()}
-    assert all(v >= 21 for k, v in n.items() if k[0].startswith(("comb_", "clk_q_"))), n
+    # CI's fixed sample (harness.submit sample=True): 4 points per combinational arc
+    # (inv_1, nand2_1 x2, clkbuf_8), a flop's middle clock or clear slew at each of
+    # the 3 loads, every pin, every leakage state, each constraint table's centre,
+    # one hidden-power point per `when`
+    assert all(n[k] == 4 * 4 for k in n if k[0].startswith("comb_")), n
+    assert all(n[k] == 3 * 2 for k in n if k[0].startswith("clk_q_")), n
+    assert all(n[k] == 3 for k in n if k[0].startswith("clear_")), n
     assert n[("pin_capacitance", "rise_capacitance")] == 1 + 2 + 1 + 2 + 3     # every input pin
     assert n[("leakage", "leakage_power")] == 2 + 4 + 2 + 8 + 12      # every when
-    # every table entry: 3x3 setup/hold on both flops, recovery/removal on dfrtp_1;
-    # min_pulse_width 3 per pulse: CLK high and low on both, RESET_B low
-    assert all(n[(k, t)] == 18 for k in ("setup_rising", "hold_rising")
-               for t in ("rise_constraint", "fall_constraint"))
-    assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 9
-    assert n[("min_pulse_width", "rise_constraint")] == 6
-    assert n[("min_pulse_width", "fall_constraint")] == 9
-    # hidden power: every `when` group at several transitions, both edges where written
-    assert n[("hidden_energy", "fall_power")] > n[("hidden_energy", "rise_power")] > 0
+    assert all(n[(k, t)] == 2 for k in ("setup_rising", "hold_rising")
+               for t in ("rise_constraint", "fall_constraint"))    # both flops
+    assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 1
+    assert n[("min_pulse_width", "rise_constraint")] == 2          # CLK high, both flops
+    assert n[("min_pulse_width", "fall_constraint")] == 3          # CLK low both, RESET_B low
+    # hidden power, one point per `when`: CLK (4 whens, 2 with a rise), D (2), RESET_B (1)
+    assert n[("hidden_energy", "rise_power")] == (2 + 2) + (2 + 2 + 1)
+    assert n[("hidden_energy", "fall_power")] == (4 + 2) + (4 + 2 + 1)
 
 
 def test_figures_agree_with_gap_list(spine_result):

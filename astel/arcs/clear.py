@@ -20,7 +20,7 @@ from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import Sweep, render, template
 from .clk_to_q import inactive_levels
 from .edges import edge_values, meas_block
-from .stimulus import T_START, options, tmax, tstep, window
+from .stimulus import FLOP_INTRINSIC, T_START, options, tmax, tstep, window
 
 SETTLE = 0.8e-9      # s, between the set-up events
 
@@ -45,10 +45,10 @@ def clear_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[
     tr = np.array([cond.ramp(p.slew) * 1e-9 for p in points])
     trc = np.full(n, cond.ramp(0.05) * 1e-9)        # the loading clock pulse: a fixed, sharp edge
     cl = np.array([p.load for p in points])
-    tp = window(tr, cl, net.cell)
+    tp = window(tr, cl, net.cell, FLOP_INTRINSIC)
     c1 = np.full(n, T_START)
     c1f = c1 + trc + SETTLE
-    r1 = c1 + trc + window(trc, cl, net.cell)        # Q has risen; the clear falls: Q falls
+    r1 = c1 + trc + window(trc, cl, net.cell, FLOP_INTRINSIC)        # Q has risen; the clear falls: Q falls
     r1 = np.maximum(r1, c1f + trc + SETTLE)
     r2 = r1 + tp                                     # the clear rises: Q stays low
     pts = {"temp": np.full(n, cond.temp), "tr": tr, "cl": cl * 1e-12, "z": np.zeros(n),

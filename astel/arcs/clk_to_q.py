@@ -16,7 +16,7 @@ from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import Sweep, render, template
 from .edges import edge_values, meas_block
-from .stimulus import T_START, options, tmax, tstep, window
+from .stimulus import FLOP_INTRINSIC, T_START, options, tmax, tstep, window
 
 HOLD_OFF = 0.5e-9
 # D moves this long after the clock's fall has ended, so the flop's internal
@@ -50,7 +50,7 @@ def clk_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[Cl
     tr = np.array([cond.ramp(p.slew) * 1e-9 for p in points])
     trd = tr      # D ramps like the clock, far from its edges (D's pin capacitance point)
     cl = np.array([p.load for p in points])
-    tp = window(tr, cl, net.cell)
+    tp = window(tr, cl, net.cell, FLOP_INTRINSIC)
     c1 = np.full(n, T_START)
     c1f = c1 + tr + HOLD_OFF + 0.5e-9
     d1 = c1f + tr + D_AFTER_CLK

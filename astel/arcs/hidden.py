@@ -32,7 +32,7 @@ from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import MeasurementError, Sweep, render, template
 from .clear import clear_pin
-from .stimulus import T_START, options, tmax, tstep, window
+from .stimulus import FLOP_INTRINSIC, T_START, options, tmax, tstep, window
 
 
 @dataclass(frozen=True)
@@ -71,7 +71,7 @@ def hidden_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, slews, load:
     n = len(slews)
     tr = np.array([cond.ramp(s) * 1e-9 for s in slews])
     cl = np.full(n, load)
-    tw = window(tr, cl, net.cell)
+    tw = window(tr, cl, net.cell, FLOP_INTRINSIC)
     t = [T_START + k * tw for k in range(len(ev))]
     pts = {"temp": np.full(n, cond.temp), "tr": tr, "cl": cl * 1e-12, "z": np.zeros(n),
            "hi": np.full(n, cond.vdd), "tstep": tstep(tw), "tmax": tmax(tr),

@@ -20,12 +20,12 @@ check that the op converged (KCL_REL, KCL_ABS below).
 Resolution and limits: a double-precision op resolves a supply current to
 about 1e-16 A (the two sides differ by up to 5e-17 A on states that leak
 ~1e-16 A: extracted netlists at -40 C), so such states are good to ~2e-4 pW,
-not to a percent. At ss/ff -40 C one state in each of six extracted cells
-(o21ai_1, xor2_1, mux2i_1, dfxtp_1, dfxtp_4, dfrtp_1; 9 of 108 cell-corner
-runs) has an internal node so weakly tied (two off devices in series) that
-Newton fails and ngspice falls back to a transient op whose currents miss
-KCL by 1e-8 A or more: those raise a MeasurementError rather than write a
-value. Every schematic netlist and every corner at 25 C or 100 C passes.
+not to a percent. At ss/ff -40 C some states of extracted cells have an
+internal node so weakly tied (two off devices in series) that Newton fails
+within ngspice's default 100 DC iterations and ngspice falls back to a
+transient op whose currents miss KCL by 1e-7 A or more (extracted dfrtp_1,
+ff -40 C, CLK&D&!RESET_B&!Q); ITL1 below lets Newton finish. An op that
+still misses KCL raises a MeasurementError rather than write a value.
 
 gmin, measured (python3 scripts/leak_gmin.py: every state of inv_1,
 nand2_1, clkbuf_8 and dfxtp_1, hd schematic, at tt_025C_1v80, ss_n40C_1v60,

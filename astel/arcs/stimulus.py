@@ -23,6 +23,13 @@ def window(ramp_s: np.ndarray, load_pf: np.ndarray, cell: str, intrinsic_s: floa
     return 2 * intrinsic_s + 1.5 * ramp_s + 80e3 / strength(cell) * load_pf * 1e-12
 
 
+# A flop's internal nodes settle well after Q: at ss 125 C on the extracted
+# netlist, 2 x 0.3 ns cut dfxtp_4's CLK->Q fall energy 27 % short (24.5 against
+# 33.8 fJ, the harness's 5.5x its bound) and dfrtp_1's hidden CLK fall with D != Q
+# to 42 %; windows of energy-measuring flop sweeps take 1 ns.
+FLOP_INTRINSIC = 1.0e-9
+
+
 def tstep(window_s: np.ndarray) -> np.ndarray:
     """Output step of the transient (its points for meas come from the solver's own steps)."""
     return np.clip(window_s / 200, 2e-12, 50e-12)

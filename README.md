@@ -70,7 +70,10 @@ python3 -m astel spine [--corners ...] [--fresh]
   several to a deck: one deck per value measured 27 % more CPU
   (`reports/pool.md`), and a bracket taken from a neighbouring entry saves
   only log2(wide / narrow) of 15 transients (3 of 15 for a bracket 8x
-  narrower) while the kit's 3x3 grids put neighbours 100-400 ps apart.
+  narrower), while neighbouring entries of the kit's 3x3 grids differ by a
+  median 99 ps and up to 1.15 ns (1176 pairs, every constraint table of the
+  seven spine libraries): a bracket narrow enough to pay would miss, and a
+  miss costs a wide search on top.
 
 ## What is needed
 
