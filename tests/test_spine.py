@@ -156,3 +156,15 @@ def test_benchmark_counts(spine_result):
     st = spine_result.stats
     assert st.processes > 0 and st.transients > st.processes and st.cpu_s > 0
     assert 0 < spine_result.load_cpu_s
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_report_power_beside_the_kit_reconciles(spine_result, kind):
+    """report_power on the spine design with ASTEL's library and the kit's: every
+    instance's internal power rebuilt group by group from the tables sums to
+    OpenSTA's own figure, and ASTEL's library now books the clock's hidden power
+    (CLK groups with `when`), so its sequential internal power is the kit's order."""
+    cmp = spine_result.at(kind).power
+    assert cmp is not None and all(not rows for rows in cmp.off.values())
+    seq = {name: r.groups["Sequential"].internal for name, r in cmp.runs.items()}
+    assert 0.5 < seq["ASTEL"] / seq["kit"] < 2, seq
