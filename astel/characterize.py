@@ -46,10 +46,11 @@ class Job:
 # kit grid, so flops keep it. Slews in 4 leaves the worst comb point at 0.6x.
 SLEW_SPLIT = {False: 4, True: 1}
 LOAD_SPLIT = {False: 2, True: 1}
-# The clear (RESET_B->Q) is a gate path, not a clocked one: on the kit's slews
-# its fall_transition held out at 1.25x the bound between the ss grid's last
-# two slews (2.3 and 5 ns); its slews are split in 2.
-CLEAR_SLEW_SPLIT = 2
+# The clear (RESET_B->Q) is a gate path, not a clocked one, and bends like
+# one: on the kit's grid its fall_transition held out at 1.25x the bound at
+# ss 125 C (slow RESET_B, between the 13.7 and 41.3 fF loads; the arc itself
+# measured there agrees with the harness to 0.2 %); both axes are split in 2.
+CLEAR_SPLIT = 2
 
 
 def refine(axis, k: int) -> np.ndarray:
@@ -90,8 +91,8 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
     if "arcs" in what and lg.sequential:
         load0 = float(grids.loads[0])
         if lg.ff.clear:
-            pts = [ClearPoint(s, l) for s, l in grid_points(refine(grids.slews, CLEAR_SLEW_SPLIT),
-                                                             grids.loads)]
+            pts = [ClearPoint(s, l) for s, l in grid_points(refine(grids.slews, CLEAR_SPLIT),
+                                                             refine(grids.loads, CLEAR_SPLIT))]
             parts["clear"] = clear_sweep(net, lg, cond, pts, f"{tag} {clear_pin(lg)}->Q clear")
         parts["hidden"] = hidden_sweep(net, lg, cond, grids.slews, load0, f"{tag} hidden power")
     if "constraints" in what and lg.sequential:
@@ -185,7 +186,9 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
         elif key == "clear":
             rows = clear_results(sw, res, cond)
             rb, q = clear_pin(lg), next(iter(lg.outputs))
-            gc = replace(g, slews=np.array([p.slew for p in sw.extra["points"][::len(g.loads)]]))
+            loads = refine(g.loads, CLEAR_SPLIT)
+            gc = replace(g, slews=np.array([p.slew for p in sw.extra["points"][::len(loads)]]),
+                         loads=loads)
             tab = lambda k: np.array([r[k] for r in rows], float).reshape(len(gc.slews), len(gc.loads))
             cd.timing.append(TimingArc(rb, q, "positive_unate", "clear", gc.slews, gc.loads,
                                        {k: tab(k) for k in ("cell_fall", "fall_transition")}))
