@@ -162,9 +162,11 @@ def test_benchmark_counts(spine_result):
 def test_report_power_beside_the_kit_reconciles(spine_result, kind):
     """report_power on the spine design with ASTEL's library and the kit's: every
     instance's internal power rebuilt group by group from the tables sums to
-    OpenSTA's own figure, and ASTEL's library now books the clock's hidden power
-    (CLK groups with `when`), so its sequential internal power is the kit's order."""
+    OpenSTA's own figure, and OpenSTA counts ASTEL's hidden power (the CLK groups,
+    per `when`) on every flop, as it counts the kit's CLK group."""
     cmp = spine_result.at(kind).power
     assert cmp is not None and all(not rows for rows in cmp.off.values())
-    seq = {name: r.groups["Sequential"].internal for name, r in cmp.runs.items()}
-    assert 0.5 < seq["ASTEL"] / seq["kit"] < 2, seq
+    for name, att in cmp.attributions.items():
+        clk = {s.instance for s in att.shares if s.pin == "CLK" and s.related_pin is None
+               and s.power > 0}
+        assert clk == att.sequential, (name, sorted(att.sequential - clk))

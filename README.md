@@ -20,12 +20,17 @@ netlists (the kit's schematic, and a Magic extraction of the kit's layout
 that netgen matches to it; ss 150 C from the schematic only), checks every
 library with the independent harness, writes
 `samples/astel_sky130_fd_sc_hd__<corner>[_ext].lib` and `reports/spine.md`
-with its histograms and the OpenSTA `report_power` comparison. MAIN_TIME A
-re-run takes every stored deck result from `build/spine/results` and redoes
-nothing.
+with its histograms and the OpenSTA `report_power` comparison. From nothing
+it takes about an hour on 8 cores (not measured as one run: the runs that
+built these samples spent about 250 ngspice CPU minutes characterising and
+195 in the harness, at 5.5-7.9 busy cores). A re-run takes every stored deck
+result from `build/spine/results` and redoes nothing (222 s for the last
+change, the clear arc's grid, with 315 decks rerun).
 
-`.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: CI_TIME
-It runs ngspice afresh on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1
+`.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: about
+34 minutes on 2 cores (2022 s measured with `taskset -c 0,1` and an empty
+HOME, 177 tests), inside the 60-minute budget; its fresh spine run alone is
+about 15 minutes (919 s). It runs ngspice afresh on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1
 and dfrtp_1 at tt, both netlists, the planted faults: every arc kind) and
 checks every committed sample at its own corner, dfxtp_4 included (OpenSTA,
 Yosys, the calculator, the spec, and a fixed set of independent-harness
