@@ -23,3 +23,15 @@ def spine_result(tmp_path_factory):
     # the harness's fixed sample of points (every entry type; the main job checks every point)
     return spine.run(tmp_path_factory.mktemp("spine"), corners=CI_CORNERS, cells=CI_CELLS,
                      sample=True)
+
+
+@pytest.fixture(scope="module")
+def written(spine_result):
+    """The fresh schematic library read back, its netlists by short name, the
+    corner's models and Cin(inv_1): what the harness tests change in memory."""
+    from astel.corner import conditions
+    from astel.kit import Kit
+    k = spine_result.at("schematic")
+    nets = {n.cell.split("__")[-1]: n for n in k.built.nets}
+    kit = Kit()
+    return k.ours, nets, conditions(kit, kit.library("hd"), CI_CORNERS[0]).models, k.cin_inv

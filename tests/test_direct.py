@@ -14,18 +14,9 @@ import pytest
 from astel.check.direct import capacitance, constraint, timing
 from astel.check.direct.rows import MARGIN
 from astel.check.direct.view import view
-from astel.corner import conditions
 from astel.kit import Kit
 
 HD = Kit().library("hd")
-
-
-@pytest.fixture(scope="module")
-def written(spine_result):
-    k = spine_result.at("schematic")
-    nets = {n.cell.split("__")[-1]: n for n in k.built.nets}
-    models = conditions(Kit(), HD, "tt_025C_1v80").models
-    return k.ours, nets, models, k.cin_inv
 
 
 def _cell(lib, name):
