@@ -28,8 +28,8 @@ result from `build/spine/results` and redoes nothing (222 s for the last
 change, the clear arc's grid, with 315 decks rerun).
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: about
-34 minutes on 2 cores (2022 s measured with `taskset -c 0,1` and an empty
-HOME, 177 tests), inside the 60-minute budget; its fresh spine run alone is
+32 minutes on 2 cores (1933 s measured with `taskset -c 0,1` and an empty
+HOME, 177 tests; 843 s on 6 cores), inside the 60-minute budget; its fresh spine run alone is
 about 15 minutes (919 s). It runs ngspice afresh on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1
 and dfrtp_1 at tt, both netlists, the planted faults: every arc kind) and
 checks every committed sample at its own corner, dfxtp_4 included (OpenSTA,
