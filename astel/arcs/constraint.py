@@ -31,7 +31,7 @@ from ..corner import Conditions
 from ..netlist.schematic import CellNetlist
 from ..spice import Sweep
 from . import bisect
-from .bisect import BisectPoint, DEGRADE, STEPS  # noqa: F401  (the report states them)
+from .bisect import BisectPoint
 from .clk_to_q import inactive_levels
 from .stimulus import T_START, tmax, tstep, window
 

@@ -102,10 +102,5 @@ def pulse_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[
                         {**held, **bps[0].extra["dc"]}, title)
 
 
-def floor_ns(cond: Conditions, slew: float) -> float:
-    """The narrowest pulse that reaches the rail: the pin's full ramp (ns)."""
-    return cond.ramp(slew)
-
-
 def pulse_results(sweep: Sweep, res: dict) -> np.ndarray:
     return bisect.results(sweep, res)
