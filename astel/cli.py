@@ -1,7 +1,7 @@
 """astel command line.
 
-  python -m astel spine [--corners C ...] [--out DIR] [--samples DIR] [--reports DIR] [--fresh]
-  python -m astel characterize [--libs L ...] [--corners C ...] [--netlists K ...] [--cells C ...] [--out DIR]
+  python -m astel spine [--corners C ...] [--out DIR] [--samples DIR] [--reports DIR] [--fresh] [--models SET]
+  python -m astel characterize [--libs L ...] [--corners C ...] [--netlists K ...] [--cells C ...] [--out DIR] [--models SET]
 
 Both run every deck through one pool, keep finished results under
 OUT/results keyed by each deck's content (a re-run or an interrupted run
@@ -36,7 +36,8 @@ def _store(out: Path, fresh: bool):
 def _spine(a) -> int:
     from . import gaps, spine
     from .report import spine_report
-    res = spine.run(Path(a.out), corners=tuple(a.corners), store=_store(a.out, a.fresh))
+    res = spine.run(Path(a.out), corners=tuple(a.corners), store=_store(a.out, a.fresh),
+                    model_set=a.models)
     for k in res.groups.values():
         if k.sta_lines:
             print(f"OpenSTA warnings on {k.built.liberty}: {k.sta_lines[0]}", file=sys.stderr)
@@ -56,7 +57,8 @@ def _characterize(a) -> int:
     from .flow import plan_run
     from .pool import Pool
     pool = Pool(store=_store(a.out, a.fresh))
-    groups = plan_run(pool, Kit(), a.libs, a.corners, a.netlists, a.cells, Path(a.out))
+    groups = plan_run(pool, Kit(), a.libs, a.corners, a.netlists, a.cells, Path(a.out),
+                      model_set=a.models)
     pool.run()
     for g in groups:
         print(g.liberty)
@@ -66,6 +68,7 @@ def _characterize(a) -> int:
 def main(argv=None) -> int:
     from .corner import DEFAULTS, parse
     from .flow import KINDS, SPINE_CELLS
+    from .models import SETS as MODEL_SETS
     p = argparse.ArgumentParser(prog="astel")
     sub = p.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("spine", help="hd's four spine cells at the spec's corners, both netlists, every check")
@@ -74,6 +77,8 @@ def main(argv=None) -> int:
     s.add_argument("--samples", default="samples")
     s.add_argument("--reports", default="reports")
     s.add_argument("--fresh", action="store_true", help="forget stored results first")
+    s.add_argument("--models", choices=MODEL_SETS, default=None,
+                   help="the kit's model set (default: astel/spec.toml [project] model_set)")
     s.set_defaults(fn=_spine)
     c = sub.add_parser("characterize", help="write Liberty for libraries x corners x netlists")
     c.add_argument("--libs", nargs="+", default=list(DEFAULT_LIBS))
@@ -82,6 +87,8 @@ def main(argv=None) -> int:
     c.add_argument("--cells", nargs="+", default=list(SPINE_CELLS))
     c.add_argument("--out", default="build")
     c.add_argument("--fresh", action="store_true", help="forget stored results first")
+    c.add_argument("--models", choices=MODEL_SETS, default=None,
+                   help="the kit's model set (default: astel/spec.toml [project] model_set)")
     c.set_defaults(fn=_characterize)
     a = p.parse_args(argv)
     try:

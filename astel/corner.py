@@ -15,8 +15,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .bounds import CORNERS as SPEC_CORNERS
+from .bounds import SPEC
 from .kit import Kit, Library, NoKit
 from .liberty.header import Header, read_header
+from .models import SETS as MODEL_SETS
 from .models import model_file
 
 FORM = "<tt|ss|ff>_<[n]temperature>C_<volts>v<hundredths>, e.g. ss_125C_1v60, ff_n40C_1v95"
@@ -32,6 +34,9 @@ VDD_MAX_V = 1.95
 # Interconnect corner paired with each process corner (the spec's pairs): slow
 # devices with the most RC, fast with the least. Names the kit's OpenRCX rules.
 RC_BY_PROCESS = {"tt": "nom", "ss": "max", "ff": "min"}
+# The kit's two model sets (astel/models.py); the default is the spec's
+# choice, made by the study in reports/model_sets.md.
+MODEL_SET = SPEC["project"]["model_set"]
 
 
 @dataclass(frozen=True)
@@ -84,6 +89,7 @@ class Conditions:
     models: Path
     grid_source: str = ""  # the shipped corner the grids come from
     extrapolation: str | None = None
+    model_set: str = MODEL_SET   # combined / ngspice (astel/models.py)
 
     @property
     def th(self) -> dict[str, float]:
@@ -115,9 +121,13 @@ def at_corner(h: Header, c: Corner) -> Header:
     return replace(h, attrs=attrs, operating_conditions=oc, voltage_map=vmap)
 
 
-def conditions(kit: Kit, lib: Library, corner: str) -> Conditions:
+def conditions(kit: Kit, lib: Library, corner: str, model_set: str | None = None) -> Conditions:
+    """A corner's conditions with `model_set`'s models (the spec's set if None)."""
     c = parse(corner)
+    ms = MODEL_SET if model_set is None else model_set
+    if ms not in MODEL_SETS:
+        raise ValueError(f"model set {ms!r}: one of {', '.join(MODEL_SETS)}")
     src = nearest_shipped(lib, c)
     hdr = read_header(lib.shipped_header_text(src), f"{lib.name} {src}")
-    return Conditions(c.name, c.process, c.temp, c.vdd, at_corner(hdr, c), model_file(kit, c.process),
-                      src, c.extrapolation)
+    return Conditions(c.name, c.process, c.temp, c.vdd, at_corner(hdr, c), model_file(kit, c.process, ms),
+                      src, c.extrapolation, ms)

@@ -97,8 +97,18 @@ def note(lib: Library, cond: Conditions, kind: str) -> str:
     """The Liberty's comment: what it is, where its grids come from, and the
     extrapolation mark where the corner lies outside the models' range."""
     s = (f"{library_name(lib, cond.name, kind)}: {lib.name} {kind} netlists, corner {cond.name} "
-         f"({cond.process}, {cond.temp:g} C, {cond.vdd:g} V); grids from the kit's {cond.grid_source}")
+         f"({cond.process}, {cond.temp:g} C, {cond.vdd:g} V); grids from the kit's {cond.grid_source}"
+         f"; models: {cond.model_set} set")
     return s + (f"; {cond.extrapolation.upper()}" if cond.extrapolation else "")
+
+
+def model_set_of(liberty_text: str) -> str:
+    """The model set a Liberty written by note() names ("models: <set> set");
+    a Liberty that names none is an error, never a default."""
+    m = re.search(r"; models: (\w+) set\b", liberty_text[:20000])
+    if not m:
+        raise ValueError("Liberty names no model set (no '; models: <set> set' in its comment)")
+    return m.group(1)
 
 
 def write(lib: Library, cond: Conditions, kind: str, cells: list[CellData], outdir: Path) -> Path:
@@ -134,7 +144,7 @@ class Group:
 
 
 def plan_run(pool, kit: Kit, libs, corners, kinds, cells, outdir: Path, on_library=None,
-             what=("arcs", "constraints", "leakage")) -> list[Group]:
+             what=("arcs", "constraints", "leakage"), model_set: str | None = None) -> list[Group]:
     """Every task of the run into `pool`. `kinds` may be a list of kinds or a
     function corner -> kinds. Prints one line per finished cell, corner and
     netlist with the share done; on_library(group) once a library is written."""
@@ -148,7 +158,7 @@ def plan_run(pool, kit: Kit, libs, corners, kinds, cells, outdir: Path, on_libra
         names = [lib.require(c) for c in cells]
         grids = {}
         for corner in corners:
-            cond = conditions(kit, lib, corner)
+            cond = conditions(kit, lib, corner, model_set)
             if cond.grid_source not in grids:
                 got = shipped_cells(lib, cond.grid_source, cells)
                 grids[cond.grid_source] = {n: grids_of(got.cell(n)) for n in names}

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import models
+
 DECKS = Path(__file__).parent / "decks"
 SENTINEL = 1e30  # written by the deck where a meas failed; never a value
 TIMEOUT_S = 3600  # a hung ngspice, not a slow one (the largest deck takes ~2 min)
@@ -171,6 +173,9 @@ def run_sweep(sweep: Sweep) -> tuple[dict[str, np.ndarray], RunStats]:
     rundir = Path(tempfile.mkdtemp(prefix="run_", dir=workroot()))
     deck = rundir / "deck.sp"
     deck.write_text(sweep.deck("results.txt"))
+    # the model set's options (ngbehavior=hsa for the ngspice set) must be set
+    # before the deck is read: ngspice batch mode reads .spiceinit from cwd
+    (rundir / ".spiceinit").write_text(models.spiceinit(sweep.models))
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         proc = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=rundir,

@@ -14,7 +14,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice
+from . import models, spice
 from . import characterize as ch
 from .bounds import CORNERS as SPEC_CORNERS
 from .check import power as pw
@@ -103,6 +103,7 @@ def load_cost(cond: Conditions, netlist: Path, runs: int = 3) -> float:
         d = Path(tempfile.mkdtemp(prefix="load_", dir=spice.workroot()))
         (d / "deck.sp").write_text(spice.render(spice.template("load_only.sp"),
                                                 models=cond.models, netlist=netlist))
+        (d / ".spiceinit").write_text(models.spiceinit(cond.models))
         r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=subprocess.DEVNULL,
                        stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL, check=True)
@@ -112,7 +113,7 @@ def load_cost(cond: Conditions, netlist: Path, runs: int = 3) -> float:
 
 
 def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS,
-        store: Store | None = None, sample: bool = False) -> SpineResult:
+        store: Store | None = None, sample: bool = False, model_set: str | None = None) -> SpineResult:
     """Characterise, write and check every library. sample: the harness takes its
     fixed small set of points (CI's fresh run) instead of every held-out point."""
     t0 = time.time()
@@ -138,7 +139,7 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
             for f in FAULTS:
                 plant(pool, f, g, k, outdir, faults.append)
 
-    plan_run(pool, kit, ["hd"], corners, kinds_at, cells, outdir, on_library)
+    plan_run(pool, kit, ["hd"], corners, kinds_at, cells, outdir, on_library, model_set=model_set)
     pool.run()
     wall = time.time() - t0
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)

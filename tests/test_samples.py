@@ -17,7 +17,7 @@ from astel.check import spec as sc
 from astel.check.agree import compare, disagreements, map_spine, spine_sdc
 from astel.check.direct import harness
 from astel.corner import conditions
-from astel.flow import extract_task, parse_library_name, shipped_cells
+from astel.flow import extract_task, model_set_of, parse_library_name, shipped_cells
 from astel.kit import Kit
 from astel.liberty import read as libread
 from astel.liberty.header import read_header
@@ -80,7 +80,7 @@ def harness_rows():
         lname, corner, kind = parse_library_name(path.stem)
         lib = KIT.library(lname)
         ours = libread.read(path)
-        models = conditions(KIT, lib, corner).models
+        models = conditions(KIT, lib, corner, model_set_of(path.read_text())).models   # the set that made it
         cells = [n.split("__")[-1] for n in ours.cells]
         rows = out.setdefault(path.name, [])
 

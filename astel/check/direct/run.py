@@ -17,7 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from ... import spice
+from ... import models, spice
 
 DECKS = Path(__file__).parent / "decks"
 TIMEOUT_S = 1800       # a hung ngspice, not a slow one: the deck is named
@@ -54,8 +54,10 @@ def parse(out: str) -> dict[str, float]:
 def run_one(deck: Deck) -> tuple[dict[str, float], spice.RunStats]:
     d = Path(tempfile.mkdtemp(prefix="direct_", dir=spice.workroot()))
     (d / "deck.sp").write_text(deck.text)
-    # one thread per ngspice (its default is two, which oversubscribes the pool)
-    (d / ".spiceinit").write_text("set num_threads=1\n")
+    # one thread per ngspice (its default is two, which oversubscribes the
+    # pool), and the included model set's options (ngbehavior=hsa for the
+    # ngspice set), which must be set before the deck is read
+    (d / ".spiceinit").write_text(models.spiceinit_of_deck(deck.text))
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdin=subprocess.DEVNULL,
