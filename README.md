@@ -145,6 +145,19 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   min_pulse_width by probes at the written value +-10 ps, leakage per `when`
   by `.op`.
 
+Two model sets: the kit installs `libs.tech/combined` (the continuous
+models, converted in 2021) and `libs.tech/ngspice` (the micro-binned discrete
+models, loaded with the kit's `spinit`: `set ngbehavior=hsa`, which changes
+the bin a W = 1.0 um pfet takes). `astel/models.py` trims either into the
+cache (its name keyed by the set and a hash of every source file) and gives
+the `.spiceinit` lines the set needs, which every run folder gets;
+`tests/test_models.py` shows each trimmed file gives bit-identical waveforms
+to the full section at tt, ss and ff. `astel/spec.toml` `[project] model_set`
+names the default, `--models` another; each Liberty's comment names its set.
+The choice is measured: `scripts/model_sets.py` characterises the spine cells'
+arcs with both sets at shipped hd corners and compares each class with the
+kit's tables (`reports/model_sets.md`).
+
 Table grids are the kit's own for each cell; combinational arcs split each
 slew interval in 4 and each load interval in 2 (measured need: the held-out
 error on the kit's 7x7 grid reached 4x the tolerance at slow slews and light
