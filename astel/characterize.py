@@ -15,7 +15,7 @@ from .arcs.clear import ClearPoint, clear_pin, clear_results, clear_sweep
 from .arcs.clk_to_q import ClkPoint, clk_results, clk_sweep
 from .arcs.combinational import CombPoint, comb_results, comb_sweep
 from .arcs.constraint import CLEAR_KINDS, D_KINDS, HISTORIES, ConstraintPoint, constraint_results, constraint_sweep
-from .arcs.hidden import hidden_results, hidden_sweep
+from .arcs.hidden import clear_share, clock_shares, hidden_results, hidden_sweep, split_groups
 from .arcs.leakage import leakage_results, leakage_sweep
 from .arcs.pulse_width import DATA, PulsePoint, pulse_results, pulse_sweep
 from .cells import CellLogic, logic, sensitizations, timing_sense
@@ -66,6 +66,13 @@ def refine(axis, k: int) -> np.ndarray:
     return np.array(out)
 
 
+def clear_axes(g: Grids) -> tuple[np.ndarray, np.ndarray]:
+    """The clear arc's (slews, loads): the one function the clear arc and the
+    clear's hidden power both take their slews from, so the clear's own share
+    (its fall with Q low) is measured at exactly the arc's transitions."""
+    return refine(g.slews, CLEAR_SPLIT), refine(g.loads, CLEAR_SPLIT)
+
+
 def grid_points(slews, loads):
     return [(s, l) for s in slews for l in loads]
 
@@ -91,9 +98,11 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
     if "arcs" in what and lg.sequential:
         load0 = float(grids.loads[0])
         if lg.ff.clear:
-            pts = [ClearPoint(s, l) for s, l in grid_points(refine(grids.slews, CLEAR_SPLIT),
-                                                             refine(grids.loads, CLEAR_SPLIT))]
+            pts = [ClearPoint(s, l) for s, l in grid_points(*clear_axes(grids))]
             parts["clear"] = clear_sweep(net, lg, cond, pts, f"{tag} {clear_pin(lg)}->Q clear")
+            parts["hidden_clear"] = hidden_sweep(net, lg, cond, clear_axes(grids)[0], load0,
+                                                 f"{tag} {clear_pin(lg)} hidden power", "clear")
+        # on the CLK->Q arc's own slews: the clock's share comes off its tables point for point
         parts["hidden"] = hidden_sweep(net, lg, cond, grids.slews, load0, f"{tag} hidden power")
     if "constraints" in what and lg.sequential:
         cs, ds = grids.constraint
@@ -166,6 +175,23 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
     for o, f in lg.outputs.items():
         pins[o] = PinData(o, "output", function=f)
     cd = CellData(job.cell, area, list(pins.values()), netlist_kind=job.net.kind)
+    # Hidden power of every part first: the edges that switch Q are booked in the
+    # kit's split (arcs/edges.py), each input pin's own share under that pin.
+    hid, part_of = {}, {}
+    for key in ("hidden", "hidden_clear"):
+        if key in job.parts:
+            for k, tabs in hidden_results(job.parts[key], results[key], cond).items():
+                hid[k], part_of[k] = tabs, key
+    split = split_groups(lg, hid) if hid else {}
+    if lg.sequential and "clk" in job.parts and "hidden" not in job.parts:
+        raise ValueError(f"{job.cell}: CLK->Q without hidden power: the clock's share is unmeasured")
+
+    def same_slews(what: str, axis, key: str) -> None:
+        got = job.parts[key].extra["slews"]
+        if not np.array_equal(np.asarray(axis, float), got):
+            raise ValueError(f"{job.cell}: {what} slews {list(axis)} differ from {key}'s "
+                             f"{list(got)}: the share would be taken between different axes")
+
     for key, sw in job.parts.items():
         res = results[key]
         if key.startswith("comb:"):
@@ -179,6 +205,10 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
             rows = clk_results(sw, res, cond, lg)
             clk = lg.ff.clocked_on
             _add_arc(cd, g, rows, clk, next(iter(lg.outputs)), "non_unate", "rising_edge")
+            same_slews("CLK->Q", g.slews, "hidden")
+            arc = cd.power[-1]
+            for t, share in clock_shares(lg, hid).items():      # the clock's share: under CLK
+                arc.tables[t] = arc.tables[t] - share[:, None]
             mid = rows[cap_point(g)]
             for p in (clk, lg.ff.next_state):
                 pins[p].rise_capacitance = float(mid[f"{p.lower()}_rise_capacitance"])
@@ -192,13 +222,20 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
             tab = lambda k: np.array([r[k] for r in rows], float).reshape(len(gc.slews), len(gc.loads))
             cd.timing.append(TimingArc(rb, q, "positive_unate", "clear", gc.slews, gc.loads,
                                        {k: tab(k) for k in ("cell_fall", "fall_transition")}))
-            cd.power.append(PowerArc(rb, q, gc.slews, gc.loads, {"fall_power": tab("fall_power")}))
+            same_slews("the clear arc's", gc.slews, "hidden_clear")
+            # the clear's own share (its fall with Q low) is under the clear pin
+            cd.power.append(PowerArc(rb, q, gc.slews, gc.loads,
+                                     {"fall_power": tab("fall_power") - clear_share(lg, hid)[:, None]}))
             mid = rows[cap_point(gc)]
             pins[rb].rise_capacitance = float(mid["rise_capacitance"])
             pins[rb].fall_capacitance = float(mid["fall_capacitance"])
-        elif key == "hidden":
-            for (pin, when), tabs in hidden_results(sw, res, cond).items():
-                cd.power.append(PowerArc(None, pin, g.slews, None, tabs, when))
+        elif key in ("hidden", "hidden_clear"):
+            for (pin, when), tabs in split.items():
+                # a share group is written with the part it was measured in
+                src = (pin, when) if (pin, when) in part_of else \
+                    next(k for k in part_of if k[0] == pin)
+                if part_of[src] == key:
+                    cd.power.append(PowerArc(None, pin, sw.extra["slews"], None, tabs, when))
         elif key in ("constraint", "recovery"):
             vals = constraint_results(sw, res)
             if key == "recovery":       # the worse (larger) over the clear's histories

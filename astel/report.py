@@ -120,11 +120,11 @@ def flop_sections(res: SpineResult) -> list[str]:
                              f"{val(x, w.tables.get('rise_power'))} | {val(x, w.tables.get('fall_power'))} | "
                              f"{_worst(rows)} | {val(x, kt.get('rise_power')) if kw else '-'} | "
                              f"{val(x, kt.get('fall_power')) if kw else '-'} |")
-    L += ["", "The rising clock edge that switches Q is booked on Q (CLK->Q rise_power and "
-          "fall_power); the falling edge after it has D = Q and is booked under CLK's "
-          "fall_power of that state; the clear's fall with Q high is booked on Q (RESET_B->Q "
-          "fall_power). The kit books part of every clock edge under CLK (no `when`) and the rest "
-          "on Q, which is why ASTEL's CLK->Q energy runs above the kit's on the extracted netlist.", ""]
+    L += ["", "The kit's split: a rising clock edge that switches Q books the clock's own share "
+          "under CLK (rise_power of the `when` D != Q: the D = Q edge with the same D) and the "
+          "rest on Q (CLK->Q rise_power and fall_power); the clear's fall with Q high books the "
+          "clear's fall with Q low under RESET_B (`when` Q) and the rest on Q (RESET_B->Q "
+          "fall_power). The kit writes one CLK group (no `when`).", ""]
     pw = [(c, kd, k) for (c, kd), k in res.groups.items() if k.power is not None]
     if pw:
         L += ["## OpenSTA report_power: ASTEL's library beside the kit's", "",
@@ -218,21 +218,20 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
              for (c, kd), k in res.groups.items() if k.shipped is not None]
     if split:
         L += ["The two energy accountings side by side, CLK->Q internal energy against the kit's "
-              "(median |error| over the kit's grid): ASTEL books a clock edge that switches Q wholly "
-              "on Q; the kit books the clock's own share under CLK. Taking ASTEL's hidden CLK rise "
-              "energy (the mean of its D = Q `when`s, same transition) off its Q tables restates them "
-              "in the kit's split:", "",
-              "| corner | netlist | as written | in the kit's split | points |", "|---|---|---|---|---|"]
-        L += [f"| {c} | {kd} | {m['written']*100:.1f} % | {m['kit_split']*100:.1f} % | {m['n']} |"
+              "(median |error| over the kit's grid): as written, in the kit's split (the clock's own "
+              "share under CLK, the rest on Q), and as it would be with the whole edge on Q (Q's "
+              "table plus ASTEL's CLK group for the state before the edge, same transition):", "",
+              "| corner | netlist | as written (kit's split) | whole edge on Q | points |",
+              "|---|---|---|---|---|"]
+        L += [f"| {c} | {kd} | {m['written']*100:.1f} % | {m['whole_on_q']*100:.1f} % | {m['n']} |"
               for c, kd, m in split]
         L.append("")
     L += ["Internal energy follows the kit's accounting (supply energy of the edge less "
           "leakage and half C V^2 of the load on each edge); the other common split (rise "
           "E - C V^2, fall E) moves each edge by C V^2 / 2 and sums the same over a cycle. "
-          "One difference stands: on a flop the kit books part of every clock edge under CLK's "
-          "internal_power (no `when`) and the rest on Q, while ASTEL books a clock edge that "
-          "switches Q wholly on Q and only the edges that leave Q as it is under CLK, per "
-          "`when` (clk_q_energy above; hidden power below; GAPS.md).", "",
+          "On a flop, as the kit does, an edge that switches Q books the input pin's own share "
+          "(the same edge with Q already at its new value) under that pin and the rest on Q "
+          "(clk_q_energy above; hidden power below).", "",
           "Pin capacitance is defined as the charge the pin's source delivers over its linear "
           "ramp, over VDD, at the middle transition and load of the pin's delay table (other "
           "inputs sensitising; a flop's D with the clock low and settled; a clear at the middle "

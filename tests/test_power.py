@@ -155,6 +155,62 @@ def test_when_on_input_pin_is_weighted_by_its_probability(kit, tmp_path):
     assert {r[0].split()[1] for r in power.reconcile(run, whole)} >= {"internal"}
 
 
+def _scaled(group: str, f: float) -> str:
+    """An internal_power group's text with every table value times f."""
+    return re.sub(r'values\("([^"]*)"\)',
+                  lambda m: 'values("' + ", ".join(f"{float(x) * f:.10f}" for x in m.group(1).split(","))
+                  + '")', group)
+
+
+def _kit_split_groups(text: str, cell: str, pin: str, groups) -> str:
+    """`cell`'s internal_power group on `pin` replaced by one group per (when,
+    factor, tables kept): its tables times the factor, under that `when`."""
+    s, e = _power_group(text, cell, pin)
+    head = "internal_power () {"
+    out = []
+    for when, f, keep in groups:
+        g = _scaled(text[s:e], f).replace(head, f'{head}\n when : "{when}";', 1)
+        for t in ("rise_power", "fall_power"):
+            if t not in keep:
+                a, b = _block(g, g.index(f"{t} ("))
+                g = g[:a] + g[b:]
+        out.append(g)
+    return text[:s] + "\n".join(out) + text[e:]
+
+
+@pytest.mark.parametrize("rst", [(0.0, 1.0), (0.2, 0.5)], ids=["held", "toggling"])
+def test_kit_split_groups_meet_report_power(kit, tmp_path, rst):
+    """The groups ASTEL writes in the kit's split, planted on the kit's dfrtp_1 with
+    unequal tables: CLK one group per D, Q state with rise and fall (the rise of
+    D != Q is the clock's share), RESET_B "!Q" with rise and fall and "Q" with
+    fall only (the clear's share). report_power is met: each group counts with
+    P(when) and the table a group lacks counts as 0 in its mean; CLK's four
+    whens weigh P(RESET_B) in all, RESET_B's two 1."""
+    lib, mapped, sdc = kit
+    both = ("rise_power", "fall_power")
+    text = _kit_split_groups(lib.read_text(), "sky130_fd_sc_hd__dfrtp_1", "CLK",
+                             [("RESET_B&!D&!Q", 1.0, both), ("RESET_B&D&Q", 1.5, both),
+                              ("RESET_B&D&!Q", 0.7, both), ("RESET_B&!D&Q", 1.2, both)])
+    text = _kit_split_groups(text, "sky130_fd_sc_hd__dfrtp_1", "RESET_B",
+                             [("!Q", 1.0, both), ("Q", 2.0, ("fall_power",))])
+    planted = tmp_path / "kit_split.lib"
+    planted.write_text(text)
+    run = power.run_power(planted, mapped, TOP, sdc, port_activity={"rst_n": rst})
+    att = power.attribute(run)
+    assert power.reconcile(run, att) == []
+    (inst,) = {s.instance for s in att.shares if s.cell.endswith("dfrtp_1")}
+    sh = {(s.label, s.when): s for s in att.shares if s.instance == inst}
+    clk = [s for (label, _), s in sh.items() if label == "CLK"]
+    rb = [s for (label, _), s in sh.items() if label == "RESET_B"]
+    assert len(clk) == 4 and len(rb) == 2
+    assert sum(s.weight for s in clk) == pytest.approx(run.activity[f"{inst}/RESET_B"][1],
+                                                      abs=power.DUTY_PRINTED)
+    assert sum(s.weight for s in rb) == pytest.approx(1.0)
+    assert len({s.energy for s in clk}) == 4
+    q, not_q = sh[("RESET_B", "Q")], sh[("RESET_B", "!Q")]
+    assert q.energy != 0 and (q.power == 0) is (rst[0] == 0.0)
+
+
 def test_when_on_output_group_is_weighted(kit, tmp_path):
     """dfxtp_1's CLK->Q group split by `when` D / !D: weights P(when) x density
     over their sum, as findOutputInternalPower does."""

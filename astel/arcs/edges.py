@@ -6,6 +6,21 @@ half C V^2 of the external load on every output edge, which tools add back as
 switching power. Per edge this is the supply energy of the event; a rise then
 carries +C V^2/2 and a fall -C V^2/2 against the other common split (rise
 E - C V^2, fall E), and a full cycle sums the same in both.
+
+On a flop, the kit's split: an input edge that switches Q books the input
+pin's own share under that pin and the rest on Q. The share is the energy of
+the same edge with Q already at the value the edge gives it, at the same
+transition: for a clock edge that makes Q rise (D = 1) the "D&Q" CLK rise
+energy, for one that makes Q fall the "!D&!Q" one; for the clear of a high Q
+the clear's fall energy with Q low. So Q's CLK->Q rise_power / fall_power
+and RESET_B->Q fall_power are the measured edge energy less that share, and
+the pin's own groups gain it for the states whose edge switches Q (CLK
+"D&!Q" and "!D&Q" rise_power, RESET_B "Q" fall_power), covering every D, Q
+state on both edges (arcs/hidden.py). An event's energy is the pin's group
+for the state before the edge plus Q's arc; the harness
+(astel/check/direct/timing.py, clear.py) checks that sum against its own
+direct run of the event. Edges that leave Q as it is are booked wholly on
+the pin, per `when`.
 """
 from __future__ import annotations
 

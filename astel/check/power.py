@@ -28,10 +28,12 @@ tests/test_power.py plants `when` groups to hold it to it by measurement):
   in findInputInternalPower): the pins are taken as independent, each true
   with its duty; a combinational output named in `when` is replaced by its
   function, a sequential one (Q = IQ) keeps Q's own duty, so P(D&Q) = P(D)
-  P(Q) although Q follows D. Hidden power written per `when` (CLK toggling
-  with D held high, with D held low) thus adds up to the duty-weighted mean:
-  OpenSTA neither sums the groups unweighted nor picks one, and a state no
-  group's `when` covers is weighted 0.
+  P(Q) although Q follows D. Hidden power written per `when` (ASTEL's, in
+  the kit's split: CLK one group per D, Q state, the rise of D != Q being
+  the clock's share of the edge that switches Q; RESET_B "!Q" and "Q", the
+  latter fall only) thus adds up to the duty-weighted mean: OpenSTA neither
+  sums the groups unweighted nor picks one, and a state no group's `when`
+  covers is weighted 0 (tests/test_power.py plants those groups).
 - Output-pin group (CLK->Q, RESET_B->Q): P = w x E x density(Q), with E the
   mean over Q's edges of the table at the related pin's slew (same edge for a
   positive_unate or non_unate arc, the opposite for negative_unate) and Q's

@@ -119,38 +119,52 @@ def compare(ours: Library, kit: Library) -> list[Point]:
     return pts
 
 
+def _clock_share(c, clk: str, d: str, q: str, q_rises: bool):
+    """ASTEL's CLK group holding just before a clock edge that makes Q rise (D
+    high, Q low) or fall, other inputs at their inactive levels, or None."""
+    from .direct.view import inactive, value_of
+    st = {**{p: 0 for p, x in c.pins.items() if x.direction == "input"}, **inactive(c),
+          d: int(q_rises), q: int(not q_rises)}
+    held = [w for w in c.pins[clk].internal_power if w.related_pin is None
+            and (w.when is None or value_of(w.when, st))]
+    return held[0] if len(held) == 1 and "rise_power" in held[0].tables else None
+
+
 def clk_q_energy_kit_split(ours: Library, kit: Library) -> dict:
     """Median |relative error| of every flop's CLK->Q rise_power and fall_power
-    against the kit's, as written and restated in the kit's split (ASTEL's
-    hidden CLK rise energy, the mean of its `when`s that hold rise_power, at
-    the same transition, taken off): the measured comparison of the two
-    energy accountings."""
-    written, split = [], []
+    against the kit's, as written (the kit's split: the clock's own share under
+    CLK) and as it would be without the split (the whole edge on Q: Q's table
+    plus ASTEL's CLK group for the state before the edge, "D&!Q" rise_power
+    for Q rising, "!D&Q" for Q falling, at the same transition): the measured
+    comparison of the two energy accountings."""
+    written, whole = [], []
     for name, c in ours.cells.items():
         ff = c.ff or {}
-        clk = ff.get("clocked_on")
+        clk, d = ff.get("clocked_on"), ff.get("next_state")
         if not clk:
             continue
-        hid = [w.tables["rise_power"] for w in c.pins[clk].internal_power
-               if w.related_pin is None and "rise_power" in w.tables]
         for qname, q in c.pins.items():
             mine = next((w for w in q.internal_power if w.related_pin == clk), None)
             theirs = next((w for w in kit.cell(name).pins[qname].internal_power
                            if w.related_pin == clk), None) if mine else None
-            if mine is None or theirs is None or not hid:
+            if mine is None or theirs is None:
                 continue
             for t in ("rise_power", "fall_power"):
-                m, k = mine.tables[t], theirs.tables[t]
+                g = _clock_share(c, clk, d, qname, t == "rise_power")
+                if g is None:
+                    raise ValueError(f"{name}: no single CLK group with rise_power for the state "
+                                     f"before the edge of Q's {t}")
+                m, k, h = mine.tables[t], theirs.tables[t], g.tables["rise_power"]
                 for a, x in enumerate(k.index_1):
-                    h = float(np.mean([interp1(g.index_1, g.values, x) for g in hid]))
+                    share = interp1(h.index_1, h.values, x)
                     for b, y in enumerate(k.index_2):
                         v, kv = interp2(m.index_1, m.index_2, m.values, x, y), float(k.values[a, b])
                         written.append(abs(v - kv) / abs(kv))
-                        split.append(abs(v - h - kv) / abs(kv))
+                        whole.append(abs(v + share - kv) / abs(kv))
     if not written:
-        return {"n": 0, "written": float("nan"), "kit_split": float("nan")}
+        return {"n": 0, "written": float("nan"), "whole_on_q": float("nan")}
     return {"n": len(written), "written": float(np.median(written)),
-            "kit_split": float(np.median(split))}
+            "whole_on_q": float(np.median(whole))}
 
 
 def medians(pts: list[Point]) -> dict[str, dict]:

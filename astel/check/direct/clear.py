@@ -13,6 +13,9 @@ clearing edge, Q falls. Energy as for every output arc (timing.py): VPWR and
 VPB from the edge's start to the next event (the pin going back), less half
 C V^2 of the load. Points as for the CLK->Q arcs: the pin's transitions
 between the grid's (and past its last midpoint) at 4, 16, 64 x Cin(inv_1).
+The Liberty's energy of the event, in the kit's split (timing.pin_share):
+the clear pin's own group for the state before the edge (Q high, D high,
+CLK low) at the pin's transition, plus Q's fall_power.
 """
 from __future__ import annotations
 
@@ -21,7 +24,7 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .rows import Row, tol_for
-from .timing import D_SLEW, RELTOL, T0, flop_points, maxstep_ps, settle_ns
+from .timing import D_SLEW, RELTOL, T0, flop_points, maxstep_ps, pin_share, settle_ns
 from .view import View, flop, nodes, pwl, view
 
 ENTRIES = (("cell_fall", "delay"), ("fall_transition", "transition"), ("fall_power", "energy"))
@@ -54,6 +57,18 @@ def clk_group(c: Cell) -> Timing:
         if tm.timing_type == "rising_edge" and tm.related_pin == fl.clk:
             return tm
     raise runner.HarnessError(f"{c.name}: no rising_edge group {fl.clk}->{fl.q}")
+
+
+def event_state(c: Cell, tm: Timing) -> dict[str, int]:
+    """Every pin and Q just before deck()'s clearing edge: Q high, D high, the
+    clock low, the pin at the level that leaves the flop alone."""
+    fl = flop(c)
+    return {**{p: 0 for p, x in c.pins.items() if x.direction == "input"},
+            fl.d: 1, tm.related_pin: fl.clear_off, fl.q: 1}
+
+
+def _pin_entry(c: Cell, tm: Timing) -> str:
+    return "fall_power" if clearing_edge(c, tm) == "FALL" else "rise_power"
 
 
 def deck(c: Cell, net: CellNetlist, models, v: View, out: str, tm: Timing,
@@ -127,9 +142,13 @@ def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Ro
             if src is None or entry not in src.tables:
                 raise runner.HarnessError(f"{c.name} {tm.related_pin}->{o} clear: no {entry} to check")
             val = lookup(src.tables[entry], s, l, f"{c.name} {tm.related_pin}->{o} {entry}")
+            where = f"{s:.4g} ns, {l * 1e3:.4g} fF"
+            if q == "energy":               # the event: the clear pin's share + Q's table
+                share, when = pin_share(c, tm.related_pin, event_state(c, tm), _pin_entry(c, tm), s)
+                val += share
+                where += f" ({tm.related_pin} when {when} + {o})"
             out.append(Row("clear_" + q, entry, c.name, f"{tm.related_pin}->{o}",
-                           f"{s:.4g} ns, {l * 1e3:.4g} fF", val, got[entry], tol_for(q, got[entry]),
-                           at=(s, l)))
+                           where, val, got[entry], tol_for(q, got[entry]), at=(s, l)))
     return out
 
 

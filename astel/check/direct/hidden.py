@@ -15,6 +15,13 @@ no C V^2/2 term (Q does not move); the pin's own source is not a supply and
 is not counted. Rising edge -> rise_power, falling -> fall_power. Checked at
 transitions the table never saw: the geometric midpoints of index_1.
 
+The kit's split: where the group's state makes the pin's edge switch Q (the
+clock rising with D != Q and the clear off; the clear's active edge with Q
+high), the entry is the pin's own share of that event, defined as the same
+edge with Q already at the value the edge gives it (the rest is on Q's arc;
+timing.py and clear.py check the sum against the whole event). Such an entry
+is run on that defining event, in a deck of its own (share_q).
+
 The state is loaded as for leakage (leakage.loading_levels): the clock rises
 with D at the stored value and the clear off, goes to its level, then the
 other inputs move to theirs; only then does the pin toggle.
@@ -51,20 +58,54 @@ def points(g: InternalPower) -> list[float]:
     return [float(s) for s in off_grid(t.index_1)]
 
 
+def share_q(c: Cell, pin: str, g: InternalPower, entry: str) -> int | None:
+    """Q after the pin's edge (rise_power: rising, fall_power: falling) in the
+    group's state, where that edge switches Q; None where Q stays."""
+    fl = flop(c)
+    st = hidden_state(c, pin, g.when)
+    q, level = st[fl.q], int(entry == "rise_power")
+    clear_on = fl.clear is not None and st.get(fl.clear, fl.clear_off) != fl.clear_off
+    if pin == fl.clk and level == 1 and not clear_on:
+        after = st[fl.d]
+    elif pin == fl.clear and level != fl.clear_off:
+        after = 0
+    else:
+        return None
+    return after if after != q else None
+
+
+def runs(c: Cell, pin: str, g: InternalPower) -> list[tuple[tuple[str, ...], int | None, bool]]:
+    """The decks one group needs: (entries each measures, Q's override, fall only).
+    Entries that leave Q as it is share one deck (rise then fall, or the fall
+    alone where the group has no rise_power); a share runs on its defining event."""
+    own = tuple(e for e in ENTRIES if e in g.tables and share_q(c, pin, g, e) is None)
+    out = [(own, None, "rise_power" not in own)] if own else []
+    for e in ENTRIES:
+        if e in g.tables and e not in own:
+            out.append(((e,), share_q(c, pin, g, e), e == "fall_power"))
+    return out
+
+
 def deck(c: Cell, net: CellNetlist, models, v: View, pin: str, g: InternalPower,
-         slew: float) -> runner.Deck:
+         slew: float, entries: tuple[str, ...] = ENTRIES, q_at: int | None = None,
+         fall_only: bool | None = None) -> runner.Deck:
     fl = flop(c)
     state = hidden_state(c, pin, g.when)
     q = state.pop(fl.q)
+    share = q_at is not None
+    if share:                # a share: its defining event, Q already at its value after the edge
+        q = q_at
     # the toggling pin starts low and rises, then falls; a group with only
     # fall_power (CLK when D != Q: its rise would switch Q) starts high and only falls
-    fall_only = "rise_power" not in g.tables
+    if fall_only is None:
+        fall_only = "rise_power" not in g.tables
     final = {**state, pin: int(fall_only)}
     lv = loading_levels(c, final, q)
     clkq = clk_group(c)
     load = float(clkq.tables["cell_rise"].index_2[0]) if "cell_rise" in clkq.tables else 0.0
     ramp, rc = v.ramp_ns(slew), v.ramp_ns(D_SLEW)
-    where = f"{c.name} pin {pin} when {when_text(g)}"
+    where = f"{c.name} pin {pin} when {when_text(g)}" + (f" ({'/'.join(entries)}: the share, "
+                                                         f"{fl.q}={q})" if share else "")
     high = settle_ns(rc, clkq, D_SLEW, load, where)
     settle = settle_ns(ramp, clkq, slew, load, where)
     c_up = T0
@@ -100,7 +141,8 @@ def deck(c: Cell, net: CellNetlist, models, v: View, pin: str, g: InternalPower,
         stop=stop, maxstep=maxstep_ps(ramp))
     return runner.Deck(title, text, ("q_at", "q_min", "q_max", "q_up_vpwr", "q_up_vpb",
                                      "q_dn_vpwr", "q_dn_vpb"),
-                       info=dict(cell=c, pin=pin, group=g, slew=slew, q=q))
+                       info=dict(cell=c, pin=pin, group=g, slew=slew, q=q, entries=entries,
+                                 share=share))
 
 
 def measured(d: runner.Deck, res: dict, v: View) -> dict[str, float]:
@@ -129,7 +171,8 @@ def decks(lib: Library, nets: list[CellNetlist], models, sample: bool = False) -
             pts = points(g)
             if sample:
                 pts = [pts[len(pts) // 2]]
-            out += [deck(c, net, models, v, pin, g, s) for s in pts]
+            out += [deck(c, net, models, v, pin, g, s, ents, q_at, fo)
+                    for ents, q_at, fo in runs(c, pin, g) for s in pts]
     return out
 
 
@@ -142,12 +185,13 @@ def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Ro
         if not any(e in g.tables for e in ENTRIES):
             raise runner.HarnessError(f"{c.name} pin {pin} when {when_text(g)}: no rise_power "
                                       f"or fall_power")
-        for entry in ENTRIES:
+        for entry in d.info["entries"]:
             if entry not in g.tables:
                 continue
             val = lookup(g.tables[entry], s, 0.0, f"{c.name} pin {pin} {entry}")
+            at = f"{s:.4g} ns" + (f" (share: {flop(c).q}={d.info['q']})" if d.info["share"] else "")
             out.append(Row("hidden_energy", entry, c.name, f"{pin} when {when_text(g)}",
-                           f"{s:.4g} ns", val, got[entry], tol_for("energy", got[entry]), at=(s,)))
+                           at, val, got[entry], tol_for("energy", got[entry]), at=(s,)))
     return out
 
 

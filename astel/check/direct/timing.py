@@ -12,6 +12,14 @@ Internal energy, the kit's bookkeeping restated: the energy every supply
 next one, less half C V^2 of the external load, which tools add back as
 switching power. Leakage over that window is not taken off: at most ~1e-17 J
 (10 nW over 1 ns), a ten-thousandth of the 1 fJ bound.
+
+A flop's clock edge that switches Q is one event booked in two places (the
+kit's split): the clock pin's own internal_power group for the state before
+the edge (the one whose `when` holds there; none: 0, as OpenSTA counts a
+state no `when` covers; a group without `when` holds everywhere) at the
+clock's transition, plus Q's CLK->Q table. Their sum (pin_share) is the
+Liberty's energy per event, checked against the direct run of the event; a
+share booked twice or dropped, or the other D's share, is off by its size.
 """
 from __future__ import annotations
 
@@ -25,7 +33,7 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .rows import Row, tol_for
-from .view import View, inactive, nodes, pwl, side_state, view
+from .view import View, flop, inactive, nodes, pwl, side_state, value_of, view
 
 RELTOL = 1e-6
 T0 = 0.1          # ns, first edge
@@ -171,6 +179,41 @@ def clk_deck(arc: Arc, v: View, models, slew: float, load: float) -> runner.Deck
 
 # --- rows ------------------------------------------------------------------------
 
+def pin_share(c: Cell, pin: str, before: dict[str, int], entry: str, slew: float) -> tuple[float, str]:
+    """The input pin's own share of an event, as the Liberty books it: `entry`
+    (rise_power / fall_power: the pin's edge) at the pin's transition, of the
+    pin's one internal_power group without related_pin whose `when` holds in
+    `before` (every pin's level and Q's before the edge). (0, "none") where no
+    `when` holds, as OpenSTA counts it; two that hold are an error."""
+    held = []
+    for g in c.pins[pin].internal_power:
+        if g.related_pin:
+            continue
+        try:
+            on = g.when is None or value_of(g.when, before) == 1
+        except (KeyError, SyntaxError) as e:
+            raise runner.HarnessError(f"{c.name} pin {pin} when {g.when}: not a function of "
+                                      f"{', '.join(before)} ({e})") from None
+        if on:
+            held.append(g)
+    if len(held) > 1:
+        raise runner.HarnessError(f"{c.name} pin {pin}: whens {[g.when for g in held]} all hold "
+                                  f"in {before}: the event's share is ambiguous")
+    if not held:
+        return 0.0, "none"
+    g = held[0]
+    val = lookup(g.tables[entry], slew, 0.0, f"{c.name} pin {pin} {entry}") if entry in g.tables else 0.0
+    return val, g.when or "(none)"
+
+
+def clk_event_state(c: Cell, q_rises: bool) -> dict[str, int]:
+    """Every pin and Q just before clk_deck's clock edge that makes Q rise (D
+    high, Q low) or fall (D low, Q high); the clock low, other pins inactive."""
+    fl = flop(c)
+    return {**{p: 0 for p, x in c.pins.items() if x.direction == "input"}, **inactive(c),
+            fl.d: int(q_rises), fl.q: int(not q_rises)}
+
+
 ENTRIES = (("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "transition"),
            ("fall_transition", "transition"), ("rise_power", "energy"), ("fall_power", "energy"))
 
@@ -239,10 +282,16 @@ def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Ro
                 raise runner.HarnessError(f"{arc.cell.name} {arc.tm.related_pin}->{arc.pin}: "
                                           f"no {entry} table to check")
             val = lookup(src.tables[entry], s, l, f"{arc.cell.name} {entry}")
+            where = f"{s:.4g} ns, {l*1e3:.4g} fF"
+            if seq and q == "energy":       # the event: the clock's share + Q's table
+                share, when = pin_share(arc.cell, arc.tm.related_pin,
+                                        clk_event_state(arc.cell, entry == "rise_power"),
+                                        "rise_power", s)
+                val += share
+                where += f" ({arc.tm.related_pin} when {when} + {arc.pin})"
             out.append(Row(("clk_q_" if seq else "comb_") + q, entry, arc.cell.name,
                            f"{arc.tm.related_pin}->{arc.pin}" + (f" when {arc.tm.when}" if arc.tm.when else ""),
-                           f"{s:.4g} ns, {l*1e3:.4g} fF", val, got[entry], tol_for(q, got[entry]),
-                           at=(s, l)))
+                           where, val, got[entry], tol_for(q, got[entry]), at=(s, l)))
     return out
 
 

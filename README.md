@@ -162,14 +162,22 @@ Table grids are the kit's own for each cell; combinational arcs split each
 slew interval in 4 and each load interval in 2 (measured need: the held-out
 error on the kit's 7x7 grid reached 4x the tolerance at slow slews and light
 loads). Internal energy follows the kit's accounting (supply energy of the
-edge, less leakage, less half C V^2 of the load). On a flop an edge that
-switches Q is booked wholly on Q (CLK->Q, RESET_B->Q); input edges that
-leave Q as it is are hidden power on the input pin, one group per `when`:
-CLK with D, Q "!D&!Q" and "D&Q" (rise and fall) and "D&!Q", "!D&Q" (fall only:
-that rise switches Q), D with "!CLK" and "CLK", RESET_B with "!Q" (dfrtp_1's
-`when`s add RESET_B); pins a `when` does not name sit low. OpenSTA weighs each
-group by the probability of its `when` and counts an uncovered state as 0, so
-the groups cover every state. Constraints follow the kit's
+edge, less leakage, less half C V^2 of the load). On a flop, as in the kit's
+split, an edge that switches Q books the input pin's own share under that pin
+and the rest on Q: the share is the same edge with Q already at its new value,
+at the same transition (a clock edge making Q rise: the "D&Q" CLK rise energy;
+making it fall: the "!D&!Q" one; the clear of a high Q: the clear's fall with
+Q low), so CLK->Q and RESET_B->Q hold the edge's energy less that share.
+Input edges that leave Q as it is are booked wholly on the pin. The pin's
+groups, one per `when`: CLK with D, Q "!D&!Q", "D&Q", "D&!Q", "!D&Q" (rise
+and fall; the rise of the last two is the share), D with "!CLK" and "CLK",
+RESET_B with "!Q" (rise and fall) and "Q" (fall: the share; the clear's
+hidden power is run on the clear arc's own slews) (dfrtp_1's `when`s add
+RESET_B); pins a `when` does not name sit low. OpenSTA weighs each group by
+the probability of its `when` and counts an uncovered state as 0, so the
+groups cover every state. The harness checks each share group against its
+defining edge and each switching event against the sum of the pin's share
+and Q's table (`astel/arcs/edges.py` states the bookkeeping). Constraints follow the kit's
 `violation_delay_degrade_pct` (10 %): Q takes its new value by the check edge
 + 1.1 x its delay with the event far away; removal: Q never crosses 50 %.
 Recovery/removal take the worse of two histories of the clear (held from the
