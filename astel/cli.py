@@ -33,36 +33,53 @@ def _store(out: Path, fresh: bool):
     return Store(root)
 
 
+def _verdict(res) -> int:
+    """The gates on what was written: one line per figure; a written model that
+    misses is one line naming gate, class, corner and netlist, and exit 1."""
+    missed = [f for f in res.figures if not f.met]
+    for f in res.figures:
+        print(f"{'met ' if f.met else 'MISS'} {f.id}: {f.measured} (bound {f.bound})")
+    for f in missed:
+        print(f"astel: gate missed on a written library: {f.id}: {f.measured} (bound {f.bound})",
+              file=sys.stderr)
+    return 1 if missed else 0
+
+
 def _spine(a) -> int:
-    from . import gaps, spine
+    from . import spine
     from .report import spine_report
     res = spine.run(Path(a.out), corners=tuple(a.corners), store=_store(a.out, a.fresh),
                     model_set=a.models)
     for k in res.groups.values():
         if k.sta_lines:
             print(f"OpenSTA warnings on {k.built.liberty}: {k.sta_lines[0]}", file=sys.stderr)
-        if a.samples:
-            Path(a.samples).mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(k.built.liberty, Path(a.samples) / k.built.liberty.name)
+    if a.samples:
+        copy_written(res, Path(a.samples))
     rep = spine_report(res, Path(a.reports))
     print(f"report: {rep}")
-    for f in res.figures:
-        v = gaps.verdict(f.id, f.met, f.measured)
-        print(f"{'met ' if f.met else 'MISS'} {f.id}: {f.measured} (bound {f.bound})"
-              + (f"  <- {v}" if v else ""))
-    return 0
+    return _verdict(res)
+
+
+def copy_written(res, samples: Path) -> None:
+    """Each written library into `samples`; a sample of a library whose every
+    cell was left out is removed, so no sample holds a model that missed."""
+    samples.mkdir(parents=True, exist_ok=True)
+    for (corner, kind), k in res.groups.items():
+        if k.built.liberty is not None:
+            shutil.copyfile(k.built.liberty, samples / k.built.liberty.name)
+        else:
+            (samples / f"{k.name}.lib").unlink(missing_ok=True)
 
 
 def _characterize(a) -> int:
-    from .flow import plan_run
-    from .pool import Pool
-    pool = Pool(store=_store(a.out, a.fresh))
-    groups = plan_run(pool, Kit(), a.libs, a.corners, a.netlists, a.cells, Path(a.out),
-                      model_set=a.models)
-    pool.run()
-    for g in groups:
-        print(g.liberty)
-    return 0
+    from . import spine
+    res = spine.run(Path(a.out), libs=tuple(a.libs), corners=tuple(a.corners), cells=tuple(a.cells),
+                    kinds=tuple(a.netlists), store=_store(a.out, a.fresh), faults=False,
+                    model_set=a.models)
+    for k in res.groups.values():
+        print(k.built.liberty if k.built.liberty is not None else
+              f"(nothing written at {k.cond.name} {k.built.kind}: every cell left out)")
+    return _verdict(res)
 
 
 def main(argv=None) -> int:

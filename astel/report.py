@@ -102,7 +102,7 @@ def flop_sections(res: SpineResult) -> list[str]:
     for (corner, kind), k in res.groups.items():
         kit_lib = res.kit_libs.get(corner)
         for f in flops:
-            c = k.ours.cell(f)
+            c = k.candidate.cell(f)
             for pname, p in c.pins.items():
                 for w in p.internal_power:
                     if w.related_pin is not None:
@@ -125,7 +125,7 @@ def flop_sections(res: SpineResult) -> list[str]:
           "rest on Q (CLK->Q rise_power and fall_power); the clear's fall with Q high books the "
           "clear's fall with Q low under RESET_B (`when` Q) and the rest on Q (RESET_B->Q "
           "fall_power). The kit writes one CLK group (no `when`).", ""]
-    pw = [(c, kd, k) for (c, kd), k in res.groups.items() if k.power is not None]
+    pw = [(c, kd, k) for (c, kd), k in res.groups.items() if k.power is not None or k.power_note]
     if pw:
         L += ["## OpenSTA report_power: ASTEL's library beside the kit's", "",
               "The spine design (`tests/cases/spine.v`, with its async-reset flop) mapped by Yosys "
@@ -135,6 +135,9 @@ def flop_sections(res: SpineResult) -> list[str]:
               "and OpenSTA's activities, and must sum to report_power's own figure (it does, to "
               "1e-4), so the difference between the libraries is read group by group.", ""]
         for corner, kind, k in pw:
+            if k.power is None:
+                L += [f"### {corner} {kind}", "", f"report_power {k.power_note}.", ""]
+                continue
             bad = [x for rows in k.power.off.values() for x in rows]
             L += [f"### {corner} {kind}", "", k.power.markdown(),
                   f"Rebuild against report_power: {'every instance reconciled' if not bad else f'{len(bad)} not reconciled'}.", ""]
@@ -145,7 +148,7 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
     L = ["# Spine report: sky130_fd_sc_hd at " + ", ".join(res.corners), "",
-         "Cells " + ", ".join(sorted({_short(c) for k in res.groups.values() for c in k.ours.cells})) + "; two netlists: the kit's schematic (plain) "
+         "Cells " + ", ".join(sorted({_short(c) for k in res.groups.values() for c in k.candidate.cells})) + "; two netlists: the kit's schematic (plain) "
          "and Magic's extraction of the kit layout (checked against the schematic by netgen). "
          "Made by `python -m astel spine`; every number is from ASTEL's own ngspice runs.", "",
          "## Corners", "",
@@ -161,6 +164,16 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
           "where that comes from); a corner outside is marked MODEL EXTRAPOLATION here and in its "
           "Liberty's comment. Where the kit ships no table at a corner, its figures rest on the "
           "independent harness alone.", "",
+          "## Models left out", "",
+          "Every cell is characterised and judged before it is written (`astel/gate.py`): a "
+          "cell with any harness value out of tolerance, or the cell furthest off in an arc "
+          "class whose median against the kit's table misses its bound (until the class meets "
+          "it), is left out of the written Liberty and named in GAPS.md.", ""]
+    gone = [(c, kd, m) for (c, kd), k in res.groups.items() for m in k.left_out]
+    L += ["| corner | netlist | cell | gate | why |", "|---|---|---|---|---|"] + \
+        [f"| {c} | {kd} | {m.short} | {m.gate} | {m.text} |" for c, kd, m in gone] if gone else \
+        ["None: every cell characterised is written."]
+    L += ["",
           "## Input capacitance of inv_1 and the flop loads", "",
           "| corner | netlist | Cin(inv_1.A) | flop held-out loads "
           f"{'/'.join(map(str, FLOP_LOAD_MULTIPLES))} x Cin |", "|---|---|---|---|"]
@@ -199,16 +212,21 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
           f"{SHIPPED_POWER*100:g} %; setup/hold and pin capacitance are reported "
           "(setup/hold values cross zero). Only corners the kit ships: "
           f"{', '.join(c for c in res.corners if c in res.kit_libs) or 'none'}; elsewhere no shipped table.", "",
-          "| corner | netlist | arc class | points | median abs rel err | median signed | median abs | bound |",
-          "|---|---|---|---|---|---|---|---|"]
+          "Every cell characterised, then the cells written (the gates leave out the rest: "
+          "see 'Models left out').", "",
+          "| corner | netlist | arc class | points | median abs rel err | median signed | median abs | written: median abs rel err | bound |",
+          "|---|---|---|---|---|---|---|---|---|"]
     hist = []
     for (corner, kind), k in res.groups.items():
         if k.shipped is None:
             continue
-        for cls, m in k.medians.items():
+        for cls, m in sh.medians(k.shipped).items():
             b = sh.bound(cls, kind)
+            w = k.medians.get(cls)
+            written = "-" if w is None else f"{w['median_rel']*100:.1f} %"
             L.append(f"| {corner} | {kind} | {cls} | {m['n']} | {m['median_rel']*100:.1f} % | "
                      f"{m['median_signed']*100:+.1f} % | {m['median_abs']:.4g} | "
+                     f"{written} | "
                      f"{'-' if b is None else f'{b*100:.0f} %'} |")
         files = sh.histograms(k.shipped, reports / f"spine_{corner}_{kind}", f"hd {corner} {kind}")
         hist.append(f"Histograms ({corner} {kind}): "
@@ -242,7 +260,7 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
           "transient), every supply counted. ASTEL, the harness and the kit's shipped table "
           "where the kit ships the corner.", ""]
     for (corner, kind), k in res.groups.items():
-        L += [f"### {corner} {kind}", ""] + hleak.kit_table(k.ours, res.kit_libs.get(corner), k.direct) + [""]
+        L += [f"### {corner} {kind}", ""] + hleak.kit_table(k.candidate, res.kit_libs.get(corner), k.direct) + [""]
     L += ["## Setup and hold", "",
           f"Bisection on the D-to-CLK offset, {STEPS} steps after a bracket check (the lower "
           f"bracket must fail). Pass: Q crosses 50 % of its new value by CLK(50 %) + "

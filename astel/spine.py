@@ -9,22 +9,24 @@ from __future__ import annotations
 import copy
 import resource
 import subprocess
+import sys
 import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import models, spice
+from . import gate, models, spice
 from . import characterize as ch
 from .bounds import CORNERS as SPEC_CORNERS
 from .check import power as pw
 from .check import shipped as sh
 from .check import sta
+from .check.yosys import YosysError
 from .check.direct import harness, timing
-from .check.direct.rows import Row, bound_text, summary
+from .check.direct.rows import Row, summary
 from .check.faults import FAULTS, Fault
 from .corner import Conditions
-from .flow import KINDS, SPINE_CELLS, SPINE_CORNER, Built, Group, library_name, plan_run, shipped_cells
+from .flow import KINDS, SPINE_CELLS, SPINE_CORNER, Built, Group, library_name, note, plan_run, shipped_cells
 from .kit import Kit
 from .liberty import read as libread
 from .liberty.write import write_liberty
@@ -40,24 +42,24 @@ def kinds_at(corner: str) -> tuple[str, ...]:
 
 
 @dataclass
-class Figure:
-    id: str
-    met: bool
-    measured: str
-    bound: str
-
-
-@dataclass
 class LibraryResult:
-    """One written library (a corner and a netlist kind) and its checks."""
-    built: Built
+    """One library (a corner and a netlist kind): every cell characterised (the
+    candidate), judged by the gates, and the cells kept written."""
+    name: str                  # the library's name (astel_<library>__<corner>[_ext])
+    built: Built               # built.liberty: the written library (None: every cell left out)
     cond: Conditions
-    ours: libread.Library      # the written Liberty, read back
-    sta_lines: list[str]
-    cin_inv: float
-    direct: list[Row] = field(default_factory=list)       # the independent harness
-    shipped: list[sh.Point] | None = None   # None: the kit ships no table at this corner
-    power: pw.Comparison | None = None      # report_power beside the kit's, where it ships the corner
+    candidate: libread.Library  # every cell characterised, before the gates
+    cin_inv: float             # Cin(inv_1.A) as characterised (the flop loads, the SDC)
+    direct: list[Row] = field(default_factory=list)       # the independent harness, every cell
+    shipped: list[sh.Point] | None = None   # every cell against the kit; None: no shipped table here
+    kept: list[str] = field(default_factory=list)          # full cell names written
+    left_out: list[gate.Miss] = field(default_factory=list)
+    ours: libread.Library | None = None   # the written Liberty, read back
+    sta_lines: list[str] = field(default_factory=list)
+    power: pw.Comparison | None = None    # report_power beside the kit's, where it ships the corner
+    power_note: str = ""                  # why report_power was not run
+    group: Group | None = None            # what write_judged writes from
+    shipped_written: list[sh.Point] | None = None   # the written library against the kit
 
     @property
     def direct_summary(self):
@@ -65,7 +67,8 @@ class LibraryResult:
 
     @property
     def medians(self):
-        return sh.medians(self.shipped) if self.shipped is not None else {}
+        """The written library's class medians against the kit's table."""
+        return sh.medians(self.shipped_written) if self.shipped_written is not None else {}
 
 
 @dataclass
@@ -86,7 +89,7 @@ class SpineResult:
     kit_libs: dict[str, libread.Library] = field(default_factory=dict)   # shipped, per corner
     busy_cores: float = 0.0
     reused: int = 0                 # decks whose stored results this run took
-    figures: list[Figure] = field(default_factory=list)
+    figures: list[gate.Figure] = field(default_factory=list)
 
     @property
     def corners(self) -> list[str]:
@@ -113,45 +116,87 @@ def load_cost(cond: Conditions, netlist: Path, runs: int = 3) -> float:
 
 
 def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS,
-        store: Store | None = None, sample: bool = False, model_set: str | None = None) -> SpineResult:
-    """Characterise, write and check every library. sample: the harness takes its
-    fixed small set of points (CI's fresh run) instead of every held-out point."""
+        store: Store | None = None, sample: bool = False, libs=("hd",), kinds=None,
+        faults: bool = True, model_set: str | None = None) -> SpineResult:
+    """Characterise every library, check it with the harness and the kit's
+    tables, and write only the cells the gates keep (astel/gate.py).
+    Candidates (every cell) go to OUT/candidates, the written libraries to
+    OUT. sample: the harness takes its fixed small set of points (CI's fresh
+    run) instead of every held-out point. faults: plant the spec's faults at
+    tt on hd's schematic netlist. model_set: the kit's model set (the spec's
+    if None)."""
+    if len(libs) != 1:
+        raise ValueError(f"one library a run ({', '.join(libs)} named)")
     t0 = time.time()
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     kit = kit or Kit()
-    lib = kit.library("hd")
     outdir = Path(outdir)
     pool = Pool(store=store)
-    shipped = {c: shipped_cells(lib, c, cells) for c in corners if c in lib.shipped_corners()}
+    shipped = {(lib.name, c): shipped_cells(lib, c, cells)
+               for lib in map(kit.library, libs) for c in corners if c in lib.shipped_corners()}
     groups: dict[tuple[str, str], LibraryResult] = {}
-    faults: list[FaultResult] = []
+    faults_out: list[FaultResult] = []
 
     def on_library(g: Group):
-        ours = libread.read(g.liberty)
-        k = LibraryResult(g.built, g.cond, ours, sta.read_check([g.liberty]), ours.cin_inv())
-        if g.cond.name in shipped:
-            k.shipped = sh.compare(ours, shipped[g.cond.name])
-            k.power = pw.compare_spine(g.liberty, outdir / f"power_{g.cond.name}_{g.kind}")
+        cand = libread.read(g.liberty)
+        k = LibraryResult(g.liberty.stem, g.built, g.cond, cand, cand.cin_inv(), group=g)
+        if (g.lib.name, g.cond.name) in shipped:
+            k.shipped = sh.compare(cand, shipped[(g.lib.name, g.cond.name)])
         groups[(g.cond.name, g.kind)] = k
-        harness.submit(pool, ours, k.built.nets, g.cond.models, k.cin_inv, then=k.direct.extend,
+        harness.submit(pool, cand, k.built.nets, g.cond.models, k.cin_inv, then=k.direct.extend,
                        sample=sample)
-        if (g.cond.name, g.kind) == (SPINE_CORNER, "schematic"):
+        if faults and (g.lib.name, g.cond.name, g.kind) == ("sky130_fd_sc_hd", SPINE_CORNER, "schematic"):
             for f in FAULTS:
-                plant(pool, f, g, k, outdir, faults.append)
+                plant(pool, f, g, k, outdir, faults_out.append)
 
-    plan_run(pool, kit, ["hd"], corners, kinds_at, cells, outdir, on_library, model_set=model_set)
+    plan_run(pool, kit, libs, corners, kinds or kinds_at, cells, outdir / "candidates", on_library,
+             model_set=model_set)
     pool.run()
+    for (corner, _), k in groups.items():
+        write_judged(k.group, k, outdir, shipped.get((k.group.lib.name, corner)))
     wall = time.time() - t0
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)
     first = next(iter(groups.values()))
     order = {c: i for i, c in enumerate(corners)}
     groups = dict(sorted(groups.items(), key=lambda kv: (order[kv[0][0]], KINDS.index(kv[0][1]))))
-    faults.sort(key=lambda f: [x.name for x in FAULTS].index(f.fault.name))
-    res = SpineResult(outdir, groups, faults, spice.STATS, wall,
-                      load_cost(first.cond, first.built.nets[-1].path), shipped, cpu / wall, pool.reused)
+    faults_out.sort(key=lambda f: [x.name for x in FAULTS].index(f.fault.name))
+    res = SpineResult(outdir, groups, faults_out, spice.STATS, wall,
+                      load_cost(first.cond, first.built.nets[-1].path),
+                      {c: v for (_, c), v in shipped.items()}, cpu / wall, pool.reused)
     res.figures = figures(res)
     return res
+
+
+def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Library | None,
+                 power: bool = True) -> None:
+    """Judge a candidate library and write the cells the gates keep; a library
+    whose every cell is left out is not written (an earlier file of that name
+    is removed, so no file holds a model that missed). power: run OpenSTA
+    report_power on the spine design beside the kit's where the kit ships the
+    corner."""
+    k.kept, k.left_out = gate.judge(g.cells, k.shipped, k.direct, g.kind)
+    for m in k.left_out:
+        print(f"left out: {g.lib.name} {g.cond.name} {g.kind} {m.short}: {m.gate} gate, {m.text}",
+              file=sys.stderr, flush=True)
+    path = Path(outdir) / g.liberty.name
+    if not k.kept:
+        path.unlink(missing_ok=True)
+        k.built = Built(g.kind, None, [], [g.nets[c] for c in g.cells])
+        return
+    gone = ", ".join(f"{m.short} ({m.gate} gate: {m.what})" for m in k.left_out)
+    path = write_liberty(path, g.liberty.stem, g.cond.header, [g.data[c] for c in k.kept],
+                         note(g.lib, g.cond, g.kind) + (f"; left out by ASTEL's gates: {gone}" if gone else ""))
+    k.built = Built(g.kind, path, [g.data[c] for c in k.kept], [g.nets[c] for c in g.cells])
+    k.ours = libread.read(path)
+    k.sta_lines = sta.read_check([path])
+    if kit_lib is not None:
+        k.shipped_written = sh.compare(k.ours, kit_lib)
+    if kit_lib is not None and power:
+        try:
+            k.power = pw.compare_spine(path, Path(outdir) / f"power_{g.cond.name}_{g.kind}")
+        except (YosysError, pw.PowerError) as e:    # a cell the design needs is not written
+            k.power_note = f"not run: the spine design needs a cell this library does not hold ({e})"
 
 
 def plant(pool, fault: Fault, g: Group, k: LibraryResult, outdir: Path, then) -> None:
@@ -174,20 +219,10 @@ def plant(pool, fault: Fault, g: Group, k: LibraryResult, outdir: Path, then) ->
         check([data])
 
 
-def figures(res: SpineResult) -> list[Figure]:
+def figures(res: SpineResult) -> list[gate.Figure]:
+    """Every gate's figure on every written library: all must be met."""
     out = []
     for (corner, kind), k in res.groups.items():
-        for (cls, entry), s in k.direct_summary.items():
-            w = s["worst"]
-            out.append(Figure(f"spine.direct.{corner}.{kind}.{cls}.{entry}", s["fails"] == 0,
-                              f"worst {w.ratio:.2f}x tol ({w.cell.split('__')[-1]} {w.arc} at "
-                              f"{w.point}: {w.lib:.5g} vs {w.direct:.5g}); {s['fails']}/{s['n']} out",
-                              bound_text(cls)))
-        for cls, m in k.medians.items():
-            b = sh.bound(cls, kind)
-            if b is None:
-                continue
-            out.append(Figure(f"spine.shipped.{corner}.{kind}.{cls}", sh.met(m["median_rel"], cls, kind),
-                              f"median |err| {m['median_rel']*100:.1f} % over {m['n']} points",
-                              f"<= {b*100:.0f} %"))
+        if k.ours is not None:
+            out += gate.figures(f"spine.{corner}.{kind}", k.kept, k.shipped_written, k.direct, kind)
     return out

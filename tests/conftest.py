@@ -27,11 +27,12 @@ def spine_result(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def written(spine_result):
-    """The fresh schematic library read back, its netlists by short name, the
-    corner's models and Cin(inv_1): what the harness tests change in memory."""
+    """The fresh schematic library as characterised (every cell, before the gates
+    leave any out), its netlists by short name, the corner's models and
+    Cin(inv_1): what the harness tests change in memory."""
     from astel.corner import conditions
     from astel.kit import Kit
     k = spine_result.at("schematic")
     nets = {n.cell.split("__")[-1]: n for n in k.built.nets}
     kit = Kit()
-    return k.ours, nets, conditions(kit, kit.library("hd"), CI_CORNERS[0]).models, k.cin_inv
+    return k.candidate, nets, conditions(kit, kit.library("hd"), CI_CORNERS[0]).models, k.cin_inv

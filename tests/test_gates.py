@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from astel import bounds, gaps
+from astel import bounds, gaps, gate
 from astel.check import sta, yosys
 from astel.check import shipped as sh
 from astel.check.agree import disagreements
@@ -175,18 +175,103 @@ def test_yosys_check_gate(inv_liberty, tmp_path):
         yosys.map_design(HERE / "cases" / "two_drivers.v", inv_liberty, "two_drivers", tmp_path / "two.v")
 
 
+# --- the gates that leave a model out (astel/gate.py) -----------------------------------
+
+def _kit_points(errs: dict[str, float], cls="clk_q_delay", n=3):
+    """n kit points per cell, each `err` off the kit (relative)."""
+    return [sh.Point(cls, cell, f"p{i}", 1.0 + e, 1.0) for cell, e in errs.items() for i in range(n)]
+
+
+@pytest.mark.parametrize("kind", ["schematic", "extracted"])
+@pytest.mark.parametrize("side", [1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("k, f", [("past", 1 + E), ("inside", 1 - E)])
+def test_kit_gate_leaves_out_the_worse_cell(kind, side, k, f):
+    """Two cells of one class whose pooled median sits just past (inside) the
+    bound: the worse cell is left out (nothing is), in either order of the cells,
+    ASTEL above or below the kit; the class is then met over what is kept."""
+    b = sh.bound("clk_q_delay", kind)
+    good, bad = 0.2 * b, 2 * b * f - 0.2 * b        # median of the pooled six = (good + bad) / 2
+    for order in (["A", "B"], ["B", "A"]):
+        pts = _kit_points({c: side * (bad if c == "B" else good) for c in order})
+        kept, miss = gate.judge(order, pts, [], kind)
+        if k == "past":
+            assert [m.cell for m in miss] == ["B"] and kept == ["A"], order
+            assert miss[0].gate == "kit" and miss[0].what == "clk_q_delay"
+            assert miss[0].value == pytest.approx(bad)
+        else:
+            assert miss == [] and kept == order
+
+
+def test_kit_gate_judges_each_class_and_spares_the_ungated():
+    """A class whose median misses among several classes and cells: the cell
+    furthest off goes and the class is met over the rest (the cell at 1.5x the
+    bound stays: the class is a median, not a per-cell bound); constraint
+    classes (reported, not gated) leave nothing out."""
+    b = sh.bound("comb_delay", "extracted")
+    pts = (_kit_points({"inv": 0.0, "nand": 0.0, "buf": 0.0}, "comb_transition")
+           + _kit_points({"inv": 0.0, "nand": 3 * b, "buf": 1.5 * b}, "comb_delay")
+           + _kit_points({"inv": 5.0, "nand": 5.0, "buf": 5.0}, "setup_rising"))
+    kept, miss = gate.judge(["inv", "nand", "buf"], pts, [], "extracted")
+    assert kept == ["inv", "buf"] and [m.cell for m in miss] == ["nand"]
+
+
+def _row(cell, lib, direct, tol):
+    return Row("comb_delay", "cell_rise", cell, "A->Y", "p", lib, direct, tol)
+
+
+@pytest.mark.parametrize("cid, value, ref, must", cases(T["heldout_delay_rel"], T["heldout_delay_abs_ns"]),
+                         ids=_ids(cases(T["heldout_delay_rel"], T["heldout_delay_abs_ns"])))
+def test_harness_gate_leaves_out_one_cell_among_good_ones(cid, value, ref, must):
+    """One cell's value just past (inside) its tolerance, high and low, relative
+    and absolute, among cells well inside: that cell alone goes (nothing goes)."""
+    rows = [_row("A", ref, ref, tol_for("delay", ref)), _row("B", value, ref, tol_for("delay", ref)),
+            _row("C", ref * 1.001, ref, tol_for("delay", ref))]
+    kept, miss = gate.judge(["A", "B", "C"], None, rows, "extracted")
+    assert (kept == ["A", "B", "C"] and miss == []) if must else \
+        (kept == ["A", "C"] and [m.cell for m in miss] == ["B"] and miss[0].gate == "harness")
+
+
+def test_judge_without_kit_tables_uses_the_harness_alone():
+    kept, miss = gate.judge(["A"], None, [_row("A", 1.0, 1.0, 0.05)], "schematic")
+    assert kept == ["A"] and miss == []
+
+
+def test_figures_on_what_is_written_miss_when_a_kept_cell_misses():
+    """The figures judge the kept cells only: a cell left out does not count; a
+    kept one out of tolerance is a missed figure (exit non-zero)."""
+    rows = [_row("A", 1.0, 1.0, 0.05), _row("B", 2.0, 1.0, 0.05)]
+    assert all(f.met for f in gate.figures("x", ["A"], None, rows, "extracted"))
+    assert not all(f.met for f in gate.figures("x", ["A", "B"], None, rows, "extracted"))
+    pts = _kit_points({"A": 0.0, "B": 1.0})
+    assert all(f.met for f in gate.figures("x", ["A"], pts, [], "extracted"))
+    assert not all(f.met for f in gate.figures("x", ["A", "B"], pts, [], "extracted"))
+
+
 # --- the gap list ---------------------------------------------------------------------
 
-def test_gaps_verdict_gate(tmp_path):
-    """A figure just past its bound needs its row; one just inside must not keep one."""
-    b = T["shipped_delay_extracted"]
-    past, inside = b * (1 + E), b * (1 - E)
-    listed = tmp_path / "GAPS.md"
-    listed.write_text("| id | figure | bound | measured |\n|---|---|---|---|\n"
-                      "| x.fig | a figure | <= 10 % | 10.01 % |\n")
-    empty = tmp_path / "EMPTY.md"
-    empty.write_text("| id | figure | bound | measured |\n|---|---|---|---|\n")
-    for m, row_file, fine in ((past, empty, False), (past, listed, True),
-                              (inside, listed, False), (inside, empty, True)):
-        met = sh.met(m, "clk_q_delay", "extracted")
-        assert (gaps.verdict("x.fig", met, f"{m:.4f}", row_file) is None) is fine, (m, row_file.name)
+def _gaps(tmp_path, rows: str):
+    p = tmp_path / "GAPS.md"
+    p.write_text("| id | gate | measured |\n|---|---|---|\n" + rows)
+    return p
+
+
+def test_left_out_models_against_the_gap_list(tmp_path):
+    """A model left out needs its row; a row whose model a run wrote is stale
+    (every row for an exact run; the kit gate's rows for a sampled one)."""
+    kit = "| model.L.c.k.inv_1 | left out by the kit gate | x |\n"
+    har = "| model.L.c.k.nand2_1 | left out by the harness gate | x |\n"
+    rows = gaps.models(_gaps(tmp_path, kit + har))
+    all_ = lambda r: True
+    assert gaps.left_out_problems({"model.L.c.k.inv_1", "model.L.c.k.nand2_1"}, all_, rows, True) == []
+    assert gaps.left_out_problems({"model.L.c.k.inv_1", "model.L.c.k.buf"}, all_, rows, False) != []
+    assert gaps.left_out_problems({"model.L.c.k.nand2_1"}, all_, rows, False) != []     # kit row stale
+    assert gaps.left_out_problems({"model.L.c.k.inv_1"}, all_, rows, False) == []       # sampled run
+    assert gaps.left_out_problems({"model.L.c.k.inv_1"}, all_, rows, True) != []        # exact run
+    assert gaps.left_out_problems(set(), lambda r: False, rows, True) == []             # not covered
+
+
+def test_gap_list_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(gaps.GapsError, match="missing"):
+        gaps.listed(tmp_path / "nothing.md")
+    with pytest.raises(gaps.GapsError, match="neither"):
+        gaps.listed(_gaps(tmp_path, "| spine.shipped.tt.x | a median | 30 % |\n"))

@@ -53,15 +53,6 @@ def test_atomic_write_keeps_old_file_on_failure(tmp_path):
     assert [f for f in os.listdir(tmp_path)] == ["x.lib"]
 
 
-def test_gap_verdicts(tmp_path):
-    g = tmp_path / "GAPS.md"
-    g.write_text("| id | figure | bound | measured |\n|---|---|---|---|\n| a.b | x | 1 | 2 |\n")
-    assert gaps.verdict("a.b", False, "2", g) is None
-    assert "still has a row" in gaps.verdict("a.b", True, "0", g)
-    assert "no row" in gaps.verdict("c.d", False, "3", g)
-    assert gaps.verdict("c.d", True, "0", g) is None
-
-
 def test_logic_and_senses():
     assert evaluate("!(A&B)", {"A": 1, "B": 1}) == 0
     assert timing_sense(sensitizations(LOGIC["xor2_1"], "X", "A")) == "non_unate"

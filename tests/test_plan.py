@@ -109,9 +109,15 @@ def test_interrupt_stops_within_seconds_and_keeps_results(tmp_path, sig, rerun):
     # the re-run takes every stored result and runs only the rest
     r = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
     assert r.returncode == 0, r.stderr[-500:]
-    reused = int(r.stderr.strip().splitlines()[-1].split(", ")[-1].split()[0])
+    progress = [x for x in r.stderr.splitlines() if x.endswith(" reused)")]
+    reused = int(progress[-1].split(", ")[-1].split()[0])
     assert reused >= kept
-    assert "library" in earlier.read_text()
+    # the gates judge what the re-run wrote: the library, or, where they left its one
+    # cell out, no library (the earlier file of that name goes: it held no checked model)
+    if "left out: sky130_fd_sc_hd tt_025C_1v80 schematic dfxtp_1" in r.stderr:
+        assert not earlier.exists() and "every cell left out" in r.stdout
+    else:
+        assert "library" in earlier.read_text()
 
 
 def test_sweeps_cut_to_the_pool():

@@ -11,10 +11,12 @@ from pathlib import Path
 
 import pytest
 
+from astel import gaps, gate
 from astel.calc import verilog
+from astel.check import shipped as sh
 from astel.check import sta
 from astel.check import spec as sc
-from astel.check.agree import compare, disagreements, map_spine, spine_sdc
+from astel.check.agree import compare, disagreements, map_spine, spine_sdc, variant
 from astel.check.direct import harness
 from astel.corner import conditions
 from astel.flow import extract_task, model_set_of, parse_library_name, shipped_cells
@@ -45,8 +47,7 @@ def test_sample_reads_maps_and_times(path, tmp_path):
     lib = libread.read(path)
     buf = next(n for n in lib.cells if n.endswith("__clkbuf_8"))
     # a library without an async-clear flop maps the design's reset-free variant
-    mapped = map_spine(path, buf, tmp_path,
-                       async_reset=any(c.ff and "clear" in c.ff for c in lib.cells.values()))
+    mapped = map_spine(path, buf, tmp_path, **variant(lib))
     assert {i.cell for i in verilog.read(mapped).instances} <= set(lib.cells)
     pairs, _, _ = compare(path, mapped, spine_sdc(path, tmp_path / "spine.sdc"))
     assert pairs and disagreements(pairs) == []
@@ -69,6 +70,34 @@ def test_sample_follows_the_spec_at_its_corner(path):
     grid_from = conditions(KIT, lib, corner).grid_source
     assert f"grids from the kit's {grid_from}" in text
     assert sc.limits(ours, shipped_cells(lib, grid_from, [n.split("__")[-1] for n in ours.cells])) == []
+
+
+@pytest.mark.parametrize("path", SAMPLES, ids=lambda p: p.name)
+def test_sample_meets_the_kit_at_its_corner(path):
+    """Where the kit ships the sample's corner, every gated class's median against
+    its table is within the bound of the netlist kind, and the kit gate would
+    leave out nothing the sample holds. A corner the kit does not ship says so."""
+    lname, corner, kind = parse_library_name(path.stem)
+    lib = KIT.library(lname)
+    ours = libread.read(path)
+    if corner not in lib.shipped_corners():
+        assert corner not in ("tt_025C_1v80", "ff_n40C_1v95"), corner      # hd ships both
+        return
+    pts = sh.compare(ours, shipped_cells(lib, corner, [n.split("__")[-1] for n in ours.cells]))
+    assert {p.cell for p in pts} == set(ours.cells)
+    missed = [f"{f.id}: {f.measured} (bound {f.bound})"
+              for f in gate.figures(path.stem, list(ours.cells), pts, [], kind) if not f.met]
+    assert missed == []
+    assert gate.kit_misses(list(ours.cells), pts, kind) == []
+
+
+@pytest.mark.parametrize("path", SAMPLES, ids=lambda p: p.name)
+def test_no_sample_holds_a_model_left_out(path):
+    """A model GAPS.md lists as left out is not in the sample of its corner and kind."""
+    lname, corner, kind = parse_library_name(path.stem)
+    rows = gaps.models()
+    held = [n for n in libread.read(path).cells if gate.row_id(lname, corner, kind, n) in rows]
+    assert held == []
 
 
 @pytest.fixture(scope="module")
@@ -102,6 +131,12 @@ def harness_rows():
 def test_sample_agrees_with_fresh_direct_runs(harness_rows, path):
     rows = harness_rows[path.name]
     kinds = {(r.cls, r.entry) for r in rows}
-    assert len(kinds) == 30, sorted(kinds)        # every entry type, as in the spine run
+    ff = [c.ff for c in libread.read(path).cells.values() if c.ff]
+    # every entry type the sample's cells hold, as in the spine run: 11 of gates (delay,
+    # transition, energy x rise/fall, 3 capacitances, 2 leakages); flops add 14 (CLK->Q
+    # x 6, hidden x 2, setup x 2, hold x 2, min_pulse_width x 2); a clear adds 5
+    want = 11 + (14 if ff else 0) + (5 if any("clear" in f for f in ff) else 0)
+    assert len(kinds) == want, sorted(kinds)
+    assert {r.cell for r in rows} == set(libread.read(path).cells)
     bad = [r for r in rows if not r.ok]
     assert not bad, f"{len(bad)} out, first {bad[0]}"

@@ -4,15 +4,19 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from astel import gaps
+import copy
+from dataclasses import replace
+
+from astel import gaps, gate
 from astel.check import faults, sta
 from astel.check import shipped as sh
 from astel.check.faults import FAULTS
-from astel.check.agree import compare, disagreements, map_spine, spine_sdc
+from astel.check.agree import compare, disagreements, map_spine, spine_sdc, variant
 from astel.calc import verilog
 from astel.kit import Kit
 from astel.liberty import read as libread
-from astel.spine import KINDS
+from astel.report import spine_report
+from astel.spine import KINDS, write_judged
 
 HD = Kit().library("hd")
 from conftest import CI_CELLS  # noqa: E402  (CI's fixed sample)
@@ -25,6 +29,7 @@ MAPPED = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "
 @pytest.mark.parametrize("kind", KINDS)
 def test_opensta_reads_written_liberty_clean(spine_result, kind):
     k = spine_result.at(kind)
+    assert k.built.liberty is not None and k.kept
     assert k.sta_lines == []
     assert sta.read_check([k.built.liberty]) == []
 
@@ -35,15 +40,22 @@ def test_opensta_reads_fault_liberties_clean(spine_result):
 
 @pytest.mark.parametrize("kind", KINDS)
 def test_liberty_carries_what_tools_need(spine_result, kind):
-    lib = libread.read(spine_result.at(kind).built.liberty)
-    assert sorted(lib.cells) == sorted(CELLS)
-    text = spine_result.at(kind).built.liberty.read_text()
+    """The written library holds the cells the gates kept, with every group a tool
+    needs; the flops' groups are checked on the candidate where the gates left
+    every flop out of this kind's library."""
+    k = spine_result.at(kind)
+    lib = libread.read(k.built.liberty)
+    assert sorted(lib.cells) == sorted(k.kept)
+    assert sorted(k.kept + [m.cell for m in k.left_out]) == sorted(CELLS)
+    text = k.built.liberty.read_text()
+    flops_written = any(c.ff for c in lib.cells.values())
+    source = text if flops_written else k.group.liberty.read_text()    # the candidate
     for word in ("operating_conditions", "pg_pin", "related_pin", "timing_sense", "timing_type",
-                 "internal_power", "leakage_power", "when", "function", "ff (", "setup_rising",
-                 "hold_rising", "rising_edge", "slew_derate_from_library",
-                 "violation_delay_degrade_pct"):
+                 "internal_power", "leakage_power", "when", "function", "slew_derate_from_library"):
         assert word in text, word
-    ff = lib.cell(HD.cell_name("dfxtp_1"))
+    for word in ("ff (", "setup_rising", "hold_rising", "rising_edge", "violation_delay_degrade_pct"):
+        assert word in source, word
+    ff = (lib if flops_written else k.candidate).cell(HD.cell_name("dfxtp_1"))
     assert ff.ff["clocked_on"] == "CLK" and ff.ff["next_state"] == "D"
     assert len(ff.leakage_when) == 8
     for c in lib.cells.values():
@@ -57,13 +69,16 @@ def test_liberty_carries_what_tools_need(spine_result, kind):
 
 @pytest.mark.parametrize("kind", KINDS)
 def test_yosys_maps_and_dcalc_agrees_with_opensta(spine_result, kind, tmp_path):
-    lib = spine_result.at(kind).built.liberty
-    mapped = map_spine(lib, HD.cell_name("clkbuf_8"), tmp_path)      # check -assert inside
+    k = spine_result.at(kind)
+    lib = k.built.liberty
+    mapped = map_spine(lib, HD.cell_name("clkbuf_8"), tmp_path, **variant(k.ours))  # check -assert inside
     used = {i.cell for i in verilog.read(mapped).instances}
-    assert used == set(MAPPED)
+    assert used and used <= set(k.kept)
     pairs, wd, ws = compare(lib, mapped, spine_sdc(lib, tmp_path / "spine.sdc"))
-    # 20 arcs x 2 edges (4 inv_1, 5 nand2_1 x 2 inputs, 5 CLK->Q, the buffer) + the clear's one
-    assert len(pairs) == 41
+    if set(MAPPED) <= set(k.kept):
+        assert used == set(MAPPED)
+        # 20 arcs x 2 edges (4 inv_1, 5 nand2_1 x 2 inputs, 5 CLK->Q, the buffer) + the clear's one
+        assert len(pairs) == 41
     bad = disagreements(pairs)
     assert not bad, f"{kind}: {len(bad)} arcs off, first {bad[0]}"
 
@@ -93,41 +108,82 @@ def test_harness_checks_every_entry_type(spine_result, kind):
     assert set(s) == ENTRY_TYPES
     n = {k: v["n"] for k, v in s.items()}
     # CI's fixed sample (harness.submit sample=True): 4 points per combinational arc
-    # (inv_1, nand2_1 x2, clkbuf_8), a flop's middle clock or clear slew at each of
-    # the 3 loads, every pin, every leakage state, each constraint table's centre,
+    # (inv_1, nand2_1 x2, clkbuf_8, the last cell among them), a flop's middle clock
+    # or clear slew at each of the 3 loads (between entries), every pin, every
+    # leakage state, each constraint table's centre and one point between entries,
     # one hidden-power point per `when`
     assert all(n[k] == 4 * 4 for k in n if k[0].startswith("comb_")), n
     assert all(n[k] == 3 * 2 for k in n if k[0].startswith("clk_q_")), n
     assert all(n[k] == 3 for k in n if k[0].startswith("clear_")), n
     assert n[("pin_capacitance", "rise_capacitance")] == 1 + 2 + 1 + 2 + 3     # every input pin
     assert n[("leakage", "leakage_power")] == 2 + 4 + 2 + 8 + 12      # every when
-    assert all(n[(k, t)] == 2 for k in ("setup_rising", "hold_rising")
+    # (centre + one between entries) per table
+    assert all(n[(k, t)] == 2 * 2 for k in ("setup_rising", "hold_rising")
                for t in ("rise_constraint", "fall_constraint"))    # both flops
-    assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 1
-    assert n[("min_pulse_width", "rise_constraint")] == 2          # CLK high, both flops
-    assert n[("min_pulse_width", "fall_constraint")] == 3          # CLK low both, RESET_B low
+    assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 2
+    assert n[("min_pulse_width", "rise_constraint")] == 2 * 2      # CLK high, both flops
+    assert n[("min_pulse_width", "fall_constraint")] == 3 * 2      # CLK low both, RESET_B low
     # hidden power, one point per `when`: CLK (4 whens, 2 with a rise), D (2), RESET_B (1)
     assert n[("hidden_energy", "rise_power")] == (2 + 2) + (2 + 2 + 1)
     assert n[("hidden_energy", "fall_power")] == (4 + 2) + (4 + 2 + 1)
 
 
-def test_figures_agree_with_gap_list(spine_result):
-    """Held-out worst error and shipped medians: a miss needs its GAPS.md row,
-    a met figure must not keep one."""
-    gated = [c for c in sh.CLASSES if sh.bound(c, "schematic") is not None]
-    # delay, transition, energy of combinational, CLK->Q and clear arcs; hidden energy
-    assert len(gated) == 10
-    assert len(spine_result.figures) == 2 * (len(ENTRY_TYPES) + len(gated))
-    problems = [gaps.verdict(f.id, f.met, f.measured) for f in spine_result.figures]
-    assert [p for p in problems if p] == []
+def test_written_figures_are_met(spine_result):
+    """Every gate's figure on what is written: the harness's worst value on points
+    the tables never saw and the kit's median per gated class. A miss fails."""
+    assert spine_result.figures
+    missed = [f"{f.id}: {f.measured} (bound {f.bound})" for f in spine_result.figures if not f.met]
+    assert missed == []
+    for kind in KINDS:
+        ids = [f.id for f in spine_result.figures if f.id.startswith(f"spine.tt_025C_1v80.{kind}.")]
+        assert any(".direct." in i for i in ids) and any(".shipped." in i for i in ids), kind
 
 
-def test_no_stale_gap_rows(spine_result):
-    """Every spine row at a corner this run covers names a figure it computed
-    (rows at other corners are the main job's, checked by its own run)."""
-    known = {f.id for f in spine_result.figures}
-    here = [r for r in gaps.listed() if r.startswith("spine.") and r.split(".")[2] in spine_result.corners]
-    assert set(here) <= known
+def _covered(spine_result):
+    names = {(c, kd): {gate.row_id("sky130_fd_sc_hd", c, kd, n) for n in CELLS}
+             for (c, kd) in spine_result.groups}
+    return lambda r: any(r in ids for ids in names.values())
+
+
+def test_left_out_models_are_listed(spine_result):
+    """Each model this run left out is a row of GAPS.md, and each kit-gate row
+    this run covers is left out by it too (CI's harness takes fewer points
+    than the main job, so a harness-gate row may be written here)."""
+    left = {gate.row_id("sky130_fd_sc_hd", c, kd, m.cell)
+            for (c, kd), k in spine_result.groups.items() for m in k.left_out}
+    assert gaps.left_out_problems(left, _covered(spine_result), gaps.models(), exact=False) == []
+
+
+def _planted(k, cell, factor):
+    """A copy of a library result whose harness has one value of `cell` at
+    `factor` x its tolerance off (factor just past 1: out; just inside: in)."""
+    k2 = copy.copy(k)
+    r = next(r for r in k.direct if r.cell == cell and r.cls == "comb_delay")
+    k2.direct = [x for x in k.direct if x is not r] + [replace(r, lib=r.direct + factor * r.tol)]
+    return k2
+
+
+@pytest.mark.parametrize("factor", [1.001, -1.001, 0.999, -0.999])
+def test_a_planted_miss_leaves_its_cell_out_and_the_rest_written(spine_result, tmp_path, factor):
+    """One harness value of nand2_1 just past its tolerance (above, below): nand2_1
+    is left out of the written file and named; every other cell the run kept is
+    written as it was. Just inside: nothing changes."""
+    k = spine_result.at("extracted")
+    cell = HD.cell_name("nand2_1")
+    assert cell in k.kept
+    k2 = _planted(k, cell, factor)
+    write_judged(k.group, k2, tmp_path, spine_result.kit_libs["tt_025C_1v80"], power=False)
+    written = set(libread.read(k2.built.liberty).cells)
+    if abs(factor) > 1:
+        assert [m.cell for m in k2.left_out if m.gate == "harness"] == [cell]
+        assert cell not in written and written == set(k.kept) - {m.cell for m in k2.left_out}
+        left = {gate.row_id("sky130_fd_sc_hd", "tt_025C_1v80", "extracted", cell)}
+        assert gaps.left_out_problems(left, lambda r: True, {}, exact=True)       # not listed: fails
+        row = gate.gaps_row("sky130_fd_sc_hd", "tt_025C_1v80", "extracted", k2.left_out[0])
+        assert gaps.left_out_problems(left, lambda r: True, {next(iter(left)): row}, exact=True) == []
+        assert "left out by ASTEL's gates: nand2_1" in k2.built.liberty.read_text().split("\n", 4)[2]
+    else:
+        assert written == set(k.kept) and k2.left_out == k.left_out
 
 
 @pytest.mark.parametrize("name", [f.name for f in FAULTS])
@@ -164,9 +220,31 @@ def test_report_power_beside_the_kit_reconciles(spine_result, kind):
     instance's internal power rebuilt group by group from the tables sums to
     OpenSTA's own figure, and OpenSTA counts ASTEL's hidden power (the CLK groups,
     per `when`) on every flop, as it counts the kit's CLK group."""
-    cmp = spine_result.at(kind).power
-    assert cmp is not None and all(not rows for rows in cmp.off.values())
+    k = spine_result.at(kind)
+    cmp = k.power
+    if cmp is None:     # a cell the design needs was left out: said, not skipped silently
+        assert k.left_out and k.power_note.startswith("not run: the spine design needs a cell")
+        return
+    assert all(not rows for rows in cmp.off.values())
     for name, att in cmp.attributions.items():
         clk = {s.instance for s in att.shares if s.pin == "CLK" and s.related_pin is None
                and s.power > 0}
         assert clk == att.sequential, (name, sorted(att.sequential - clk))
+
+
+def test_report_holds_every_section(spine_result, tmp_path):
+    """The report on CI's fresh run: models left out, every entry type against the
+    harness, the kit per class with a histogram per class, the two energy
+    accountings, leakage, the planted faults and the benchmark."""
+    text = spine_report(spine_result, tmp_path).read_text()
+    for head in ("## Models left out", "## Every entry type against the independent harness",
+                 "## Against the kit's shipped tables", "## Leakage per state", "## Planted faults",
+                 "## Benchmark", "energy accountings"):
+        assert head in text, head
+    for kind in KINDS:
+        classes = sh.medians(spine_result.at(kind).shipped)
+        for cls in classes:
+            assert (tmp_path / f"spine_tt_025C_1v80_{kind}_{cls}.png").is_file(), (kind, cls)
+    for (c, kd), k in spine_result.groups.items():
+        for m in k.left_out:
+            assert f"| {c} | {kd} | {m.short} | {m.gate} |" in text

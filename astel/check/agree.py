@@ -32,10 +32,11 @@ def spine_sdc(liberty: Path, out: Path, **override) -> Path:
 
 
 NO_ASYNC_RESET = "SPINE_NO_ASYNC_RESET"     # spine.v's macro: q4 without its reset
+NO_FLOPS = "SPINE_NO_FLOPS"                 # spine.v's macro: the logic alone, inputs for registers
 
 
 def map_spine(liberty: Path, buffer_cell: str, workdir: Path, *, async_reset: bool = True,
-              dont_use=()) -> Path:
+              flops: bool = True, dont_use=()) -> Path:
     """spine.v mapped onto `liberty` by Yosys; the netlist path.
 
     async_reset=True maps q4 as written, a flop with an asynchronous clear
@@ -48,12 +49,20 @@ def map_spine(liberty: Path, buffer_cell: str, workdir: Path, *, async_reset: bo
     try:
         return yosys.map_design(DESIGN, liberty, TOP, Path(workdir) / "spine_mapped.v",
                                 buffer=(buffer_cell, "A", "X"), dont_use=dont_use,
-                                defines=() if async_reset else (NO_ASYNC_RESET,))
+                                defines=(NO_FLOPS,) if not flops else
+                                () if async_reset else (NO_ASYNC_RESET,))
     except yosys.YosysError as e:
         if async_reset and "$_DFF_PN0_" in str(e):
             raise yosys.YosysError(f"{e}; map_spine(..., async_reset=False) maps spine.v "
                                    f"without it") from None
         raise
+
+
+def variant(lib: libread.Library) -> dict:
+    """map_spine's variant for what a library holds: the logic alone where it
+    holds no flop, q4 without its reset where it holds no flop with a clear."""
+    ffs = [c.ff for c in lib.cells.values() if c.ff]
+    return {"flops": bool(ffs), "async_reset": any("clear" in f for f in ffs)}
 
 
 def compare(liberty: Path, netlist_path: Path, sdc: Path):

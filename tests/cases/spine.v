@@ -4,7 +4,9 @@
 // q4 has an asynchronous active-low reset (dfrtp: a clear arc RESET_B->Q and a
 // port-driven rst_n net). Defining SPINE_NO_ASYNC_RESET makes q4 a plain flop,
 // for libraries that hold no flop with a clear; rst_n stays a port (unused) so
-// one SDC serves both.
+// one SDC serves both. Defining SPINE_NO_FLOPS keeps the next-state logic and
+// puts an input in each register's place, for a library whose flops the gates
+// left out (clk and rst_n stay ports, unused).
 module spine (
     input  wire clk,
     input  wire rst_n,
@@ -15,7 +17,11 @@ module spine (
     output wire y1,
     output wire y2
 );
+`ifdef SPINE_NO_FLOPS
+    wire q0 = c, q1 = a, q2 = b, q3, q4 = a;
+`else
     reg q0, q1, q2, q3, q4;
+`endif
 
     // Next-state logic: nand/inverter mixes so ABC keeps several stages.
     wire n0 = ~(a & b);
@@ -23,14 +29,19 @@ module spine (
     wire n2 = ~(n1 & ~q1);
     wire n3 = ~(q2 & n0);
 
+`ifdef SPINE_NO_FLOPS
+    assign q3 = ~n3;
+`else
     always @(posedge clk) begin
         q0 <= n0;
         q1 <= n1;
         q2 <= n2;
         q3 <= ~n3;
     end
+`endif
 
-`ifdef SPINE_NO_ASYNC_RESET
+`ifdef SPINE_NO_FLOPS
+`elsif SPINE_NO_ASYNC_RESET
     always @(posedge clk)
         q4 <= q0;
 `else

@@ -1,21 +1,70 @@
-# Gaps: figures not yet met
+# Gaps: what is not met or not built
 
-One row per figure that misses its bound, with its measured value. A check
-whose figure misses passes only while its row is here; a met figure with a
-row fails. No release is tagged while this table has a row. Medians are over
-the flops the run holds: the main job's six cells (dfxtp_1, dfxtp_4, dfrtp_1
-for the CLK->Q and hidden classes) and, where CI's fresh sample (without
-dfxtp_4) gives another value, that one too.
+The one list of what ASTEL does not yet do. No release is tagged while it
+holds a row (`scripts/release.sh` refuses). Accuracy gates are not rows here:
+a gate that misses on a written library fails CI and makes `astel spine` and
+`astel characterize` exit non-zero. What misses is left out of the written
+Liberty instead, and named below until it passes.
 
-| id | figure | bound | measured |
-|---|---|---|---|
-| spine.shipped.tt_025C_1v80.schematic.clk_q_delay | CLK->Q delay of dfxtp_1, dfxtp_4, dfrtp_1, schematic netlist, median error against the kit's hd tt table | <= 25 % | 32.9 % (CI's five-cell sample 34.5 %; ASTEL faster: the kit's schematic netlist has no wiring parasitics or junction areas; the extracted netlist meets 10 % at 3.3 %) |
-| spine.shipped.tt_025C_1v80.schematic.hidden_energy | hidden power (input-pin internal_power per `when`) of the three flops, schematic netlist, against the kit's one group per pin | <= 50 % | 54.2 % (CI's five-cell sample 54.3 %; ASTEL lower, -42.6 % signed: the clock net inside the cell carries no wiring capacitance on the schematic netlist; the extracted netlist meets it at 10.2 %, and the harness agrees with ASTEL on both) |
-| spine.shipped.tt_025C_1v80.extracted.clk_q_energy | CLK->Q internal energy of the three flops, extracted netlist, against the kit's hd tt table | <= 50 % | 54.6 % (CI's five-cell sample 86.9 %; ASTEL higher at every point: ASTEL books a clock edge that switches Q wholly on Q, the kit books the clock's own share under CLK. Restated in the kit's split (ASTEL's hidden CLK rise energy taken off) the median is 3.9 % (CI sample 5.4 %); reports/spine.md gives both. The harness agrees with ASTEL) |
-| spine.shipped.ff_n40C_1v95.schematic.clk_q_delay | CLK->Q delay of the three flops, schematic netlist, against the kit's hd ff -40 C table | <= 25 % | 26.8 % (ASTEL faster, -24.8 % signed: as at tt, the schematic netlist has no wiring parasitics or junction areas) |
-| spine.shipped.ff_n40C_1v95.schematic.hidden_energy | hidden power of the three flops, schematic netlist, against the kit's hd ff -40 C table | <= 50 % | 50.4 % (ASTEL lower, -42.2 % signed: as at tt; the extracted netlist meets it at 19.0 %) |
-| spine.shipped.ff_n40C_1v95.extracted.comb_delay | inv_1, nand2_1, clkbuf_8 delay, extracted netlist, median error against the kit's hd ff -40 C table | <= 10 % | 17.6 % (ASTEL slower, +17.6 % signed. Every class at ff -40 C sits 7-13 % slower against the kit than at tt on both netlists, with the same model sections that meet tt; the harness agrees with ASTEL at ff, so the kit's ff tables are faster than the installed ff models give) |
-| spine.shipped.ff_n40C_1v95.extracted.comb_transition | the same cells' output transition, extracted netlist, against the kit's hd ff -40 C table | <= 10 % | 15.6 % (ASTEL slower, +15.6 % signed; tt extracted is +6.4 %: the same ff offset as comb_delay) |
-| spine.shipped.ff_n40C_1v95.extracted.clk_q_delay | CLK->Q delay of the three flops, extracted netlist, against the kit's hd ff -40 C table | <= 10 % | 15.8 % (ASTEL slower, +15.8 % signed; tt extracted is +3.0 %: the same ff offset as comb_delay) |
-| spine.shipped.ff_n40C_1v95.extracted.clk_q_transition | CLK->Q transition of the three flops, extracted netlist, against the kit's hd ff -40 C table | <= 10 % | 16.5 % (ASTEL slower, +16.5 % signed; tt extracted is +3.7 %: the same ff offset) |
-| spine.shipped.ff_n40C_1v95.extracted.clk_q_energy | CLK->Q internal energy of the three flops, extracted netlist, against the kit's hd ff -40 C table | <= 50 % | 54.5 % (as at tt: the kit books the clock's own share under CLK; in the kit's split the median is 4.6 %) |
+## Models left out
+
+A cell at a corner and netlist kind, left out of the written Liberty by
+`astel/gate.py` and named with its measured error. The kit gate's figure is
+the cell's own median |relative error| over the kit's grid in the class that
+missed (the library's class figure beside it); the harness gate's is the
+worst value out of tolerance against a direct ngspice run. The committed
+samples were made by the main job (`bash scripts/main.sh`), whose run and
+commit `reports/spine.md` names; `tests/test_spine.py` checks CI's fresh run
+against these rows and `tests/test_samples.py` that no sample holds a model
+listed here.
+
+| id | gate | measured, and why |
+|---|---|---|
+
+## Not built yet
+
+Each item of the specification's `[scope]` (and its cells, corners and
+netlists) that ASTEL does not build yet, with its state. `astel/scope.py`
+names the test that proves each built item; `tests/test_scope.py` fails on
+an item that is neither built nor listed.
+
+| id | state | reason |
+|---|---|---|
+| scope.cells.sky130_fd_sc_hd.o21ai_1 | not characterised | needs every sensitising state of each input (a timing group per sense) and input-pin internal power |
+| scope.cells.sky130_fd_sc_hd.xor2_1 | not characterised | non-unate: a positive_unate and a negative_unate group per input, as the kit writes them |
+| scope.cells.sky130_fd_sc_hd.mux2i_1 | not characterised | S is non-unate (two groups, as the kit writes them); A0/A1 need every state |
+| scope.cells.sky130_fd_sc_hdll.inv_1 | not characterised | hdll ships CDL only: its conversion to a simulation netlist is not built |
+| scope.cells.sky130_fd_sc_hdll.o21ai_1 | not characterised | as hdll inv_1, and every sensitising state as hd o21ai_1 |
+| scope.cells.sky130_fd_sc_hdll.xor2_1 | not characterised | as hdll inv_1, and non-unate groups as hd xor2_1 |
+| scope.cells.sky130_fd_sc_hdll.mux2i_1 | not characterised | as hdll inv_1, and non-unate groups as hd mux2i_1 |
+| scope.cells.sky130_fd_sc_hdll.clkbuf_8 | not characterised | as hdll inv_1 |
+| scope.cells.sky130_fd_sc_hdll.dfrtp_1 | not characterised | as hdll inv_1 |
+| scope.cells.sky130_fd_sc_hdll.nand2_1 | not characterised | as hdll inv_1 |
+| scope.corners.sky130_fd_sc_hdll.tt_025C_1v80 | not run | no hdll netlist yet (CDL conversion) |
+| scope.corners.sky130_fd_sc_hdll.ss_125C_1v60 | not run | no hdll netlist yet (CDL conversion) |
+| scope.corners.sky130_fd_sc_hdll.ff_n40C_1v95 | not run | no hdll netlist yet (CDL conversion) |
+| scope.corners.sky130_fd_sc_hdll.ss_150C_1v60 | not run | no hdll netlist yet (CDL conversion) |
+| scope.netlists.sky130_fd_sc_hdll.schematic | not built | the kit's hdll CDL is not yet converted (join lines, M to X with model names, narrow nfets to the special model, sa/sb/sd measured) |
+| scope.arc_types.combinational_non_unate | not built | xor2_1 and mux2i_1 S: no cell with a non-unate combinational arc is characterised |
+| scope.power.input_pin_internal_power | built for flops only | flops' input pins carry hidden power per `when`; combinational cells carry no input-pin internal_power (the kit writes it on every input) |
+| scope.formats.sdf | not built | no SDF is written |
+| scope.formats.spef | not built | no SPEF is written (OpenRCX with the kit's rules is the intended source) |
+| scope.calculator.per_instance_energy | not built | the calculator computes delay and slew per instance, no energy |
+| scope.calculator.logical_effort_fast_mode | not built | no logical-effort fit per arc |
+| scope.calculator.logical_effort_residuals | not built | follows the fast mode |
+| scope.calculator.whole_paths_vs_ngspice | not built | no whole timed path is simulated in ngspice beside the calculator |
+| scope.load_sensitive.cin_inv_1_per_library | hd only | Cin(inv_1.A) is measured in hd; hdll is not characterised |
+| scope.load_sensitive.fixed_input_driver | not built | flops are driven by ideal ramps; the test bench of Load-Sensitive Flip-Flop Characterization (slide 10) with a fixed driver is not built |
+| scope.load_sensitive.clock_buffer_equal_rise_fall | not built | as the fixed input driver |
+| scope.load_sensitive.energy_input_plus_internal_plus_clock_minus_output | not built | the method's energy bookkeeping (slide 12) needs the test bench |
+| scope.study.hd_vs_hdll | not built | needs hdll |
+| scope.study.dfxtp_1_vs_dfxtp_1_plus_buffer_vs_dfxtp_4 | not built | the ranking study is not built |
+| scope.study.electrical_effort_4_16_64 | not built | the ranking study is not built |
+| scope.study.big_driver_16x_into_64x | not built | the ranking study is not built |
+| scope.study.temperature | not built | the ranking study is not built |
+| scope.study.energy_delay_plots | not built | the ranking study is not built |
+| scope.faults.o21ai_1_rise_fall_swapped | not built | o21ai_1 is not characterised |
+| scope.ci_checks.opensta_reads_every_liberty_spef_sdf | Liberty only | every written Liberty reads clean in OpenSTA; no SDF or SPEF is written yet |
+| scope.ci_checks.ngspice_playback_of_models_no_tool_reads | not built | every Liberty entry type is played back by the harness, but the logical-effort model, which no tool reads, is not built |
+| scope.ci_checks.whole_timed_paths | not built | no whole timed path is simulated in ngspice |
+| scope.reports.model_set_compared | not built | both installed model sets against the kit's tables: study under way |
