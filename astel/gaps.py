@@ -1,7 +1,9 @@
-"""GAPS.md: the one list of what ASTEL does not yet do. Two kinds of rows:
+"""GAPS.md: the one list of what ASTEL does not yet do. Three kinds of rows:
 `model.<library>.<corner>.<kind>.<cell>`, a model the gates left out of the
-written Liberty, and `scope.<item>`, an item of the specification not built
-yet. No accuracy gate is a row: a written model that misses fails.
+written Liberty; `scope.<item>`, an item of the specification not built yet;
+`check.<name>`, a planted case a check cannot catch (its test stays in and
+states what it measures). No accuracy gate is a row: a written model that
+misses fails.
 """
 from __future__ import annotations
 
@@ -10,6 +12,7 @@ from pathlib import Path
 
 GAPS = Path(__file__).resolve().parent.parent / "GAPS.md"
 _ROW = re.compile(r"^\|\s*`?([\w.:-]+)`?\s*\|")
+KINDS = ("model.", "scope.", "check.")
 
 
 class GapsError(RuntimeError):
@@ -26,9 +29,9 @@ def listed(path: Path = GAPS) -> dict[str, str]:
         m = _ROW.match(line)
         if not m or m.group(1) == "id" or set(m.group(1)) <= set("-:"):
             continue
-        if not m.group(1).startswith(("model.", "scope.")):
+        if not m.group(1).startswith(KINDS):
             raise GapsError(f"{path}:{n}: row {m.group(1)!r} is neither a model left out "
-                            f"(model.) nor an item not built (scope.)")
+                            f"(model.), an item not built (scope.) nor a case not caught (check.)")
         rows[m.group(1)] = line
     return rows
 

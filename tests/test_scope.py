@@ -53,10 +53,11 @@ def test_rows_and_built_items_the_spec_lacks_fail():
 
 
 def test_gap_list_holds_no_accuracy_gate():
-    """Only models left out (model.) and items not built (scope.): a figure of an
-    accuracy gate is never a row (gaps.listed refuses any other kind)."""
+    """Only models left out (model.), items not built (scope.) and planted cases a
+    check cannot catch (check.): a figure of an accuracy gate is never a row
+    (gaps.listed refuses any other kind)."""
     rows = gaps.listed()
-    assert all(r.startswith(("model.", "scope.")) for r in rows)
+    assert all(r.startswith(("model.", "scope.", "check.")) for r in rows)
 
 
 @pytest.mark.parametrize("rows, refused", [("", False), ("| scope.formats.sdf | not built | x |\n", True)])

@@ -68,3 +68,12 @@ an item that is neither built nor listed.
 | scope.ci_checks.ngspice_playback_of_models_no_tool_reads | not built | every Liberty entry type is played back by the harness, but the logical-effort model, which no tool reads, is not built |
 | scope.ci_checks.whole_timed_paths | not built | no whole timed path is simulated in ngspice |
 | scope.reports.model_set_compared | not built | both installed model sets against the kit's tables: study under way |
+
+## Planted cases a check cannot catch
+
+A planted case whose test stays in, states what it measures and does not
+fail CI, with the measured reason.
+
+| id | state | measured |
+|---|---|---|
+| check.clk_q_energy_other_d_share | not caught by value | a CLK->Q energy table holding the clock's share of the other D (D&Q's rise instead of !D&!Q's, or back): the two shares differ by 0.2-1.3 fJ at tt (dfxtp_1, dfxtp_4, dfrtp_1, both netlists, 2026-12-17), under the energy bound max(5 %, 1 fJ); `tests/test_direct_flops.py::test_q_table_with_the_other_d_share_moves_its_row` checks the row moves by the difference. A CLK group holding the other D's share is caught only on extracted dfxtp_1 (1.3 fJ) |
