@@ -34,7 +34,7 @@ from astel.flow import KINDS, SPINE_CELLS, plan_run, shipped_cells  # noqa: E402
 from astel.kit import Kit  # noqa: E402
 from astel.liberty import read as libread  # noqa: E402
 from astel.models import SETS  # noqa: E402
-from astel.pool import Pool  # noqa: E402
+from astel.pool import Interrupted, Pool  # noqa: E402
 from astel.store import Store  # noqa: E402
 
 # The kit's shipped hd corners, one per process, then three more.
@@ -51,34 +51,45 @@ def commit() -> str:
     return h + ("+uncommitted changes" if dirty else "")
 
 
-def study(kit: Kit, sets, corners, kinds, cells, out: Path, store: Path) -> list[dict]:
-    """Every (set, corner, kind) library characterised in one pool; one row
-    per class of each, against the kit's table at that corner."""
+def study(kit: Kit, sets, corners, kinds, cells, out: Path, store: Path, progress=None) -> list[dict]:
+    """Every (set, corner, kind) library characterised, one pool each (a
+    library whose characterisation fails is a row naming the error, and the
+    others still run); one row per class of each, against the kit's table at
+    that corner."""
     lib = kit.library("hd")
     missing = [c for c in corners if c not in lib.shipped_corners()]
     if missing:
         raise SystemExit(f"model_sets: {missing[0]} is not a shipped hd corner: no table to compare")
-    pool = Pool(store=Store(store))
-    groups = []
-    for ms in sets:
-        groups += [(ms, g) for g in plan_run(pool, kit, ["hd"], list(corners), list(kinds), list(cells),
-                                              out / ms, what=("arcs",), model_set=ms)]
-    pool.run()
-    print(f"model_sets: {pool.ran} decks run, {pool.reused} reused", file=sys.stderr)
     kit_tables = {c: shipped_cells(lib, c, cells) for c in corners}
     rows = []
-    for ms, g in groups:
-        if g.liberty is None:
-            raise SystemExit(f"model_sets: {ms} {g.cond.name} {g.kind}: no library written")
-        if g.cond.model_set != ms:
-            raise SystemExit(f"model_sets: {g.liberty} was made with {g.cond.model_set}, not {ms}")
-        pts = sh.compare(libread.read(g.liberty), kit_tables[g.cond.name])
-        for cls, m in sh.medians(pts).items():
-            b = sh.bound(cls, g.kind)
-            rows.append(dict(set=ms, corner=g.cond.name, kind=g.kind, cls=cls, n=m["n"],
-                             med=m["median_rel"], signed=m["median_signed"], bound=b,
-                             met=None if b is None else sh.met(m["median_rel"], cls, g.kind),
-                             liberty=str(g.liberty)))
+    for corner in corners:
+        for kind in kinds:
+            for ms in sets:
+                pool = Pool(store=Store(store))
+                groups = plan_run(pool, kit, ["hd"], [corner], [kind], list(cells), out / ms,
+                                  what=("arcs",), model_set=ms)
+                try:
+                    pool.run()
+                except Interrupted:
+                    raise
+                except Exception as e:      # the library is not judged: the error is its row
+                    print(f"model_sets: {ms} {corner} {kind} failed: {e}", file=sys.stderr)
+                    rows.append(dict(set=ms, corner=corner, kind=kind, cls=None, error=str(e).split("; see")[0]))
+                    continue
+                print(f"model_sets: {ms} {corner} {kind}: {pool.ran} decks run, {pool.reused} reused",
+                      file=sys.stderr)
+                (g,) = groups
+                if g.liberty is None or g.cond.model_set != ms:
+                    raise SystemExit(f"model_sets: {ms} {corner} {kind}: no library written with that set")
+                pts = sh.compare(libread.read(g.liberty), kit_tables[corner])
+                for cls, m in sh.medians(pts).items():
+                    b = sh.bound(cls, kind)
+                    rows.append(dict(set=ms, corner=corner, kind=kind, cls=cls, n=m["n"],
+                                     med=m["median_rel"], signed=m["median_signed"], bound=b,
+                                     met=None if b is None else sh.met(m["median_rel"], cls, kind),
+                                     liberty=str(g.liberty)))
+                if progress is not None:
+                    progress(rows)
     return rows
 
 
@@ -88,14 +99,21 @@ def verdict(rows: list[dict], sets, corners, kinds) -> list[str]:
     out = []
     ok = []
     for ms in sets:
-        gated = [r for r in rows if r["set"] == ms and r["bound"] is not None]
+        failed = [r for r in rows if r["set"] == ms and r["cls"] is None]
+        gated = [r for r in rows if r["set"] == ms and r["cls"] is not None and r["bound"] is not None]
         miss = [r for r in gated if not r["met"]]
-        if gated and not miss:
+        if failed:
+            out.append(f"- **{ms}**: {len(failed)} librar{'y' if len(failed) == 1 else 'ies'} could not be "
+                       f"characterised, so the set is not shown to meet the specification there:")
+            out += [f"  - {r['corner']} {r['kind']}: {r['error']}" for r in failed]
+        if gated and not miss and not failed:
             ok.append(ms)
             worst = max(gated, key=lambda r: r["med"] / r["bound"])
             out.append(f"- **{ms}** meets every gated class at {', '.join(corners)}, {' and '.join(kinds)} "
                        f"({len(gated)} medians); closest to its bound: {worst['cls']} at {worst['corner']} "
                        f"{worst['kind']}, {worst['med'] * 100:.1f} % of {worst['bound'] * 100:g} %.")
+        elif not miss:
+            out.append(f"- **{ms}** meets every gated median it could measure ({len(gated)}).")
         else:
             out.append(f"- **{ms}** misses {len(miss)} of {len(gated)} gated medians:")
             for r in sorted(miss, key=lambda r: -(r["med"] - r["bound"])):
@@ -138,7 +156,11 @@ def report(rows, sets, corners, kinds, cells, cmd: str, made: str, cpu: float, w
     ]
     order = {c: i for i, c in enumerate(sh.CLASSES)}
     for r in sorted(rows, key=lambda r: (sets.index(r["set"]), corners.index(r["corner"]),
-                                         kinds.index(r["kind"]), order[r["cls"]])):
+                                         kinds.index(r["kind"]), order.get(r["cls"], -1))):
+        if r["cls"] is None:
+            lines.append(f"| {r['set']} | {r['corner']} | {r['kind']} | (every class) | - | - | - | - | "
+                         f"**not characterised**: {r['error']} |")
+            continue
         b = "-" if r["bound"] is None else f"{r['bound'] * 100:g} %"
         v = "reported" if r["met"] is None else ("met" if r["met"] else "**miss**")
         lines.append(f"| {r['set']} | {r['corner']} | {r['kind']} | {r['cls']} | {r['n']} | "
@@ -161,11 +183,18 @@ def main(argv=None) -> int:
         os.environ.get("ASTEL_JOBS", "(all cores)"), "".join(f" {x}" for x in (argv or sys.argv[1:])))
     made = commit()
     t0 = time.time()
-    rows = study(Kit(), a.sets, a.corners, a.netlists, a.cells, Path(a.out), Path(a.store))
-    text = report(rows, a.sets, a.corners, a.netlists, a.cells, cmd, made, spice.STATS.cpu_s,
-                  time.time() - t0)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.report).write_text(text)
+
+    def write(rows, partial=True):
+        text = report(rows, a.sets, a.corners, a.netlists, a.cells, cmd, made, spice.STATS.cpu_s,
+                      time.time() - t0)
+        if partial:
+            text = text.replace("\n## Verdict", "\n(PARTIAL: the run is not finished.)\n\n## Verdict", 1)
+        Path(a.report).write_text(text)
+        return text
+
+    rows = study(Kit(), a.sets, a.corners, a.netlists, a.cells, Path(a.out), Path(a.store), write)
+    text = write(rows, partial=False)
     print(text)
     return 0
 
