@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -65,16 +66,27 @@ def study(kit: Kit, sets, corners, kinds, cells, out: Path, store: Path, progres
     for corner in corners:
         for kind in kinds:
             for ms in sets:
-                pool = Pool(store=Store(store))
-                groups = plan_run(pool, kit, ["hd"], [corner], [kind], list(cells), out / ms,
-                                  what=("arcs",), model_set=ms)
-                try:
-                    pool.run()
-                except Interrupted:
-                    raise
-                except Exception as e:      # the library is not judged: the error is its row
-                    print(f"model_sets: {ms} {corner} {kind} failed: {e}", file=sys.stderr)
-                    rows.append(dict(set=ms, corner=corner, kind=kind, cls=None, error=str(e).split("; see")[0]))
+                left = list(cells)
+                while left:
+                    pool = Pool(store=Store(store))
+                    groups = plan_run(pool, kit, ["hd"], [corner], [kind], left, out / ms,
+                                      what=("arcs",), model_set=ms)
+                    try:
+                        pool.run()
+                        break
+                    except Interrupted:
+                        raise
+                    except Exception as e:      # not judged: the error is the cell's (or library's) row
+                        print(f"model_sets: {ms} {corner} {kind} failed: {e}", file=sys.stderr)
+                        m = re.match(r"hd (\w+) \[", str(e))
+                        bad = m.group(1) if m and m.group(1) in left else None
+                        rows.append(dict(set=ms, corner=corner, kind=kind, cls=None, cell=bad or "(every cell)",
+                                         error=str(e).split("; see")[0]))
+                        if bad is None:
+                            left = []
+                        else:                   # the others run again, their finished decks from the store
+                            left.remove(bad)
+                if not left:
                     continue
                 print(f"model_sets: {ms} {corner} {kind}: {pool.ran} decks run, {pool.reused} reused",
                       file=sys.stderr)
@@ -103,9 +115,9 @@ def verdict(rows: list[dict], sets, corners, kinds) -> list[str]:
         gated = [r for r in rows if r["set"] == ms and r["cls"] is not None and r["bound"] is not None]
         miss = [r for r in gated if not r["met"]]
         if failed:
-            out.append(f"- **{ms}**: {len(failed)} librar{'y' if len(failed) == 1 else 'ies'} could not be "
-                       f"characterised, so the set is not shown to meet the specification there:")
-            out += [f"  - {r['corner']} {r['kind']}: {r['error']}" for r in failed]
+            out.append(f"- **{ms}**: {len(failed)} cell(s) could not be characterised, so the set is not "
+                       f"shown to meet the specification there (the medians leave them out):")
+            out += [f"  - {r['corner']} {r['kind']} {r['cell']}: {r['error']}" for r in failed]
         if gated and not miss and not failed:
             ok.append(ms)
             worst = max(gated, key=lambda r: r["med"] / r["bound"])
@@ -158,8 +170,8 @@ def report(rows, sets, corners, kinds, cells, cmd: str, made: str, cpu: float, w
     for r in sorted(rows, key=lambda r: (sets.index(r["set"]), corners.index(r["corner"]),
                                          kinds.index(r["kind"]), order.get(r["cls"], -1))):
         if r["cls"] is None:
-            lines.append(f"| {r['set']} | {r['corner']} | {r['kind']} | (every class) | - | - | - | - | "
-                         f"**not characterised**: {r['error']} |")
+            lines.append(f"| {r['set']} | {r['corner']} | {r['kind']} | {r['cell']}: every class | - | - | - | - | "
+                         f"**not characterised**, left out of the medians: {r['error']} |")
             continue
         b = "-" if r["bound"] is None else f"{r['bound'] * 100:g} %"
         v = "reported" if r["met"] is None else ("met" if r["met"] else "**miss**")
