@@ -216,16 +216,57 @@ does). Studies behind the settings:
   past (must fail) its bound, too high and too low, relative and absolute:
   held-out delay, transition, energy, capacitance, leakage, setup/hold
   (recovery/removal) probes, min_pulse_width probes off and at the ramp
-  floor, shipped medians, the calculator against `report_dcalc`, OpenSTA
-  warnings, Yosys `check`, the gap list.
+  floor, shipped medians, the gates that leave a model out (one cell just
+  past among cells well inside, in either order, ASTEL above and below the
+  kit), the calculator against `report_dcalc`, OpenSTA warnings, Yosys
+  `check`, the gap list (missing, garbled, stale rows).
 - Planted faults (`astel/check/faults.py`, one line each): internal energy
   x1000 on nand2_1 A->Y, `negative_unate` on clkbuf_8 A->X, dfxtp_1 with its
   output PMOS twice as long. Each is written into a Liberty and must show in
   the harness as values out of tolerance on its own arc only;
   `reports/spine.md` lists the value that caught each.
 
+## Gates: what is written is what passes
+
+Every cell is characterised into a candidate library (`OUT/candidates/`),
+checked, and only then written (`astel/gate.py`, `astel/spine.py`
+`write_judged`). Two gates judge each library, a corner and a netlist kind:
+
+- the kit's table, where the kit ships the corner: each arc class's median
+  |relative error| over the library's cells within the spec's bound
+  (delay and transition 25 % on the schematic netlist, 10 % extracted;
+  internal energy 50 %);
+- the independent harness on points the tables never saw: every value within
+  its tolerance (delay and transition max(5 %, 2 ps), energy max(5 %, 1 fJ),
+  constraint probes at the written value +- 10 ps).
+
+What misses is left out of the written Liberty, a whole cell at a time (a
+flop without its CLK->Q or an inverter without its fall is no model a tool
+can use): a cell with any harness value out of tolerance, and, where a
+class's median misses, the cell furthest off in that class, again until the
+class is met over the cells kept. The run prints one line per cell left out,
+the Liberty's comment names them, `reports/spine.md` lists them with their
+errors, and `GAPS.md` holds each as a `model.` row until it passes. A library
+whose every cell is left out is not written, and an earlier file of its name
+is removed. The figures of every gate are then taken again on what was
+written; one that misses (a bug in the leaving out) makes `astel spine` and
+`astel characterize` exit 1 with a line naming the gate, class, corner,
+netlist and value, and fails CI (`tests/test_spine.py`
+`test_written_figures_are_met`; the committed samples against the kit at
+every corner it ships, `tests/test_samples.py`
+`test_sample_meets_the_kit_at_its_corner`). No accuracy gate is a row of
+`GAPS.md`.
+
 ## Gap list
 
-`GAPS.md` holds every figure not yet met, with its measured value. A check
-whose figure misses passes only while its row is listed, and fails if a met
-figure keeps a row. No release is tagged while it holds a row.
+`GAPS.md` is the one list of what ASTEL does not yet do, with three kinds of
+rows: `model.<library>.<corner>.<kind>.<cell>`, a model left out with its
+measured error; `scope.<item>`, an item of the spec's `[scope]` (or one of its
+cells, corners or netlists) not built, with its state; `check.<name>`, a
+planted case a check cannot catch, with the measured reason. `astel/scope.py`
+names, for each built item, the test that proves it; `tests/test_scope.py`
+fails on an item that is neither built nor listed, or both. CI's fresh run
+checks that each model it leaves out is listed and that each kit-gate row it
+covers is still left out; `tests/test_samples.py` that no sample holds a
+listed model. `bash scripts/release.sh TAG` refuses to tag while `GAPS.md`
+holds a row.
