@@ -132,6 +132,18 @@ def verdict(rows: list[dict], sets, corners, kinds) -> list[str]:
                 out.append(f"  - {r['corner']} {r['kind']} {r['cls']}: {r['med'] * 100:.1f} % "
                            f"(signed {r['signed'] * 100:+.1f} %, n={r['n']}) against {r['bound'] * 100:g} %, "
                            f"{(r['med'] - r['bound']) * 100:.1f} points over")
+    out.append("\nBy netlist (the extracted netlist carries the layout's parasitics and junction areas, "
+               "the schematic none: KIT_NOTES, \"ngspice\"):")
+    for kind in kinds:
+        for ms in sets:
+            g = [r for r in rows if r["set"] == ms and r["kind"] == kind and r["cls"] is not None
+                 and r["bound"] is not None]
+            miss = [r for r in g if not r["met"]]
+            over = max(((r["med"] - r["bound"]) * 100 for r in miss), default=0.0)
+            fails = sum(1 for r in rows if r["set"] == ms and r["kind"] == kind and r["cls"] is None)
+            out.append(f"- {kind}, {ms}: {len(miss)} of {len(g)} gated medians missed"
+                       + (f", worst {over:.1f} points over its bound" if miss else "")
+                       + (f"; {fails} cell(s) not characterised" if fails else "") + ".")
     if len(ok) == 1:
         out.append(f"\nOnly the **{ok[0]}** set meets the specification at every corner studied.")
     elif ok:
