@@ -1,0 +1,178 @@
+# The model set: combined against ngspice, measured
+
+Made by `ASTEL_JOBS=4 python3 scripts/model_sets.py` at commit 762258b7c8, 2026-12-17 (13 min wall, 42 ngspice CPU min in decks run this time).
+
+The kit installs two model sets (KIT_NOTES, "Two model sets"): `combined` (`libs.tech/combined/sky130.lib.spice`, the continuous models, loaded as ASTEL always has) and `ngspice` (`libs.tech/ngspice/sky130.lib.spice`, the micro-binned models, with the kit's `libs.tech/ngspice/spinit`: `set ngbehavior=hsa`, `set ng_nomodcheck`). Both are trimmed by `astel/models.py`; tests/test_models.py shows each trimmed file gives bit-identical waveforms to the full .lib section at tt, ss and ff.
+
+Cells: inv_1, nand2_1, clkbuf_8, dfxtp_1, dfxtp_4, dfrtp_1 (sky130_fd_sc_hd); netlists: schematic, extracted; corners: tt_025C_1v80, ff_n40C_1v95, ss_100C_1v60 (shipped hd corners). Timing and power arcs only (`what=("arcs",)`): combinational, CLK->Q and clear delay/transition/energy, hidden power, pin capacitance; no constraints, no leakage. Each class is compared with the kit's table at the same corner on the kit's own grid (`astel.check.shipped.compare`); the bound is the spec's kit-median bound (delays and transitions 25 % schematic / 10 % extracted, energies 50 %); classes without a bound (pin capacitance) are reported only.
+
+| set | corner | netlist | class | n | median abs err | median signed err | bound | verdict |
+|---|---|---|---|---|---|---|---|---|
+| combined | tt_025C_1v80 | schematic | comb_delay | 392 | 12.5 % | -4.8 % | 25 % | met |
+| combined | tt_025C_1v80 | schematic | comb_transition | 392 | 12.2 % | -5.8 % | 25 % | met |
+| combined | tt_025C_1v80 | schematic | comb_energy | 392 | 13.2 % | -4.4 % | 50 % | met |
+| combined | tt_025C_1v80 | schematic | clk_q_delay | 294 | 32.9 % | -32.9 % | 25 % | **miss** |
+| combined | tt_025C_1v80 | schematic | clk_q_transition | 294 | 16.8 % | -13.7 % | 25 % | met |
+| combined | tt_025C_1v80 | schematic | clk_q_energy | 294 | 21.5 % | -21.5 % | 50 % | met |
+| combined | tt_025C_1v80 | schematic | clear_delay | 49 | 17.8 % | -17.8 % | 25 % | met |
+| combined | tt_025C_1v80 | schematic | clear_transition | 49 | 17.1 % | -17.1 % | 25 % | met |
+| combined | tt_025C_1v80 | schematic | clear_energy | 49 | 32.7 % | -32.7 % | 50 % | met |
+| combined | tt_025C_1v80 | schematic | hidden_energy | 273 | 56.1 % | -48.7 % | 50 % | **miss** |
+| combined | tt_025C_1v80 | schematic | pin_capacitance | 22 | 30.0 % | -30.0 % | - | reported |
+| combined | tt_025C_1v80 | extracted | comb_delay | 392 | 7.2 % | +4.8 % | 10 % | met |
+| combined | tt_025C_1v80 | extracted | comb_transition | 392 | 8.6 % | +6.4 % | 10 % | met |
+| combined | tt_025C_1v80 | extracted | comb_energy | 392 | 5.2 % | +1.1 % | 50 % | met |
+| combined | tt_025C_1v80 | extracted | clk_q_delay | 294 | 3.3 % | +2.9 % | 10 % | met |
+| combined | tt_025C_1v80 | extracted | clk_q_transition | 294 | 6.6 % | +3.7 % | 10 % | met |
+| combined | tt_025C_1v80 | extracted | clk_q_energy | 294 | 4.2 % | +4.2 % | 50 % | met |
+| combined | tt_025C_1v80 | extracted | clear_delay | 49 | 0.6 % | -0.3 % | 10 % | met |
+| combined | tt_025C_1v80 | extracted | clear_transition | 49 | 4.1 % | -1.3 % | 10 % | met |
+| combined | tt_025C_1v80 | extracted | clear_energy | 49 | 1.6 % | +1.6 % | 50 % | met |
+| combined | tt_025C_1v80 | extracted | hidden_energy | 273 | 8.0 % | +7.4 % | 50 % | met |
+| combined | tt_025C_1v80 | extracted | pin_capacitance | 22 | 4.2 % | -1.1 % | - | reported |
+| combined | ff_n40C_1v95 | schematic | comb_delay | 392 | 11.6 % | +6.5 % | 25 % | met |
+| combined | ff_n40C_1v95 | schematic | comb_transition | 392 | 13.7 % | +0.5 % | 25 % | met |
+| combined | ff_n40C_1v95 | schematic | comb_energy | 392 | 12.2 % | -5.8 % | 50 % | met |
+| combined | ff_n40C_1v95 | schematic | clk_q_delay | 294 | 26.8 % | -24.8 % | 25 % | **miss** |
+| combined | ff_n40C_1v95 | schematic | clk_q_transition | 294 | 16.5 % | -6.6 % | 25 % | met |
+| combined | ff_n40C_1v95 | schematic | clk_q_energy | 294 | 18.7 % | -18.7 % | 50 % | met |
+| combined | ff_n40C_1v95 | schematic | clear_delay | 49 | 10.8 % | -10.8 % | 25 % | met |
+| combined | ff_n40C_1v95 | schematic | clear_transition | 49 | 15.5 % | -15.5 % | 25 % | met |
+| combined | ff_n40C_1v95 | schematic | clear_energy | 49 | 32.3 % | -32.3 % | 50 % | met |
+| combined | ff_n40C_1v95 | schematic | hidden_energy | 273 | 53.1 % | -48.0 % | 50 % | **miss** |
+| combined | ff_n40C_1v95 | schematic | pin_capacitance | 22 | 30.1 % | -30.1 % | - | reported |
+| combined | ff_n40C_1v95 | extracted | comb_delay | 392 | 17.6 % | +17.6 % | 10 % | **miss** |
+| combined | ff_n40C_1v95 | extracted | comb_transition | 392 | 15.6 % | +15.6 % | 10 % | **miss** |
+| combined | ff_n40C_1v95 | extracted | comb_energy | 392 | 6.1 % | +0.7 % | 50 % | met |
+| combined | ff_n40C_1v95 | extracted | clk_q_delay | 294 | 15.8 % | +15.8 % | 10 % | **miss** |
+| combined | ff_n40C_1v95 | extracted | clk_q_transition | 294 | 16.5 % | +16.5 % | 10 % | **miss** |
+| combined | ff_n40C_1v95 | extracted | clk_q_energy | 294 | 4.6 % | +4.6 % | 50 % | met |
+| combined | ff_n40C_1v95 | extracted | clear_delay | 49 | 6.8 % | +6.8 % | 10 % | met |
+| combined | ff_n40C_1v95 | extracted | clear_transition | 49 | 4.3 % | +0.9 % | 10 % | met |
+| combined | ff_n40C_1v95 | extracted | clear_energy | 49 | 6.6 % | +0.4 % | 50 % | met |
+| combined | ff_n40C_1v95 | extracted | hidden_energy | 273 | 10.2 % | +6.7 % | 50 % | met |
+| combined | ff_n40C_1v95 | extracted | pin_capacitance | 22 | 3.6 % | -0.1 % | - | reported |
+| combined | ss_100C_1v60 | schematic | dfrtp_1: every class | - | - | - | - | **not characterised**, left out of the medians: hd dfrtp_1 [schematic] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.01ns load=0.3754pF (1 point(s)) |
+| combined | ss_100C_1v60 | schematic | comb_delay | 392 | 22.3 % | -21.3 % | 25 % | met |
+| combined | ss_100C_1v60 | schematic | comb_transition | 392 | 18.5 % | -18.3 % | 25 % | met |
+| combined | ss_100C_1v60 | schematic | comb_energy | 392 | 9.0 % | -2.5 % | 50 % | met |
+| combined | ss_100C_1v60 | schematic | clk_q_delay | 196 | 43.2 % | -43.2 % | 25 % | **miss** |
+| combined | ss_100C_1v60 | schematic | clk_q_transition | 196 | 26.2 % | -26.2 % | 25 % | **miss** |
+| combined | ss_100C_1v60 | schematic | clk_q_energy | 196 | 21.3 % | -21.3 % | 50 % | met |
+| combined | ss_100C_1v60 | schematic | hidden_energy | 168 | 56.2 % | -48.1 % | 50 % | **miss** |
+| combined | ss_100C_1v60 | schematic | pin_capacitance | 16 | 25.7 % | -25.7 % | - | reported |
+| combined | ss_100C_1v60 | extracted | comb_delay | 392 | 18.1 % | -14.1 % | 10 % | **miss** |
+| combined | ss_100C_1v60 | extracted | comb_transition | 392 | 10.9 % | -5.4 % | 10 % | **miss** |
+| combined | ss_100C_1v60 | extracted | comb_energy | 392 | 5.1 % | +0.8 % | 50 % | met |
+| combined | ss_100C_1v60 | extracted | clk_q_delay | 294 | 14.2 % | -14.2 % | 10 % | **miss** |
+| combined | ss_100C_1v60 | extracted | clk_q_transition | 294 | 15.8 % | -15.8 % | 10 % | **miss** |
+| combined | ss_100C_1v60 | extracted | clk_q_energy | 294 | 2.0 % | +1.7 % | 50 % | met |
+| combined | ss_100C_1v60 | extracted | clear_delay | 49 | 19.6 % | -19.6 % | 10 % | **miss** |
+| combined | ss_100C_1v60 | extracted | clear_transition | 49 | 22.4 % | -22.4 % | 10 % | **miss** |
+| combined | ss_100C_1v60 | extracted | clear_energy | 49 | 1.7 % | +0.4 % | 50 % | met |
+| combined | ss_100C_1v60 | extracted | hidden_energy | 273 | 11.8 % | +11.7 % | 50 % | met |
+| combined | ss_100C_1v60 | extracted | pin_capacitance | 22 | 6.9 % | +1.5 % | - | reported |
+| ngspice | tt_025C_1v80 | schematic | comb_delay | 392 | 14.1 % | -12.8 % | 25 % | met |
+| ngspice | tt_025C_1v80 | schematic | comb_transition | 392 | 14.6 % | -14.5 % | 25 % | met |
+| ngspice | tt_025C_1v80 | schematic | comb_energy | 392 | 13.0 % | -4.6 % | 50 % | met |
+| ngspice | tt_025C_1v80 | schematic | clk_q_delay | 294 | 36.1 % | -36.1 % | 25 % | **miss** |
+| ngspice | tt_025C_1v80 | schematic | clk_q_transition | 294 | 24.2 % | -24.2 % | 25 % | met |
+| ngspice | tt_025C_1v80 | schematic | clk_q_energy | 294 | 19.1 % | -19.1 % | 50 % | met |
+| ngspice | tt_025C_1v80 | schematic | clear_delay | 49 | 22.7 % | -22.7 % | 25 % | met |
+| ngspice | tt_025C_1v80 | schematic | clear_transition | 49 | 26.1 % | -26.1 % | 25 % | **miss** |
+| ngspice | tt_025C_1v80 | schematic | clear_energy | 49 | 30.7 % | -30.7 % | 50 % | met |
+| ngspice | tt_025C_1v80 | schematic | hidden_energy | 273 | 54.0 % | -46.3 % | 50 % | **miss** |
+| ngspice | tt_025C_1v80 | schematic | pin_capacitance | 22 | 25.6 % | -25.6 % | - | reported |
+| ngspice | tt_025C_1v80 | extracted | comb_delay | 392 | 10.2 % | -5.6 % | 10 % | **miss** |
+| ngspice | tt_025C_1v80 | extracted | comb_transition | 392 | 7.8 % | -2.7 % | 10 % | met |
+| ngspice | tt_025C_1v80 | extracted | comb_energy | 392 | 6.9 % | +1.7 % | 50 % | met |
+| ngspice | tt_025C_1v80 | extracted | clk_q_delay | 294 | 4.4 % | -3.5 % | 10 % | met |
+| ngspice | tt_025C_1v80 | extracted | clk_q_transition | 294 | 9.2 % | -7.9 % | 10 % | met |
+| ngspice | tt_025C_1v80 | extracted | clk_q_energy | 294 | 6.8 % | +6.8 % | 50 % | met |
+| ngspice | tt_025C_1v80 | extracted | clear_delay | 49 | 8.6 % | -8.6 % | 10 % | met |
+| ngspice | tt_025C_1v80 | extracted | clear_transition | 49 | 13.2 % | -13.2 % | 10 % | **miss** |
+| ngspice | tt_025C_1v80 | extracted | clear_energy | 49 | 5.2 % | +5.2 % | 50 % | met |
+| ngspice | tt_025C_1v80 | extracted | hidden_energy | 273 | 9.3 % | +8.8 % | 50 % | met |
+| ngspice | tt_025C_1v80 | extracted | pin_capacitance | 22 | 4.5 % | +4.5 % | - | reported |
+| ngspice | ff_n40C_1v95 | schematic | comb_delay | 392 | 13.1 % | -12.5 % | 25 % | met |
+| ngspice | ff_n40C_1v95 | schematic | comb_transition | 392 | 12.5 % | -12.5 % | 25 % | met |
+| ngspice | ff_n40C_1v95 | schematic | comb_energy | 392 | 10.3 % | -3.4 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | schematic | clk_q_delay | 294 | 38.4 % | -38.4 % | 25 % | **miss** |
+| ngspice | ff_n40C_1v95 | schematic | clk_q_transition | 294 | 23.4 % | -23.4 % | 25 % | met |
+| ngspice | ff_n40C_1v95 | schematic | clk_q_energy | 294 | 17.3 % | -17.3 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | schematic | clear_delay | 49 | 21.3 % | -21.3 % | 25 % | met |
+| ngspice | ff_n40C_1v95 | schematic | clear_transition | 49 | 23.5 % | -23.5 % | 25 % | met |
+| ngspice | ff_n40C_1v95 | schematic | clear_energy | 49 | 29.2 % | -29.2 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | schematic | hidden_energy | 273 | 49.9 % | -37.9 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | schematic | pin_capacitance | 22 | 26.4 % | -26.4 % | - | reported |
+| ngspice | ff_n40C_1v95 | extracted | comb_delay | 392 | 10.4 % | -7.4 % | 10 % | **miss** |
+| ngspice | ff_n40C_1v95 | extracted | comb_transition | 392 | 6.1 % | -3.0 % | 10 % | met |
+| ngspice | ff_n40C_1v95 | extracted | comb_energy | 392 | 7.0 % | +1.4 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | extracted | clk_q_delay | 294 | 6.0 % | -6.0 % | 10 % | met |
+| ngspice | ff_n40C_1v95 | extracted | clk_q_transition | 294 | 8.5 % | -8.5 % | 10 % | met |
+| ngspice | ff_n40C_1v95 | extracted | clk_q_energy | 294 | 6.5 % | +6.5 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | extracted | clear_delay | 49 | 9.2 % | -9.2 % | 10 % | met |
+| ngspice | ff_n40C_1v95 | extracted | clear_transition | 49 | 11.3 % | -11.3 % | 10 % | **miss** |
+| ngspice | ff_n40C_1v95 | extracted | clear_energy | 49 | 3.7 % | +3.7 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | extracted | hidden_energy | 273 | 9.0 % | +7.8 % | 50 % | met |
+| ngspice | ff_n40C_1v95 | extracted | pin_capacitance | 22 | 4.4 % | +4.4 % | - | reported |
+| ngspice | ss_100C_1v60 | schematic | comb_delay | 392 | 13.5 % | -11.6 % | 25 % | met |
+| ngspice | ss_100C_1v60 | schematic | comb_transition | 392 | 14.8 % | -13.7 % | 25 % | met |
+| ngspice | ss_100C_1v60 | schematic | comb_energy | 392 | 9.3 % | -2.8 % | 50 % | met |
+| ngspice | ss_100C_1v60 | schematic | clk_q_delay | 294 | 33.3 % | -33.3 % | 25 % | **miss** |
+| ngspice | ss_100C_1v60 | schematic | clk_q_transition | 294 | 21.2 % | -21.2 % | 25 % | met |
+| ngspice | ss_100C_1v60 | schematic | clk_q_energy | 294 | 17.8 % | -17.8 % | 50 % | met |
+| ngspice | ss_100C_1v60 | schematic | clear_delay | 49 | 22.5 % | -22.5 % | 25 % | met |
+| ngspice | ss_100C_1v60 | schematic | clear_transition | 49 | 23.7 % | -23.7 % | 25 % | met |
+| ngspice | ss_100C_1v60 | schematic | clear_energy | 49 | 25.5 % | -25.5 % | 50 % | met |
+| ngspice | ss_100C_1v60 | schematic | hidden_energy | 273 | 55.0 % | -46.0 % | 50 % | **miss** |
+| ngspice | ss_100C_1v60 | schematic | pin_capacitance | 22 | 22.7 % | -22.7 % | - | reported |
+| ngspice | ss_100C_1v60 | extracted | dfxtp_1: every class | - | - | - | - | **not characterised**, left out of the medians: hd dfxtp_1 [extracted] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.02817ns load=0.3464pF (2 point(s)) |
+| ngspice | ss_100C_1v60 | extracted | dfxtp_4: every class | - | - | - | - | **not characterised**, left out of the medians: hd dfxtp_4 [extracted] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.01ns load=1.161pF (1 point(s)) |
+| ngspice | ss_100C_1v60 | extracted | dfrtp_1: every class | - | - | - | - | **not characterised**, left out of the medians: hd dfrtp_1 [extracted] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.01ns load=0.3754pF (1 point(s)) |
+| ngspice | ss_100C_1v60 | extracted | comb_delay | 392 | 11.6 % | -3.4 % | 10 % | **miss** |
+| ngspice | ss_100C_1v60 | extracted | comb_transition | 392 | 10.6 % | -2.2 % | 10 % | **miss** |
+| ngspice | ss_100C_1v60 | extracted | comb_energy | 392 | 5.0 % | +1.3 % | 50 % | met |
+| ngspice | ss_100C_1v60 | extracted | pin_capacitance | 8 | 1.6 % | +1.2 % | - | reported |
+
+## Verdict
+
+- **combined**: 1 cell(s) could not be characterised, so the set is not shown to meet the specification there (the medians leave them out):
+  - ss_100C_1v60 schematic dfrtp_1: hd dfrtp_1 [schematic] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.01ns load=0.3754pF (1 point(s))
+- **combined** misses 17 of 57 gated medians:
+  - ss_100C_1v60 schematic clk_q_delay: 43.2 % (signed -43.2 %, n=196) against 25 %, 18.2 points over
+  - ss_100C_1v60 extracted clear_transition: 22.4 % (signed -22.4 %, n=49) against 10 %, 12.4 points over
+  - ss_100C_1v60 extracted clear_delay: 19.6 % (signed -19.6 %, n=49) against 10 %, 9.6 points over
+  - ss_100C_1v60 extracted comb_delay: 18.1 % (signed -14.1 %, n=392) against 10 %, 8.1 points over
+  - tt_025C_1v80 schematic clk_q_delay: 32.9 % (signed -32.9 %, n=294) against 25 %, 7.9 points over
+  - ff_n40C_1v95 extracted comb_delay: 17.6 % (signed +17.6 %, n=392) against 10 %, 7.6 points over
+  - ff_n40C_1v95 extracted clk_q_transition: 16.5 % (signed +16.5 %, n=294) against 10 %, 6.5 points over
+  - ss_100C_1v60 schematic hidden_energy: 56.2 % (signed -48.1 %, n=168) against 50 %, 6.2 points over
+  - tt_025C_1v80 schematic hidden_energy: 56.1 % (signed -48.7 %, n=273) against 50 %, 6.1 points over
+  - ss_100C_1v60 extracted clk_q_transition: 15.8 % (signed -15.8 %, n=294) against 10 %, 5.8 points over
+  - ff_n40C_1v95 extracted clk_q_delay: 15.8 % (signed +15.8 %, n=294) against 10 %, 5.8 points over
+  - ff_n40C_1v95 extracted comb_transition: 15.6 % (signed +15.6 %, n=392) against 10 %, 5.6 points over
+  - ss_100C_1v60 extracted clk_q_delay: 14.2 % (signed -14.2 %, n=294) against 10 %, 4.2 points over
+  - ff_n40C_1v95 schematic hidden_energy: 53.1 % (signed -48.0 %, n=273) against 50 %, 3.1 points over
+  - ff_n40C_1v95 schematic clk_q_delay: 26.8 % (signed -24.8 %, n=294) against 25 %, 1.8 points over
+  - ss_100C_1v60 schematic clk_q_transition: 26.2 % (signed -26.2 %, n=196) against 25 %, 1.2 points over
+  - ss_100C_1v60 extracted comb_transition: 10.9 % (signed -5.4 %, n=392) against 10 %, 0.9 points over
+- **ngspice**: 3 cell(s) could not be characterised, so the set is not shown to meet the specification there (the medians leave them out):
+  - ss_100C_1v60 extracted dfxtp_1: hd dfxtp_1 [extracted] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.02817ns load=0.3464pF (2 point(s))
+  - ss_100C_1v60 extracted dfxtp_4: hd dfxtp_4 [extracted] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.01ns load=1.161pF (1 point(s))
+  - ss_100C_1v60 extracted dfrtp_1: hd dfrtp_1 [extracted] CLK->Q: measurement olo_1 failed at point CLK->Q slew=0.01ns load=0.3754pF (1 point(s))
+- **ngspice** misses 12 of 53 gated medians:
+  - ff_n40C_1v95 schematic clk_q_delay: 38.4 % (signed -38.4 %, n=294) against 25 %, 13.4 points over
+  - tt_025C_1v80 schematic clk_q_delay: 36.1 % (signed -36.1 %, n=294) against 25 %, 11.1 points over
+  - ss_100C_1v60 schematic clk_q_delay: 33.3 % (signed -33.3 %, n=294) against 25 %, 8.3 points over
+  - ss_100C_1v60 schematic hidden_energy: 55.0 % (signed -46.0 %, n=273) against 50 %, 5.0 points over
+  - tt_025C_1v80 schematic hidden_energy: 54.0 % (signed -46.3 %, n=273) against 50 %, 4.0 points over
+  - tt_025C_1v80 extracted clear_transition: 13.2 % (signed -13.2 %, n=49) against 10 %, 3.2 points over
+  - ss_100C_1v60 extracted comb_delay: 11.6 % (signed -3.4 %, n=392) against 10 %, 1.6 points over
+  - ff_n40C_1v95 extracted clear_transition: 11.3 % (signed -11.3 %, n=49) against 10 %, 1.3 points over
+  - tt_025C_1v80 schematic clear_transition: 26.1 % (signed -26.1 %, n=49) against 25 %, 1.1 points over
+  - ss_100C_1v60 extracted comb_transition: 10.6 % (signed -2.2 %, n=392) against 10 %, 0.6 points over
+  - ff_n40C_1v95 extracted comb_delay: 10.4 % (signed -7.4 %, n=392) against 10 %, 0.4 points over
+  - tt_025C_1v80 extracted comb_delay: 10.2 % (signed -5.6 %, n=392) against 10 %, 0.2 points over
+
+Neither set meets the specification at every corner studied.
