@@ -127,6 +127,9 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
     if None)."""
     if len(libs) != 1:
         raise ValueError(f"one library a run ({', '.join(libs)} named)")
+    # Cin(inv_1.A), measured in the library itself, is the unit of the flop loads
+    # and the test designs' output loads: inv_1 is characterised in every run
+    cells = tuple(cells) if "inv_1" in cells else ("inv_1",) + tuple(cells)
     t0 = time.time()
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     kit = kit or Kit()
@@ -186,7 +189,8 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
         return
     gone = ", ".join(f"{m.short} ({m.gate} gate: {m.what})" for m in k.left_out)
     path = write_liberty(path, g.liberty.stem, g.cond.header, [g.data[c] for c in k.kept],
-                         note(g.lib, g.cond, g.kind) + (f"; left out by ASTEL's gates: {gone}" if gone else ""))
+                         note(g.lib, g.cond, g.kind) + f"; Cin(inv_1.A) {k.cin_inv:.6g} pF"
+                         + (f"; left out by ASTEL's gates: {gone}" if gone else ""))
     k.built = Built(g.kind, path, [g.data[c] for c in k.kept], [g.nets[c] for c in g.cells])
     k.ours = libread.read(path)
     k.sta_lines = sta.read_check([path])

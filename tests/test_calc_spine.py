@@ -18,7 +18,7 @@ from astel.check import sta, yosys
 from astel.kit import Kit
 from astel.liberty import read as libread
 
-from astel.check.agree import DESIGN, TOP, compare, disagreements, map_spine, spine_sdc
+from astel.check.agree import DESIGN, TOP, compare, disagreements, map_spine, spine_sdc, variant
 
 CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")
 MAPPED = {"inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1"}    # dfxtp_4: see below
@@ -292,3 +292,32 @@ def test_verilog_parser_errors_name_line(tmp_path):
     bad.write_text("module m(a);\n  input a;\n  cellx u1 (.A({a, a}));\nendmodule\n")
     with pytest.raises(verilog.VerilogError, match=r"bad.v:3"):
         verilog.read(bad)
+
+
+@pytest.mark.parametrize("cells, want", [
+    (("nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1"), {"flops": True, "async_reset": True, "structural": True}),
+    (("inv_1", "nand2_1", "clkbuf_8"), {"flops": False, "async_reset": False, "structural": False}),
+    (("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1"), {"flops": True, "async_reset": False, "structural": False})])
+def test_each_library_the_gates_leave_maps_and_times(hd, tmp_path, cells, want):
+    """What the gates may leave of a library: with no inverter (ABC cannot map)
+    the design is the library's own cells in a chain; with no flop the logic
+    alone; with no clear flop q4 plain. Each maps and the calculator agrees
+    with report_dcalc on it; Cin(inv_1.A) comes from the comment without inv_1."""
+    lib_path = _extract(hd, cells, tmp_path / "cut.lib")
+    if "inv_1" not in cells:
+        head, rest = lib_path.read_text().split("{", 1)      # the library group's opening brace
+        lib_path.write_text(head + '{\n  comment : "ASTEL; Cin(inv_1.A) 0.00231 pF";' + rest)
+    lib = libread.read(lib_path)
+    assert variant(lib) == want
+    assert lib.cin_inv() == pytest.approx(0.00231 if "inv_1" not in cells else lib.cin_inv())
+    m = map_spine(lib_path, hd.cell_name("clkbuf_8"), tmp_path, **variant(lib))
+    used = {i.cell for i in verilog.read(m).instances}
+    assert used <= set(lib.cells) and (used == set(lib.cells) if want["structural"] else used)
+    pairs, _, _ = compare(lib_path, m, spine_sdc(lib_path, tmp_path / "spine.sdc"))
+    assert pairs and disagreements(pairs) == []
+
+
+def test_cin_without_inv_1_or_its_figure_is_an_error(hd, tmp_path):
+    lib = libread.read(_extract(hd, ("nand2_1",), tmp_path / "n.lib"))
+    with pytest.raises(libread.LibertyError, match="Cin"):
+        lib.cin_inv()

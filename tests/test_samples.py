@@ -45,7 +45,7 @@ def test_samples_cover_the_spec_corners_and_are_small():
 def test_sample_reads_maps_and_times(path, tmp_path):
     assert sta.read_check([path]) == []
     lib = libread.read(path)
-    buf = next(n for n in lib.cells if n.endswith("__clkbuf_8"))
+    buf = next((n for n in lib.cells if n.endswith("__clkbuf_8")), None)
     # a library without an async-clear flop maps the design's reset-free variant
     mapped = map_spine(path, buf, tmp_path, **variant(lib))
     assert {i.cell for i in verilog.read(mapped).instances} <= set(lib.cells)

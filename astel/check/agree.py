@@ -35,16 +35,68 @@ NO_ASYNC_RESET = "SPINE_NO_ASYNC_RESET"     # spine.v's macro: q4 without its re
 NO_FLOPS = "SPINE_NO_FLOPS"                 # spine.v's macro: the logic alone, inputs for registers
 
 
-def map_spine(liberty: Path, buffer_cell: str, workdir: Path, *, async_reset: bool = True,
-              flops: bool = True, dont_use=()) -> Path:
+def structural_spine(lib: libread.Library, out: Path) -> Path:
+    """A design of spine.v's ports made of the library's own cells, for a library
+    ABC cannot map onto (the gates left out its inverter): every cell once, in
+    library order, in one chain from `a`; a gate's first input takes the chain,
+    its others b and c in turn; a flop's clock takes clk, its clear rst_n, its
+    data the chain. y0 is the chain's end, y1 and y2 the first two cell outputs."""
+    lines, chain, outs, n = [], "a", [], 0
+    for name, c in lib.cells.items():
+        ins = [p for p, x in c.pins.items() if x.direction == "input"]
+        q = next(p for p, x in c.pins.items() if x.direction == "output")
+        n += 1
+        net = f"s{n}"
+        ff = c.ff or {}
+        conn, side = {}, iter(("b", "c") * len(ins))
+        for p in ins:
+            if p == ff.get("clocked_on"):
+                conn[p] = "clk"
+            elif ff.get("clear") and p == ff["clear"].lstrip("!"):
+                conn[p] = "rst_n"
+            elif chain is not None and (not ff or p == ff.get("next_state")):
+                conn[p], chain = chain, None
+            else:
+                conn[p] = next(side)
+        conn[q] = chain = net
+        outs.append(net)
+        lines.append(f"    {name} u{n} (" + ", ".join(f".{p}({v})" for p, v in conn.items()) + ");")
+    if not outs:
+        raise ValueError(f"{lib.path}: no cell to build a design from")
+    ys = [chain] + (outs + outs)[:2]
+    text = ("// Made by astel/check/agree.py structural_spine: the library's own cells in one chain.\n"
+            "module spine (input wire clk, input wire rst_n, input wire a, input wire b, input wire c,\n"
+            "              output wire y0, output wire y1, output wire y2);\n"
+            f"    wire {', '.join(outs)};\n" + "\n".join(lines) + "\n"
+            + "".join(f"    assign {y} = {v};\n" for y, v in zip(OUTPUTS, ys)) + "endmodule\n")
+    return atomic_write(Path(out), text)
+
+
+def has_inverter(lib: libread.Library) -> bool:
+    """ABC maps onto a library only with an inverter in it (KIT_NOTES, Yosys)."""
+    return any(p.function in ("!A", "(!A)") for c in lib.cells.values() if not c.ff
+               for p in c.pins.values() if p.direction == "output")
+
+
+def map_spine(liberty: Path, buffer_cell: str | None, workdir: Path, *, async_reset: bool = True,
+              flops: bool = True, structural: bool = False, dont_use=()) -> Path:
     """spine.v mapped onto `liberty` by Yosys; the netlist path.
 
     async_reset=True maps q4 as written, a flop with an asynchronous clear
     (dfrtp_1): a library without such a flop is a one-line YosysError naming
     $_DFF_PN0_. async_reset=False maps the variant where q4 is a plain flop
     (rst_n stays an unused port, so spine.sdc serves both), for libraries that
-    hold no dfrtp_1.
+    hold no dfrtp_1. flops=False maps the logic alone, for a library whose
+    flops were all left out. structural=True maps a design made of the
+    library's own cells (structural_spine), for a library that holds no
+    inverter, which ABC needs.
     """
+    if structural:
+        lib = libread.read(liberty)
+        design = structural_spine(lib, Path(workdir) / "spine_cells.v")
+        return yosys.map_design(design, liberty, TOP, Path(workdir) / "spine_mapped.v",
+                                buffer=(buffer_cell, "A", "X") if buffer_cell in lib.cells else None,
+                                dont_use=dont_use)
     # insbuf puts the buffer on the port feed-through, so clkbuf_8 is timed too.
     try:
         return yosys.map_design(DESIGN, liberty, TOP, Path(workdir) / "spine_mapped.v",
@@ -60,9 +112,11 @@ def map_spine(liberty: Path, buffer_cell: str, workdir: Path, *, async_reset: bo
 
 def variant(lib: libread.Library) -> dict:
     """map_spine's variant for what a library holds: the logic alone where it
-    holds no flop, q4 without its reset where it holds no flop with a clear."""
+    holds no flop, q4 without its reset where it holds no flop with a clear, the
+    library's own cells in a chain where it holds no inverter."""
     ffs = [c.ff for c in lib.cells.values() if c.ff]
-    return {"flops": bool(ffs), "async_reset": any("clear" in f for f in ffs)}
+    return {"flops": bool(ffs), "async_reset": any("clear" in f for f in ffs),
+            "structural": not has_inverter(lib)}
 
 
 def compare(liberty: Path, netlist_path: Path, sdc: Path):

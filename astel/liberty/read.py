@@ -164,12 +164,19 @@ class Library:
 
     def cin_inv(self) -> float:
         """Cin(inv_1.A) in pF, the mean of its rise and fall capacitance: the unit
-        of the spec's load multiples (flop loads, the test designs' output loads)."""
+        of the spec's load multiples (flop loads, the test designs' output loads).
+        From the library's inv_1; where the gates left inv_1 out, from the figure
+        ASTEL writes in the library's comment (`Cin(inv_1.A) <x> pF`, measured
+        on the same characterised inv_1)."""
         inv = [c for n, c in self.cells.items() if n.endswith("__inv_1")]
-        if len(inv) != 1:
-            raise LibertyError(f"{self.path}: no single inv_1 cell to take Cin(inv_1.A) from")
-        a = inv[0].pins["A"]
-        return (a.cap("rise") + a.cap("fall")) / 2
+        if len(inv) == 1:
+            a = inv[0].pins["A"]
+            return (a.cap("rise") + a.cap("fall")) / 2
+        m = re.search(r"Cin\(inv_1\.A\) ([-+0-9.eE]+) pF", str(self.attributes.get("comment", "")))
+        if not inv and m:
+            return float(m.group(1))
+        raise LibertyError(f"{self.path}: no single inv_1 cell, and no Cin(inv_1.A) in its comment, "
+                           f"to take Cin(inv_1.A) from")
 
 
 # --- Reading -----------------------------------------------------------------
