@@ -52,7 +52,10 @@ def clk_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[Cl
     cl = np.array([p.load for p in points])
     tp = window(tr, cl, net.cell, FLOP_INTRINSIC)
     c1 = np.full(n, T_START)
-    c1f = c1 + tr + HOLD_OFF + 0.5e-9
+    # Q takes its initial value on c1 from whatever the DC point left; through a
+    # heavy load that takes a window (at ss 100 C, ngspice set, dfxtp_4 at 1.16 pF
+    # was still above 20 % when the measured edge c2 came 2.5 ns later)
+    c1f = c1 + tr + np.maximum(HOLD_OFF + 0.5e-9, tp)
     d1 = c1f + tr + D_AFTER_CLK
     c2 = d1 + trd + SETUP_MARGIN
     c2f = c2 + tp
