@@ -50,7 +50,25 @@ LOAD_SPLIT = {False: 2, True: 1}
 # one: on the kit's grid its fall_transition held out at 1.25x the bound at
 # ss 125 C (slow RESET_B, between the 13.7 and 41.3 fF loads; the arc itself
 # measured there agrees with the harness to 0.2 %); both axes are split in 2.
+# Measured again on a 25x25 characterised clear arc (reports/grids.md): the kit's
+# 7x7 read between its entries misses the characterised values by up to 1.89x
+# the bound (ss fall_transition), 1.34x (ff), 0.91x (tt); split in 2, at most
+# 0.45x, 0.36x, 0.31x; split in 4 on one axis gains little (0.38x at ss). 2 stays.
 CLEAR_SPLIT = 2
+# Constraint and min_pulse_width grids: the kit's, with an interval wider than
+# CONSTRAINT_WIDE (hi / lo) split in CONSTRAINT_SPLIT geometric steps; today no
+# split, because a few points do not meet the harness's probes between entries
+# (reports/grids.md, scripts/grid_study.py on dfrtp_1, schematic): read between
+# the kit's ss grid (0.01, 2.5, 5 ns) its tables miss the characterised values
+# by up to 30x the 10 ps probe margin (recovery), and with the 250x interval
+# split in 2 (4x4 entries, 1.8x the ss constraint CPU) still by 18x; the tt and
+# ff grids (0.01, 0.5, 1.5 ns) miss by more than the margin at 19-20 of 60
+# probes between entries. The constraint bends like log(transition), so the
+# error falls only as (log of the interval ratio)^2: meeting 10 ps takes
+# intervals under ~1.5-2x, 10-16 points an axis. Each entry added costs 4
+# values (60 transients) on dfxtp_1 and dfxtp_4 and 8 (120) on dfrtp_1.
+CONSTRAINT_WIDE = 100.0
+CONSTRAINT_SPLIT = 1
 
 
 def refine(axis, k: int) -> np.ndarray:
@@ -63,6 +81,17 @@ def refine(axis, k: int) -> np.ndarray:
     for lo, hi in zip(a[:-1], a[1:]):
         out += [lo * (hi / lo) ** (j / k) for j in range(1, k + 1)]
     out[-1] = a[-1]
+    return np.array(out)
+
+
+def refine_wide(axis, wide: float, k: int) -> np.ndarray:
+    """Split only the intervals wider than `wide` (hi / lo) in k geometric steps;
+    the kit's own points stay."""
+    a = np.asarray(axis, float)
+    out = [a[0]]
+    for lo, hi in zip(a[:-1], a[1:]):
+        n = k if hi / lo > wide else 1
+        out += [lo * (hi / lo) ** (j / n) for j in range(1, n)] + [hi]
     return np.array(out)
 
 
@@ -82,6 +111,10 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
     lg = logic(net.cell)
     grids = replace(grids, slews=refine(grids.slews, SLEW_SPLIT[lg.sequential]),
                     loads=refine(grids.loads, LOAD_SPLIT[lg.sequential]))
+    if grids.constraint is not None:
+        wide = lambda a: refine_wide(a, CONSTRAINT_WIDE, CONSTRAINT_SPLIT)
+        grids = replace(grids, constraint=tuple(wide(a) for a in grids.constraint),
+                        pulse=None if grids.pulse is None else wide(grids.pulse))
     parts = {}
     name = net.cell.split("__")[-1]
     tag = f"{lib.name.split('_')[-1]} {name} [{net.kind}]"

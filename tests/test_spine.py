@@ -110,19 +110,19 @@ def test_harness_checks_every_entry_type(spine_result, kind):
     # CI's fixed sample (harness.submit sample=True): 4 points per combinational arc
     # (inv_1, nand2_1 x2, clkbuf_8, the last cell among them), a flop's middle clock
     # or clear slew at each of the 3 loads (between entries), every pin, every
-    # leakage state, each constraint table's centre and one point between entries,
-    # one hidden-power point per `when`
+    # leakage state, each constraint table's centre, one hidden-power point per `when`
     assert all(n[k] == 4 * 4 for k in n if k[0].startswith("comb_")), n
     assert all(n[k] == 3 * 2 for k in n if k[0].startswith("clk_q_")), n
     assert all(n[k] == 3 for k in n if k[0].startswith("clear_")), n
     assert n[("pin_capacitance", "rise_capacitance")] == 1 + 2 + 1 + 2 + 3     # every input pin
     assert n[("leakage", "leakage_power")] == 2 + 4 + 2 + 8 + 12      # every when
-    # (centre + one between entries) per table
-    assert all(n[(k, t)] == 2 * 2 for k in ("setup_rising", "hold_rising")
+    # the centre of every table, and one point between entries on each of dfrtp_1's
+    # (the flop with every constraint kind)
+    assert all(n[(k, t)] == 2 + 1 for k in ("setup_rising", "hold_rising")
                for t in ("rise_constraint", "fall_constraint"))    # both flops
-    assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 2
-    assert n[("min_pulse_width", "rise_constraint")] == 2 * 2      # CLK high, both flops
-    assert n[("min_pulse_width", "fall_constraint")] == 3 * 2      # CLK low both, RESET_B low
+    assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 1 + 1
+    assert n[("min_pulse_width", "rise_constraint")] == 2 + 1      # CLK high, both flops
+    assert n[("min_pulse_width", "fall_constraint")] == 3 + 2      # CLK low both, RESET_B low
     # hidden power, one point per `when`: CLK (4 whens, 2 with a rise), D (2), RESET_B (1)
     assert n[("hidden_energy", "rise_power")] == (2 + 2) + (2 + 2 + 1)
     assert n[("hidden_energy", "fall_power")] == (4 + 2) + (4 + 2 + 1)

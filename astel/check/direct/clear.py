@@ -122,10 +122,7 @@ def decks(lib: Library, nets: list[CellNetlist], models, cin_inv: float,
     for net in nets:
         c = lib.cell(net.cell)
         for o, tm in clear_groups(c):
-            pts = flop_points(tm, cin_inv)
-            if sample:
-                slews = sorted({p[0] for p in pts})
-                pts = [p for p in pts if p[0] == slews[len(slews) // 2]]
+            pts = flop_points(tm, cin_inv, sample)
             out += [deck(c, net, models, v, o, tm, s, l) for s, l in pts]
     return out
 

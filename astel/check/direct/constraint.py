@@ -1,5 +1,12 @@
 """setup_rising and hold_rising, probed around the written value
-(decks/setup_hold.sp: one deck per table entry, one flop per offset).
+(decks/setup_hold.sp: one deck per table entry and per point between
+entries, one flop per offset).
+
+Between entries (one point inside every cell of the table, view.cell_positions)
+the written value is the table read as a timing tool reads it (written_at:
+bilinear in the transitions) and judged as at an entry: a table right at its
+entries but wrong between them (a coarse grid over a bent constraint) costs
+the cell as surely as a wrong entry.
 
 Criterion, read from the Liberty under test: its `violation_delay_degrade_pct`
 (the kit's 10 %): with D's edge at the offset, Q must cross 50 % toward the
@@ -21,12 +28,13 @@ from __future__ import annotations
 
 import numpy as np
 
+from ...calc.table import interp2
 from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .rows import MARGIN, Row
 from .timing import RELTOL, T0, settle_ns
-from .view import View, inactive, nodes, pwl, view
+from .view import View, at_position, cell_positions, inactive, nodes, pwl, view
 
 STEPS = np.arange(-2, 3) / 2         # probe offsets, in MARGIN: -1, -1/2, 0, 1/2, 1
 # Max step: 5 ps gave the same verdict on every probe as 0.5 ps (six dfxtp_1
@@ -45,12 +53,42 @@ def _axes(tab) -> tuple[np.ndarray, np.ndarray]:
     raise runner.HarnessError(f"constraint table axes {tab.variables} are not CLK and D transitions")
 
 
-def _deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, clkq: Timing, pin: str,
-          table: str, i: int, j: int, load: float) -> runner.Deck:
-    tab = tm.tables[table]
+def written_at(tab, clk_slew: float, pin_slew: float) -> float:
+    """The written constraint at (CLK transition, constrained pin transition), as a
+    timing tool reads it: bilinear in the transitions between entries
+    (calc.table.interp2, OpenSTA's rule), whatever the axis order."""
+    if tab.variables[:2] == ("related_pin_transition", "constrained_pin_transition"):
+        return interp2(tab.index_1, tab.index_2, tab.values, clk_slew, pin_slew)
+    if tab.variables[:2] == ("constrained_pin_transition", "related_pin_transition"):
+        return interp2(tab.index_1, tab.index_2, tab.values, pin_slew, clk_slew)
+    raise runner.HarnessError(f"constraint table axes {tab.variables} are not CLK and pin transitions")
+
+
+def point_of(tab, x1: float, x2: float) -> tuple[float, float, float, bool]:
+    """(CLK transition, pin transition, written value, between entries?) at index
+    positions x1 on the CLK axis and x2 on the pin's (view.at_position): an
+    entry's own value where both are integers, else the table read between."""
     cs, ds = _axes(tab)
-    clk_slew, d_slew = float(cs[i]), float(ds[j])
-    value = float(tab.values[i, j] if tab.variables[0] == "related_pin_transition" else tab.values[j, i])
+    clk_slew, pin_slew = at_position(cs, x1), at_position(ds, x2)
+    if float(x1).is_integer() and float(x2).is_integer():
+        i, j = int(x1), int(x2)
+        value = float(tab.values[i, j] if tab.variables[0] == "related_pin_transition"
+                      else tab.values[j, i])
+        return clk_slew, pin_slew, value, False
+    return clk_slew, pin_slew, written_at(tab, clk_slew, pin_slew), True
+
+
+def positions(tab) -> list[tuple[float, float]]:
+    """Every entry, then one point inside every cell (view.cell_positions)."""
+    cs, ds = _axes(tab)
+    return [(float(i), float(j)) for i in range(len(cs)) for j in range(len(ds))] + \
+        cell_positions(len(cs), len(ds))
+
+
+def _deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, clkq: Timing, pin: str,
+          table: str, i: float, j: float, load: float) -> runner.Deck:
+    tab = tm.tables[table]
+    clk_slew, d_slew, value, between = point_of(tab, i, j)
     degrade = tm.degrade_pct
     if degrade is None:
         raise runner.HarnessError(f"{c.name} {pin} {tm.timing_type}: no violation_delay_degrade_pct "
@@ -117,7 +155,8 @@ def _deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, clkq: Timing, 
                        optional=tuple(f"{x}_{k}" for k in range(len(offs)) for x in ("tq", "ve")),
                        info=dict(cell=c, pin=pin, tm=tm, table=table, value=value, offs=offs,
                                  d1=d1, c3m=c3m, push=1 + degrade / 100,
-                                 point=f"CLK {clk_slew:.4g} ns, D {d_slew:.4g} ns"))
+                                 point=f"CLK {clk_slew:.4g} ns, D {d_slew:.4g} ns"
+                                 + (" (between entries)" if between else "")))
 
 
 def probe_offsets(value: float) -> np.ndarray:
@@ -149,16 +188,17 @@ def flop_groups(lib: Library, nets: list[CellNetlist], kinds):
 
 
 def decks(lib: Library, nets: list[CellNetlist], models, only=None) -> list[runner.Deck]:
-    """One deck per setup/hold table entry; `only(kind, table, i, j)` picks some."""
+    """One deck per setup/hold table entry and per point between entries
+    (positions); `only(kind, table, i, j)` picks some (i, j: index positions on the
+    CLK and D axes, integers at entries)."""
     v = view(lib)
     out = []
     for net, c, pin, tm in flop_groups(lib, nets, KINDS):
         clkq = next(t for p in c.pins.values() for t in p.timing if t.timing_type == "rising_edge")
         load = float(clkq.tables["cell_rise"].index_2[0])
         for table in ("rise_constraint", "fall_constraint"):
-            n1, n2 = tm.tables[table].values.shape
             out += [_deck(c, net, models, v, tm, clkq, pin, table, i, j, load)
-                    for i in range(n1) for j in range(n2)
+                    for i, j in positions(tm.tables[table])
                     if only is None or only(tm.timing_type, table, i, j)]
     return out
 
@@ -181,13 +221,31 @@ def centre(kind, table, i, j) -> bool:
     return (i, j) == (1, 1)
 
 
+SAMPLE_BETWEEN = cell_positions(3, 3)[-1]      # (1 + 1/3, 1 + 2/3): inside cell (1, 1)
+
+
+def sample_between(kind, table, i, j) -> bool:
+    """CI's few between entries: the point inside the cell beyond the middle entry
+    (the last cell of a 3x3 table)."""
+    return (i, j) == SAMPLE_BETWEEN
+
+
+def at_entry(kind, table, i, j) -> bool:
+    return float(i).is_integer() and float(j).is_integer()
+
+
+def between(kind, table, i, j) -> bool:
+    return not at_entry(kind, table, i, j)
+
+
 def submit(pool, lib: Library, nets: list[CellNetlist], models, then, only=None) -> None:
     ds = decks(lib, nets, models, only)
     runner.submit(pool, ds, lambda res: then(rows(lib, ds, res)))
 
 
 def check(lib: Library, nets: list[CellNetlist], models, only=None) -> list[Row]:
-    """Rows for every setup/hold table entry; `only(kind, table, i, j)` picks some."""
+    """Rows for every setup/hold table entry and point between entries; `only(kind,
+    table, i, j)` picks some."""
     from ...pool import sync
     return sync(submit, lib, nets, models, only=only)
 

@@ -9,14 +9,22 @@ from .rows import Row
 
 def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, then,
            sample: bool = False) -> None:
-    """Delay, transition and internal energy (held-out points; flops' CLK->Q and
-    clear arcs at 4, 16, 64 x Cin(inv_1)), hidden power (index_1 midpoints, per
+    """Delay, transition and internal energy (points between table entries, off
+    the grid in both axes and in the last interval; flops' CLK->Q and clear arcs
+    also at 4, 16, 64 x Cin(inv_1)), hidden power (index_1 midpoints, per
     `when`), pin capacitance, setup/hold, recovery/removal and min_pulse_width
-    probes, and leakage, all into the run's pool; then(rows) once every part is
-    in. A sample (CI's check of a committed library) takes fewer timing points
-    (a flop's middle slew at each load), the middle hidden-power point per
-    `when`, and the centre entry of every constraint table."""
+    probes at every entry and between entries, and leakage, all into the run's
+    pool; then(rows) once every part is in. A sample (CI's check of a committed
+    library) takes fewer timing points (4 per combinational arc, the last cell's
+    among them; a flop's middle slew at each load multiple), the middle hidden-power point per `when`, the centre entry of every
+    constraint table, and one point between entries (beyond the centre) on each
+    constraint table of one flop: the one with the most constraint groups."""
     from ...pool import join
+    # CI's few between entries: on one flop only, the one with the most constraint
+    # groups (every kind, where the library has one), first in order on a tie
+    rich = max([n for n in nets if lib.cell(n.cell).ff], default=None,
+               key=lambda n: len({t.timing_type for p in lib.cell(n.cell).pins.values() for t in p.timing}))
+    few = [rich] if rich is not None else []
     parts = [
         lambda then: timing.submit(pool, lib, nets, models, cin_inv, then=then, sample=sample),
         lambda then: clear.submit(pool, lib, nets, models, cin_inv, then=then, sample=sample),
@@ -30,6 +38,12 @@ def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, 
                                   only=pulse.centre if sample else None),
         lambda then: leakage.submit(pool, lib, nets, models, then=then),
     ]
+    if sample:
+        parts += [
+            lambda then: constraint.submit(pool, lib, few, models, then=then, only=constraint.sample_between),
+            lambda then: recovery.submit(pool, lib, few, models, then=then, only=constraint.sample_between),
+            lambda then: pulse.submit(pool, lib, few, models, then=then, only=pulse.sample_between),
+        ]
     got = join(len(parts), lambda ps: then([r for p in ps for r in p]))
     for part, g in zip(parts, got):
         part(g)

@@ -1,5 +1,6 @@
 """min_pulse_width, probed around the written value (decks/min_pulse_width.sp:
-one deck per table entry, one flop per width and data value).
+one deck per table entry and two between each pair of entries, one flop per
+width and data value).
 
 The groups: `timing ()` on the pulsing pin, `timing_type : min_pulse_width`,
 1-D over that pin's own transition (related_pin_transition). Widths are 50 %
@@ -32,6 +33,7 @@ from __future__ import annotations
 
 import numpy as np
 
+from ...calc.table import interp1
 from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
@@ -40,7 +42,7 @@ from .constraint import END_FRACTION, MAXSTEP_PS, STEPS, flop_groups
 from .recovery import _clear_group
 from .rows import MARGIN, Row
 from .timing import D_SLEW, RELTOL, T0, settle_ns
-from .view import View, flop, nodes, pwl, view
+from .view import View, at_position, flop, interval_positions, nodes, pwl, view
 
 KIND = "min_pulse_width"
 FLAT_NS = 1e-4      # a plateau shorter than 0.1 ps is dropped (a triangle): ngspice
@@ -77,7 +79,10 @@ def _pulse(t: float, r: float, w: float, lo: float, hi: float) -> list[tuple[flo
 
 
 def deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, pin: str, table: str,
-         i: int) -> runner.Deck:
+         i: float) -> runner.Deck:
+    """The deck at index position i of the pin's transition axis: an entry where i
+    is an integer, else between entries, the written width read there as a timing
+    tool reads it (linear in the transition, calc.table.interp1)."""
     fl = flop(c)
     m = mode(c, pin, table)
     if tm.degrade_pct is None:
@@ -86,7 +91,9 @@ def deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, pin: str, table
     if tab.values.ndim != 1 or tab.variables[:1] != ("related_pin_transition",):
         raise runner.HarnessError(f"{c.name} {pin} min_pulse_width {table}: not a 1-D table over "
                                   f"related_pin_transition ({tab.variables})")
-    slew, value = float(tab.index_1[i]), float(tab.values[i])
+    slew = at_position(tab.index_1, i)
+    between = not float(i).is_integer()
+    value = interp1(tab.index_1, tab.values, slew) if between else float(tab.values[int(i)])
     r, ra = v.ramp_ns(slew), v.ramp_ns(D_SLEW)
     ws, minus_below = widths(value, r)
     push = 1 + tm.degrade_pct / 100
@@ -211,7 +218,8 @@ def deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, pin: str, table
                                       for x in ("tq", "ve")),
                        info=dict(cell=c, pin=pin, tm=tm, table=table, value=value, widths=ws,
                                  floor=r, minus_below=minus_below, dirs=dirs, limits=limits, push=push,
-                                 mode=m, point=f"{pin} {slew:.4g} ns"))
+                                 mode=m, point=f"{pin} {slew:.4g} ns"
+                                 + (" (between entries)" if between else "")))
 
 
 def _wrap(text: str, width: int = 86) -> list[str]:
@@ -267,14 +275,17 @@ def judge(d: runner.Deck, ok: np.ndarray) -> tuple[bool, float]:
 
 
 def decks(lib: Library, nets: list[CellNetlist], models, only=None) -> list[runner.Deck]:
-    """One deck per min_pulse_width table entry; `only(pin, table, i)` picks some."""
+    """One deck per min_pulse_width table entry and two between each pair of
+    entries (view.interval_positions); `only(pin, table, i)` picks some (i: an
+    index position, an integer at an entry)."""
     v = view(lib)
     out = []
     for net, c, pin, tm in flop_groups(lib, nets, (KIND,)):
         for table in ("rise_constraint", "fall_constraint"):
             if table in tm.tables:
                 n = len(tm.tables[table].values)
-                out += [deck(c, net, models, v, tm, pin, table, i) for i in range(n)
+                xs = [float(i) for i in range(n)] + interval_positions(n)
+                out += [deck(c, net, models, v, tm, pin, table, i) for i in xs
                         if only is None or only(pin, table, i)]
     return out
 
@@ -296,6 +307,14 @@ def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Ro
 def centre(pin, table, i) -> bool:
     """A sample's choice: the middle entry of every table."""
     return i == 1
+
+
+SAMPLE_BETWEEN = interval_positions(3)[-1]      # 1 + 2/3: the last interval of a 3-entry table
+
+
+def sample_between(pin, table, i) -> bool:
+    """CI's few between entries: one point in the interval beyond the middle entry."""
+    return i == SAMPLE_BETWEEN
 
 
 def submit(pool, lib: Library, nets: list[CellNetlist], models, then, only=None) -> None:

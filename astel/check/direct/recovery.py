@@ -1,6 +1,7 @@
 """recovery_rising and removal_rising of an asynchronous clear against the
 clock, probed around the written value (decks/recovery_removal.sp: one deck
-per table entry, one flop per offset), as setup/hold are (constraint.py).
+per table entry and per point between entries, one flop per offset), as
+setup/hold are (constraint.py).
 
 Only the release (the clear pin going inactive: RESET_B rising, the
 rise_constraint) is constrained. D is high throughout, Q held low by the
@@ -23,7 +24,7 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .clear import clk_group
-from .constraint import END_FRACTION, MAXSTEP_PS, _axes, flop_groups, probe_offsets
+from .constraint import END_FRACTION, MAXSTEP_PS, flop_groups, point_of, positions, probe_offsets
 from .constraint import rows as constraint_rows
 from .rows import MARGIN, Row
 from .timing import RELTOL, T0, settle_ns
@@ -48,7 +49,9 @@ def _clear_group(c: Cell, pin: str) -> Timing:
 
 
 def deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, pin: str,
-         i: int, j: int) -> runner.Deck:
+         i: float, j: float) -> runner.Deck:
+    """The deck at index positions i (CLK axis) and j (the pin's): an entry where
+    both are integers, else a point between entries (constraint.point_of)."""
     fl = flop(c)
     if pin != fl.clear or fl.clear_off != 1:
         raise runner.HarnessError(f"{c.name} {pin} {tm.timing_type}: the harness times an active-low "
@@ -62,9 +65,7 @@ def deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, pin: str,
     if tm.degrade_pct is None:
         raise runner.HarnessError(f"{c.name} {pin} {tm.timing_type}: no violation_delay_degrade_pct")
     tab = tm.tables[table]
-    cs, ps = _axes(tab)
-    clk_slew, pin_slew = float(cs[i]), float(ps[j])
-    value = float(tab.values[i, j] if tab.variables[0] == "related_pin_transition" else tab.values[j, i])
+    clk_slew, pin_slew, value, between = point_of(tab, i, j)
     recovery = tm.timing_type == "recovery_rising"
     clkq, clr = clk_group(c), _clear_group(c, pin)
     load = float(clkq.tables["cell_rise"].index_2[0])
@@ -122,7 +123,8 @@ def deck(c: Cell, net: CellNetlist, models, v: View, tm: Timing, pin: str,
     return runner.Deck(title, text, ("dref", "v_quiet"), cost=3.0 * len(offs), optional=opt,
                        info=dict(cell=c, pin=pin, tm=tm, table=table, value=value, offs=offs,
                                  recovery=recovery, c3m=c3m, push=push,
-                                 point=f"CLK {clk_slew:.4g} ns, {pin} {pin_slew:.4g} ns"))
+                                 point=f"CLK {clk_slew:.4g} ns, {pin} {pin_slew:.4g} ns"
+                                 + (" (between entries)" if between else "")))
 
 
 def passes(d: runner.Deck, res: dict, v: View) -> np.ndarray:
@@ -145,15 +147,15 @@ def passes(d: runner.Deck, res: dict, v: View) -> np.ndarray:
 
 
 def decks(lib: Library, nets: list[CellNetlist], models, only=None) -> list[runner.Deck]:
-    """One deck per recovery/removal table entry; `only(kind, table, i, j)` picks some."""
+    """One deck per recovery/removal table entry and per point between entries
+    (constraint.positions); `only(kind, table, i, j)` picks some."""
     v = view(lib)
     out = []
     for net, c, pin, tm in flop_groups(lib, nets, KINDS):
         if "fall_constraint" in tm.tables:
             raise runner.HarnessError(f"{c.name} {pin} {tm.timing_type}: a fall_constraint "
                                       f"(only the clear's release is constrained)")
-        n1, n2 = tm.tables["rise_constraint"].values.shape
-        out += [deck(c, net, models, v, tm, pin, i, j) for i in range(n1) for j in range(n2)
+        out += [deck(c, net, models, v, tm, pin, i, j) for i, j in positions(tm.tables["rise_constraint"])
                 if only is None or only(tm.timing_type, "rise_constraint", i, j)]
     return out
 

@@ -33,16 +33,16 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .rows import Row, tol_for
-from .view import View, flop, inactive, nodes, pwl, side_state, value_of, view
+from .view import (FRACTIONS, View, at_position, flop, inactive, lattice_positions, nodes, pwl,
+                   side_state, value_of, view)
 
 RELTOL = 1e-6
 T0 = 0.1          # ns, first edge
 D_SLEW = 0.05     # ns, the flop's D edges, far from the clock
 SETUP_GAP = 1.0   # ns from D's ramp end to CLK's ramp start
 FLOP_LOADS = FLOP_LOAD_MULTIPLES   # x Cin(inv_1): the load-sensitive method (the spec's)
-COMB_POINTS = 36  # per combinational arc, grid-cell centres
+COMB_POINTS = 36  # per combinational arc, between entries (view.lattice_positions)
 SAMPLE_POINTS = 4  # per combinational arc in a sample check (CI on committed libraries)
-SEED = 130
 
 
 def maxstep_ps(ramp_ns: float) -> float:
@@ -77,18 +77,30 @@ def off_grid(axis) -> np.ndarray:
 
 
 def comb_points(tm: Timing, n: int = COMB_POINTS) -> list[tuple[float, float]]:
-    """n grid-cell centres (geometric midpoints on both axes), drawn with a fixed seed."""
-    t = tm.tables["cell_rise"]
-    cells = [(s, l) for s in off_grid(t.index_1) for l in off_grid(t.index_2)]
-    pick = np.random.default_rng(SEED).choice(len(cells), size=min(n, len(cells)), replace=False)
-    return [cells[i] for i in sorted(pick)]
+    """n points between the delay table's entries, off the grid in both axes,
+    spread by a fixed rule (view.lattice_positions), the last cell's among them."""
+    t = delay_table(tm)
+    return [(at_position(t.index_1, x1), at_position(t.index_2, x2))
+            for x1, x2 in lattice_positions(len(t.index_1), len(t.index_2), n)]
 
 
-def flop_points(tm: Timing, cin_inv: float) -> list[tuple[float, float]]:
-    """Clock slews between the grid's and past its last midpoint, at 4, 16, 64 x Cin(inv_1)."""
-    a = np.asarray(delay_table(tm).index_1, float)
-    slews = np.append(off_grid(a), a[-2] ** 0.25 * a[-1] ** 0.75)
-    return [(float(s), cin_inv * m) for s in slews for m in FLOP_LOADS]
+def flop_points(tm: Timing, cin_inv: float, sample: bool = False) -> list[tuple[float, float]]:
+    """The load-sensitive method (the spec's): 4, 16, 64 x Cin(inv_1) at a slew in
+    every interval of the table (1/3 and 2/3 alternating, the last interval at
+    both); and as many points again spread between entries of both axes
+    (view.lattice_positions, the last cell's among them), where the loads too
+    fall between the table's. A sample (CI's few): the middle of those slews at
+    each load multiple."""
+    t = delay_table(tm)
+    n1, n2 = len(t.index_1), len(t.index_2)
+    xs = [i + FRACTIONS[i % 2] for i in range(n1 - 1)] + [n1 - 2 + FRACTIONS[(n1 - 1) % 2]]
+    if sample:
+        xs = [sorted(xs)[len(xs) // 2]]
+    pts = [(at_position(t.index_1, x), cin_inv * m) for x in xs for m in FLOP_LOADS]
+    if sample:
+        return pts
+    return pts + [(at_position(t.index_1, x1), at_position(t.index_2, x2))
+                  for x1, x2 in lattice_positions(n1, n2, max(n1, n2) - 1)]
 
 
 # --- decks -----------------------------------------------------------------------
@@ -256,10 +268,7 @@ def decks(lib: Library, nets: list[CellNetlist], models, cin_inv: float,
     for arc in arcs_of(lib, nets):
         seq = arc.tm.timing_type == "rising_edge"
         if seq:
-            pts = flop_points(arc.tm, cin_inv)
-            if sample:
-                mid = sorted({p[0] for p in pts})[len({p[0] for p in pts}) // 2]
-                pts = [p for p in pts if p[0] == mid]
+            pts = flop_points(arc.tm, cin_inv, sample)
         else:
             pts = comb_points(arc.tm, SAMPLE_POINTS if sample else COMB_POINTS)
         make = clk_deck if seq else comb_deck
@@ -298,7 +307,8 @@ def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Ro
 def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, then,
            sample: bool = False) -> None:
     """Rows for every combinational and rising_edge arc of `nets`' cells in `lib`, at
-    points the tables never saw (grid-cell centres; flops at 4/16/64 x Cin(inv_1))."""
+    points the tables never saw (between entries of both axes, the last interval
+    included; flops also at 4/16/64 x Cin(inv_1))."""
     ds = decks(lib, nets, models, cin_inv, sample)
     runner.submit(pool, ds, lambda res: then(rows(lib, ds, res)))
 

@@ -10,6 +10,8 @@ import itertools
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 from ...liberty.read import Cell, Library
 from .run import HarnessError
 
@@ -149,3 +151,65 @@ def hidden_state(cell: Cell, pin: str, when: str | None) -> dict[str, int]:
     if pin in st:
         raise HarnessError(f"{cell.name} pin {pin} when {when}: the when names the toggling pin")
     return {p: st.get(p, 0) for p in inputs(cell) + [fl.q] if p != pin}
+
+
+# --- points between table entries ------------------------------------------------
+#
+# A position on a table axis is a float in index space: an integer is an entry
+# (its value exactly), i + f (0 < f < 1) lies the fraction f of the way from
+# entry i to entry i + 1 in log (the grids are geometric). The harness probes
+# between entries at fixed fractions, by rule: 1/3 and 2/3 of an interval, never
+# only the centre (a table whose error peaks off-centre would hide there), and
+# every interval, the last one of each axis included.
+
+FRACTIONS = (1 / 3, 2 / 3)
+
+
+def at_position(axis, x: float) -> float:
+    """The axis value at index position x: an entry itself where x is an integer,
+    else geometric between the entries around it."""
+    a = np.asarray(axis, float)
+    i = int(np.floor(x))
+    f = x - i
+    if f == 0:
+        return float(a[i])
+    if not 0 <= i < len(a) - 1:
+        raise HarnessError(f"position {x} is outside an axis of {len(a)} entries")
+    return float(a[i] * (a[i + 1] / a[i]) ** f)
+
+
+def cell_positions(n1: int, n2: int) -> list[tuple[float, float]]:
+    """One point inside every cell of an n1 x n2 table, off the grid in both
+    axes: (1/3, 2/3) of the cell's two intervals where i + j is even, (2/3,
+    1/3) where odd, so each axis is probed at both fractions and the last
+    cell (the last interval of both axes) always has its point."""
+    out = []
+    for i in range(n1 - 1):
+        for j in range(n2 - 1):
+            f1, f2 = FRACTIONS if (i + j) % 2 == 0 else FRACTIONS[::-1]
+            out.append((i + f1, j + f2))
+    return out
+
+
+def interval_positions(n: int) -> list[float]:
+    """Both fractions of every interval of an n-entry 1-D table."""
+    return [i + f for i in range(n - 1) for f in FRACTIONS]
+
+
+def lattice_positions(n1: int, n2: int, count: int) -> list[tuple[float, float]]:
+    """`count` points spread over an n1 x n2 table by a fixed rule (a rank-1
+    lattice in index space, generator the Fibonacci-like 0.618 step), each
+    kept between 1/5 and 4/5 of its intervals so none sits on a grid line;
+    the last point is the last cell's (2/3, 2/3), so the last interval of both
+    axes is always probed."""
+    if count < 1:
+        return []
+    golden = (np.sqrt(5) - 1) / 2
+    out = []
+    for k in range(count - 1):
+        u1, u2 = (k + 0.5) / (count - 1), ((k + 0.5) * golden) % 1.0
+        x1, x2 = u1 * (n1 - 1), u2 * (n2 - 1)
+        i1, i2 = min(int(x1), n1 - 2), min(int(x2), n2 - 2)
+        out.append((i1 + 0.2 + 0.6 * (x1 - i1), i2 + 0.2 + 0.6 * (x2 - i2)))
+    out.append((n1 - 2 + FRACTIONS[1], n2 - 2 + FRACTIONS[1]))
+    return out
