@@ -15,6 +15,7 @@ from astel.check.direct import capacitance, constraint, timing
 from astel.check.direct.rows import MARGIN
 from astel.check.direct.view import view
 from astel.kit import Kit
+from astel.models import spiceinit
 
 HD = Kit().library("hd")
 
@@ -31,7 +32,7 @@ def test_deck_is_plain_spice_a_user_can_run(written, tmp_path):
         assert word in deck.text, word
     assert ".control" not in deck.text and "{" not in deck.text
     (tmp_path / "deck.sp").write_text(deck.text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text(spiceinit(models))     # the model set's own options
     out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert "d_up" in out.stdout and "failed" not in out.stdout
 

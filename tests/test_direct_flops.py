@@ -19,6 +19,7 @@ from astel.check.direct import run as runner
 from astel.check.direct.rows import MARGIN
 from astel.check.direct.view import view
 from astel.kit import Kit
+from astel.models import spiceinit
 
 HD = Kit().library("hd")
 
@@ -52,7 +53,7 @@ def test_new_decks_are_plain_spice_a_user_can_run(written, tmp_path):
             assert word in d.text, (word, d.title)
         assert ".control" not in d.text and "{" not in d.text and "$" not in d.text
     (tmp_path / "deck.sp").write_text(decks[1].text)          # hidden power, by hand
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text(spiceinit(models))     # the model set's own options
     out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     got = runner.parse(out.stdout)
     assert {"q_up_vpwr", "q_dn_vpb", "q_min", "q_max"} <= set(got)
