@@ -9,10 +9,14 @@ written:
 - the independent harness, on points the tables never saw: every value
   within its tolerance (astel/check/direct/rows.py).
 
-A model that misses is left out of the written Liberty, a whole cell at a
-time: a cell is one model, and a cell without one of its arcs (a flop
-without CLK->Q, an inverter without its fall) is no model a tool can use. A
-cell with any harness value out of tolerance is left out. Where a class's
+A model that misses is left out of the written Liberty. A timing check (a
+flop's setup_rising, hold_rising, recovery_rising, removal_rising or
+min_pulse_width group) is left out on its own where its harness probes
+miss: the flop stands without it (a tool times its CLK->Q and clear arcs
+and does not check that constraint). Anything else goes a whole cell at a
+time: a cell without one of its delay or power arcs (a flop without CLK->Q,
+an inverter without its fall) is no model a tool can use. A cell with any
+other harness value out of tolerance is left out. Where a class's
 median misses, the cell furthest off in that class is left out, then the
 median is taken again over the cells kept, until it is met: the fewest
 cells go, and each cell that goes is the one that misses most. A library
@@ -27,18 +31,24 @@ from .check import shipped as sh
 from .check.direct.rows import Row, bound_text
 
 
+# Timing checks a flop stands without: left out one group kind at a time.
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
+
 @dataclass(frozen=True)
 class Miss:
-    """One model left out: the cell, the gate that left it out and why."""
+    """One model left out: the cell (or one of its timing checks), the gate that
+    left it out and why."""
     cell: str            # full cell name
     gate: str            # "kit" (the shipped table's median) or "harness" (a direct run)
     what: str            # the arc class (kit) or class and entry (harness)
     value: float         # median |rel err| (kit) or worst |err| / tolerance (harness)
     text: str            # one line, with the measured values
+    check: str | None = None     # a timing check left out (its timing_type); None: the cell
 
     @property
     def short(self) -> str:
-        return self.cell.split("__")[-1]
+        return self.cell.split("__")[-1] + (f" {self.check}" if self.check else "")
 
 
 def _cell_medians(points: list[sh.Point], cell: str) -> dict[str, float]:
@@ -69,32 +79,53 @@ def kit_misses(cells: list[str], points: list[sh.Point], kind: str) -> list[Miss
         kept.remove(worst)
 
 
+def _harness_miss(cell: str, bad: list[Row], check: str | None = None) -> Miss:
+    w = max(bad, key=lambda r: r.ratio)
+    return Miss(cell, "harness", f"{w.cls} {w.entry}", w.ratio,
+                f"{w.cls} {w.entry} {w.arc} at {w.point}: written {w.lib:.5g}, direct "
+                f"{w.direct:.5g} ({w.ratio:.2f}x the tolerance, {bound_text(w.cls)}); "
+                f"{len(bad)} value(s) out", check)
+
+
 def harness_misses(cells: list[str], rows: list[Row]) -> list[Miss]:
-    """Each cell with a harness value out of tolerance, named by its worst one."""
+    """Each cell with a harness value out of tolerance, named by its worst one;
+    where only timing checks miss, each such check instead."""
     out = []
     for cell in cells:
         bad = [r for r in rows if r.cell == cell and not r.ok]
-        if not bad:
+        arcs = [r for r in bad if r.cls not in CHECKS]
+        if arcs:
+            out.append(_harness_miss(cell, bad))
             continue
-        w = max(bad, key=lambda r: r.ratio)
-        out.append(Miss(cell, "harness", f"{w.cls} {w.entry}", w.ratio,
-                        f"{w.cls} {w.entry} {w.arc} at {w.point}: written {w.lib:.5g}, direct "
-                        f"{w.direct:.5g} ({w.ratio:.2f}x the tolerance, {bound_text(w.cls)}); "
-                        f"{len(bad)} value(s) out"))
+        for check in CHECKS:
+            mine = [r for r in bad if r.cls == check]
+            if mine:
+                out.append(_harness_miss(cell, mine, check))
     return out
 
 
 def judge(cells: list[str], points: list[sh.Point] | None, rows: list[Row],
           kind: str) -> tuple[list[str], list[Miss]]:
-    """(cells kept, in order; models left out). points None: the kit ships no
-    table at this corner, and the harness alone judges."""
+    """(cells kept, in order; models left out: cells, and timing checks of cells
+    kept). points None: the kit ships no table at this corner, and the harness
+    alone judges."""
     misses = harness_misses(cells, rows)
-    gone = {m.cell for m in misses}
+    gone = {m.cell for m in misses if m.check is None}
     if points is not None:
         rest = [c for c in cells if c not in gone]
         misses += kit_misses(rest, [p for p in points if p.cell in rest], kind)
-    gone = {m.cell for m in misses}
+    gone = {m.cell for m in misses if m.check is None}
+    misses = [m for m in misses if m.check is None or m.cell not in gone]
     return [c for c in cells if c not in gone], misses
+
+
+def checks_left_out(misses: list[Miss]) -> dict[str, set[str]]:
+    """cell -> the timing checks left out of it."""
+    out: dict[str, set[str]] = {}
+    for m in misses:
+        if m.check is not None:
+            out.setdefault(m.cell, set()).add(m.check)
+    return out
 
 
 @dataclass
@@ -107,12 +138,15 @@ class Figure:
 
 
 def figures(prefix: str, kept: list[str], points: list[sh.Point] | None, rows: list[Row],
-            kind: str) -> list[Figure]:
-    """Every gate's figure on what is written (the kept cells): each harness
-    entry's worst value and each gated class's kit median. All must be met."""
+            kind: str, misses: list[Miss] | None = None) -> list[Figure]:
+    """Every gate's figure on what is written (the kept cells, less the timing
+    checks left out of them): each harness entry's worst value and each gated
+    class's kit median. All must be met."""
     from .check.direct.rows import summary
     out = []
-    for (cls, entry), s in summary([r for r in rows if r.cell in kept]).items():
+    drop = checks_left_out(misses or [])
+    written = [r for r in rows if r.cell in kept and r.cls not in drop.get(r.cell, ())]
+    for (cls, entry), s in summary(written).items():
         w = s["worst"]
         out.append(Figure(f"{prefix}.direct.{cls}.{entry}", s["fails"] == 0,
                            f"worst {w.ratio:.2f}x tol ({w.cell.split('__')[-1]} {w.arc} at "
@@ -129,11 +163,15 @@ def figures(prefix: str, kept: list[str], points: list[sh.Point] | None, rows: l
     return out
 
 
-def row_id(library: str, corner: str, kind: str, cell: str) -> str:
-    """The GAPS.md id of a model left out."""
-    return f"model.{library}.{corner}.{kind}.{cell.split('__')[-1]}"
+def row_id(library: str, corner: str, kind: str, cell: str, check: str | None = None) -> str:
+    """The GAPS.md id of a model left out: a cell, or one timing check of it."""
+    return f"model.{library}.{corner}.{kind}.{cell.split('__')[-1]}" + (f".{check}" if check else "")
+
+
+def miss_id(library: str, corner: str, kind: str, m: Miss) -> str:
+    return row_id(library, corner, kind, m.cell, m.check)
 
 
 def gaps_row(library: str, corner: str, kind: str, m: Miss) -> str:
-    return f"| {row_id(library, corner, kind, m.cell)} | left out by the {m.gate} gate | {m.text} |"
+    return f"| {miss_id(library, corner, kind, m)} | left out by the {m.gate} gate | {m.text} |"
 

@@ -12,7 +12,7 @@ import subprocess
 import sys
 import tempfile
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import gate, models, spice
@@ -188,10 +188,14 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
         k.built = Built(g.kind, None, [], [g.nets[c] for c in g.cells])
         return
     gone = ", ".join(f"{m.short} ({m.gate} gate: {m.what})" for m in k.left_out)
-    path = write_liberty(path, g.liberty.stem, g.cond.header, [g.data[c] for c in k.kept],
+    drop = gate.checks_left_out(k.left_out)
+    cells = [replace(g.data[c], constraints=[a for a in g.data[c].constraints
+                                             if a.timing_type not in drop.get(c, ())])
+             for c in k.kept]
+    path = write_liberty(path, g.liberty.stem, g.cond.header, cells,
                          note(g.lib, g.cond, g.kind) + f"; Cin(inv_1.A) {k.cin_inv:.6g} pF"
                          + (f"; left out by ASTEL's gates: {gone}" if gone else ""))
-    k.built = Built(g.kind, path, [g.data[c] for c in k.kept], [g.nets[c] for c in g.cells])
+    k.built = Built(g.kind, path, cells, [g.nets[c] for c in g.cells])
     k.ours = libread.read(path)
     k.sta_lines = sta.read_check([path])
     if kit_lib is not None:
@@ -228,5 +232,6 @@ def figures(res: SpineResult) -> list[gate.Figure]:
     out = []
     for (corner, kind), k in res.groups.items():
         if k.ours is not None:
-            out += gate.figures(f"spine.{corner}.{kind}", k.kept, k.shipped_written, k.direct, kind)
+            out += gate.figures(f"spine.{corner}.{kind}", k.kept, k.shipped_written, k.direct, kind,
+                                k.left_out)
     return out

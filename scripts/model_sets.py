@@ -199,8 +199,8 @@ def main(argv=None) -> int:
     p.add_argument("--corners", nargs="+", default=list(MAIN))
     p.add_argument("--netlists", nargs="+", default=list(KINDS), choices=KINDS)
     p.add_argument("--cells", nargs="+", default=list(SPINE_CELLS))
-    p.add_argument("--out", default="/tmp/h1/model_sets")
-    p.add_argument("--store", default="/tmp/h1/store")
+    p.add_argument("--out", default="build/model_sets")
+    p.add_argument("--store", default="build/model_sets/results")
     p.add_argument("--report", default=str(ROOT / "reports" / "model_sets.md"))
     a = p.parse_args(argv)
     cmd = "ASTEL_JOBS={} python3 scripts/model_sets.py{}".format(

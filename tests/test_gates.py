@@ -231,6 +231,27 @@ def test_harness_gate_leaves_out_one_cell_among_good_ones(cid, value, ref, must)
         (kept == ["A", "C"] and [m.cell for m in miss] == ["B"] and miss[0].gate == "harness")
 
 
+def _check_row(cell, cls, ok):
+    return Row(cls, "rise_constraint", cell, "D vs CLK", "p", 0.1, 0.1, 0.01, verdict=ok)
+
+
+@pytest.mark.parametrize("check", gate.CHECKS)
+def test_a_timing_check_that_misses_goes_alone(check):
+    """A flop whose only misses are one timing check's probes keeps its other
+    models; the check is left out of it (the other flop keeps everything). A
+    flop that also misses an arc goes whole, and no check of it is listed."""
+    rows = [_check_row("F", check, False), _check_row("F", check, True), _check_row("G", check, True),
+            _row("F", 1.0, 1.0, 0.05), _row("G", 1.0, 1.0, 0.05)]
+    kept, miss = gate.judge(["F", "G"], None, rows, "extracted")
+    assert kept == ["F", "G"] and [(m.cell, m.check) for m in miss] == [("F", check)]
+    assert gate.checks_left_out(miss) == {"F": {check}}
+    assert all(f.met for f in gate.figures("x", kept, None, rows, "extracted", miss))
+    assert not all(f.met for f in gate.figures("x", kept, None, rows, "extracted", []))
+    rows.append(_row("F", 2.0, 1.0, 0.05))
+    kept, miss = gate.judge(["F", "G"], None, rows, "extracted")
+    assert kept == ["G"] and [(m.cell, m.check) for m in miss] == [("F", None)]
+
+
 def test_judge_without_kit_tables_uses_the_harness_alone():
     kept, miss = gate.judge(["A"], None, [_row("A", 1.0, 1.0, 0.05)], "schematic")
     assert kept == ["A"] and miss == []

@@ -96,7 +96,10 @@ def test_no_sample_holds_a_model_left_out(path):
     """A model GAPS.md lists as left out is not in the sample of its corner and kind."""
     lname, corner, kind = parse_library_name(path.stem)
     rows = gaps.models()
-    held = [n for n in libread.read(path).cells if gate.row_id(lname, corner, kind, n) in rows]
+    lib = libread.read(path)
+    held = [n for n in lib.cells if gate.row_id(lname, corner, kind, n) in rows]
+    held += [(n, t) for n, c in lib.cells.items() for p in c.pins.values() for t in p.timing
+             if gate.row_id(lname, corner, kind, n, t.timing_type) in rows]
     assert held == []
 
 
@@ -127,16 +130,34 @@ def harness_rows():
     return out
 
 
+def entry_types(lib) -> set:
+    """Every (class, entry) the harness checks on what a library holds: the
+    spine run's 30 where it holds gates and flops with a clear and every check."""
+    out = {("pin_capacitance", t) for t in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    out |= {("leakage", "leakage_power"), ("leakage", "cell_leakage_power")}
+    for c in lib.cells.values():
+        if not c.ff:
+            out |= {(f"comb_{q}", t) for q, ts in (("delay", ("cell_rise", "cell_fall")),
+                                                    ("transition", ("rise_transition", "fall_transition")),
+                                                    ("energy", ("rise_power", "fall_power"))) for t in ts}
+            continue
+        out |= {(f"clk_q_{q}", t) for q, ts in (("delay", ("cell_rise", "cell_fall")),
+                                                 ("transition", ("rise_transition", "fall_transition")),
+                                                 ("energy", ("rise_power", "fall_power"))) for t in ts}
+        out |= {("hidden_energy", "rise_power"), ("hidden_energy", "fall_power")}
+        if "clear" in c.ff:
+            out |= {("clear_delay", "cell_fall"), ("clear_transition", "fall_transition"),
+                    ("clear_energy", "fall_power")}
+        out |= {(t.timing_type, name) for p in c.pins.values() for t in p.timing
+                if t.timing_type in gate.CHECKS for name in t.tables}
+    return out
+
+
 @pytest.mark.parametrize("path", SAMPLES, ids=lambda p: p.name)
 def test_sample_agrees_with_fresh_direct_runs(harness_rows, path):
     rows = harness_rows[path.name]
     kinds = {(r.cls, r.entry) for r in rows}
-    ff = [c.ff for c in libread.read(path).cells.values() if c.ff]
-    # every entry type the sample's cells hold, as in the spine run: 11 of gates (delay,
-    # transition, energy x rise/fall, 3 capacitances, 2 leakages); flops add 14 (CLK->Q
-    # x 6, hidden x 2, setup x 2, hold x 2, min_pulse_width x 2); a clear adds 5
-    want = 11 + (14 if ff else 0) + (5 if any("clear" in f for f in ff) else 0)
-    assert len(kinds) == want, sorted(kinds)
+    assert kinds == entry_types(libread.read(path)), sorted(kinds)
     assert {r.cell for r in rows} == set(libread.read(path).cells)
     bad = [r for r in rows if not r.ok]
     assert not bad, f"{len(bad)} out, first {bad[0]}"

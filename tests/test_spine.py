@@ -46,10 +46,10 @@ def test_liberty_carries_what_tools_need(spine_result, kind):
     k = spine_result.at(kind)
     lib = libread.read(k.built.liberty)
     assert sorted(lib.cells) == sorted(k.kept)
-    assert sorted(k.kept + [m.cell for m in k.left_out]) == sorted(CELLS)
+    assert sorted(k.kept + [m.cell for m in k.left_out if m.check is None]) == sorted(CELLS)
     text = k.built.liberty.read_text()
     flops_written = any(c.ff for c in lib.cells.values())
-    source = text if flops_written else k.group.liberty.read_text()    # the candidate
+    source = k.group.liberty.read_text()    # the candidate: a check the gates left out is in it
     for word in ("operating_conditions", "pg_pin", "related_pin", "timing_sense", "timing_type",
                  "internal_power", "leakage_power", "when", "function", "slew_derate_from_library"):
         assert word in text, word
@@ -140,16 +140,18 @@ def test_written_figures_are_met(spine_result):
 
 
 def _covered(spine_result):
-    names = {(c, kd): {gate.row_id("sky130_fd_sc_hd", c, kd, n) for n in CELLS}
-             for (c, kd) in spine_result.groups}
-    return lambda r: any(r in ids for ids in names.values())
+    """A gap row's model is judged by this run: its corner, kind and cell (and, for
+    a timing check, that check)."""
+    ids = {gate.row_id("sky130_fd_sc_hd", c, kd, n, ch) for (c, kd) in spine_result.groups
+           for n in CELLS for ch in (None,) + gate.CHECKS}
+    return lambda r: r in ids
 
 
 def test_left_out_models_are_listed(spine_result):
     """Each model this run left out is a row of GAPS.md, and each kit-gate row
     this run covers is left out by it too (CI's harness takes fewer points
     than the main job, so a harness-gate row may be written here)."""
-    left = {gate.row_id("sky130_fd_sc_hd", c, kd, m.cell)
+    left = {gate.miss_id("sky130_fd_sc_hd", c, kd, m)
             for (c, kd), k in spine_result.groups.items() for m in k.left_out}
     assert gaps.left_out_problems(left, _covered(spine_result), gaps.models(), exact=False) == []
 
@@ -175,11 +177,13 @@ def test_a_planted_miss_leaves_its_cell_out_and_the_rest_written(spine_result, t
     write_judged(k.group, k2, tmp_path, spine_result.kit_libs["tt_025C_1v80"], power=False)
     written = set(libread.read(k2.built.liberty).cells)
     if abs(factor) > 1:
-        assert [m.cell for m in k2.left_out if m.gate == "harness"] == [cell]
-        assert cell not in written and written == set(k.kept) - {m.cell for m in k2.left_out}
+        assert [m.cell for m in k2.left_out if m.gate == "harness" and m.check is None] == [cell]
+        assert cell not in written
+        assert written == set(k.kept) - {m.cell for m in k2.left_out if m.check is None}
         left = {gate.row_id("sky130_fd_sc_hd", "tt_025C_1v80", "extracted", cell)}
         assert gaps.left_out_problems(left, lambda r: True, {}, exact=True)       # not listed: fails
-        row = gate.gaps_row("sky130_fd_sc_hd", "tt_025C_1v80", "extracted", k2.left_out[0])
+        row = gate.gaps_row("sky130_fd_sc_hd", "tt_025C_1v80", "extracted",
+                            next(m for m in k2.left_out if m.cell == cell))
         assert gaps.left_out_problems(left, lambda r: True, {next(iter(left)): row}, exact=True) == []
         assert "left out by ASTEL's gates: nand2_1" in k2.built.liberty.read_text().split("\n", 4)[2]
     else:
@@ -247,4 +251,4 @@ def test_report_holds_every_section(spine_result, tmp_path):
             assert (tmp_path / f"spine_tt_025C_1v80_{kind}_{cls}.png").is_file(), (kind, cls)
     for (c, kd), k in spine_result.groups.items():
         for m in k.left_out:
-            assert f"| {c} | {kd} | {m.short} | {m.gate} |" in text
+            assert f"| {c} | {kd} | {m.short} | {m.gate} |" in text, m
