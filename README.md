@@ -240,11 +240,15 @@ checked, and only then written (`astel/gate.py`, `astel/spine.py`
   its tolerance (delay and transition max(5 %, 2 ps), energy max(5 %, 1 fJ),
   constraint probes at the written value +- 10 ps).
 
-What misses is left out of the written Liberty, a whole cell at a time (a
-flop without its CLK->Q or an inverter without its fall is no model a tool
-can use): a cell with any harness value out of tolerance, and, where a
-class's median misses, the cell furthest off in that class, again until the
-class is met over the cells kept. The run prints one line per cell left out,
+What misses is left out of the written Liberty. A timing check (a flop's
+setup_rising, hold_rising, recovery_rising, removal_rising or
+min_pulse_width group) whose harness probes miss is left out on its own: the
+flop stands without it (a tool still times its CLK->Q and clear arcs, and
+does not check that constraint). Anything else goes a whole cell at a time
+(a flop without its CLK->Q or an inverter without its fall is no model a
+tool can use): a cell with any other harness value out of tolerance, and,
+where a class's median misses, the cell furthest off in that class, again
+until the class is met over the cells kept. The run prints one line per cell left out,
 the Liberty's comment names them, `reports/spine.md` lists them with their
 errors, and `GAPS.md` holds each as a `model.` row until it passes. A library
 whose every cell is left out is not written, and an earlier file of its name
@@ -260,8 +264,8 @@ every corner it ships, `tests/test_samples.py`
 ## Gap list
 
 `GAPS.md` is the one list of what ASTEL does not yet do, with three kinds of
-rows: `model.<library>.<corner>.<kind>.<cell>`, a model left out with its
-measured error; `scope.<item>`, an item of the spec's `[scope]` (or one of its
+rows: `model.<library>.<corner>.<kind>.<cell>[.<check>]`, a model (a cell, or
+one timing check of it) left out with its measured error; `scope.<item>`, an item of the spec's `[scope]` (or one of its
 cells, corners or netlists) not built, with its state; `check.<name>`, a
 planted case a check cannot catch, with the measured reason. `astel/scope.py`
 names, for each built item, the test that proves it; `tests/test_scope.py`
