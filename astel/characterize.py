@@ -53,7 +53,8 @@ LOAD_SPLIT = {False: 2, True: 1}
 # Measured again on a 25x25 characterised clear arc (reports/grids.md): the kit's
 # 7x7 read between its entries misses the characterised values by up to 1.89x
 # the bound (ss fall_transition), 1.34x (ff), 0.91x (tt); split in 2, at most
-# 0.45x, 0.36x, 0.31x; split in 4 on one axis gains little (0.38x at ss). 2 stays.
+# 0.45x, 0.36x, 0.31x; split in 4 on one axis gains little (0.38x at ss); the
+# harness between the 13x13 entries: worst 0.33x (ss). 2 stays.
 CLEAR_SPLIT = 2
 # Constraint and min_pulse_width grids: the kit's, with an interval wider than
 # CONSTRAINT_WIDE (hi / lo) split in CONSTRAINT_SPLIT geometric steps; today no

@@ -17,6 +17,7 @@
 from __future__ import annotations
 
 import json
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -129,7 +130,9 @@ def between(args: list[str]) -> None:
     for spec in args:
         corner, path = spec.split("=")
         lib = libread.read(path)
-        models = conditions(kit, hd, corner).models
+        # the set the library was made with (named in its comment; "combined" before it was named)
+        named = re.search(r"models: (\w+) set", Path(path).read_text().split("\n", 1)[0])
+        models = conditions(kit, hd, corner, named.group(1) if named else "combined").models
         nets = [schematic(hd, c) for c in cells]
         clr = [n for n in nets if lib.cell(n.cell).ff and "clear" in lib.cell(n.cell).ff]
         got = rows.setdefault(corner, [])
