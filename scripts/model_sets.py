@@ -150,7 +150,36 @@ def verdict(rows: list[dict], sets, corners, kinds) -> list[str]:
         out.append(f"\nBoth sets meet the specification at every corner studied ({', '.join(ok)}).")
     else:
         out.append("\nNeither set meets the specification at every corner studied.")
+    out += ["", "## The default", "", default_text(rows, sets, ok)]
     return out
+
+
+def default_choice(rows, sets, ok) -> str:
+    """The set that meets every shipped corner; where none does (or both do),
+    the one whose worst miss past a bound on the extracted netlist is smallest:
+    the schematic netlist's misses (no parasitics) come with either set."""
+    if len(ok) == 1:
+        return ok[0]
+
+    def worst(ms):
+        g = [r for r in rows if r["set"] == ms and r["kind"] == "extracted" and r["bound"] is not None
+             and r["cls"] is not None]
+        return max(((r["med"] - r["bound"]) for r in g if not r["met"]), default=0.0), \
+            sum(1 for r in g if not r["met"])
+    return min(sets, key=worst)
+
+
+def default_text(rows, sets, ok) -> str:
+    from astel.corner import MODEL_SET
+    pick = default_choice(rows, sets, ok)
+    why = ("it alone meets the specification at every corner studied" if len(ok) == 1 else
+           "no set meets the specification at every corner studied, and its worst miss past a "
+           "bound on the extracted netlist is the smallest (the schematic netlist's misses come "
+           "from its missing parasitics, with either set)")
+    agree = ("`astel/spec.toml` `[project] model_set` names it" if pick == MODEL_SET else
+             f"**`astel/spec.toml` names `{MODEL_SET}`, not this set**")
+    return (f"Default: the **{pick}** set: {why}; {agree}. What still misses under it is left out "
+            "of the written Liberty by the gates and listed in GAPS.md.")
 
 
 def report(rows, sets, corners, kinds, cells, cmd: str, made: str, cpu: float, wall: float) -> str:

@@ -227,3 +227,22 @@ def test_liberty_names_its_model_set():
         model_set_of("/* sky130_fd_sc_hd tt_025C_1v80 */\nlibrary (x) {")
     with pytest.raises(ValueError, match="model set 'nokit'"):
         conditions(KIT, HD, "tt_025C_1v80", "nokit")
+
+
+def test_model_set_report_compares_both_sets_and_names_the_default():
+    """reports/model_sets.md (scripts/model_sets.py): both sets against the kit's
+    tables at the kit's three main shipped hd corners, on both netlists, every
+    gated class, no cell left uncharacterised; its default is the spec's."""
+    from astel.check import shipped as sh
+    from astel.corner import MODEL_SET
+    text = (Path(__file__).parents[1] / "reports" / "model_sets.md").read_text()
+    rows = {tuple(c.strip() for c in line.split("|")[1:5]) for line in text.splitlines()
+            if line.startswith("| combined |") or line.startswith("| ngspice |")}
+    gated = [c for c in sh.CLASSES if sh.bound(c, "extracted") is not None]
+    for ms in ("combined", "ngspice"):
+        for corner in ("tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v60"):
+            for kind in ("schematic", "extracted"):
+                for cls in gated:
+                    assert (ms, corner, kind, cls) in rows, (ms, corner, kind, cls)
+    assert "not characterised" not in text
+    assert f"Default: the **{MODEL_SET}** set" in text and "names it" in text

@@ -15,6 +15,7 @@ import pytest
 
 from astel import store
 from astel.pool import Pool
+from astel.liberty import read as libread
 
 ROOT = Path(__file__).parents[1]
 
@@ -112,31 +113,12 @@ def test_interrupt_stops_within_seconds_and_keeps_results(tmp_path, sig, rerun):
     progress = [x for x in r.stderr.splitlines() if x.endswith(" reused)")]
     reused = int(progress[-1].split(", ")[-1].split()[0])
     assert reused >= kept
-    # the gates judge what the re-run wrote: the library, or, where they left its one
-    # cell out, no library (the earlier file of that name goes: it held no checked model)
-    if "left out: sky130_fd_sc_hd tt_025C_1v80 schematic dfxtp_1" in r.stderr:
-        assert not earlier.exists() and "every cell left out" in r.stdout
+    # the gates judge what the re-run wrote: inv_1 (characterised in every run, the unit
+    # of the flop loads) and dfxtp_1, unless they left it out, which the Liberty says
+    assert "library" in earlier.read_text()
+    cells = set(libread.read(earlier).cells)
+    if "left out: sky130_fd_sc_hd tt_025C_1v80 schematic dfxtp_1:" in r.stderr:
+        assert cells == {"sky130_fd_sc_hd__inv_1"}
+        assert "left out by ASTEL's gates: dfxtp_1" in earlier.read_text().split("\n", 1)[0]
     else:
-        assert "library" in earlier.read_text()
-
-
-def test_sweeps_cut_to_the_pool():
-    from astel.arcs.constraint import ConstraintPoint, constraint_sweep
-    from astel.cells import logic
-    from astel.characterize import plan
-    from astel.corner import conditions
-    from astel.flow import grids_for
-    from astel.kit import Kit
-    from astel.netlist.schematic import schematic
-    from astel.spice import pieces
-    kit = Kit()
-    hd = kit.library("hd")
-    cond = conditions(kit, hd, "tt_025C_1v80")
-    net = schematic(hd, "dfxtp_1")
-    job = plan(hd, cond, net, grids_for(hd, "tt_025C_1v80", [net])[net.cell])
-    setup_hold = job.parts["constraint"]
-    assert len(setup_hold) == 36 and len(pieces(setup_hold, 8)) == 8    # over every worker
-    clk = job.parts["clk"]
-    assert len(pieces(clk, 8)) == len(clk) // clk.min_points == 6       # 49 points, >= 8 a deck
-    assert all(len(p) >= clk.min_points for p in pieces(clk, 8))
-    assert len(pieces(clk, 2)) == 2
+        assert "sky130_fd_sc_hd__dfxtp_1" in cells

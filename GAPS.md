@@ -67,7 +67,6 @@ an item that is neither built nor listed.
 | scope.ci_checks.opensta_reads_every_liberty_spef_sdf | Liberty only | every written Liberty reads clean in OpenSTA; no SDF or SPEF is written yet |
 | scope.ci_checks.ngspice_playback_of_models_no_tool_reads | not built | every Liberty entry type is played back by the harness, but the logical-effort model, which no tool reads, is not built |
 | scope.ci_checks.whole_timed_paths | not built | no whole timed path is simulated in ngspice |
-| scope.reports.model_set_compared | not built | both installed model sets against the kit's tables: study under way |
 
 ## Planted cases a check cannot catch
 
