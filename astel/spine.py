@@ -193,7 +193,7 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
                                              if a.timing_type not in drop.get(c, ())])
              for c in k.kept]
     path = write_liberty(path, g.liberty.stem, g.cond.header, cells,
-                         note(g.lib, g.cond, g.kind) + f"; Cin(inv_1.A) {k.cin_inv:.6g} pF"
+                         note(g.lib, g.cond, g.kind) + f"; Cin(inv_1.A) {k.cin_inv:.9g} pF"
                          + (f"; left out by ASTEL's gates: {gone}" if gone else ""))
     k.built = Built(g.kind, path, cells, [g.nets[c] for c in g.cells])
     k.ours = libread.read(path)

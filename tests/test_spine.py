@@ -123,9 +123,11 @@ def test_harness_checks_every_entry_type(spine_result, kind):
     assert n[("recovery_rising", "rise_constraint")] == n[("removal_rising", "rise_constraint")] == 1 + 1
     assert n[("min_pulse_width", "rise_constraint")] == 2 + 1      # CLK high, both flops
     assert n[("min_pulse_width", "fall_constraint")] == 3 + 2      # CLK low both, RESET_B low
-    # hidden power, one point per `when`: CLK (4 whens, 2 with a rise), D (2), RESET_B (1)
-    assert n[("hidden_energy", "rise_power")] == (2 + 2) + (2 + 2 + 1)
-    assert n[("hidden_energy", "fall_power")] == (4 + 2) + (4 + 2 + 1)
+    # hidden power, one point per `when`: CLK (4 whens), D (2), RESET_B (!Q and Q)
+    # (CLK's four whens each with rise and fall since the clock's share is booked
+    # under CLK; RESET_B's !Q with both, its Q with the fall only)
+    assert n[("hidden_energy", "rise_power")] == (4 + 2) + (4 + 2 + 1)
+    assert n[("hidden_energy", "fall_power")] == (4 + 2) + (4 + 2 + 2)
 
 
 def test_written_figures_are_met(spine_result):
