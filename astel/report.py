@@ -184,11 +184,15 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
           "The harness (`astel/check/direct/`) writes its own decks as a SPICE user would "
           "(written-out PWL sources, `.meas` in the deck, `.op` for DC), one point per deck, "
           "and shares no template, stimulus or measurement code with the characterisation. "
-          "Timing and energy are checked at points the tables never saw (grid-cell centres; "
-          f"for the flops the loads {', '.join(map(str, FLOP_LOAD_MULTIPLES))} x Cin(inv_1)), "
-          "pairing edges from the written "
-          "timing_sense; capacitance at its defining point; setup/hold by probes at the written "
-          f"value +- {MARGIN*1e3:g} ps; leakage by DC operating points.", "",
+          "Timing and energy are checked at points the tables never saw, by fixed rule "
+          "(`astel/check/direct/view.py`: a lattice off the grid in both axes with the last cell "
+          f"always among it; for the flops the loads {', '.join(map(str, FLOP_LOAD_MULTIPLES))} x "
+          "Cin(inv_1) at a slew in every interval), pairing edges from the written timing_sense; "
+          "capacitance at its defining point; setup, hold, recovery, removal and min_pulse_width "
+          f"by probes at the written value +- {MARGIN*1e3:g} ps, at every entry and inside every "
+          "cell of each table; leakage by DC operating points. A timing check that misses is "
+          "left out of the written Liberty; any other miss leaves its cell out (see 'Models left "
+          "out').", "",
           "| corner | netlist | class | entry | points | out of bound | worst err / tol | bound | worst point |",
           "|---|---|---|---|---|---|---|---|---|"]
     for (corner, kind), k in res.groups.items():

@@ -139,11 +139,16 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   sharing no template, stimulus or measurement code with `astel/arcs/`. It
   reads the written Liberty as a user would (thresholds, derate, functions,
   senses, `when`, `violation_delay_degrade_pct`) and checks every entry type:
-  delay, transition and internal energy at points the tables never saw (flops'
-  CLK->Q and clear arcs at 4, 16, 64 x Cin(inv_1)), hidden power per `when`,
-  pin capacitance at its defining point, setup, hold, recovery, removal and
-  min_pulse_width by probes at the written value +-10 ps, leakage per `when`
-  by `.op`.
+  delay, transition and internal energy at points the tables never saw, by
+  fixed rule (`direct/view.py`): combinational arcs on a lattice off the grid
+  in both axes with the last cell always among them, flops' CLK->Q and clear
+  arcs at 4, 16, 64 x Cin(inv_1) at a slew in every interval and on a lattice
+  between the table's loads; a flop edge that switches Q as the pin's share
+  plus Q's table against one direct run of the event; hidden power per
+  `when`; pin capacitance at its defining point; setup, hold, recovery,
+  removal and min_pulse_width by probes at the written value +-10 ps, at
+  every entry and inside every cell of each table (read between entries as
+  a timing tool reads it); leakage per `when` by `.op`.
 
 Two model sets: the kit installs `libs.tech/combined` (the continuous
 models, converted in 2021) and `libs.tech/ngspice` (the micro-binned discrete
