@@ -299,7 +299,7 @@ def _sources(kit: Kit, process: str, model_set: str) -> list[Path]:
         return _combined_sources(kit, process)
     d = kit.pdk / "libs.tech" / "ngspice"
     files: list[Path] = []
-    _walk(d / "sky130.lib.spice", process, files)
+    flatten(d / "sky130.lib.spice", process, files)      # the files it reads, in order
     return files + [d / "spinit"]
 
 
@@ -310,36 +310,6 @@ def _combined_sources(kit: Kit, process: str) -> list[Path]:
             comb / "parameters_cap_nom.spice", comb / "models_global.spice", comb / "models_fet.spice",
             *(pr / f"sky130_fd_pr__{dev}__{x}.spice" for dev in ("special_nfet_01v8", "special_pfet_01v8_hvt")
               for x in (f"{process}.pm3", "mismatch.corner"))]
-
-
-def _walk(path: Path, section: str | None, files: list[Path]) -> None:
-    """The files flatten() would read, without building its lines."""
-    files.append(path)
-    inside = section is None
-    found = section is None
-    for line in _read(path).splitlines():
-        if section is not None:
-            m = _LIBHEAD.match(line)
-            if m and not inside:
-                inside = found = m.group(1).lower() == section.lower()
-                continue
-            if _ENDL.match(line):
-                if inside:
-                    break
-                continue
-            if not inside:
-                continue
-        if ".include" not in line.lower() and ".lib" not in line.lower():
-            continue
-        m = _INC.match(line)
-        if m:
-            _walk(_join(path, m.group(1)), None, files)
-            continue
-        m = _LIB.match(line)
-        if m:
-            _walk(_join(path, m.group(1)), m.group(2), files)
-    if not found:
-        raise ModelError(f"model source {path}: no .lib section {section}")
 
 
 def model_file(kit: Kit, process: str, model_set: str = "combined") -> Path:
