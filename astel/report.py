@@ -125,7 +125,7 @@ def flop_sections(res: SpineResult) -> list[str]:
           "rest on Q (CLK->Q rise_power and fall_power); the clear's fall with Q high books the "
           "clear's fall with Q low under RESET_B (`when` Q) and the rest on Q (RESET_B->Q "
           "fall_power). The kit writes one CLK group (no `when`).", ""]
-    pw = [(c, kd, k) for (c, kd), k in res.groups.items() if k.power is not None or k.power_note]
+    pw = [(c, kd, k) for (c, kd), k in res.groups.items() if k.power is not None]
     if pw:
         L += ["## OpenSTA report_power: ASTEL's library beside the kit's", "",
               "The spine design (`tests/cases/spine.v`, with its async-reset flop) mapped by Yosys "
@@ -135,11 +135,9 @@ def flop_sections(res: SpineResult) -> list[str]:
               "and OpenSTA's activities, and must sum to report_power's own figure (it does, to "
               "1e-4), so the difference between the libraries is read group by group.", ""]
         for corner, kind, k in pw:
-            if k.power is None:
-                L += [f"### {corner} {kind}", "", f"report_power {k.power_note}.", ""]
-                continue
             bad = [x for rows in k.power.off.values() for x in rows]
-            L += [f"### {corner} {kind}", "", k.power.markdown(),
+            L += [f"### {corner} {kind}", ""] + ([f"report_power {k.power_note}.", ""] if k.power_note else []) + [
+                  k.power.markdown(),
                   f"Rebuild against report_power: {'every instance reconciled' if not bad else f'{len(bad)} not reconciled'}.", ""]
     return L
 

@@ -201,10 +201,15 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
     if kit_lib is not None:
         k.shipped_written = sh.compare(k.ours, kit_lib)
     if kit_lib is not None and power:
+        work = Path(outdir) / f"power_{g.cond.name}_{g.kind}"
         try:
-            k.power = pw.compare_spine(path, Path(outdir) / f"power_{g.cond.name}_{g.kind}")
+            k.power = pw.compare_spine(path, work)
         except (YosysError, pw.PowerError) as e:    # a cell the design needs is not written
-            k.power_note = f"not run: the spine design needs a cell this library does not hold ({e})"
+            # report_power is a report, not a gate: it runs on the candidate, named as such
+            k.power = pw.compare_spine(g.liberty, work)
+            k.power_note = (f"run on the candidate library (every cell as characterised, the models "
+                            f"the gates left out included): the written one cannot map the spine "
+                            f"design ({e})")
 
 
 def plant(pool, fault: Fault, g: Group, k: LibraryResult, outdir: Path, then) -> None:

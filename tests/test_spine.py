@@ -228,9 +228,9 @@ def test_report_power_beside_the_kit_reconciles(spine_result, kind):
     per `when`) on every flop, as it counts the kit's CLK group."""
     k = spine_result.at(kind)
     cmp = k.power
-    if cmp is None:     # a cell the design needs was left out: said, not skipped silently
-        assert k.left_out and k.power_note.startswith("not run: the spine design needs a cell")
-        return
+    assert cmp is not None
+    if k.power_note:    # a cell the design needs was left out: run on the candidate, and said
+        assert k.left_out and k.power_note.startswith("run on the candidate library")
     assert all(not rows for rows in cmp.off.values())
     for name, att in cmp.attributions.items():
         clk = {s.instance for s in att.shares if s.pin == "CLK" and s.related_pin is None
