@@ -12,14 +12,67 @@ A cell at a corner and netlist kind, left out of the written Liberty by
 `astel/gate.py` and named with its measured error. The kit gate's figure is
 the cell's own median |relative error| over the kit's grid in the class that
 missed (the library's class figure beside it); the harness gate's is the
-worst value out of tolerance against a direct ngspice run. The committed
-samples were made by the main job (`bash scripts/main.sh`), whose run and
-commit `reports/spine.md` names; `tests/test_spine.py` checks CI's fresh run
+worst value out of tolerance against a direct ngspice run (a timing check's
+probes report the harness's own boundary, found in 5 ps steps beyond the
+10 ps margin). Rows from the main job, `bash scripts/main.sh`, run from
+nothing at commit 670c853 on 2026-12-17 (ngspice model set), which wrote the
+committed samples; `tests/test_spine.py` checks CI's fresh run
 against these rows and `tests/test_samples.py` that no sample holds a model
 listed here.
 
 | id | gate | measured, and why |
 |---|---|---|
+| model.sky130_fd_sc_hd.tt_025C_1v80.schematic.dfrtp_1 | left out by the kit gate | clk_q_delay 39.9 % from the kit's table, bound 25 % (the library's class at 36.1 %); the cell's classes past their bound: clk_q_delay 39.9 %, clear_transition 26.1 %, hidden_energy 53.2 %; the kit's schematic netlist has no wiring parasitics or junction areas (ASTEL's CLK->Q faster than the kit's table at every point; on the extracted netlist the class is within its 10 % bound) |
+| model.sky130_fd_sc_hd.tt_025C_1v80.schematic.dfxtp_1 | left out by the kit gate | clk_q_delay 37.3 % from the kit's table, bound 25 % (the library's class at 35.5 %); the cell's classes past their bound: clk_q_delay 37.3 %, hidden_energy 58.0 %; the kit's schematic netlist has no wiring parasitics or junction areas (ASTEL's CLK->Q faster than the kit's table at every point; on the extracted netlist the class is within its 10 % bound) |
+| model.sky130_fd_sc_hd.tt_025C_1v80.schematic.dfxtp_4 | left out by the kit gate | clk_q_delay 34.8 % from the kit's table, bound 25 % (the library's class at 34.8 %); the cell's classes past their bound: clk_q_delay 34.8 %, clk_q_transition 26.5 %, hidden_energy 57.4 %; the kit's schematic netlist has no wiring parasitics or junction areas (ASTEL's CLK->Q faster than the kit's table at every point; on the extracted netlist the class is within its 10 % bound) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.schematic.dfrtp_1 | left out by the kit gate | clk_q_delay 41.1 % from the kit's table, bound 25 % (the library's class at 38.4 %); the cell's classes past their bound: clk_q_delay 41.1 %; the kit's schematic netlist has no wiring parasitics or junction areas (ASTEL's CLK->Q faster than the kit's table at every point; on the extracted netlist the class is within its 10 % bound) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.schematic.dfxtp_1 | left out by the kit gate | clk_q_delay 39.9 % from the kit's table, bound 25 % (the library's class at 37.9 %); the cell's classes past their bound: clk_q_delay 39.9 %; the kit's schematic netlist has no wiring parasitics or junction areas (ASTEL's CLK->Q faster than the kit's table at every point; on the extracted netlist the class is within its 10 % bound) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.schematic.dfxtp_4 | left out by the kit gate | clk_q_delay 37.2 % from the kit's table, bound 25 % (the library's class at 37.2 %); the cell's classes past their bound: clk_q_delay 37.2 %, clk_q_transition 26.8 %, hidden_energy 51.2 %; the kit's schematic netlist has no wiring parasitics or junction areas (ASTEL's CLK->Q faster than the kit's table at every point; on the extracted netlist the class is within its 10 % bound) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfxtp_1.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.12, direct 1.105 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfxtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written -0.42788, direct -0.41288 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfxtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.28946, direct 0.27446 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfxtp_4.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.1172, direct 1.1022 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfxtp_4.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written -0.43381, direct -0.41881 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 3 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfxtp_4.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.32028, direct 0.30528 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfrtp_1.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.1358, direct 1.1208 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfrtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written -0.44366, direct -0.42866 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfrtp_1.recovery_rising | left out by the harness gate | recovery_rising rise_constraint RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): written 1.114, direct 1.099 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfrtp_1.removal_rising | left out by the harness gate | removal_rising rise_constraint RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): written 1.281, direct 1.296 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 2 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.schematic.dfrtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.23379, direct 0.21879 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 6 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfxtp_1.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.0342, direct 1.0192 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfxtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written -0.40539, direct -0.39039 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfxtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.28588, direct 0.27088 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfxtp_4.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.0314, direct 1.0164 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfxtp_4.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written -0.4106, direct -0.3956 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfxtp_4.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.31765, direct 0.30265 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfrtp_1.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.0495, direct 1.0345 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfrtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written -0.41965, direct -0.40465 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfrtp_1.recovery_rising | left out by the harness gate | recovery_rising rise_constraint RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): written 1.097, direct 1.082 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfrtp_1.removal_rising | left out by the harness gate | removal_rising rise_constraint RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): written 1.2019, direct 1.2169 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 2 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_150C_1v60.schematic.dfrtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.23355, direct 0.21855 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 6 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfxtp_1.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.368, direct 1.353 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfxtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.063 ns, D 0.3969 ns (between entries): written -0.1438, direct -0.1588 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfxtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.41323, direct 0.39823 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfxtp_4.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.3505, direct 1.3355 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfxtp_4.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.063 ns, D 0.3969 ns (between entries): written -0.14668, direct -0.16168 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfxtp_4.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.43832, direct 0.42332 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfrtp_1.setup_rising | left out by the harness gate | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.3751, direct 1.3601 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfrtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.063 ns, D 0.3969 ns (between entries): written -0.15988, direct -0.17488 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 5 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfrtp_1.recovery_rising | left out by the harness gate | recovery_rising rise_constraint RESET_B vs CLK at CLK 3.969 ns, RESET_B 0.063 ns (between entries): written -1.2664, direct -1.2814 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfrtp_1.removal_rising | left out by the harness gate | removal_rising rise_constraint RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): written 1.5675, direct 1.5825 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ss_125C_1v60.extracted.dfrtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.063 ns (between entries): written 0.39388, direct 0.37888 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 6 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_1.setup_rising | left out by the harness gate | setup_rising rise_constraint D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): written 0.17471, direct 0.15971 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 2 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): written -0.05056, direct -0.06556 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.03684 ns (between entries): written 0.18902, direct 0.17402 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.tt_025C_1v80.extracted.inv_1 | left out by the kit gate | comb_delay 14.7 % from the kit's table, bound 10 % (the library's class at 10.2 %); the cell's classes past their bound: comb_delay 14.7 %, comb_transition 11.7 %; with the ngspice model set the extracted cell's rise runs slower and its fall faster than the kit's table (reports/model_sets.md); the library's class misses with it, meets without it |
+| model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfrtp_1 | left out by the kit gate | clear_transition 13.2 % from the kit's table, bound 10 % (the library's class at 13.2 %); the cell's classes past their bound: clear_transition 13.2 %; with the ngspice model set the clear's fall transition runs 11-14 % faster than the kit's table at every shipped corner (reports/model_sets.md) |
+| model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_4 | left out by the kit gate | clk_q_transition 14.7 % from the kit's table, bound 10 % (the library's class at 10.7 %); the cell's classes past their bound: clk_q_transition 14.7 %; with the ngspice model set the flop's Q transition runs faster than the kit's table (reports/model_sets.md) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_1.setup_rising | left out by the harness gate | setup_rising rise_constraint D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): written 0.067002, direct 0.052002 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): written -0.02308, direct -0.03808 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.1357 ns (between entries): written 0.2792, direct 0.2642 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.inv_1 | left out by the kit gate | comb_delay 13.1 % from the kit's table, bound 10 % (the library's class at 10.4 %); the cell's classes past their bound: comb_delay 13.1 %; with the ngspice model set the extracted cell's rise runs slower and its fall faster than the kit's table (reports/model_sets.md); the library's class misses with it, meets without it |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfrtp_1 | left out by the kit gate | clear_transition 11.3 % from the kit's table, bound 10 % (the library's class at 11.3 %); the cell's classes past their bound: clear_transition 11.3 %; with the ngspice model set the clear's fall transition runs 11-14 % faster than the kit's table at every shipped corner (reports/model_sets.md) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_4 | left out by the kit gate | clk_q_transition 16.8 % from the kit's table, bound 10 % (the library's class at 12.0 %); the cell's classes past their bound: clk_q_transition 16.8 %; with the ngspice model set the flop's Q transition runs faster than the kit's table (reports/model_sets.md) |
 
 ## Not built yet
 

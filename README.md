@@ -17,15 +17,17 @@ bash scripts/test.sh    # set up, then every test (CI runs this through .ci/run)
 and dfrtp_1 of sky130_fd_sc_hd at the spec's corners (tt 25 C 1.80 V, ss 125 C 1.60 V,
 ff -40 C 1.95 V, and ss 150 C 1.60 V marked as model extrapolation) from two
 netlists (the kit's schematic, and a Magic extraction of the kit's layout
-that netgen matches to it; ss 150 C from the schematic only), checks every
-library with the independent harness, writes
+that netgen matches to it; ss 150 C from the schematic only) with the kit's
+ngspice model set, checks every library with the independent harness and
+the kit's tables, writes the models the gates keep to
 `samples/astel_sky130_fd_sc_hd__<corner>[_ext].lib` and `reports/spine.md`
-with its histograms and the OpenSTA `report_power` comparison. From nothing
-it takes about an hour on 8 cores (not measured as one run: the runs that
-built these samples spent about 250 ngspice CPU minutes characterising and
-195 in the harness, at 5.5-7.9 busy cores). A re-run takes every stored deck
-result from `build/spine/results` and redoes nothing (222 s for the last
-change, the clear arc's grid, with 315 decks rerun).
+with its histograms and the OpenSTA `report_power` comparison, and lists
+what it left out (GAPS.md). From nothing (no stored result, no model or
+extraction cache) at commit 670c853 on 2026-12-17 it took 1 h 21 min wall on
+8 cores and 38,478 CPU seconds (`/usr/bin/time -v bash scripts/main.sh`,
+7.9 busy cores). A re-run takes every stored deck result from
+`build/spine/results` and redoes nothing (62 s, 6,617 decks reused, for the
+committed report).
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`: about
 32 minutes on 2 cores (1933 s measured with `taskset -c 0,1` and an empty
