@@ -168,7 +168,10 @@ kit's tables (`reports/model_sets.md`).
 Table grids are the kit's own for each cell; combinational arcs split each
 slew interval in 4 and each load interval in 2 (measured need: the held-out
 error on the kit's 7x7 grid reached 4x the tolerance at slow slews and light
-loads). Internal energy follows the kit's accounting (supply energy of the
+loads), the clear arc both in 2. Constraint tables keep the kit's 3x3 grids:
+read between entries they miss the 10 ps probe margin at every corner, and
+a grid that meets it needs 10-16 points an axis at ss (`reports/grids.md`,
+`scripts/grid_study.py`), so those checks are left out where they miss. Internal energy follows the kit's accounting (supply energy of the
 edge, less leakage, less half C V^2 of the load). On a flop, as in the kit's
 split, an edge that switches Q books the input pin's own share under that pin
 and the rest on Q: the share is the same edge with Q already at its new value,
