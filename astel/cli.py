@@ -74,7 +74,7 @@ def copy_written(res, samples: Path) -> None:
 def _characterize(a) -> int:
     from . import spine
     res = spine.run(Path(a.out), libs=tuple(a.libs), corners=tuple(a.corners), cells=tuple(a.cells),
-                    kinds=tuple(a.netlists), store=_store(a.out, a.fresh), faults=False,
+                    kinds=tuple(a.netlists), store=_store(a.out, a.fresh), faults=False, power=False,
                     model_set=a.models)
     for k in res.groups.values():
         print(k.built.liberty if k.built.liberty is not None else

@@ -21,7 +21,7 @@ from .bounds import CORNERS as SPEC_CORNERS
 from .check import power as pw
 from .check import shipped as sh
 from .check import sta
-from .check.yosys import YosysError
+from .check.agree import variant
 from .check.direct import harness, timing
 from .check.direct.rows import Row, summary
 from .check.faults import FAULTS, Fault
@@ -117,7 +117,7 @@ def load_cost(cond: Conditions, netlist: Path, runs: int = 3) -> float:
 
 def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS,
         store: Store | None = None, sample: bool = False, libs=("hd",), kinds=None,
-        faults: bool = True, model_set: str | None = None) -> SpineResult:
+        faults: bool = True, model_set: str | None = None, power: bool = True) -> SpineResult:
     """Characterise every library, check it with the harness and the kit's
     tables, and write only the cells the gates keep (astel/gate.py).
     Candidates (every cell) go to OUT/candidates, the written libraries to
@@ -156,7 +156,7 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
              model_set=model_set)
     pool.run()
     for (corner, _), k in groups.items():
-        write_judged(k.group, k, outdir, shipped.get((k.group.lib.name, corner)))
+        write_judged(k.group, k, outdir, shipped.get((k.group.lib.name, corner)), power)
     wall = time.time() - t0
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)
@@ -201,15 +201,14 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
     if kit_lib is not None:
         k.shipped_written = sh.compare(k.ours, kit_lib)
     if kit_lib is not None and power:
-        work = Path(outdir) / f"power_{g.cond.name}_{g.kind}"
-        try:
-            k.power = pw.compare_spine(path, work)
-        except (YosysError, pw.PowerError) as e:    # a cell the design needs is not written
-            # report_power is a report, not a gate: it runs on the candidate, named as such
-            k.power = pw.compare_spine(g.liberty, work)
-            k.power_note = (f"run on the candidate library (every cell as characterised, the models "
-                            f"the gates left out included): the written one cannot map the spine "
-                            f"design ({e})")
+        # report_power is a report, not a gate: on what is written, in the design
+        # variant it holds the cells for (agree.variant)
+        k.power = pw.compare_spine(path, Path(outdir) / f"power_{g.cond.name}_{g.kind}")
+        how = variant(k.ours)
+        k.power_note = "" if how["flops"] and how["async_reset"] and not how["structural"] else \
+            ("on the design " + ("of the library's own cells in a chain (no inverter written)"
+                                 if how["structural"] else "without flops" if not how["flops"]
+                                 else "with q4 a plain flop (no dfrtp_1 written)"))
 
 
 def plant(pool, fault: Fault, g: Group, k: LibraryResult, outdir: Path, then) -> None:

@@ -16,7 +16,7 @@ import pytest
 
 from astel.calc import verilog
 from astel.check import power
-from astel.check.agree import TOP, map_spine, spine_sdc
+from astel.check.agree import TOP, map_spine, spine_sdc, variant
 from astel.kit import Kit
 from astel.liberty import read as libread
 
@@ -253,23 +253,25 @@ def test_tied_reset_counts_as_an_input_in_opensta(hd, tmp_path):
 
 @pytest.mark.parametrize("path", SAMPLES, ids=lambda p: p.name)
 def test_sample_groups_meet_report_power(path, tmp_path):
+    """Each sample, in the design variant it holds the cells for (no flop, no clear
+    flop or no inverter where the gates left them out): the group rebuild meets
+    report_power, and flops, where written, carry sequential internal power."""
     lib = libread.read(path)
-    reset = any(c.ff and "clear" in c.ff for c in lib.cells.values())
-    buf = next(n for n in lib.cells if n.endswith("__clkbuf_8"))
-    mapped = map_spine(path, buf, tmp_path, async_reset=reset)
+    how = variant(lib)
+    buf = next((n for n in lib.cells if n.endswith("__clkbuf_8")), None)
+    mapped = map_spine(path, buf, tmp_path, **how)
     run = power.run_power(path, mapped, TOP, spine_sdc(path, tmp_path / "spine.sdc"))
     att = power.attribute(run, lib)
     assert power.reconcile(run, att) == []
-    assert att.sequential and run.groups["Sequential"].internal > 0
+    assert bool(att.sequential) is how["flops"]
+    assert (run.groups["Sequential"].internal > 0) is how["flops"]
 
 
 def test_tt_sample_side_by_side_with_the_kit(tmp_path):
     """The committed tt sample and the kit's same cells on one netlist and SDC:
     the group attribution adds up, library by library, to report_power's
     Sequential internal, so the table's last row is the whole difference."""
-    lib = libread.read(TT_SAMPLE)
-    reset = any(c.ff and "clear" in c.ff for c in lib.cells.values())
-    c = power.compare_spine(TT_SAMPLE, tmp_path, async_reset=reset)
+    c = power.compare_spine(TT_SAMPLE, tmp_path)
     assert c.off == {"ASTEL": [], "kit": []}
     md = c.markdown()
     seq = {n: r.groups["Sequential"].internal for n, r in c.runs.items()}

@@ -229,8 +229,8 @@ def test_report_power_beside_the_kit_reconciles(spine_result, kind):
     k = spine_result.at(kind)
     cmp = k.power
     assert cmp is not None
-    if k.power_note:    # a cell the design needs was left out: run on the candidate, and said
-        assert k.left_out and k.power_note.startswith("run on the candidate library")
+    if k.power_note:    # a cell spine.v needs was left out: the variant the library holds, said
+        assert k.left_out and k.power_note.startswith("on the design")
     assert all(not rows for rows in cmp.off.values())
     for name, att in cmp.attributions.items():
         clk = {s.instance for s in att.shares if s.pin == "CLK" and s.related_pin is None

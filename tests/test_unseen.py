@@ -5,7 +5,6 @@ every entry but wrong between them."""
 from __future__ import annotations
 
 import copy
-import re
 from pathlib import Path
 
 import numpy as np
@@ -151,27 +150,12 @@ def test_sample_picks_a_few_between_entries():
 # --- a table right at every entry, wrong between: fresh ngspice runs ------------------
 
 @pytest.fixture(scope="module")
-def tt_sample(tmp_path_factory):
-    """The committed hd tt schematic sample, dfrtp_1's schematic netlist, and the
-    corner's models of the set the sample was made with."""
-    import os
-    os.environ.setdefault("ASTEL_WORK", str(tmp_path_factory.mktemp("runs")))
-    from astel.corner import conditions
-    from astel.kit import Kit
-    from astel.liberty import read as libread
-    from astel.netlist.schematic import schematic
-    kit = Kit()
-    hd = kit.library("hd")
-    path = ROOT / "samples" / "astel_sky130_fd_sc_hd__tt_025C_1v80.lib"
-    lib = libread.read(path)
-    return lib, schematic(hd, "dfrtp_1"), conditions(kit, hd, "tt_025C_1v80", sample_set(path)).models
-
-
-def sample_set(path: Path) -> str:
-    """The model set a sample was made with, from its comment; a sample whose
-    comment names none predates the naming, when every run took "combined"."""
-    m = re.search(r"models: (\w+) set", path.read_text().split("\n", 1)[0])
-    return m.group(1) if m else "combined"
+def tt_sample(written):
+    """CI's fresh tt schematic library as characterised (conftest's `written`:
+    every cell before the gates; the committed sample holds no dfrtp_1, which
+    the kit gate left out), dfrtp_1's schematic netlist and the corner's models."""
+    lib, nets, models, _ = written
+    return lib, nets["dfrtp_1"], models
 
 
 def test_table_wrong_only_between_entries_caught_between(tt_sample):

@@ -558,21 +558,25 @@ def shipped_counterpart(liberty, out) -> Path:
     return out
 
 
-def compare_spine(liberty, workdir, *, reference=None, async_reset: bool = True,
+def compare_spine(liberty, workdir, *, reference=None, async_reset: bool | None = None,
                   **kw) -> Comparison:
     """spine.v mapped onto ASTEL's `liberty`, its spine.sdc, and report_power
     with ASTEL's library and with `reference` (default: the kit's shipped
-    Liberty of the same corner, cut to the same cells), side by side.
-    async_reset=False maps spine.v without its reset flop (libraries without
-    dfrtp_1)."""
-    from .agree import TOP, map_spine, spine_sdc
+    Liberty of the same corner, cut to the same cells), side by side. The
+    design is the variant the library holds the cells for (agree.variant: no
+    flop, no clear flop, no inverter); async_reset=False maps spine.v without
+    its reset flop whatever the library holds."""
+    from .agree import TOP, map_spine, spine_sdc, variant
 
     workdir = Path(workdir)
     ours = libread.read(liberty)
+    how = variant(ours)
+    if async_reset is not None:
+        how["async_reset"] = async_reset
     buf = next((n for n in ours.cells if n.endswith("__clkbuf_8")), None)
-    if buf is None:
+    if buf is None and not how["structural"]:
         raise PowerError(f"power: {liberty} has no clkbuf_8 for spine.v's buffer")
-    netlist = map_spine(liberty, buf, workdir, async_reset=async_reset)
+    netlist = map_spine(liberty, buf, workdir, **how)
     sdc = spine_sdc(liberty, workdir / "spine.sdc")
     if reference is None:
         reference = shipped_counterpart(liberty, workdir / "kit_counterpart.lib")
@@ -590,7 +594,7 @@ if __name__ == "__main__":
                     help="map spine.v without its reset flop (library without dfrtp_1)")
     ap.add_argument("--split-when", action="store_true", help="one row per `when` group")
     a = ap.parse_args()
-    c = compare_spine(a.liberty, a.workdir, async_reset=not a.no_async_reset)
+    c = compare_spine(a.liberty, a.workdir, async_reset=False if a.no_async_reset else None)
     print(c.markdown(split_when=a.split_when))
     for name, rows in c.off.items():
         for what, ours_, ref in rows:
