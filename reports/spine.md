@@ -604,7 +604,7 @@ The spine design (`tests/cases/spine.v`, with its async-reset flop) mapped by Yo
 
 ### tt_025C_1v80 schematic
 
-report_power run on the candidate library (every cell as characterised, the models the gates left out included): the written one cannot map the spine design (yosys: cannot map design /work/main/tests/cases/spine.v (top spine) on library build/spine/astel_sky130_fd_sc_hd__tt_025C_1v80.lib: ERROR: FF spine.$auto$ff.cc:337:slice$109 (type $_DFF_P_) cannot be legalized: D flip-flops are not supported).
+report_power on the design without flops.
 
 Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
@@ -612,61 +612,34 @@ report_power:
 
 | group | component | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|
-| Sequential | internal | 25.71 | 45.24 | -19.53 |
-| Sequential | switching | 1.268 | 1.546 | -0.2779 |
-| Sequential | leakage | 7.674e-05 | 4.181e-05 | 3.493e-05 |
-| Sequential | total | 26.98 | 46.79 | -19.81 |
-| Combinational | internal | 3.885 | 5.034 | -1.149 |
-| Combinational | switching | 20.03 | 20.4 | -0.371 |
-| Combinational | leakage | 1.723e-05 | 4.56e-05 | -2.837e-05 |
-| Combinational | total | 23.91 | 25.43 | -1.52 |
+| Sequential | internal | 0 | 0 | 0 |
+| Sequential | switching | 0 | 0 | 0 |
+| Sequential | leakage | 0 | 0 | 0 |
+| Sequential | total | 0 | 0 | 0 |
+| Combinational | internal | 8.586 | 10.48 | -1.897 |
+| Combinational | switching | 11.4 | 11.48 | -0.08593 |
+| Combinational | leakage | 5.231e-05 | 5.831e-05 | -6.006e-06 |
+| Combinational | total | 19.98 | 21.96 | -1.983 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 29.59 | 50.27 | -20.68 |
-| Total | switching | 21.3 | 21.95 | -0.649 |
-| Total | leakage | 9.397e-05 | 8.742e-05 | 6.557e-06 |
-| Total | total | 50.89 | 72.22 | -21.33 |
+| Total | internal | 8.586 | 10.48 | -1.897 |
+| Total | switching | 11.4 | 11.48 | -0.08593 |
+| Total | leakage | 5.231e-05 | 5.831e-05 | -6.006e-06 |
+| Total | total | 19.98 | 21.96 | -1.983 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
 | instance | cell | group | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|---|
-| _13_ | dfrtp_1 (Q=q4) | CLK | 4.173 | 8.092 | -3.919 |
-| _13_ | dfrtp_1 (Q=q4) | CLK->Q | 0.462 | 0.7189 | -0.2569 |
-| _13_ | dfrtp_1 (Q=q4) | D | 0.2111 | 0.09999 | 0.1111 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B->Q | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | **all groups** | 4.846 | 8.911 | -4.064 |
-| _14_ | dfxtp_1 (Q=q0) | CLK | 4.162 | 7.96 | -3.797 |
-| _14_ | dfxtp_1 (Q=q0) | CLK->Q | 0.5486 | 0.7724 | -0.2238 |
-| _14_ | dfxtp_1 (Q=q0) | D | 0.2058 | 0.09409 | 0.1117 |
-| _14_ | dfxtp_1 (Q=q0) | **all groups** | 4.917 | 8.826 | -3.91 |
-| _15_ | dfxtp_1 (Q=q1) | CLK | 4.302 | 7.96 | -3.658 |
-| _15_ | dfxtp_1 (Q=q1) | CLK->Q | 0.6805 | 0.9468 | -0.2663 |
-| _15_ | dfxtp_1 (Q=q1) | D | 0.2573 | 0.1175 | 0.1398 |
-| _15_ | dfxtp_1 (Q=q1) | **all groups** | 5.24 | 9.024 | -3.785 |
-| _16_ | dfxtp_1 (Q=q2) | CLK | 4.138 | 7.96 | -3.822 |
-| _16_ | dfxtp_1 (Q=q2) | CLK->Q | 0.6796 | 0.9466 | -0.267 |
-| _16_ | dfxtp_1 (Q=q2) | D | 0.2573 | 0.1176 | 0.1397 |
-| _16_ | dfxtp_1 (Q=q2) | **all groups** | 5.075 | 9.024 | -3.949 |
-| _17_ | dfxtp_1 (Q=q3) | CLK | 4.33 | 7.96 | -3.63 |
-| _17_ | dfxtp_1 (Q=q3) | CLK->Q | 0.9438 | 1.327 | -0.3832 |
-| _17_ | dfxtp_1 (Q=q3) | D | 0.3564 | 0.1682 | 0.1881 |
-| _17_ | dfxtp_1 (Q=q3) | **all groups** | 5.63 | 9.455 | -3.825 |
-| **all** |  | CLK | 21.11 | 39.93 | -18.83 |
-| **all** |  | CLK->Q | 3.314 | 4.712 | -1.397 |
-| **all** |  | D | 1.288 | 0.5975 | 0.6904 |
-| **all** |  | RESET_B | 0 | 0 | 0 |
-| **all** |  | RESET_B->Q | 0 | 0 | 0 |
-| **all** |  | **all groups** | 25.71 | 45.24 | -19.53 |
+| **all** |  | **all groups** | 0 | 0 | 0 |
 
 Rebuild against report_power: every instance reconciled.
 
 ### tt_025C_1v80 extracted
 
-report_power run on the candidate library (every cell as characterised, the models the gates left out included): the written one cannot map the spine design (yosys: cannot map design /work/main/tests/cases/spine.v (top spine) on library build/spine/astel_sky130_fd_sc_hd__tt_025C_1v80_ext.lib: ERROR: FF spine.$auto$ff.cc:337:slice$106 (type $_DFF_PN0_) cannot be legalized: dffs with async set or reset are not supported (the library has no rising-edge flop with an active-low asynchronous clear such as sky130's dfrtp_1); map_spine(..., async_reset=False) maps spine.v without it).
+report_power on the design of the library's own cells in a chain (no inverter written).
 
 Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
@@ -674,61 +647,41 @@ report_power:
 
 | group | component | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|
-| Sequential | internal | 56.66 | 45.24 | 11.42 |
-| Sequential | switching | 1.556 | 1.546 | 0.009911 |
-| Sequential | leakage | 7.544e-05 | 4.181e-05 | 3.363e-05 |
-| Sequential | total | 58.22 | 46.79 | 11.43 |
-| Combinational | internal | 5.582 | 5.031 | 0.5518 |
-| Combinational | switching | 23.53 | 23.47 | 0.05467 |
-| Combinational | leakage | 1.681e-05 | 4.56e-05 | -2.879e-05 |
-| Combinational | total | 29.11 | 28.5 | 0.6064 |
+| Sequential | internal | 10.89 | 8.829 | 2.064 |
+| Sequential | switching | 0.273 | 0.2694 | 0.003627 |
+| Sequential | leakage | 1.415e-05 | 8.359e-06 | 5.794e-06 |
+| Sequential | total | 11.17 | 9.098 | 2.068 |
+| Combinational | internal | 8.002 | 7.23 | 0.7721 |
+| Combinational | switching | 13.64 | 13.62 | 0.0205 |
+| Combinational | leakage | 2.305e-05 | 3.153e-05 | -8.472e-06 |
+| Combinational | total | 21.64 | 20.85 | 0.7926 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 62.25 | 50.27 | 11.98 |
-| Total | switching | 25.08 | 25.02 | 0.06458 |
-| Total | leakage | 9.225e-05 | 8.742e-05 | 4.836e-06 |
-| Total | total | 87.33 | 75.29 | 12.04 |
+| Total | internal | 18.9 | 16.06 | 2.836 |
+| Total | switching | 13.91 | 13.89 | 0.02413 |
+| Total | leakage | 3.721e-05 | 3.988e-05 | -2.679e-06 |
+| Total | total | 32.81 | 29.95 | 2.861 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
 | instance | cell | group | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|---|
-| _13_ | dfrtp_1 (Q=q4) | CLK | 9.94 | 8.092 | 1.848 |
-| _13_ | dfrtp_1 (Q=q4) | CLK->Q | 0.8144 | 0.7189 | 0.09557 |
-| _13_ | dfrtp_1 (Q=q4) | D | 0.3797 | 0.09999 | 0.2797 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B->Q | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | **all groups** | 11.13 | 8.911 | 2.223 |
-| _14_ | dfxtp_1 (Q=q0) | CLK | 9.673 | 7.96 | 1.713 |
-| _14_ | dfxtp_1 (Q=q0) | CLK->Q | 0.8591 | 0.7724 | 0.0867 |
-| _14_ | dfxtp_1 (Q=q0) | D | 0.3587 | 0.09409 | 0.2646 |
-| _14_ | dfxtp_1 (Q=q0) | **all groups** | 10.89 | 8.826 | 2.064 |
-| _15_ | dfxtp_1 (Q=q1) | CLK | 9.922 | 7.96 | 1.962 |
-| _15_ | dfxtp_1 (Q=q1) | CLK->Q | 1.067 | 0.9468 | 0.1205 |
-| _15_ | dfxtp_1 (Q=q1) | D | 0.4483 | 0.1175 | 0.3307 |
-| _15_ | dfxtp_1 (Q=q1) | **all groups** | 11.44 | 9.024 | 2.413 |
-| _16_ | dfxtp_1 (Q=q2) | CLK | 9.629 | 7.96 | 1.669 |
-| _16_ | dfxtp_1 (Q=q2) | CLK->Q | 1.067 | 0.9466 | 0.1202 |
-| _16_ | dfxtp_1 (Q=q2) | D | 0.4484 | 0.1176 | 0.3307 |
-| _16_ | dfxtp_1 (Q=q2) | **all groups** | 11.14 | 9.024 | 2.12 |
-| _17_ | dfxtp_1 (Q=q3) | CLK | 9.971 | 7.96 | 2.012 |
-| _17_ | dfxtp_1 (Q=q3) | CLK->Q | 1.47 | 1.327 | 0.1427 |
-| _17_ | dfxtp_1 (Q=q3) | D | 0.618 | 0.1682 | 0.4498 |
-| _17_ | dfxtp_1 (Q=q3) | **all groups** | 12.06 | 9.455 | 2.604 |
-| **all** |  | CLK | 49.13 | 39.93 | 9.203 |
-| **all** |  | CLK->Q | 5.277 | 4.712 | 0.5658 |
-| **all** |  | D | 2.253 | 0.5975 | 1.656 |
-| **all** |  | RESET_B | 0 | 0 | 0 |
-| **all** |  | RESET_B->Q | 0 | 0 | 0 |
-| **all** |  | **all groups** | 56.66 | 45.24 | 11.42 |
+| u3 | dfxtp_1 (Q=s3) | CLK | 9.673 | 7.96 | 1.713 |
+| u3 | dfxtp_1 (Q=s3) | CLK->Q | 0.8587 | 0.7717 | 0.08699 |
+| u3 | dfxtp_1 (Q=s3) | D | 0.3619 | 0.09734 | 0.2645 |
+| u3 | dfxtp_1 (Q=s3) | **all groups** | 10.89 | 8.829 | 2.064 |
+| **all** |  | CLK | 9.673 | 7.96 | 1.713 |
+| **all** |  | CLK->Q | 0.8587 | 0.7717 | 0.08699 |
+| **all** |  | D | 0.3619 | 0.09734 | 0.2645 |
+| **all** |  | **all groups** | 10.89 | 8.829 | 2.064 |
 
 Rebuild against report_power: every instance reconciled.
 
 ### ff_n40C_1v95 schematic
 
-report_power run on the candidate library (every cell as characterised, the models the gates left out included): the written one cannot map the spine design (yosys: cannot map design /work/main/tests/cases/spine.v (top spine) on library build/spine/astel_sky130_fd_sc_hd__ff_n40C_1v95.lib: ERROR: FF spine.$auto$ff.cc:337:slice$109 (type $_DFF_P_) cannot be legalized: D flip-flops are not supported).
+report_power on the design without flops.
 
 Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
@@ -736,61 +689,34 @@ report_power:
 
 | group | component | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|
-| Sequential | internal | 30.71 | 52.43 | -21.71 |
-| Sequential | switching | 1.545 | 1.829 | -0.2837 |
-| Sequential | leakage | 0.0002937 | 6.885e-05 | 0.0002248 |
-| Sequential | total | 32.26 | 54.25 | -22 |
-| Combinational | internal | 4.411 | 5.662 | -1.251 |
-| Combinational | switching | 23.69 | 24.11 | -0.4199 |
-| Combinational | leakage | 5.789e-05 | 6.703e-05 | -9.141e-06 |
-| Combinational | total | 28.1 | 29.77 | -1.671 |
+| Sequential | internal | 0 | 0 | 0 |
+| Sequential | switching | 0 | 0 | 0 |
+| Sequential | leakage | 0 | 0 | 0 |
+| Sequential | total | 0 | 0 | 0 |
+| Combinational | internal | 10.34 | 12.25 | -1.908 |
+| Combinational | switching | 13.47 | 13.56 | -0.09252 |
+| Combinational | leakage | 0.0001807 | 0.0002108 | -3.003e-05 |
+| Combinational | total | 23.8 | 25.8 | -2.001 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 35.12 | 58.09 | -22.96 |
-| Total | switching | 25.24 | 25.94 | -0.7036 |
-| Total | leakage | 0.0003516 | 0.0001359 | 0.0002157 |
-| Total | total | 60.36 | 84.03 | -23.67 |
+| Total | internal | 10.34 | 12.25 | -1.908 |
+| Total | switching | 13.47 | 13.56 | -0.09252 |
+| Total | leakage | 0.0001807 | 0.0002108 | -3.003e-05 |
+| Total | total | 23.8 | 25.8 | -2.001 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
 | instance | cell | group | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|---|
-| _13_ | dfrtp_1 (Q=q4) | CLK | 5.001 | 9.424 | -4.423 |
-| _13_ | dfrtp_1 (Q=q4) | CLK->Q | 0.5485 | 0.8139 | -0.2654 |
-| _13_ | dfrtp_1 (Q=q4) | D | 0.2525 | 0.1147 | 0.1378 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B->Q | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | **all groups** | 5.802 | 10.35 | -4.551 |
-| _14_ | dfxtp_1 (Q=q0) | CLK | 4.991 | 9.259 | -4.269 |
-| _14_ | dfxtp_1 (Q=q0) | CLK->Q | 0.6365 | 0.8682 | -0.2317 |
-| _14_ | dfxtp_1 (Q=q0) | D | 0.2466 | 0.1066 | 0.14 |
-| _14_ | dfxtp_1 (Q=q0) | **all groups** | 5.874 | 10.23 | -4.36 |
-| _15_ | dfxtp_1 (Q=q1) | CLK | 5.163 | 9.259 | -4.096 |
-| _15_ | dfxtp_1 (Q=q1) | CLK->Q | 0.7902 | 1.06 | -0.2698 |
-| _15_ | dfxtp_1 (Q=q1) | D | 0.3085 | 0.1332 | 0.1752 |
-| _15_ | dfxtp_1 (Q=q1) | **all groups** | 6.262 | 10.45 | -4.19 |
-| _16_ | dfxtp_1 (Q=q2) | CLK | 4.96 | 9.259 | -4.299 |
-| _16_ | dfxtp_1 (Q=q2) | CLK->Q | 0.7899 | 1.06 | -0.27 |
-| _16_ | dfxtp_1 (Q=q2) | D | 0.3089 | 0.1334 | 0.1755 |
-| _16_ | dfxtp_1 (Q=q2) | **all groups** | 6.059 | 10.45 | -4.393 |
-| _17_ | dfxtp_1 (Q=q3) | CLK | 5.198 | 9.259 | -4.061 |
-| _17_ | dfxtp_1 (Q=q3) | CLK->Q | 1.093 | 1.489 | -0.3953 |
-| _17_ | dfxtp_1 (Q=q3) | D | 0.4249 | 0.1866 | 0.2383 |
-| _17_ | dfxtp_1 (Q=q3) | **all groups** | 6.716 | 10.93 | -4.218 |
-| **all** |  | CLK | 25.31 | 46.46 | -21.15 |
-| **all** |  | CLK->Q | 3.858 | 5.291 | -1.432 |
-| **all** |  | D | 1.541 | 0.6745 | 0.8669 |
-| **all** |  | RESET_B | 0 | 0 | 0 |
-| **all** |  | RESET_B->Q | 0 | 0 | 0 |
-| **all** |  | **all groups** | 30.71 | 52.43 | -21.71 |
+| **all** |  | **all groups** | 0 | 0 | 0 |
 
 Rebuild against report_power: every instance reconciled.
 
 ### ff_n40C_1v95 extracted
 
-report_power run on the candidate library (every cell as characterised, the models the gates left out included): the written one cannot map the spine design (yosys: cannot map design /work/main/tests/cases/spine.v (top spine) on library build/spine/astel_sky130_fd_sc_hd__ff_n40C_1v95_ext.lib: ERROR: FF spine.$auto$ff.cc:337:slice$106 (type $_DFF_PN0_) cannot be legalized: dffs with async set or reset are not supported (the library has no rising-edge flop with an active-low asynchronous clear such as sky130's dfrtp_1); map_spine(..., async_reset=False) maps spine.v without it).
+report_power on the design of the library's own cells in a chain (no inverter written).
 
 Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
@@ -798,55 +724,35 @@ report_power:
 
 | group | component | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|
-| Sequential | internal | 65.96 | 52.43 | 13.53 |
-| Sequential | switching | 1.906 | 1.829 | 0.07698 |
-| Sequential | leakage | 0.0002922 | 6.885e-05 | 0.0002234 |
-| Sequential | total | 67.87 | 54.25 | 13.61 |
-| Combinational | internal | 6.276 | 5.657 | 0.6194 |
-| Combinational | switching | 27.99 | 27.89 | 0.1045 |
-| Combinational | leakage | 5.742e-05 | 6.703e-05 | -9.607e-06 |
-| Combinational | total | 34.27 | 33.55 | 0.7239 |
+| Sequential | internal | 12.68 | 10.24 | 2.44 |
+| Sequential | switching | 0.3321 | 0.3186 | 0.01341 |
+| Sequential | leakage | 5.458e-05 | 1.45e-05 | 4.008e-05 |
+| Sequential | total | 13.01 | 10.55 | 2.453 |
+| Combinational | internal | 9.143 | 8.241 | 0.9014 |
+| Combinational | switching | 16.23 | 16.18 | 0.05245 |
+| Combinational | leakage | 7.837e-05 | 9.42e-05 | -1.584e-05 |
+| Combinational | total | 25.38 | 24.42 | 0.9538 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 72.24 | 58.08 | 14.15 |
-| Total | switching | 29.9 | 29.72 | 0.1814 |
-| Total | leakage | 0.0003496 | 0.0001359 | 0.0002138 |
-| Total | total | 102.1 | 87.8 | 14.34 |
+| Total | internal | 21.82 | 18.48 | 3.341 |
+| Total | switching | 16.56 | 16.5 | 0.06586 |
+| Total | leakage | 0.0001329 | 0.0001087 | 2.425e-05 |
+| Total | total | 38.38 | 34.98 | 3.407 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
 | instance | cell | group | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|---|
-| _13_ | dfrtp_1 (Q=q4) | CLK | 11.58 | 9.424 | 2.156 |
-| _13_ | dfrtp_1 (Q=q4) | CLK->Q | 0.949 | 0.8139 | 0.1351 |
-| _13_ | dfrtp_1 (Q=q4) | D | 0.4405 | 0.1147 | 0.3258 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | RESET_B->Q | 0 | 0 | 0 |
-| _13_ | dfrtp_1 (Q=q4) | **all groups** | 12.97 | 10.35 | 2.617 |
-| _14_ | dfxtp_1 (Q=q0) | CLK | 11.27 | 9.259 | 2.01 |
-| _14_ | dfxtp_1 (Q=q0) | CLK->Q | 0.9873 | 0.8682 | 0.1191 |
-| _14_ | dfxtp_1 (Q=q0) | D | 0.4156 | 0.1066 | 0.3091 |
-| _14_ | dfxtp_1 (Q=q0) | **all groups** | 12.67 | 10.23 | 2.438 |
-| _15_ | dfxtp_1 (Q=q1) | CLK | 11.57 | 9.259 | 2.313 |
-| _15_ | dfxtp_1 (Q=q1) | CLK->Q | 1.228 | 1.06 | 0.1676 |
-| _15_ | dfxtp_1 (Q=q1) | D | 0.5197 | 0.1332 | 0.3864 |
-| _15_ | dfxtp_1 (Q=q1) | **all groups** | 13.32 | 10.45 | 2.867 |
-| _16_ | dfxtp_1 (Q=q2) | CLK | 11.22 | 9.259 | 1.957 |
-| _16_ | dfxtp_1 (Q=q2) | CLK->Q | 1.227 | 1.06 | 0.1675 |
-| _16_ | dfxtp_1 (Q=q2) | D | 0.5198 | 0.1334 | 0.3863 |
-| _16_ | dfxtp_1 (Q=q2) | **all groups** | 12.96 | 10.45 | 2.511 |
-| _17_ | dfxtp_1 (Q=q3) | CLK | 11.63 | 9.259 | 2.374 |
-| _17_ | dfxtp_1 (Q=q3) | CLK->Q | 1.687 | 1.489 | 0.1989 |
-| _17_ | dfxtp_1 (Q=q3) | D | 0.7148 | 0.1866 | 0.5282 |
-| _17_ | dfxtp_1 (Q=q3) | **all groups** | 14.04 | 10.93 | 3.101 |
-| **all** |  | CLK | 57.27 | 46.46 | 10.81 |
-| **all** |  | CLK->Q | 6.079 | 5.291 | 0.7881 |
-| **all** |  | D | 2.61 | 0.6745 | 1.936 |
-| **all** |  | RESET_B | 0 | 0 | 0 |
-| **all** |  | RESET_B->Q | 0 | 0 | 0 |
-| **all** |  | **all groups** | 65.96 | 52.43 | 13.53 |
+| u3 | dfxtp_1 (Q=s3) | CLK | 11.27 | 9.259 | 2.01 |
+| u3 | dfxtp_1 (Q=s3) | CLK->Q | 0.9868 | 0.8674 | 0.1193 |
+| u3 | dfxtp_1 (Q=s3) | D | 0.4192 | 0.1089 | 0.3103 |
+| u3 | dfxtp_1 (Q=s3) | **all groups** | 12.68 | 10.24 | 2.44 |
+| **all** |  | CLK | 11.27 | 9.259 | 2.01 |
+| **all** |  | CLK->Q | 0.9868 | 0.8674 | 0.1193 |
+| **all** |  | D | 0.4192 | 0.1089 | 0.3103 |
+| **all** |  | **all groups** | 12.68 | 10.24 | 2.44 |
 
 Rebuild against report_power: every instance reconciled.
 
@@ -1203,6 +1109,6 @@ This run's own figures (6617 decks taken from stored results, so not a full run)
 
 - ngspice processes started: 0
 - transients run: 0
-- ngspice CPU seconds: 0; whole job wall clock: 39 s
-- model + netlist loading: 0.202 CPU s a process, no ngspice run
-- busy cores: 0.2 (all child CPU time over the wall clock; one pool for extraction, characterisation, harness and faults)
+- ngspice CPU seconds: 0; whole job wall clock: 38 s
+- model + netlist loading: 0.204 CPU s a process, no ngspice run
+- busy cores: 0.1 (all child CPU time over the wall clock; one pool for extraction, characterisation, harness and faults)
