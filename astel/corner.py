@@ -25,7 +25,7 @@ FORM = "<tt|ss|ff>_<[n]temperature>C_<volts>v<hundredths>, e.g. ss_125C_1v60, ff
 DEFAULTS = tuple(SPEC_CORNERS)
 # What the models are meant for. The SkyWater device pages give the SPICE
 # models' valid voltages (VDS, VGS 0 to 1.95 V for nfet_01v8/pfet_01v8) and
-# no temperature range; the request takes -40..125 C as the operating range
+# no temperature range; the specification takes -40..125 C as the operating range
 # and 150 C as extrapolation (the kit's own shipped corners span -40..100 C,
 # the models' parameters are extracted at TNOM 30 C). A corner outside either
 # range is marked as model extrapolation in every report and Liberty.

@@ -1,4 +1,4 @@
-"""The independent harness on the flop entry types of issue 8 (clear arc,
+"""The independent harness on the flop entry types (clear arc,
 RESET_B capacitance, hidden power per `when`, recovery/removal,
 min_pulse_width, the energy of an edge that switches Q in the kit's split:
 the pin's share plus Q's arc) catches planted faults by value on their own entry, and

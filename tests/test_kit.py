@@ -21,8 +21,8 @@ def test_unknown_kit_is_nokit(tmp_path):
 
 
 def test_other_process_is_nokit():
-    with pytest.raises(NoKit, match="^nokit: process kit 'gf180mcuD' is not sky130"):
-        Kit(pdk="gf180mcuD")
+    with pytest.raises(NoKit, match="^nokit: process kit 'nokit' is not sky130"):
+        Kit(pdk="nokit")
 
 
 def test_cli_on_unknown_kit_says_nokit(tmp_path):

@@ -73,7 +73,7 @@ MARK = "ASTEL_ACTIVITY"
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 COMPONENTS = ("internal", "switching", "leakage", "total")
 
-# The issue's activity (issue 8): 0.2 transitions per clock period on every
+# The spine design's activity (a project decision): 0.2 transitions per clock period on every
 # data input; the clock itself switches twice a period (OpenSTA's clock rule).
 INPUT_ACTIVITY = 0.2
 # rst_n is held inactive (reset asserted only at power-up): no transitions,

@@ -55,7 +55,7 @@ python3 -m astel spine [--corners ...] [--fresh]
   supply, then temperature (named in the Liberty's comment and the report).
 - The models are meant for -40..125 C and supplies up to 1.95 V (the
   SkyWater device pages give the voltages; no temperature range is published,
-  so the request's -40..125 C is taken). A corner outside is marked MODEL
+  so the specification's -40..125 C is taken). A corner outside is marked MODEL
   EXTRAPOLATION in its Liberty's comment and in every report.
 - The kit's tables are compared only where the kit ships that exact corner
   (hd tt_025C_1v80 and ff_n40C_1v95); elsewhere the report says "no shipped
@@ -71,7 +71,7 @@ python3 -m astel spine [--corners ...] [--fresh]
   and ngspice within seconds and says so in one line; finished results and
   earlier Liberty files stay. Defaults: the spec's corners and both
   netlists; hd and the spine cells (hdll waits for CDL conversion; o21ai_1,
-  xor2_1 and mux2i_1 for every sensitising state, issue 9).
+  xor2_1 and mux2i_1 for every sensitising state: GAPS.md).
 - Constraints are found by bisection with a fixed step count, every kind on
   one deck template (`astel/arcs/bisect.py`), values spread over every worker,
   several to a deck: one deck per value measured 27 % more CPU
