@@ -3,4 +3,4 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bash scripts/setup.sh
-python3 -m pytest -q -p no:cacheprovider tests
+python3 -m pytest -q -p no:cacheprovider --durations=25 tests   # the slowest tests, for the CI budget
