@@ -30,14 +30,12 @@ extraction cache) at commit 670c853 on 2026-12-17 it took 1 h 21 min wall on
 committed report).
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`.
-Measured on 2026-12-17 with an empty HOME: 279 tests, 1434 s with
-`taskset -c 2-7` (6 cores, commit fa460ea, all passed) and 2853 s (47.5 min)
-with `taskset -c 0,1` (2 cores, commit e424eba, where 7 tests still failed
-and ran short; the two runs shared the machine). That is inside the
-60-minute limit on 2 cores and past the 40-minute target: the checks added
-with the gates (probes between table entries, the harness inside
-`characterize`) put it 12-48 % above the 1933-2547 s measured on 2 cores
-before them. `scripts/test.sh` prints the 25 slowest tests. It runs ngspice
+Measured on 2026-12-17 with an empty HOME at commit 0c9f672: 279 tests
+passed in 2458 s (41 min) with `taskset -c 0,1` (2 cores), and 1434 s on 6
+cores (`taskset -c 2-7`, fa460ea). That is inside the 60-minute limit on 2 cores
+and just past the 40-minute target. The fresh spine run is 1560 s of it, the
+interrupt test's re-run (which now runs the harness inside `characterize`)
+424 s, and the samples' harness 145 s. `scripts/test.sh` prints the 25 slowest tests. It runs ngspice
 afresh on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1
 and dfrtp_1 at tt, both netlists, the planted faults: every arc kind) and
 checks every committed sample at its own corner, dfxtp_4 included (OpenSTA,
