@@ -5,7 +5,7 @@ A value passes a (rel, abs) bound when |value - reference| <= max(rel x
 |reference|, abs): relative where the reference is large, absolute where it
 is small. tests/test_gates.py tries each gate just past and just inside its
 bound on both sides; tests/test_spec.py compares these values with the
-user's spec.
+specification (tests/fixtures/SPEC.toml).
 """
 from __future__ import annotations
 
@@ -65,3 +65,11 @@ DCALC = Bound(_T["dcalc_rel"], _T["dcalc_abs_ns"])
 FLOP_LOAD_MULTIPLES = tuple(SPEC["load_sensitive"]["load_multiples"])
 SDC = SPEC["sdc"]
 CORNERS = SPEC["corners"]
+
+# ASTEL's own numeric decisions that are no gate's tolerance but decide a check
+# (astel/spec.toml [project], each with its reason there).
+POWER_RECONCILE = Bound(_P["power_reconcile_rel"], _P["power_reconcile_abs_W"])
+POWER_DUTY_PRINTED = _P["power_duty_printed_abs"]
+KIT_DIGITS_REL = _P["kit_digits_rel"]
+MAX_TRANSITION_REL = _P["max_transition_rel"]
+LEAKAGE_KCL = (_P["leakage_kcl_rel"], _P["leakage_kcl_abs_A"])     # (relative, A)

@@ -14,10 +14,11 @@ from .arcs.bisect import DEGRADE
 from .arcs.clear import ClearPoint, clear_pin, clear_results, clear_sweep
 from .arcs.clk_to_q import ClkPoint, clk_results, clk_sweep
 from .arcs.combinational import CombPoint, comb_results, comb_sweep
-from .arcs.constraint import CLEAR_KINDS, D_KINDS, HISTORIES, ConstraintPoint, constraint_results, constraint_sweep
+from .arcs.constraint import (CLEAR_KINDS, D_KINDS, HISTORIES, ConstraintPoint, constraint_results,
+                              constraint_sweep, worse_over_histories)
 from .arcs.hidden import clear_share, clock_shares, hidden_results, hidden_sweep, split_groups
 from .arcs.leakage import leakage_results, leakage_sweep
-from .arcs.pulse_width import DATA, PulsePoint, pulse_results, pulse_sweep
+from .arcs.pulse_width import DATA, PulsePoint, larger_over_data, pulse_results, pulse_sweep
 from .cells import CellLogic, logic, sensitizations, timing_sense
 from .corner import Conditions
 from .kit import Library
@@ -273,7 +274,7 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
         elif key in ("constraint", "recovery"):
             vals = constraint_results(sw, res)
             if key == "recovery":       # the worse (larger) over the clear's histories
-                vals = vals.reshape(len(HISTORIES), -1).max(axis=0)
+                vals = worse_over_histories(vals)
             n = len(g.constraint[0]) * len(g.constraint[1])
             kinds = D_KINDS if key == "constraint" else CLEAR_KINDS
             edges = (True, False) if key == "constraint" else (True,)
@@ -297,7 +298,7 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
                                     next(iter(lg.outputs)))
                 cd.constraints.append(arc)
             # the worse (larger) over Q rising and Q falling
-            arc.tables[table] = pulse_results(sw, res).reshape(-1, len(g.pulse)).max(axis=0)
+            arc.tables[table] = larger_over_data(pulse_results(sw, res), len(g.pulse))
         elif key == "leakage":
             cd.leakage = leakage_results(sw, res, cond)
     for o in lg.outputs:

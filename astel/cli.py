@@ -1,12 +1,16 @@
 """astel command line.
 
-  python -m astel spine [--corners C ...] [--out DIR] [--samples DIR] [--reports DIR] [--fresh] [--models SET]
-  python -m astel characterize [--libs L ...] [--corners C ...] [--netlists K ...] [--cells C ...] [--out DIR] [--models SET]
+  python -m astel characterize [--libs L ...] [--corners C ...] [--netlists K ...] [--cells C ...]
+                               [--out DIR] [--samples DIR] [--reports DIR] [--fresh] [--models SET]
 
-Both run every deck through one pool, keep finished results under
+Characterises the cells, checks every candidate library with the
+independent harness and the kit's tables, and writes the cells the gates
+keep (astel/job.py); --samples copies the written libraries there, --reports
+writes reports/characterization.md with report_power beside the kit's. It
+runs every deck through one pool, keeps finished results under
 OUT/results keyed by each deck's content (a re-run or an interrupted run
-redoes nothing already done; --fresh starts over), print one line per
-finished cell, corner and netlist, and stop within seconds on Ctrl-C or
+redoes nothing already done; --fresh starts over), prints one line per
+finished cell, corner and netlist, and stops within seconds on Ctrl-C or
 SIGTERM, leaving finished results and earlier Liberty files intact.
 """
 from __future__ import annotations
@@ -19,9 +23,9 @@ from pathlib import Path
 from .kit import Kit, MissingCell, NoKit
 from .pool import Interrupted
 
-# Defaults: the spec's corners and both netlists. Libraries and cells are what
-# ASTEL builds today (hd; the spine cells); hdll waits for CDL conversion, and
-# the other requested cells for their own arc kinds.
+# Defaults: the specification's corners and both netlists. Libraries and cells
+# are what ASTEL builds today (hd; flow.MAIN_CELLS); hdll waits for CDL
+# conversion, and o21ai_1, xor2_1 and mux2i_1 for their every-state arcs.
 DEFAULT_LIBS = ("hd",)
 
 
@@ -45,21 +49,6 @@ def _verdict(res) -> int:
     return 1 if missed else 0
 
 
-def _spine(a) -> int:
-    from . import spine
-    from .report import spine_report
-    res = spine.run(Path(a.out), corners=tuple(a.corners), store=_store(a.out, a.fresh),
-                    model_set=a.models)
-    for k in res.groups.values():
-        if k.sta_lines:
-            print(f"OpenSTA warnings on {k.built.liberty}: {k.sta_lines[0]}", file=sys.stderr)
-    if a.samples:
-        copy_written(res, Path(a.samples))
-    rep = spine_report(res, Path(a.reports))
-    print(f"report: {rep}")
-    return _verdict(res)
-
-
 def copy_written(res, samples: Path) -> None:
     """Each written library into `samples`; a sample of a library whose every
     cell was left out is removed, so no sample holds a model that missed."""
@@ -72,37 +61,39 @@ def copy_written(res, samples: Path) -> None:
 
 
 def _characterize(a) -> int:
-    from . import spine
-    res = spine.run(Path(a.out), libs=tuple(a.libs), corners=tuple(a.corners), cells=tuple(a.cells),
-                    kinds=tuple(a.netlists), store=_store(a.out, a.fresh), faults=False, power=False,
-                    model_set=a.models)
+    from . import job
+    from .report import characterization_report
+    res = job.run(Path(a.out), libs=tuple(a.libs), corners=tuple(a.corners), cells=tuple(a.cells),
+                  kinds=tuple(a.netlists) if a.netlists else None, store=_store(a.out, a.fresh),
+                  model_set=a.models, power=bool(a.reports))
     for k in res.groups.values():
+        if k.sta_lines:
+            print(f"OpenSTA warnings on {k.built.liberty}: {k.sta_lines[0]}", file=sys.stderr)
         print(k.built.liberty if k.built.liberty is not None else
               f"(nothing written at {k.cond.name} {k.built.kind}: every cell left out)")
+    if a.samples:
+        copy_written(res, Path(a.samples))
+    if a.reports:
+        print(f"report: {characterization_report(res, Path(a.reports))}")
     return _verdict(res)
 
 
 def main(argv=None) -> int:
     from .corner import DEFAULTS, parse
-    from .flow import KINDS, SPINE_CELLS
+    from .flow import KINDS, MAIN_CELLS
     from .models import SETS as MODEL_SETS
     p = argparse.ArgumentParser(prog="astel")
     sub = p.add_subparsers(dest="cmd", required=True)
-    s = sub.add_parser("spine", help="hd's four spine cells at the spec's corners, both netlists, every check")
-    s.add_argument("--corners", nargs="+", default=list(DEFAULTS))
-    s.add_argument("--out", default="build/spine")
-    s.add_argument("--samples", default="samples")
-    s.add_argument("--reports", default="reports")
-    s.add_argument("--fresh", action="store_true", help="forget stored results first")
-    s.add_argument("--models", choices=MODEL_SETS, default=None,
-                   help="the kit's model set (default: astel/spec.toml [project] model_set)")
-    s.set_defaults(fn=_spine)
-    c = sub.add_parser("characterize", help="write Liberty for libraries x corners x netlists")
+    c = sub.add_parser("characterize", help="characterise, check and write Liberty for "
+                                            "libraries x corners x netlists")
     c.add_argument("--libs", nargs="+", default=list(DEFAULT_LIBS))
     c.add_argument("--corners", nargs="+", default=list(DEFAULTS))
-    c.add_argument("--netlists", nargs="+", default=list(KINDS), choices=KINDS)
-    c.add_argument("--cells", nargs="+", default=list(SPINE_CELLS))
-    c.add_argument("--out", default="build")
+    c.add_argument("--netlists", nargs="+", default=None, choices=KINDS,
+                   help="default: both, the schematic only at an extrapolated corner")
+    c.add_argument("--cells", nargs="+", default=list(MAIN_CELLS))
+    c.add_argument("--out", default="build/characterize")
+    c.add_argument("--samples", default=None, help="copy each written library here")
+    c.add_argument("--reports", default=None, help="write characterization.md and its plots here")
     c.add_argument("--fresh", action="store_true", help="forget stored results first")
     c.add_argument("--models", choices=MODEL_SETS, default=None,
                    help="the kit's model set (default: astel/spec.toml [project] model_set)")

@@ -26,8 +26,9 @@ from .models import cache_dir
 from .netlist.extract import extract_cell, lvs
 from .netlist.schematic import CellNetlist, save, schematic
 
-SPINE_CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")
-SPINE_CORNER = "tt_025C_1v80"
+# The cells the main job characterises by default: what ASTEL builds in hd today.
+MAIN_CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")
+TT_CORNER = "tt_025C_1v80"        # the typical corner, where CI characterises afresh
 KINDS = ("schematic", "extracted")
 
 

@@ -89,9 +89,14 @@ def _harness_miss(cell: str, bad: list[Row], check: str | None = None) -> Miss:
 
 def harness_misses(cells: list[str], rows: list[Row]) -> list[Miss]:
     """Each cell with a harness value out of tolerance, named by its worst one;
-    where only timing checks miss, each such check instead."""
+    where only timing checks miss, each such check instead; a cell the harness
+    gave no value for, as not checked."""
     out = []
     for cell in cells:
+        if not any(r.cell == cell for r in rows):     # a check that did not run fails
+            out.append(Miss(cell, "harness", "not checked", float("inf"),
+                            "no harness value: the independent harness did not check the cell"))
+            continue
         bad = [r for r in rows if r.cell == cell and not r.ok]
         arcs = [r for r in bad if r.cls not in CHECKS]
         if arcs:

@@ -1,9 +1,10 @@
-"""reports/spine.md, per corner and netlist: Cin(inv_1) and the flop loads,
+"""reports/characterization.md, per corner and netlist: Cin(inv_1) and the flop loads,
 every Liberty entry type against the independent harness, shipped-table
 medians with histograms where the kit ships the corner, leakage per state
-beside the kit's; then the planted faults and the benchmark figures."""
+beside the kit's; then the benchmark figures."""
 from __future__ import annotations
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +12,23 @@ import numpy as np
 from .arcs import stimulus
 from .bounds import FLOP_LOAD_MULTIPLES, SHIPPED_DELAY, SHIPPED_POWER
 from .arcs.bisect import DEGRADE, STEPS
-from .check import faults as fl
 from .check import shipped as sh
 from .check.direct import leakage as hleak
 from .check.direct.rows import MARGIN, bound_text
 from .fsutil import atomic_write
-from .spine import SpineResult
+from .job import JobResult
+
+
+def _commit() -> str:
+    """The commit the report was made at (a report names the run that made it)."""
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).parent,
+                           capture_output=True, text=True, timeout=30)
+    except OSError:
+        return "(no git)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           cwd=Path(__file__).parent, capture_output=True, text=True, timeout=30).stdout
+    return (r.stdout.strip() or "(no git)") + (" with uncommitted changes" if dirty.strip() else "")
 
 
 def _short(cell: str) -> str:
@@ -48,7 +60,13 @@ def _probes(rows) -> str:
     return f"{ok}/{len(rows)}, {far:.0f} ps"
 
 
-def flop_sections(res: SpineResult) -> list[str]:
+def median_difference_ps(points, cell: str, cls: str) -> str:
+    """The median of ASTEL - kit (ps) over one cell's entries of a class, with their count."""
+    d = [(p.ours - p.kit) * 1e3 for p in points if p.cell == cell and p.cls == cls]
+    return f"{float(np.median(d)):+.0f} ({len(d)})" if d else "-"
+
+
+def flop_sections(res: JobResult) -> list[str]:
     """Per flop, corner and netlist: every timed arc and constraint against the
     harness, constraints and hidden power beside the kit, and report_power."""
     flops = sorted({r.cell for k in res.groups.values() for r in k.direct
@@ -88,8 +106,7 @@ def flop_sections(res: SpineResult) -> list[str]:
             for f in flops:
                 cols = []
                 for c in CONSTRAINTS:
-                    d = [(p.ours - p.kit) * 1e3 for p in k.shipped if p.cell == f and p.cls == c]
-                    cols.append(f"{float(np.median(d)):+.0f} ({len(d)})" if d else "-")
+                    cols.append(median_difference_ps(k.shipped, f, c))
                 L.append(f"| {corner} | {kind} | {_short(f)} | " + " | ".join(cols) + " |")
         L.append("")
     L += ["### Hidden power per `when`", "",
@@ -128,7 +145,7 @@ def flop_sections(res: SpineResult) -> list[str]:
     pw = [(c, kd, k) for (c, kd), k in res.groups.items() if k.power is not None]
     if pw:
         L += ["## OpenSTA report_power: ASTEL's library beside the kit's", "",
-              "The spine design (`tests/cases/spine.v`, with its async-reset flop) mapped by Yosys "
+              "The all-cells design (`tests/cases/all_cells.v`, with its async-reset flop) mapped by Yosys "
               "onto ASTEL's library, the same netlist and SDC timed and powered by OpenSTA "
               "(`astel/check/power.py`) with each library. Each flop's internal power is then "
               "rebuilt group by group from the Liberty tables at the calculator's slews and loads "
@@ -142,13 +159,14 @@ def flop_sections(res: SpineResult) -> list[str]:
     return L
 
 
-def spine_report(res: SpineResult, reports: Path) -> Path:
+def characterization_report(res: JobResult, reports: Path) -> Path:
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
-    L = ["# Spine report: sky130_fd_sc_hd at " + ", ".join(res.corners), "",
+    L = ["# Characterisation report: sky130_fd_sc_hd at " + ", ".join(res.corners), "",
          "Cells " + ", ".join(sorted({_short(c) for k in res.groups.values() for c in k.candidate.cells})) + "; two netlists: the kit's schematic (plain) "
          "and Magic's extraction of the kit layout (checked against the schematic by netgen). "
-         "Made by `python -m astel spine`; every number is from ASTEL's own ngspice runs.", "",
+         f"Made by `python -m astel characterize --corners {' '.join(res.corners)} --reports "
+         f"{reports}` at commit {_commit()}; every number is from ASTEL's own ngspice runs.", "",
          "## Corners", "",
          "| corner | process | temperature | supply | netlists | grids from | kit's tables | mark |",
          "|---|---|---|---|---|---|---|---|"]
@@ -230,7 +248,7 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
                      f"{m['median_signed']*100:+.1f} % | {m['median_abs']:.4g} | "
                      f"{written} | "
                      f"{'-' if b is None else f'{b*100:.0f} %'} |")
-        files = sh.histograms(k.shipped, reports / f"spine_{corner}_{kind}", f"hd {corner} {kind}")
+        files = sh.histograms(k.shipped, reports / f"hist_{corner}_{kind}", f"hd {corner} {kind}")
         hist.append(f"Histograms ({corner} {kind}): "
                     + ", ".join(f"[{Path(f).stem.split(kind + '_', 1)[1]}]({Path(f).name})" for f in files))
     L += [""] + [x for h in hist for x in (h, "")]
@@ -267,24 +285,8 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
           f"Bisection on the D-to-CLK offset, {STEPS} steps after a bracket check (the lower "
           f"bracket must fail). Pass: Q crosses 50 % of its new value by CLK(50 %) + "
           f"{1+DEGRADE:.2f} x the CLK->Q delay with D far from the edge (the kit's "
-          f"violation_delay_degrade_pct, written on each group), and ends on the new value.", "",
-          "## Planted faults", "",
-          "Each fault is written into a Liberty of its own cell and checked by the harness "
-          "against the kit's unmodified netlist; it must show as values out of tolerance on "
-          "its own arc only (`astel/check/faults.py`).", "",
-          "| fault | cell | arc | values out | entries out | caught by (worst) | verdict |",
-          "|---|---|---|---|---|---|---|"]
-    for f in res.faults:
-        out = [r for r in f.rows if not r.ok]
-        w = fl.catcher(f.fault, f.rows)
-        why = fl.verdict(f.fault, f.rows)
-        caught = (f"{w.entry} at {w.point}: {w.lib:.5g} written, {w.direct:.5g} direct "
-                  f"({w.ratio:.1f}x tol)") if w else "-"
-        L.append(f"| {f.fault.what} | {f.fault.cell} | {f.fault.arc} | {len(out)}/{len(f.rows)} | "
-                 f"{', '.join(sorted({r.entry for r in out})) or '-'} | {caught} | "
-                 f"{'caught on its arc' if why is None else why} |")
-    L += ["",
-          "## Benchmark", "",
+          f"violation_delay_degrade_pct, written on each group), and ends on the new value.", ""]
+    L += ["## Benchmark", "",
           "This run's own figures" + (f" ({res.reused} decks taken from stored results, so "
                                       "not a full run)" if res.reused else " (a full run)")
           + "; phased against one pool at four corners: [pool.md](pool.md).", "",
@@ -295,5 +297,5 @@ def spine_report(res: SpineResult, reports: Path) -> Path:
           + (f"{res.stats.processes*res.load_cpu_s/res.stats.cpu_s*100:.1f} % of the ngspice CPU time"
            if res.stats.cpu_s else "no ngspice run"),
           f"- busy cores: {res.busy_cores:.1f} (all child CPU time over the wall clock; one pool for "
-          "extraction, characterisation, harness and faults)", ""]
-    return atomic_write(reports / "spine.md", "\n".join(L))
+          "extraction, characterisation and harness)", ""]
+    return atomic_write(reports / "characterization.md", "\n".join(L))

@@ -13,11 +13,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SPINE = "tests/test_spine.py::"
+JOB = "tests/test_characterize.py::"
 SAMPLES = "tests/test_samples.py::"
-ENTRY_TYPES = SPINE + "test_harness_checks_every_entry_type"
-WRITTEN_MET = SPINE + "test_written_figures_are_met"
+ENTRY_TYPES = JOB + "test_harness_checks_every_entry_type"
+WRITTEN_MET = JOB + "test_written_figures_are_met"
 HD_CELL = SAMPLES + "test_sample_agrees_with_fresh_direct_runs"
+FAULTS = "tests/test_faults.py::test_fault_caught_on_its_own_arc"   # patches on a copy
 
 # item -> the test (file::function) that proves it built
 BUILT: dict[str, str] = {
@@ -25,9 +26,9 @@ BUILT: dict[str, str] = {
        for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")},
     **{f"corners.sky130_fd_sc_hd.{c}": SAMPLES + "test_samples_cover_the_spec_corners_and_are_small"
        for c in ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95", "ss_150C_1v60")},
-    "netlists.sky130_fd_sc_hd.schematic": SPINE + "test_opensta_reads_written_liberty_clean",
+    "netlists.sky130_fd_sc_hd.schematic": JOB + "test_opensta_reads_written_liberty_clean",
     "netlists.sky130_fd_sc_hd.extracted": "tests/test_extract.py::test_extract_and_lvs",
-    **{f"liberty_groups.{g}": SPINE + "test_liberty_carries_what_tools_need"
+    **{f"liberty_groups.{g}": JOB + "test_liberty_carries_what_tools_need"
        for g in ("operating_conditions", "pg_pin", "related_pin", "timing_sense", "timing_type", "ff",
                  "when", "function")},
     **{f"arc_types.{a}": ENTRY_TYPES
@@ -37,23 +38,23 @@ BUILT: dict[str, str] = {
     "power.hidden_power_per_when": ENTRY_TYPES,
     "power.leakage_power_per_when": ENTRY_TYPES,
     "formats.liberty": SAMPLES + "test_sample_reads_maps_and_times",
-    "calculator.per_instance_delay": SPINE + "test_yosys_maps_and_dcalc_agrees_with_opensta",
-    "calculator.per_instance_slew": SPINE + "test_yosys_maps_and_dcalc_agrees_with_opensta",
-    "calculator.agrees_with_report_dcalc": SPINE + "test_yosys_maps_and_dcalc_agrees_with_opensta",
+    "calculator.per_instance_delay": JOB + "test_yosys_maps_and_dcalc_agrees_with_opensta",
+    "calculator.per_instance_slew": JOB + "test_yosys_maps_and_dcalc_agrees_with_opensta",
+    "calculator.agrees_with_report_dcalc": JOB + "test_yosys_maps_and_dcalc_agrees_with_opensta",
     "load_sensitive.loads_4_16_64_x_cin": "tests/test_spec.py::test_flop_loads_are_the_spec_multiples",
     "load_sensitive.unseen_points_delay_and_energy": WRITTEN_MET,
-    "faults.energy_unit_x1000": SPINE + "test_planted_fault_caught_on_its_own_arc",
-    "faults.negative_unate_on_non_inverting_arc": SPINE + "test_planted_fault_caught_on_its_own_arc",
-    "faults.dfxtp_1_output_pmos_length_x2": SPINE + "test_planted_fault_caught_on_its_own_arc",
+    "faults.energy_unit_x1000": FAULTS,
+    "faults.negative_unate_on_non_inverting_arc": FAULTS,
+    "faults.dfxtp_1_output_pmos_length_x2": FAULTS,
     "ci_checks.fresh_ngspice_sample": ENTRY_TYPES,
     "ci_checks.yosys_maps_every_library": SAMPLES + "test_sample_reads_maps_and_times",
     "ci_checks.kit_median_per_arc_class": SAMPLES + "test_sample_meets_the_kit_at_its_corner",
     "ci_checks.unseen_points_worst": WRITTEN_MET,
-    "ci_checks.faults_caught_by_value": SPINE + "test_planted_fault_caught_on_its_own_arc",
+    "ci_checks.faults_caught_by_value": FAULTS,
     # no test asserts a time: the measured CI time stands in the README and .ci/run prints it
     "ci_checks.within_60_minutes": "README.md::taskset -c 0,1",
-    "reports.error_histograms_per_arc_class": SPINE + "test_report_holds_every_section",
-    "reports.energy_accountings_compared": SPINE + "test_report_holds_every_section",
+    "reports.error_histograms_per_arc_class": JOB + "test_report_holds_every_section",
+    "reports.energy_accountings_compared": JOB + "test_report_holds_every_section",
     "reports.extrapolation_marked": SAMPLES + "test_sample_follows_the_spec_at_its_corner",
     "reports.model_set_compared": "tests/test_models.py::test_model_set_report_compares_both_sets_and_names_the_default",
 }

@@ -65,7 +65,7 @@ class Sweep:
     `points` maps a name to one value per point (read in the deck as
     $&v_<name>; `temp`, `tstep`, `tstop` and `tmax` are always present).
     Per point the deck alters the sources and loads in place, without
-    `reset` (1.1x faster: 24.7 against 27.8 CPU s on the spine cells' kit
+    `reset` (1.1x faster: 24.7 against 27.8 CPU s on the main cells' kit
     grids at the same settings), and sets `option temp` again,
     which a reset-less loop would otherwise lose:
     - `pwl`: source name -> (node, point names of its breakpoints t0 v0 t1 v1 ...);
@@ -191,13 +191,16 @@ def run_sweep(sweep: Sweep) -> tuple[dict[str, np.ndarray], RunStats]:
         raise MeasurementError(f"{sweep.title}: ngspice failed (exit {proc.returncode}), "
                                f"see {rundir/'ngspice.log'}")
     names = sweep.names()
-    data = np.loadtxt(out, ndmin=2)[:-1]      # the last row is the spare (see _vector)
+    try:
+        data = np.loadtxt(out, ndmin=2)[:-1]      # the last row is the spare (see _vector)
+    except ValueError as e:                       # a garbled or short row
+        raise MeasurementError(f"{sweep.title}: results unreadable ({e}); see {rundir}") from None
     if data.shape != (len(sweep), len(names) + 1):
         raise MeasurementError(f"{sweep.title}: results have shape {data.shape}, "
                                f"expected {(len(sweep), len(names) + 1)}; see {rundir}")
     res = {n: data[:, i + 1] for i, n in enumerate(names)}
     for n, v in res.items():
-        bad = np.flatnonzero(v >= SENTINEL * 0.999)
+        bad = np.flatnonzero(~np.isfinite(v) | (v >= SENTINEL * 0.999))   # NaN is no value either
         if bad.size:
             raise MeasurementError(f"{sweep.title}: measurement {n} failed at point "
                                    f"{sweep.labels[bad[0]]} ({bad.size} point(s)); see {rundir}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Copy the user's spec values into the test fixtures; tests/test_spec.py
+# Copy the specification's values into the test fixtures; tests/test_spec.py
 # compares what ASTEL uses and writes with this copy.
 set -euo pipefail
 cd "$(dirname "$0")/.."

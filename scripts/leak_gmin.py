@@ -1,5 +1,5 @@
 """How much leakage moves with gmin (and the op's tolerances): every state of
-the spine cells at several corners, each setting against the tightest.
+the main cells at several corners, each setting against the tightest.
 
     python3 scripts/leak_gmin.py [corner ...]
 
@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from astel.arcs.leakage import leakage_results, leakage_sweep  # noqa: E402
 from astel.cells import logic  # noqa: E402
 from astel.corner import conditions  # noqa: E402
-from astel.flow import SPINE_CELLS  # noqa: E402
+from astel.flow import MAIN_CELLS  # noqa: E402
 from astel.kit import Kit  # noqa: E402
 from astel.netlist.schematic import schematic  # noqa: E402
 from astel.spice import run_all  # noqa: E402
@@ -28,7 +28,7 @@ SETTINGS = ("gmin=1e-12", "gmin=1e-15", "gmin=1e-18", "gmin=1e-18 reltol=1e-6 ab
             "gmin=1e-24", REFERENCE)
 
 
-def study(corners=CORNERS, cells=SPINE_CELLS, settings=SETTINGS):
+def study(corners=CORNERS, cells=MAIN_CELLS, settings=SETTINGS):
     kit = Kit()
     hd = kit.library("hd")
     jobs = []

@@ -3,7 +3,7 @@ sets (astel/models.py: `combined`, the continuous models; `ngspice`, the
 micro-binned ones with the kit's spinit) meets the kit-median bounds at every
 shipped corner.
 
-For each set, corner and netlist kind it characterises the spine cells'
+For each set, corner and netlist kind it characterises the main cells'
 timing and power arcs only (no constraints or leakage: the kit-median gates
 are on delays, transitions and energies), writes each library under OUT/<set>,
 compares it with the kit's table at that corner (astel.check.shipped) and
@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT))
 
 from astel import spice  # noqa: E402
 from astel.check import shipped as sh  # noqa: E402
-from astel.flow import KINDS, SPINE_CELLS, plan_run, shipped_cells  # noqa: E402
+from astel.flow import KINDS, MAIN_CELLS, plan_run, shipped_cells  # noqa: E402
 from astel.kit import Kit  # noqa: E402
 from astel.liberty import read as libread  # noqa: E402
 from astel.models import SETS  # noqa: E402
@@ -227,7 +227,7 @@ def main(argv=None) -> int:
     p.add_argument("--sets", nargs="+", default=list(SETS), choices=SETS)
     p.add_argument("--corners", nargs="+", default=list(MAIN))
     p.add_argument("--netlists", nargs="+", default=list(KINDS), choices=KINDS)
-    p.add_argument("--cells", nargs="+", default=list(SPINE_CELLS))
+    p.add_argument("--cells", nargs="+", default=list(MAIN_CELLS))
     p.add_argument("--out", default="build/model_sets")
     p.add_argument("--store", default="build/model_sets/results")
     p.add_argument("--report", default=str(ROOT / "reports" / "model_sets.md"))

@@ -46,10 +46,10 @@ CORNER = "tt_025C_1v80"
 SAMPLE = Path(__file__).resolve().parents[1] / "samples" / f"astel_sky130_fd_sc_hd__{CORNER}.lib"
 ENTRIES = dict(htiming.ENTRIES)
 
-# name -> (reltol comb, reltol flop, max step rule); "window" is the spine's
+# name -> (reltol comb, reltol flop, max step rule); "window" is the main job's
 # old rule (window / 200 within 2-50 ps, with trtol=1)
 VARIANTS = {
-    "spine's (1e-4, window/200)": ("1e-4 trtol=1", "1e-4 trtol=1", "window"),
+    "main job's (1e-4, window/200)": ("1e-4 trtol=1", "1e-4 trtol=1", "window"),
     "1e-5, edge/20 in 5-50 ps": (1e-5, 1e-5, (20, 5e-12, 50e-12)),
     "1e-6, edge/20 in 5-50 ps": (1e-6, 1e-6, (20, 5e-12, 50e-12)),
     "1e-6, edge/20 in 1-50 ps": (1e-6, 1e-6, (20, 1e-12, 50e-12)),

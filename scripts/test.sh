@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Set up, then every test (a fresh ngspice run of the spine sample included).
+# Set up, then every test (a fresh ngspice run of CI's sample of cells included).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bash scripts/setup.sh

@@ -1,7 +1,7 @@
 """The independent harness catches what it is for, by value: a factor of 2,
 a swapped edge, a shifted constraint (a wrong sense and the other planted
-faults are in the spine run, test_spine.py); and its decks are plain
-SPICE a user can run by hand. Checks run on the spine's freshly written
+faults are in tests/test_faults.py); and its decks are plain
+SPICE a user can run by hand. Checks run on the main job's freshly written
 schematic Liberty (see conftest), changed in memory."""
 from __future__ import annotations
 

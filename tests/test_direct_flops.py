@@ -2,7 +2,7 @@
 RESET_B capacitance, hidden power per `when`, recovery/removal,
 min_pulse_width, the energy of an edge that switches Q in the kit's split:
 the pin's share plus Q's arc) catches planted faults by value on their own entry, and
-its decks are plain SPICE a user can run by hand. Checks run on the spine's
+its decks are plain SPICE a user can run by hand. Checks run on the main job's
 freshly written schematic Liberty (see conftest), changed in memory; each
 runs only the few decks its fault touches."""
 from __future__ import annotations
@@ -251,10 +251,10 @@ def test_clock_share_dropped_caught(written):
 
 
 @pytest.fixture(scope="module")
-def written_ext(spine_result):
+def written_ext(job_result):
     """As conftest's `written`, from the fresh extracted library."""
     from astel.corner import conditions
-    k = spine_result.at("extracted")
+    k = job_result.at("extracted")
     nets = {n.cell.split("__")[-1]: n for n in k.built.nets}
     # every cell as characterised, before any gate leaves one out (as `written`)
     lib = getattr(k, "candidate", k.ours)

@@ -2,7 +2,7 @@
 fail), on each side (too high, too low) and of each kind (relative where the
 reference is large, absolute where it is small).
 
-Bounds are taken from the user's spec (tests/fixtures/SPEC.toml) where it
+Bounds are taken from the specification (tests/fixtures/SPEC.toml) where it
 names them, so a gate whose bound drifted from the spec, or whose comparison
 has its sign flipped, fails here. Pin capacitance, leakage and the
 constraint margin are ASTEL's own decisions (astel/spec.toml [project]).
@@ -193,7 +193,7 @@ def test_kit_gate_leaves_out_the_worse_cell(kind, side, k, f):
     good, bad = 0.2 * b, 2 * b * f - 0.2 * b        # median of the pooled six = (good + bad) / 2
     for order in (["A", "B"], ["B", "A"]):
         pts = _kit_points({c: side * (bad if c == "B" else good) for c in order})
-        kept, miss = gate.judge(order, pts, [], kind)
+        kept, miss = gate.judge(order, pts, checked(order), kind)
         if k == "past":
             assert [m.cell for m in miss] == ["B"] and kept == ["A"], order
             assert miss[0].gate == "kit" and miss[0].what == "clk_q_delay"
@@ -211,7 +211,7 @@ def test_kit_gate_judges_each_class_and_spares_the_ungated():
     pts = (_kit_points({"inv": 0.0, "nand": 0.0, "buf": 0.0}, "comb_transition")
            + _kit_points({"inv": 0.0, "nand": 3 * b, "buf": 1.5 * b}, "comb_delay")
            + _kit_points({"inv": 5.0, "nand": 5.0, "buf": 5.0}, "setup_rising"))
-    kept, miss = gate.judge(["inv", "nand", "buf"], pts, [], "extracted")
+    kept, miss = gate.judge(["inv", "nand", "buf"], pts, checked(["inv", "nand", "buf"]), "extracted")
     assert kept == ["inv", "buf"] and [m.cell for m in miss] == ["nand"]
 
 
@@ -295,4 +295,21 @@ def test_gap_list_missing_or_garbled_fails(tmp_path):
     with pytest.raises(gaps.GapsError, match="missing"):
         gaps.listed(tmp_path / "nothing.md")
     with pytest.raises(gaps.GapsError, match="neither"):
-        gaps.listed(_gaps(tmp_path, "| spine.shipped.tt.x | a median | 30 % |\n"))
+        gaps.listed(_gaps(tmp_path, "| written.shipped.tt.x | a median | 30 % |\n"))
+
+
+def checked(cells):
+    """One harness value within tolerance per cell: the harness ran on each (a cell
+    with none is left out as not checked), so the kit gate alone decides."""
+    from astel.check.direct.rows import Row
+    return [Row("comb_delay", "cell_rise", c, "A->Y", "p", 1.0, 1.0, 0.05) for c in cells]
+
+
+def test_a_cell_the_harness_did_not_check_is_left_out():
+    """The harness gave values for A and C but none for B: B goes as not checked,
+    whatever the kit says; A and C stay."""
+    rows = [r for r in checked(["A", "B", "C"]) if r.cell != "B"]
+    for order in (["A", "B", "C"], ["C", "B", "A"]):
+        kept, miss = gate.judge(order, None, rows, "extracted")
+        assert kept == [c for c in order if c != "B"]
+        assert [(m.cell, m.what) for m in miss] == [("B", "not checked")]

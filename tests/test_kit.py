@@ -38,7 +38,7 @@ def test_hdll_dfxtp_1_reported_missing_by_name():
         Kit().library("hdll").require("dfxtp_1")
 
 
-def test_spine_cells_found_in_hd():
+def test_main_cells_found_in_hd():
     hd = Kit().library("hd")
     for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1"):
         assert hd.require(c) == f"sky130_fd_sc_hd__{c}"
@@ -47,4 +47,4 @@ def test_spine_cells_found_in_hd():
 
 def test_unknown_library_is_nokit():
     with pytest.raises(NoKit, match="unknown cell library"):
-        Kit().library("hs9")
+        Kit().library("nokit")

@@ -84,7 +84,7 @@ def test_interrupt_stops_within_seconds_and_keeps_results(tmp_path, sig, rerun):
     earlier.write_text("/* an earlier library */\n")
     env = dict(os.environ, ASTEL_WORK=str(work), ASTEL_JOBS="2")
     cmd = [sys.executable, "-m", "astel", "characterize", "--corners", "tt_025C_1v80",
-           "--netlists", "schematic", "--cells", "dfxtp_1", "--out", str(out)]
+           "--netlists", "schematic", "--cells", "clkbuf_8", "--out", str(out)]
     p = subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                          text=True)
     results = out / "results"
@@ -114,11 +114,12 @@ def test_interrupt_stops_within_seconds_and_keeps_results(tmp_path, sig, rerun):
     reused = int(progress[-1].split(", ")[-1].split()[0])
     assert reused >= kept
     # the gates judge what the re-run wrote: inv_1 (characterised in every run, the unit
-    # of the flop loads) and dfxtp_1, unless they left it out, which the Liberty says
+    # of the flop loads) and clkbuf_8, unless they left it out, which the Liberty says
+    # (a buffer, not a flop: the re-run's characterisation and full harness stay short)
     assert "library" in earlier.read_text()
     cells = set(libread.read(earlier).cells)
-    if "left out: sky130_fd_sc_hd tt_025C_1v80 schematic dfxtp_1:" in r.stderr:
+    if "left out: sky130_fd_sc_hd tt_025C_1v80 schematic clkbuf_8:" in r.stderr:
         assert cells == {"sky130_fd_sc_hd__inv_1"}
-        assert "left out by ASTEL's gates: dfxtp_1" in earlier.read_text().split("\n", 1)[0]
+        assert "left out by ASTEL's gates: clkbuf_8" in earlier.read_text().split("\n", 1)[0]
     else:
-        assert "sky130_fd_sc_hd__dfxtp_1" in cells
+        assert "sky130_fd_sc_hd__clkbuf_8" in cells

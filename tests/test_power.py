@@ -1,4 +1,4 @@
-"""OpenSTA report_power on spine.v, read and then rebuilt group by group from
+"""OpenSTA report_power on all_cells.v, read and then rebuilt group by group from
 the Liberty tables (astel.check.power), on the kit's shipped hd tt Liberty (a
 6-cell extract cut at run time, never committed) and on every committed
 sample; the committed tt sample side by side with the kit's cells.
@@ -14,9 +14,11 @@ from pathlib import Path
 
 import pytest
 
+from libtext import block
+
 from astel.calc import verilog
 from astel.check import power
-from astel.check.agree import TOP, map_spine, spine_sdc, variant
+from astel.check.agree import TOP, map_all_cells, all_cells_sdc, variant
 from astel.kit import Kit
 from astel.liberty import read as libread
 
@@ -34,13 +36,13 @@ def hd():
 
 @pytest.fixture(scope="module")
 def kit(hd, tmp_path_factory):
-    """(Liberty, mapped spine.v, spine.sdc) with the kit's shipped cells."""
+    """(Liberty, mapped all_cells.v, all_cells.sdc) with the kit's shipped cells."""
     d = tmp_path_factory.mktemp("kit")
     lib = d / "kit_hd_tt.lib"
     lib.write_text(libread.extract_cells(hd.shipped_liberty_text("tt_025C_1v80"),
                                          [hd.cell_name(c) for c in CELLS],
                                          str(hd.shipped_liberty("tt_025C_1v80"))))
-    return lib, map_spine(lib, hd.cell_name("clkbuf_8"), d), spine_sdc(lib, d / "spine.sdc")
+    return lib, map_all_cells(lib, hd.cell_name("clkbuf_8"), d), all_cells_sdc(lib, d / "all_cells.sdc")
 
 
 @pytest.fixture(scope="module")
@@ -49,14 +51,7 @@ def kit_run(kit):
     return run, power.attribute(run)
 
 
-def _block(text: str, start: int) -> tuple[int, int]:
-    """(start, end) of the brace group whose head starts at `start`."""
-    depth = 0
-    for j in range(text.index("{", start), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            return start, j + 1
-    raise ValueError("unbalanced braces")
+_block = block
 
 
 def _power_group(text: str, cell: str, pin: str) -> tuple[int, int]:
@@ -238,9 +233,9 @@ def test_tied_reset_counts_as_an_input_in_opensta(hd, tmp_path):
                                          [hd.cell_name(c) for c in
                                           ("inv_1", "nand2_1", "clkbuf_8", "dfrtp_1")],
                                          str(hd.shipped_liberty("tt_025C_1v80"))))
-    mapped = map_spine(lib, hd.cell_name("clkbuf_8"), tmp_path)
+    mapped = map_all_cells(lib, hd.cell_name("clkbuf_8"), tmp_path)
     nl = verilog.read(mapped)
-    run = power.run_power(lib, mapped, TOP, spine_sdc(lib, tmp_path / "spine.sdc"))
+    run = power.run_power(lib, mapped, TOP, all_cells_sdc(lib, tmp_path / "all_cells.sdc"))
     att = power.attribute(run)
     assert power.reconcile(run, att) == []
     tied = [i.name for i in nl.instances if i.pins.get("RESET_B") in nl.constants]
@@ -259,8 +254,8 @@ def test_sample_groups_meet_report_power(path, tmp_path):
     lib = libread.read(path)
     how = variant(lib)
     buf = next((n for n in lib.cells if n.endswith("__clkbuf_8")), None)
-    mapped = map_spine(path, buf, tmp_path, **how)
-    run = power.run_power(path, mapped, TOP, spine_sdc(path, tmp_path / "spine.sdc"))
+    mapped = map_all_cells(path, buf, tmp_path, **how)
+    run = power.run_power(path, mapped, TOP, all_cells_sdc(path, tmp_path / "all_cells.sdc"))
     att = power.attribute(run, lib)
     assert power.reconcile(run, att) == []
     assert bool(att.sequential) is how["flops"]
@@ -271,7 +266,7 @@ def test_tt_sample_side_by_side_with_the_kit(tmp_path):
     """The committed tt sample and the kit's same cells on one netlist and SDC:
     the group attribution adds up, library by library, to report_power's
     Sequential internal, so the table's last row is the whole difference."""
-    c = power.compare_spine(TT_SAMPLE, tmp_path)
+    c = power.compare_all_cells(TT_SAMPLE, tmp_path)
     assert c.off == {"ASTEL": [], "kit": []}
     md = c.markdown()
     seq = {n: r.groups["Sequential"].internal for n, r in c.runs.items()}

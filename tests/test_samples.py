@@ -1,5 +1,5 @@
 """Every committed Liberty sample (samples/*.lib, one per corner and netlist):
-OpenSTA reads it with no error or warning, Yosys maps the spine design with
+OpenSTA reads it with no error or warning, Yosys maps the all-cells design with
 it, ASTEL's calculator agrees with OpenSTA report_dcalc on it under the
 spec's SDC, it follows the spec at its corner, and a fixed set of
 independent-harness points (fresh ngspice runs at the sample's corner, on
@@ -16,7 +16,7 @@ from astel.calc import verilog
 from astel.check import shipped as sh
 from astel.check import sta
 from astel.check import spec as sc
-from astel.check.agree import compare, disagreements, map_spine, spine_sdc, variant
+from astel.check.agree import compare, disagreements, map_all_cells, all_cells_sdc, variant
 from astel.check.direct import harness
 from astel.corner import conditions
 from astel.flow import extract_task, model_set_of, parse_library_name, shipped_cells
@@ -47,11 +47,11 @@ def test_sample_reads_maps_and_times(path, tmp_path):
     lib = libread.read(path)
     buf = next((n for n in lib.cells if n.endswith("__clkbuf_8")), None)
     # a library without an async-clear flop maps the design's reset-free variant
-    mapped = map_spine(path, buf, tmp_path, **variant(lib))
+    mapped = map_all_cells(path, buf, tmp_path, **variant(lib))
     assert {i.cell for i in verilog.read(mapped).instances} <= set(lib.cells)
-    pairs, _, _ = compare(path, mapped, spine_sdc(path, tmp_path / "spine.sdc"))
+    pairs, _, _ = compare(path, mapped, all_cells_sdc(path, tmp_path / "all_cells.sdc"))
     assert pairs and disagreements(pairs) == []
-    assert sc.sdc(SPEC, spine_sdc(path, tmp_path / "spine.sdc"), lib.cin_inv(), ("y0", "y1", "y2")) == []
+    assert sc.sdc(SPEC, all_cells_sdc(path, tmp_path / "all_cells.sdc"), lib.cin_inv(), ("y0", "y1", "y2")) == []
 
 
 @pytest.mark.parametrize("path", SAMPLES, ids=lambda p: p.name)
@@ -132,7 +132,7 @@ def harness_rows():
 
 def entry_types(lib) -> set:
     """Every (class, entry) the harness checks on what a library holds: the
-    spine run's 30 where it holds gates and flops with a clear and every check."""
+    main job's 30 where it holds gates and flops with a clear and every check."""
     out = {("pin_capacitance", t) for t in ("capacitance", "rise_capacitance", "fall_capacitance")}
     out |= {("leakage", "leakage_power"), ("leakage", "cell_leakage_power")}
     for c in lib.cells.values():

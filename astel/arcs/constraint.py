@@ -126,3 +126,10 @@ def constraint_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions,
 def constraint_results(sweep: Sweep, res: dict) -> np.ndarray:
     """Constraint value (ns) per point."""
     return bisect.results(sweep, res)
+
+
+def worse_over_histories(values) -> np.ndarray:
+    """Per entry, the worse (larger) value over HISTORIES: `values` holds every
+    entry for the first history, then every entry for the next (the order of
+    characterize.plan's points)."""
+    return np.asarray(values, float).reshape(len(HISTORIES), -1).max(axis=0)

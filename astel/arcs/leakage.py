@@ -49,6 +49,7 @@ import itertools
 
 import numpy as np
 
+from ..bounds import LEAKAGE_KCL
 from ..cells import CellLogic, evaluate
 from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, internal_nodes, port_nodes
@@ -59,10 +60,9 @@ GMIN = 1e-18          # S; see the module docstring
 # left extracted dfrtp_1 at ff -40 C, CLK&D&!RESET_B&!Q, on a transient-op
 # fallback 1e-6 A off KCL; 1000 converges it, and converged states do not move)
 ITL1 = 1000
-# Supply and ground sides of one op agree within 1.4e-15 A on every converged
-# op measured (9 hd cells, both netlists, tt 25/100 C, ss and ff -40/100 C);
-# ops that ngspice ends with its transient-op fallback miss by 1e-8 A or more.
-KCL_REL, KCL_ABS = 0.01, 1e-15
+# Supply and ground sides of one op must agree (astel/spec.toml [project]
+# leakage_kcl_*, with the measurement behind it).
+KCL_REL, KCL_ABS = LEAKAGE_KCL
 # Loading transient (flops only): CLK rises at T0 with D at the stored value,
 # the other inputs move at T1 (CLK high: the master holds), CLK goes to its
 # final level at T2; nodes are read at TEND. Only the state matters, not

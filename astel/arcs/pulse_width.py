@@ -104,3 +104,11 @@ def pulse_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[
 
 def pulse_results(sweep: Sweep, res: dict) -> np.ndarray:
     return bisect.results(sweep, res)
+
+
+def larger_over_data(values, n: int) -> np.ndarray:
+    """Per transition, the larger width over the DATA values probed (Q rising and
+    Q falling for a clock pulse; the clear's one): `values` holds the n
+    transitions of each DATA value in turn (the order of characterize.plan's
+    points)."""
+    return np.asarray(values, float).reshape(-1, n).max(axis=0)

@@ -17,8 +17,9 @@ def window(ramp_s: np.ndarray, load_pf: np.ndarray, cell: str, intrinsic_s: floa
     """Time (s) from an input edge until the output has surely settled.
 
     ~80 kohm per unit drive covers a weak x1 pull-up settling to 2 % of the
-    rail with room for a pull-up twice as weak (the planted fault); a window
-    too short shows up as a named settle error, never a value.
+    rail twice over, a margin for the slow corners and the extracted
+    netlists' wiring; a window too short shows up as a named settle error,
+    never a value.
     """
     return 2 * intrinsic_s + 1.5 * ramp_s + 80e3 / strength(cell) * load_pf * 1e-12
 
@@ -36,7 +37,7 @@ def tstep(window_s: np.ndarray) -> np.ndarray:
 
 
 # Numerics, chosen by scripts/numerics.py (reports/numerics.md): every kit
-# grid point of the spine cells against the independent harness. At reltol
+# grid point of the main cells against the independent harness. At reltol
 # 1e-6 the solver's own step control resolves a fast output edge inside a slow
 # input ramp (1e-4 left clkbuf_8 rise_transition 1.1x the tolerance off, 1e-5
 # nand2_1 rise_transition 1.3x; on flops 1e-5 left CLK->Q transition and

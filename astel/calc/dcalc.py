@@ -341,10 +341,11 @@ def propagate(netlist, library, constraints: Constraints) -> Propagation:
                 for ie, oe in _edge_pairs(t):
                     dt = t.tables.get(f"cell_{oe}")
                     st = t.tables.get(f"{oe}_transition")
-                    if dt is None or st is None:
-                        continue
-                    s_in, c = slew[inet][ie], load(onet, oe)
                     w = f"{library.path}: {inst.cell} {t.related_pin}->{opin}"
+                    if dt is None or st is None:   # an edge the arc makes, with no table
+                        raise DcalcError(f"{w} ({t.timing_type}): no "
+                                         f"{f'cell_{oe}' if dt is None else f'{oe}_transition'} table")
+                    s_in, c = slew[inet][ie], load(onet, oe)
                     r = ArcResult(inst.name, inst.cell, t.related_pin, opin, ie, oe,
                                   lookup(dt, s_in, c, w), lookup(st, s_in, c, w), s_in, c)
                     results.append(r)

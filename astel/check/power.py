@@ -46,7 +46,7 @@ tests/test_power.py plants `when` groups to hold it to it by measurement):
 reconcile() then holds the sum of each instance's groups to report_power's
 own figure (RECONCILE): the bookkeeping is OpenSTA's, so only printing and
 single-precision rounding may separate them. The Sequential group is taken as
-the cells with an ff group (none of spine.v's flops drives a clock, which
+the cells with an ff group (none of all_cells.v's flops drives a clock, which
 would put it in OpenSTA's Clock group).
 """
 from __future__ import annotations
@@ -59,7 +59,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from astel.bounds import Bound
+from astel.bounds import POWER_DUTY_PRINTED, POWER_RECONCILE, Bound
 from astel.calc import dcalc, verilog
 from astel.calc.table import lookup
 from astel.check.direct.view import value_of
@@ -73,16 +73,16 @@ MARK = "ASTEL_ACTIVITY"
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 COMPONENTS = ("internal", "switching", "leakage", "total")
 
-# The spine design's activity (a project decision): 0.2 transitions per clock period on every
+# The all-cells design's activity (a project decision): 0.2 transitions per clock period on every
 # data input; the clock itself switches twice a period (OpenSTA's clock rule).
 INPUT_ACTIVITY = 0.2
 # rst_n is held inactive (reset asserted only at power-up): no transitions,
 # high all the time, so the flops run and RESET_B costs nothing.
 PORT_ACTIVITY = {"rst_n": (0.0, 1.0)}
-# Ours against report_power, per instance: the same bookkeeping, so only the
-# printed digits (densities to 6) and OpenSTA's float arithmetic differ.
-RECONCILE = Bound(1e-4, 1e-12)      # relative, W
-DUTY_PRINTED = 5e-4 + 1e-6          # OpenSTA prints a duty to 3 decimals
+# Ours against report_power, per instance, and a duty against OpenSTA's printed
+# one: astel/spec.toml [project] gives the values and their reasons.
+RECONCILE = POWER_RECONCILE         # relative, W
+DUTY_PRINTED = POWER_DUTY_PRINTED
 
 
 class PowerError(RuntimeError):
@@ -117,15 +117,23 @@ def _json(path: Path, what: str):
                          f"{e})") from None
 
 
-def run_power(liberty, netlist, top: str, sdc, *, input_activity: float = INPUT_ACTIVITY,
-              port_activity: dict | None = None, digits: int = 9,
-              timeout: float = 300.0) -> PowerRun:
-    """report_power (groups and instances) and every pin's activity, from `sta`."""
+def port_activities(port_activity: dict | None) -> dict:
+    """The port activities run_power sets, port -> (activity 1/s, duty): PORT_ACTIVITY
+    when none are given. A name that is not a port, an activity below 0 or a duty
+    outside [0, 1] is an error (0 and 1 themselves hold: a constant port)."""
     port_activity = dict(PORT_ACTIVITY if port_activity is None else port_activity)
     for port, (act, duty) in port_activity.items():
         if not re.fullmatch(r"[A-Za-z_]\w*", port) or act < 0 or not 0 <= duty <= 1:
             raise PowerError(f"power: port activity {port}: ({act}, {duty}) is not a port "
                              f"name with activity >= 0 and 0 <= duty <= 1")
+    return port_activity
+
+
+def run_power(liberty, netlist, top: str, sdc, *, input_activity: float = INPUT_ACTIVITY,
+              port_activity: dict | None = None, digits: int = 9,
+              timeout: float = 300.0) -> PowerRun:
+    """report_power (groups and instances) and every pin's activity, from `sta`."""
+    port_activity = port_activities(port_activity)
     what = f"{netlist} (top {top}) with {liberty}"
     with tempfile.TemporaryDirectory(prefix="astel_power_", dir="/tmp") as tmp:
         gj, ij = Path(tmp) / "groups.json", Path(tmp) / "instances.json"
@@ -558,15 +566,15 @@ def shipped_counterpart(liberty, out) -> Path:
     return out
 
 
-def compare_spine(liberty, workdir, *, reference=None, async_reset: bool | None = None,
+def compare_all_cells(liberty, workdir, *, reference=None, async_reset: bool | None = None,
                   **kw) -> Comparison:
-    """spine.v mapped onto ASTEL's `liberty`, its spine.sdc, and report_power
+    """all_cells.v mapped onto ASTEL's `liberty`, its all_cells.sdc, and report_power
     with ASTEL's library and with `reference` (default: the kit's shipped
     Liberty of the same corner, cut to the same cells), side by side. The
     design is the variant the library holds the cells for (agree.variant: no
-    flop, no clear flop, no inverter); async_reset=False maps spine.v without
+    flop, no clear flop, no inverter); async_reset=False maps all_cells.v without
     its reset flop whatever the library holds."""
-    from .agree import TOP, map_spine, spine_sdc, variant
+    from .agree import TOP, map_all_cells, all_cells_sdc, variant
 
     workdir = Path(workdir)
     ours = libread.read(liberty)
@@ -575,9 +583,9 @@ def compare_spine(liberty, workdir, *, reference=None, async_reset: bool | None 
         how["async_reset"] = async_reset
     buf = next((n for n in ours.cells if n.endswith("__clkbuf_8")), None)
     if buf is None and not how["structural"]:
-        raise PowerError(f"power: {liberty} has no clkbuf_8 for spine.v's buffer")
-    netlist = map_spine(liberty, buf, workdir, **how)
-    sdc = spine_sdc(liberty, workdir / "spine.sdc")
+        raise PowerError(f"power: {liberty} has no clkbuf_8 for all_cells.v's buffer")
+    netlist = map_all_cells(liberty, buf, workdir, **how)
+    sdc = all_cells_sdc(liberty, workdir / "all_cells.sdc")
     if reference is None:
         reference = shipped_counterpart(liberty, workdir / "kit_counterpart.lib")
     return compare({"ASTEL": Path(liberty), "kit": Path(reference)}, netlist, TOP, sdc, **kw)
@@ -587,14 +595,14 @@ if __name__ == "__main__":
     import argparse
 
     ap = argparse.ArgumentParser(description="report_power with an ASTEL Liberty and the "
-                                 "kit's, on spine.v, side by side (Markdown on stdout)")
+                                 "kit's, on all_cells.v, side by side (Markdown on stdout)")
     ap.add_argument("liberty", type=Path)
     ap.add_argument("workdir", type=Path)
     ap.add_argument("--no-async-reset", action="store_true",
-                    help="map spine.v without its reset flop (library without dfrtp_1)")
+                    help="map all_cells.v without its reset flop (library without dfrtp_1)")
     ap.add_argument("--split-when", action="store_true", help="one row per `when` group")
     a = ap.parse_args()
-    c = compare_spine(a.liberty, a.workdir, async_reset=False if a.no_async_reset else None)
+    c = compare_all_cells(a.liberty, a.workdir, async_reset=False if a.no_async_reset else None)
     print(c.markdown(split_when=a.split_when))
     for name, rows in c.off.items():
         for what, ours_, ref in rows:

@@ -21,6 +21,11 @@ CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_r
                     "min_pulse_width")
 
 
+class UnmatchedError(ValueError):
+    """A group or table compare() cannot pair with the kit's: named (cell, pin,
+    group, table), never left out of the comparison unseen."""
+
+
 @dataclass
 class Point:
     cls: str
@@ -85,37 +90,102 @@ def _compare_table(out, cls, cell, what, mine, kit):
                              float(kit.values[a, b])))
 
 
+def _when(w: str | None) -> str | None:
+    return None if w is None else w.replace(" ", "").strip("()")
+
+
+def _counterparts(groups: list, mine) -> list:
+    """The kit's groups for one of ours, in the kit's order: those with its
+    related_pin (and timing_type); of them, those with its `when` where any has it."""
+    same = [g for g in groups if g.related_pin == mine.related_pin
+            and getattr(g, "timing_type", None) == getattr(mine, "timing_type", None)]
+    when = [g for g in same if _when(g.when) == _when(mine.when)]
+    return when if mine.when is not None and when else same
+
+
+def _holder(groups: list, tname: str):
+    """The first of the kit's `groups` holding table `tname`; None where every one
+    that has it holds a scalar 0 (the kit's rise_power of a clear arc: no table).
+    KeyError where none has it, ValueError where it is another scalar."""
+    tabs = [g.tables[tname] for g in groups if tname in g.tables]
+    real = [t for t in tabs if t.values.ndim]
+    if real:
+        return real[0]
+    if not tabs:
+        raise KeyError(tname)
+    odd = [float(t.values) for t in tabs if float(t.values) != 0.0]
+    if odd:
+        raise ValueError(f"the scalar {odd[0]:g}, no table")
+    return None
+
+
 def compare(ours: Library, kit: Library) -> list[Point]:
+    """Every table of `ours` at the kit's grid points, per arc class.
+
+    Each pin, timing group and internal_power group of ours is paired with the
+    kit's groups of its related_pin (and timing_type; and its `when`, where
+    the kit has a group of that `when`), each table with the first of those
+    groups that holds it: the kit splits some arcs by `when` (hdll's dfrtp_1
+    CLK->Q: cell_rise under D&RESET_B, cell_fall under !D&RESET_B). A timing
+    table of those groups ours lacks, or a group or table of ours with no
+    counterpart, is an UnmatchedError naming cell, pin, group and table: a
+    median is never taken over fewer tables unseen. One kit convention is no
+    table: a scalar 0 (the kit's rise_power of a clear arc)."""
     pts: list[Point] = []
     for name, c in ours.cells.items():
         k = kit.cell(name)
         for pname, p in c.pins.items():
-            kp = k.pins[pname]
+            kp = k.pins.get(pname)
+            if kp is None:
+                raise UnmatchedError(f"{name} pin {pname}: no such pin in the kit's {kit.path}")
             if p.direction == "input":
                 for rf in ("rise", "fall"):
                     pts.append(Point("pin_capacitance", name, f"{pname} {rf}_capacitance",
                                      p.cap(rf), kp.cap(rf)))
             for t in p.timing:
-                kt = next((x for x in kp.timing if x.related_pin == t.related_pin
-                           and x.timing_type == t.timing_type), None)
-                if kt is None:
-                    continue
+                group = f"{t.related_pin}->{pname} {t.timing_type}" + (f" when {t.when}" if t.when else "")
+                kts = _counterparts(kp.timing, t)
+                if not kts:
+                    raise UnmatchedError(f"{name} pin {pname}: timing group {group} has no "
+                                         f"counterpart in the kit's {kit.path}")
+                only_kit = sorted({n for g in kts for n in g.tables} - set(t.tables))
+                if only_kit:
+                    raise UnmatchedError(f"{name} pin {pname}: timing group {group} table {only_kit[0]} "
+                                         f"is only in the kit's ({kit.path}), not in {ours.path}")
                 for tname, tab in t.tables.items():
-                    if tname not in kt.tables:
-                        continue
-                    _compare_table(pts, _timing_class(t.timing_type, tname), name, f"{t.related_pin}->{pname} {t.timing_type} {tname}",
-                                   tab, kt.tables[tname])
+                    try:
+                        kt = _holder(kts, tname)
+                    except KeyError:
+                        raise UnmatchedError(f"{name} pin {pname}: timing group {group} table {tname} "
+                                             f"is only in ASTEL's ({ours.path}), not in the kit's "
+                                             f"{kit.path}") from None
+                    except ValueError as e:
+                        raise UnmatchedError(f"{name} pin {pname}: timing group {group} table {tname} "
+                                             f"is {e} in the kit's {kit.path}") from None
+                    if kt is None:
+                        raise UnmatchedError(f"{name} pin {pname}: timing group {group} table {tname} "
+                                             f"is a scalar 0 in the kit's {kit.path}, no table")
+                    _compare_table(pts, _timing_class(t.timing_type, tname), name, f"{group} {tname}",
+                                   tab, kt)
             for w in p.internal_power:
-                kw = next((x for x in kp.internal_power if x.related_pin == w.related_pin), None)
-                if kw is None:
-                    continue
                 cls = power_class(c, w.related_pin)
                 what = (f"{w.related_pin}->{pname}" if w.related_pin else f"{pname}") + \
                     (f" when {w.when}" if w.when else "")
+                kws = _counterparts(kp.internal_power, w)
+                if not kws:
+                    raise UnmatchedError(f"{name} pin {pname}: internal_power group {what} has no "
+                                         f"counterpart (related_pin {w.related_pin}) in the kit's {kit.path}")
                 for tname, tab in w.tables.items():
-                    # a scalar 0 (the kit's rise_power of a clear arc) is no table to compare
-                    if tname in kw.tables and kw.tables[tname].values.ndim:
-                        _compare_table(pts, cls, name, f"{what} {tname}", tab, kw.tables[tname])
+                    try:
+                        kt = _holder(kws, tname)
+                    except KeyError:
+                        raise UnmatchedError(f"{name} pin {pname}: internal_power group {what} table "
+                                             f"{tname} is not in the kit's group ({kit.path})") from None
+                    except ValueError as e:
+                        raise UnmatchedError(f"{name} pin {pname}: internal_power group {what} table "
+                                             f"{tname} is {e} in the kit's {kit.path}") from None
+                    if kt is not None:
+                        _compare_table(pts, cls, name, f"{what} {tname}", tab, kt)
     return pts
 
 

@@ -1,4 +1,4 @@
-"""The user's spec values against what ASTEL uses and writes.
+"""The specification's values against what ASTEL uses and writes.
 
 Each function takes the spec (a dict read from a copy of shared/SPEC.toml)
 and one thing ASTEL uses or writes, and returns the differences, one line
@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import bounds
 from ..bounds import SPEC as OURS
 from ..calc.dcalc import read_sdc
 from ..corner import parse
@@ -41,18 +42,29 @@ def _diff(key: str, ref, ours, what: str, ref_name: str = "the spec", rel: float
     return [] if _same(ref, ours, rel) else [f"{key} = {ref!r} in {ref_name}, {ours!r} in {what}"]
 
 
-# The kit prints its table indexes to 6 digits and its max_capacitance to 7
-# (clkbuf_8 X at ff -40 C: index 1.18196, attribute 1.181955): limits agree to that.
-KIT_DIGITS_REL = 1e-5
+# How closely written limits agree with the kit's printed digits, and an output's
+# worst transition at its max_capacitance with max_transition: astel/spec.toml
+# [project] gives the values and their reasons.
+KIT_DIGITS_REL = bounds.KIT_DIGITS_REL
+MAX_TRANSITION_REL = bounds.MAX_TRANSITION_REL
+
+
+# astel/spec.toml's section of ASTEL's own decisions, each with its reason: the
+# one section whose keys the specification does not hold.
+OWN_SECTION = "project"
 
 
 def values(spec: dict, ours: dict = OURS) -> list[str]:
-    """Every key of the spec against astel/spec.toml, the one place the code reads."""
-    mine = flat(ours)
+    """Every key of the spec against astel/spec.toml, the one place the code reads,
+    and every key of astel/spec.toml outside [project] against the spec: a value
+    ASTEL holds that the spec lacks is a difference too, not a silent extra."""
+    mine, theirs = flat(ours), flat(spec)
     out = []
-    for k, v in flat(spec).items():
+    for k, v in theirs.items():
         out += [f"{k} = {v!r} in the spec, missing from astel/spec.toml"] if k not in mine \
             else _diff(k, v, mine[k], "astel/spec.toml")
+    out += [f"{k} = {v!r} in astel/spec.toml, missing from the spec" for k, v in mine.items()
+            if k not in theirs and not k.startswith(OWN_SECTION + ".")]
     return out
 
 
@@ -114,7 +126,7 @@ def limits(written: Library, kit: Library) -> list[str]:
                         for s_, row in zip(t.tables[k2].index_1, t.tables[k2].values)
                         if s_ <= max_tr * (1 + 1e-9))
             at_end = math.isclose(p.max_capacitance, last, rel_tol=KIT_DIGITS_REL)
-            if not (math.isclose(worst, max_tr, rel_tol=1e-4) or (at_end and worst <= max_tr)):
+            if not (math.isclose(worst, max_tr, rel_tol=MAX_TRANSITION_REL) or (at_end and worst <= max_tr)):
                 out.append(f"{name}/{pname} max_capacitance {p.max_capacitance:.6g} pF in {written.path}: "
                            f"its worst transition there is {worst:.6g} ns, not max_transition {max_tr:g} ns")
     return out

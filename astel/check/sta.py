@@ -118,35 +118,72 @@ def delay_arcs(netlist, library):
     return arcs
 
 
+_VALUE = re.compile(r"^(Delay|Slew) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
 def parse_dcalc(text: str, cells: dict) -> list[DcalcRecord]:
-    """Records from report_dcalc output split by MARK lines (see run_dcalc)."""
+    """Records from report_dcalc output split by MARK lines (see run_dcalc).
+
+    Every Delay and Slew line is read into a record, and every arc edge
+    (`A ^ -> Y v`) gives one with both: a line of either that does not parse,
+    stands outside an edge, or an edge left without its Delay or Slew is a
+    StaError naming the arc and the line, never a record dropped unseen."""
     recs = []
     for block in re.split(rf"^{MARK} ", text, flags=re.M)[1:]:
         head, _, body = block.partition("\n")
-        inst, frm, to = head.split()
-        cur = None
+        words = head.split()
+        if len(words) != 3 or words[0] not in cells:
+            raise StaError(f"sta: report_dcalc: unparsed arc mark {MARK} {head!r}")
+        inst, frm, to = words
+        where = f"report_dcalc {inst}/{frm} -> {inst}/{to}"
+        cur, edge = None, None
         axes = {}
+        n0 = len(recs)
+
+        def unfinished():
+            missing = " and ".join(q.title() for q in ("delay", "slew") if q not in cur)
+            raise StaError(f"sta: {where}: edge {edge} without its {missing} line")
+
         for line in body.splitlines():
             m = re.match(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$", line)
             if m:
+                if cur is not None:
+                    unfinished()
+                edge = line.strip()
                 cur = {"from_edge": EDGE[m.group(2)], "to_edge": EDGE[m.group(4)]}
                 axes = {}
                 continue
             m = re.match(r"^[-|]+\s+(\w+) = (\S+)", line)
             if m:
-                axes[m.group(1)] = float(m.group(2))
+                try:
+                    axes[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    raise StaError(f"sta: {where}: unparsed line {line.strip()!r}") from None
                 continue
-            m = re.match(r"^(Delay|Slew) = (\S+)", line)
-            if m and cur is not None:
-                cur[m.group(1).lower()] = float(m.group(2))
-                if m.group(1) == "Delay":
-                    cur["in_slew"] = axes.get("input_net_transition")
-                    cur["load"] = axes.get("total_output_net_capacitance")
-                if "delay" in cur and "slew" in cur:
-                    recs.append(DcalcRecord(inst, cells[inst], frm, to, cur["from_edge"],
-                                            cur["to_edge"], cur["delay"], cur["slew"],
-                                            cur.get("in_slew"), cur.get("load")))
-                    cur = None
+            if not re.match(r"^(Delay|Slew)\b", line):
+                continue
+            m = _VALUE.match(line.strip())
+            if m is None:
+                raise StaError(f"sta: {where}: unparsed line {line.strip()!r}")
+            if cur is None:
+                raise StaError(f"sta: {where}: {line.strip()!r} outside an arc edge "
+                               f"(no `pin ^ -> pin v` line before it)")
+            q = m.group(1).lower()
+            if q in cur:
+                raise StaError(f"sta: {where}: edge {edge}: a second {m.group(1)} line")
+            cur[q] = float(m.group(2))
+            if q == "delay":
+                cur["in_slew"] = axes.get("input_net_transition")
+                cur["load"] = axes.get("total_output_net_capacitance")
+            if "delay" in cur and "slew" in cur:
+                recs.append(DcalcRecord(inst, cells[inst], frm, to, cur["from_edge"],
+                                        cur["to_edge"], cur["delay"], cur["slew"],
+                                        cur.get("in_slew"), cur.get("load")))
+                cur = None
+        if cur is not None:
+            unfinished()
+        if len(recs) == n0:
+            raise StaError(f"sta: {where}: no arc edge with a Delay and a Slew")
     return recs
 
 

@@ -16,7 +16,7 @@ class CellNetlist:
     cell: str            # full subckt name
     path: Path
     ports: tuple[str, ...]
-    kind: str            # schematic, extracted, or a fault's name
+    kind: str            # schematic, extracted, or the name of a changed copy
 
     @property
     def text(self) -> str:

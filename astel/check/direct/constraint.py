@@ -17,7 +17,7 @@ the edge for setup, after it for hold; passing grows with the offset.
 The written value plus MARGIN must pass and minus MARGIN must fail. MARGIN
 is 10 ps: ASTEL bisects to under 0.5 ps, and the harness's own boundary sat
 on the written value or one probe (5 ps) later on every dfxtp_1 entry of
-both netlists at tt (reports/spine.md). A factor of 2 or setup written as
+both netlists at tt (reports/characterization.md). A factor of 2 or setup written as
 hold moves a value by 30 ps or more; swapped rise and fall tables show on
 the entries where the two differ by over 10 ps (17 of 18 at hd tt: one
 setup entry has them 6.6 ps apart). Probes sit at

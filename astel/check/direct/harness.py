@@ -7,6 +7,14 @@ from . import capacitance, clear, constraint, hidden, leakage, pulse, recovery, 
 from .rows import Row
 
 
+def richest(lib: Library, nets: list[CellNetlist]) -> CellNetlist | None:
+    """CI's few between entries go on one flop only: the one with the most kinds of
+    timing group (every constraint kind, where the library has one), the first in
+    order on a tie; None without a flop."""
+    return max([n for n in nets if lib.cell(n.cell).ff], default=None,
+               key=lambda n: len({t.timing_type for p in lib.cell(n.cell).pins.values() for t in p.timing}))
+
+
 def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, then,
            sample: bool = False) -> None:
     """Delay, transition and internal energy (points between table entries, off
@@ -20,10 +28,7 @@ def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, 
     constraint table, and one point between entries (beyond the centre) on each
     constraint table of one flop: the one with the most constraint groups."""
     from ...pool import join
-    # CI's few between entries: on one flop only, the one with the most constraint
-    # groups (every kind, where the library has one), first in order on a tie
-    rich = max([n for n in nets if lib.cell(n.cell).ff], default=None,
-               key=lambda n: len({t.timing_type for p in lib.cell(n.cell).pins.values() for t in p.timing}))
+    rich = richest(lib, nets)
     few = [rich] if rich is not None else []
     parts = [
         lambda then: timing.submit(pool, lib, nets, models, cin_inv, then=then, sample=sample),

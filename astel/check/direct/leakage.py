@@ -43,14 +43,14 @@ import numpy as np
 from ...liberty.read import Cell, Library
 from ...netlist.schematic import CellNetlist, internal_nodes
 from . import run as runner
-from ...bounds import HELDOUT
+from ...bounds import HELDOUT, LEAKAGE_KCL
 from .rows import Row, tol_for
 from .view import View, inactive, inputs, nodes, pwl, state_of, value_of, view
 
 GMIN = 1e-18          # S
 GMIN_STEP = 1000      # the second op's gmin is GMIN / GMIN_STEP
 GMIN_AGREE = 0.01     # relative; beyond it gmin matters
-KCL_REL, KCL_ABS = 0.01, 1e-15   # supply vs ground side of one op (A)
+KCL_REL, KCL_ABS = LEAKAGE_KCL    # supply vs ground side of one op (astel/spec.toml [project])
 RAMP = 0.05           # ns, loading edges
 C_UP, C_FINAL, MOVES, AT, STOP = 0.3, 1.3, 2.3, 3.3, 3.4   # ns, the loading sequence
 

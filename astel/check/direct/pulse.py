@@ -65,9 +65,15 @@ def widths(value: float, floor: float) -> tuple[np.ndarray, bool]:
     offs = value + STEPS * MARGIN
     below = bool(offs[0] < floor)
     # a width within FLAT_NS of the floor is the floor's pulse (a triangle): probed once
-    w = sorted({float(x) if x - floor >= FLAT_NS else floor for x in offs if x >= floor}
+    w = sorted({placed(float(x), floor) for x in offs if x >= floor}
                | ({floor} if below else set()))
     return np.array(w), below
+
+
+def placed(x: float, floor: float) -> float:
+    """Where a probe of width x >= floor is run: a width within FLAT_NS of the floor
+    is the floor's pulse (a triangle)."""
+    return x if x - floor >= FLAT_NS else floor
 
 
 def _pulse(t: float, r: float, w: float, lo: float, hi: float) -> list[tuple[float, float]]:
@@ -266,9 +272,12 @@ def judge(d: runner.Deck, ok: np.ndarray) -> tuple[bool, float]:
         bound = float(ws[0] - MARGIN / 2)
     else:
         bound = float(ws[good[0]])
-    plus = np.flatnonzero(ws == float(value + STEPS[-1] * MARGIN))     # the probe placed there
-    if not len(plus):
+    want = float(value + STEPS[-1] * MARGIN)
+    if want < floor:
         return False, bound                 # written more than MARGIN below the floor
+    plus = np.flatnonzero(ws == placed(want, floor))     # the probe placed there
+    if not len(plus):
+        raise runner.HarnessError(f"{d.title}: no probe at the written width + {MARGIN} ns")
     if i["minus_below"]:
         return bool(ok[plus[0]]), bound
     return bool(ok[plus[0]] and not ok[0]), bound

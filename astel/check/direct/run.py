@@ -21,7 +21,8 @@ from ... import models, spice
 
 DECKS = Path(__file__).parent / "decks"
 TIMEOUT_S = 1800       # a hung ngspice, not a slow one: the deck is named
-_LINE = re.compile(r"^\s*([\w()#.\[\]@:]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+# a value ends at a space or the line's end ("dref = 1.2x-10" is no value)
+_LINE = re.compile(r"^\s*([\w()#.\[\]@:]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 
 
 class HarnessError(RuntimeError):

@@ -1,13 +1,13 @@
-// Spine design for the calculator checks: five flops with a little inverting
+// The all-cells design for the calculator checks: five flops with a little inverting
 // logic between them, so every cell type (inv, nand2, flop, buffer) shows up
 // with fanouts of one to three and both port-driven and flop-driven inputs.
 // q4 has an asynchronous active-low reset (dfrtp: a clear arc RESET_B->Q and a
-// port-driven rst_n net). Defining SPINE_NO_ASYNC_RESET makes q4 a plain flop,
+// port-driven rst_n net). Defining ALL_CELLS_NO_ASYNC_RESET makes q4 a plain flop,
 // for libraries that hold no flop with a clear; rst_n stays a port (unused) so
-// one SDC serves both. Defining SPINE_NO_FLOPS keeps the next-state logic and
+// one SDC serves both. Defining ALL_CELLS_NO_FLOPS keeps the next-state logic and
 // puts an input in each register's place, for a library whose flops the gates
 // left out (clk and rst_n stay ports, unused).
-module spine (
+module all_cells (
     input  wire clk,
     input  wire rst_n,
     input  wire a,
@@ -17,7 +17,7 @@ module spine (
     output wire y1,
     output wire y2
 );
-`ifdef SPINE_NO_FLOPS
+`ifdef ALL_CELLS_NO_FLOPS
     wire q0 = c, q1 = a, q2 = b, q3, q4 = a;
 `else
     reg q0, q1, q2, q3, q4;
@@ -29,7 +29,7 @@ module spine (
     wire n2 = ~(n1 & ~q1);
     wire n3 = ~(q2 & n0);
 
-`ifdef SPINE_NO_FLOPS
+`ifdef ALL_CELLS_NO_FLOPS
     assign q3 = ~n3;
 `else
     always @(posedge clk) begin
@@ -40,8 +40,8 @@ module spine (
     end
 `endif
 
-`ifdef SPINE_NO_FLOPS
-`elsif SPINE_NO_ASYNC_RESET
+`ifdef ALL_CELLS_NO_FLOPS
+`elsif ALL_CELLS_NO_ASYNC_RESET
     always @(posedge clk)
         q4 <= q0;
 `else

@@ -1,4 +1,4 @@
-"""The spine's sign-off checks on a fresh ngspice run (see conftest)."""
+"""The main job's sign-off checks on a fresh ngspice run (see conftest)."""
 from __future__ import annotations
 
 import numpy as np
@@ -8,42 +8,37 @@ import copy
 from dataclasses import replace
 
 from astel import gaps, gate
-from astel.check import faults, sta
+from astel.check import sta
 from astel.check import shipped as sh
-from astel.check.faults import FAULTS
-from astel.check.agree import compare, disagreements, map_spine, spine_sdc, variant
+from astel.check.agree import compare, disagreements, map_all_cells, all_cells_sdc, variant
 from astel.calc import verilog
 from astel.kit import Kit
 from astel.liberty import read as libread
-from astel.report import spine_report
-from astel.spine import KINDS, write_judged
+from astel.report import characterization_report
+from astel.job import KINDS, write_judged
 
 HD = Kit().library("hd")
 from conftest import CI_CELLS  # noqa: E402  (CI's fixed sample)
 
 CELLS = [HD.cell_name(c) for c in CI_CELLS]
-# what Yosys maps the spine design to: dfflibmap takes the smaller-area dfxtp_1 for $_DFF_P_
+# what Yosys maps the all-cells design to: dfflibmap takes the smaller-area dfxtp_1 for $_DFF_P_
 MAPPED = [HD.cell_name(c) for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1")]
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_opensta_reads_written_liberty_clean(spine_result, kind):
-    k = spine_result.at(kind)
+def test_opensta_reads_written_liberty_clean(job_result, kind):
+    k = job_result.at(kind)
     assert k.built.liberty is not None and k.kept
     assert k.sta_lines == []
     assert sta.read_check([k.built.liberty]) == []
 
 
-def test_opensta_reads_fault_liberties_clean(spine_result):
-    assert sta.read_check([f.liberty for f in spine_result.faults]) == []
-
-
 @pytest.mark.parametrize("kind", KINDS)
-def test_liberty_carries_what_tools_need(spine_result, kind):
+def test_liberty_carries_what_tools_need(job_result, kind):
     """The written library holds the cells the gates kept, with every group a tool
     needs; the flops' groups are checked on the candidate where the gates left
     every flop out of this kind's library."""
-    k = spine_result.at(kind)
+    k = job_result.at(kind)
     lib = libread.read(k.built.liberty)
     assert sorted(lib.cells) == sorted(k.kept)
     assert sorted(k.kept + [m.cell for m in k.left_out if m.check is None]) == sorted(CELLS)
@@ -68,13 +63,13 @@ def test_liberty_carries_what_tools_need(spine_result, kind):
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_yosys_maps_and_dcalc_agrees_with_opensta(spine_result, kind, tmp_path):
-    k = spine_result.at(kind)
+def test_yosys_maps_and_dcalc_agrees_with_opensta(job_result, kind, tmp_path):
+    k = job_result.at(kind)
     lib = k.built.liberty
-    mapped = map_spine(lib, HD.cell_name("clkbuf_8"), tmp_path, **variant(k.ours))  # check -assert inside
+    mapped = map_all_cells(lib, HD.cell_name("clkbuf_8"), tmp_path, **variant(k.ours))  # check -assert inside
     used = {i.cell for i in verilog.read(mapped).instances}
     assert used and used <= set(k.kept)
-    pairs, wd, ws = compare(lib, mapped, spine_sdc(lib, tmp_path / "spine.sdc"))
+    pairs, wd, ws = compare(lib, mapped, all_cells_sdc(lib, tmp_path / "all_cells.sdc"))
     if set(MAPPED) <= set(k.kept):
         assert used == set(MAPPED)
         # 20 arcs x 2 edges (4 inv_1, 5 nand2_1 x 2 inputs, 5 CLK->Q, the buffer) + the clear's one
@@ -103,8 +98,8 @@ ENTRY_TYPES = {
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_harness_checks_every_entry_type(spine_result, kind):
-    s = spine_result.at(kind).direct_summary
+def test_harness_checks_every_entry_type(job_result, kind):
+    s = job_result.at(kind).direct_summary
     assert set(s) == ENTRY_TYPES
     n = {k: v["n"] for k, v in s.items()}
     # CI's fixed sample (harness.submit sample=True): 4 points per combinational arc
@@ -130,32 +125,32 @@ def test_harness_checks_every_entry_type(spine_result, kind):
     assert n[("hidden_energy", "fall_power")] == (4 + 2) + (4 + 2 + 2)
 
 
-def test_written_figures_are_met(spine_result):
+def test_written_figures_are_met(job_result):
     """Every gate's figure on what is written: the harness's worst value on points
     the tables never saw and the kit's median per gated class. A miss fails."""
-    assert spine_result.figures
-    missed = [f"{f.id}: {f.measured} (bound {f.bound})" for f in spine_result.figures if not f.met]
+    assert job_result.figures
+    missed = [f"{f.id}: {f.measured} (bound {f.bound})" for f in job_result.figures if not f.met]
     assert missed == []
     for kind in KINDS:
-        ids = [f.id for f in spine_result.figures if f.id.startswith(f"spine.tt_025C_1v80.{kind}.")]
+        ids = [f.id for f in job_result.figures if f.id.startswith(f"written.tt_025C_1v80.{kind}.")]
         assert any(".direct." in i for i in ids) and any(".shipped." in i for i in ids), kind
 
 
-def _covered(spine_result):
+def _covered(job_result):
     """A gap row's model is judged by this run: its corner, kind and cell (and, for
     a timing check, that check)."""
-    ids = {gate.row_id("sky130_fd_sc_hd", c, kd, n, ch) for (c, kd) in spine_result.groups
+    ids = {gate.row_id("sky130_fd_sc_hd", c, kd, n, ch) for (c, kd) in job_result.groups
            for n in CELLS for ch in (None,) + gate.CHECKS}
     return lambda r: r in ids
 
 
-def test_left_out_models_are_listed(spine_result):
+def test_left_out_models_are_listed(job_result):
     """Each model this run left out is a row of GAPS.md, and each kit-gate row
     this run covers is left out by it too (CI's harness takes fewer points
     than the main job, so a harness-gate row may be written here)."""
     left = {gate.miss_id("sky130_fd_sc_hd", c, kd, m)
-            for (c, kd), k in spine_result.groups.items() for m in k.left_out}
-    assert gaps.left_out_problems(left, _covered(spine_result), gaps.models(), exact=False) == []
+            for (c, kd), k in job_result.groups.items() for m in k.left_out}
+    assert gaps.left_out_problems(left, _covered(job_result), gaps.models(), exact=False) == []
 
 
 def _planted(k, cell, factor):
@@ -168,15 +163,15 @@ def _planted(k, cell, factor):
 
 
 @pytest.mark.parametrize("factor", [1.001, -1.001, 0.999, -0.999])
-def test_a_planted_miss_leaves_its_cell_out_and_the_rest_written(spine_result, tmp_path, factor):
+def test_a_planted_miss_leaves_its_cell_out_and_the_rest_written(job_result, tmp_path, factor):
     """One harness value of nand2_1 just past its tolerance (above, below): nand2_1
     is left out of the written file and named; every other cell the run kept is
     written as it was. Just inside: nothing changes."""
-    k = spine_result.at("extracted")
+    k = job_result.at("extracted")
     cell = HD.cell_name("nand2_1")
     assert cell in k.kept
     k2 = _planted(k, cell, factor)
-    write_judged(k.group, k2, tmp_path, spine_result.kit_libs["tt_025C_1v80"], power=False)
+    write_judged(k.group, k2, tmp_path, job_result.kit_libs["tt_025C_1v80"], power=False)
     written = set(libread.read(k2.built.liberty).cells)
     if abs(factor) > 1:
         assert [m.cell for m in k2.left_out if m.gate == "harness" and m.check is None] == [cell]
@@ -192,44 +187,22 @@ def test_a_planted_miss_leaves_its_cell_out_and_the_rest_written(spine_result, t
         assert written == set(k.kept) and k2.left_out == k.left_out
 
 
-@pytest.mark.parametrize("name", [f.name for f in FAULTS])
-def test_planted_fault_caught_on_its_own_arc(spine_result, name):
-    """Each fault shows as values out of tolerance on its own arc only, by value."""
-    f = next(x for x in spine_result.faults if x.fault.name == name)
-    assert faults.verdict(f.fault, f.rows) is None
-    w = faults.catcher(f.fault, f.rows)
-    assert w.ratio > 2 and np.isfinite(w.direct)
-
-
-def test_planted_faults_move_the_right_way(spine_result):
-    by = {f.fault.name: f.rows for f in spine_result.faults}
-    power = [r for r in by["energy_x1000"] if not r.ok]
-    assert all(r.entry == "rise_power" for r in power)
-    assert all(r.lib == pytest.approx(1000 * r.direct, rel=0.05) for r in power if r.direct > 0.01)
-    # the Q rise is driven by the PMOS: slower, not a garbage number
-    rise = [r for r in by["pmos_l2x"] if not r.ok and r.entry == "cell_rise"]
-    assert rise and min(r.err for r in rise) > 0
-    # a wrong sense pairs the output edge with the wrong input edge: every delay far off
-    delay = [r for r in by["sense_negative"] if r.entry in ("cell_rise", "cell_fall")]
-    assert delay and all(not r.ok and r.ratio > 3 for r in delay)
-
-
-def test_benchmark_counts(spine_result):
-    st = spine_result.stats
+def test_benchmark_counts(job_result):
+    st = job_result.stats
     assert st.processes > 0 and st.transients > st.processes and st.cpu_s > 0
-    assert 0 < spine_result.load_cpu_s
+    assert 0 < job_result.load_cpu_s
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_report_power_beside_the_kit_reconciles(spine_result, kind):
-    """report_power on the spine design with ASTEL's library and the kit's: every
+def test_report_power_beside_the_kit_reconciles(job_result, kind):
+    """report_power on the all-cells design with ASTEL's library and the kit's: every
     instance's internal power rebuilt group by group from the tables sums to
     OpenSTA's own figure, and OpenSTA counts ASTEL's hidden power (the CLK groups,
     per `when`) on every flop, as it counts the kit's CLK group."""
-    k = spine_result.at(kind)
+    k = job_result.at(kind)
     cmp = k.power
     assert cmp is not None
-    if k.power_note:    # a cell spine.v needs was left out: the variant the library holds, said
+    if k.power_note:    # a cell all_cells.v needs was left out: the variant the library holds, said
         assert k.left_out and k.power_note.startswith("on the design")
     assert all(not rows for rows in cmp.off.values())
     for name, att in cmp.attributions.items():
@@ -238,19 +211,19 @@ def test_report_power_beside_the_kit_reconciles(spine_result, kind):
         assert clk == att.sequential, (name, sorted(att.sequential - clk))
 
 
-def test_report_holds_every_section(spine_result, tmp_path):
+def test_report_holds_every_section(job_result, tmp_path):
     """The report on CI's fresh run: models left out, every entry type against the
     harness, the kit per class with a histogram per class, the two energy
-    accountings, leakage, the planted faults and the benchmark."""
-    text = spine_report(spine_result, tmp_path).read_text()
+    accountings, leakage, setup and hold, and the benchmark."""
+    text = characterization_report(job_result, tmp_path).read_text()
     for head in ("## Models left out", "## Every entry type against the independent harness",
-                 "## Against the kit's shipped tables", "## Leakage per state", "## Planted faults",
+                 "## Against the kit's shipped tables", "## Leakage per state", "## Setup and hold",
                  "## Benchmark", "energy accountings"):
         assert head in text, head
     for kind in KINDS:
-        classes = sh.medians(spine_result.at(kind).shipped)
+        classes = sh.medians(job_result.at(kind).shipped)
         for cls in classes:
-            assert (tmp_path / f"spine_tt_025C_1v80_{kind}_{cls}.png").is_file(), (kind, cls)
-    for (c, kd), k in spine_result.groups.items():
+            assert (tmp_path / f"hist_tt_025C_1v80_{kind}_{cls}.png").is_file(), (kind, cls)
+    for (c, kd), k in job_result.groups.items():
         for m in k.left_out:
             assert f"| {c} | {kd} | {m.short} | {m.gate} |" in text, m

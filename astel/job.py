@@ -1,12 +1,11 @@
-"""The spine: hd's inv_1, nand2_1, clkbuf_8 and dfxtp_1 at the spec's corners,
-schematic and extracted netlists, from the kit to checked Liberty, with every
-figure the issues gate. One pool runs it all: extraction, characterisation,
-the independent harness on each library as soon as it is written, and the
-planted faults.
+"""Characterisation with its checks: the cells at the specification's corners,
+schematic and extracted netlists, from the kit to judged Liberty. One pool
+runs it all: extraction, characterisation, and the independent harness on
+each candidate library as soon as it is written; then the gates judge each
+library and only the cells they keep are written.
 """
 from __future__ import annotations
 
-import copy
 import resource
 import subprocess
 import sys
@@ -22,11 +21,10 @@ from .check import power as pw
 from .check import shipped as sh
 from .check import sta
 from .check.agree import variant
-from .check.direct import harness, timing
+from .check.direct import harness
 from .check.direct.rows import Row, summary
-from .check.faults import FAULTS, Fault
 from .corner import Conditions
-from .flow import KINDS, SPINE_CELLS, SPINE_CORNER, Built, Group, library_name, note, plan_run, shipped_cells
+from .flow import KINDS, MAIN_CELLS, TT_CORNER, Built, Group, note, plan_run, shipped_cells
 from .kit import Kit
 from .liberty import read as libread
 from .liberty.write import write_liberty
@@ -72,17 +70,9 @@ class LibraryResult:
 
 
 @dataclass
-class FaultResult:
-    fault: Fault
-    liberty: Path              # the faulty cell's Liberty as written
-    rows: list[Row]            # the harness on the kit's own netlist
-
-
-@dataclass
-class SpineResult:
+class JobResult:
     outdir: Path
     groups: dict[tuple[str, str], LibraryResult]       # (corner, kind)
-    faults: list[FaultResult]
     stats: spice.RunStats
     wall_s: float
     load_cpu_s: float
@@ -95,7 +85,7 @@ class SpineResult:
     def corners(self) -> list[str]:
         return list(dict.fromkeys(c for c, _ in self.groups))
 
-    def at(self, kind: str, corner: str = SPINE_CORNER) -> LibraryResult:
+    def at(self, kind: str, corner: str = TT_CORNER) -> LibraryResult:
         return self.groups[(corner, kind)]
 
 
@@ -115,16 +105,16 @@ def load_cost(cond: Conditions, netlist: Path, runs: int = 3) -> float:
     return total / runs
 
 
-def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS,
+def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=MAIN_CELLS,
         store: Store | None = None, sample: bool = False, libs=("hd",), kinds=None,
-        faults: bool = True, model_set: str | None = None, power: bool = True) -> SpineResult:
+        model_set: str | None = None, power: bool = True) -> JobResult:
     """Characterise every library, check it with the harness and the kit's
     tables, and write only the cells the gates keep (astel/gate.py).
     Candidates (every cell) go to OUT/candidates, the written libraries to
     OUT. sample: the harness takes its fixed small set of points (CI's fresh
-    run) instead of every held-out point. faults: plant the spec's faults at
-    tt on hd's schematic netlist. model_set: the kit's model set (the spec's
-    if None)."""
+    run) instead of every held-out point. model_set: the kit's model set (the
+    specification's if None). power: report_power beside the kit's where it
+    ships the corner."""
     if len(libs) != 1:
         raise ValueError(f"one library a run ({', '.join(libs)} named)")
     # Cin(inv_1.A), measured in the library itself, is the unit of the flop loads
@@ -138,7 +128,6 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
     shipped = {(lib.name, c): shipped_cells(lib, c, cells)
                for lib in map(kit.library, libs) for c in corners if c in lib.shipped_corners()}
     groups: dict[tuple[str, str], LibraryResult] = {}
-    faults_out: list[FaultResult] = []
 
     def on_library(g: Group):
         cand = libread.read(g.liberty)
@@ -148,9 +137,6 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
         groups[(g.cond.name, g.kind)] = k
         harness.submit(pool, cand, k.built.nets, g.cond.models, k.cin_inv, then=k.direct.extend,
                        sample=sample)
-        if faults and (g.lib.name, g.cond.name, g.kind) == ("sky130_fd_sc_hd", SPINE_CORNER, "schematic"):
-            for f in FAULTS:
-                plant(pool, f, g, k, outdir, faults_out.append)
 
     plan_run(pool, kit, libs, corners, kinds or kinds_at, cells, outdir / "candidates", on_library,
              model_set=model_set)
@@ -163,8 +149,7 @@ def run(outdir: Path, kit: Kit | None = None, corners=CORNERS, cells=SPINE_CELLS
     first = next(iter(groups.values()))
     order = {c: i for i, c in enumerate(corners)}
     groups = dict(sorted(groups.items(), key=lambda kv: (order[kv[0][0]], KINDS.index(kv[0][1]))))
-    faults_out.sort(key=lambda f: [x.name for x in FAULTS].index(f.fault.name))
-    res = SpineResult(outdir, groups, faults_out, spice.STATS, wall,
+    res = JobResult(outdir, groups, spice.STATS, wall,
                       load_cost(first.cond, first.built.nets[-1].path),
                       {c: v for (_, c), v in shipped.items()}, cpu / wall, pool.reused)
     res.figures = figures(res)
@@ -176,7 +161,7 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
     """Judge a candidate library and write the cells the gates keep; a library
     whose every cell is left out is not written (an earlier file of that name
     is removed, so no file holds a model that missed). power: run OpenSTA
-    report_power on the spine design beside the kit's where the kit ships the
+    report_power on the all-cells design beside the kit's where the kit ships the
     corner."""
     k.kept, k.left_out = gate.judge(g.cells, k.shipped, k.direct, g.kind)
     for m in k.left_out:
@@ -203,7 +188,7 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
     if kit_lib is not None and power:
         # report_power is a report, not a gate: on what is written, in the design
         # variant it holds the cells for (agree.variant)
-        k.power = pw.compare_spine(path, Path(outdir) / f"power_{g.cond.name}_{g.kind}")
+        k.power = pw.compare_all_cells(path, Path(outdir) / f"power_{g.cond.name}_{g.kind}")
         how = variant(k.ours)
         k.power_note = "" if how["flops"] and how["async_reset"] and not how["structural"] else \
             ("on the design " + ("of the library's own cells in a chain (no inverter written)"
@@ -211,31 +196,11 @@ def write_judged(g: Group, k: LibraryResult, outdir: Path, kit_lib: libread.Libr
                                  else "with q4 a plain flop (no dfrtp_1 written)"))
 
 
-def plant(pool, fault: Fault, g: Group, k: LibraryResult, outdir: Path, then) -> None:
-    """Write the fault's cell with the fault in it; check it with the harness
-    against the kit's own netlist; then(FaultResult)."""
-    ref = g.nets[g.lib.cell_name(fault.cell)]
-    name = library_name(g.lib, g.cond.name, "schematic") + f"_fault_{fault.name}"
-
-    def check(data):
-        path = write_liberty(Path(outdir) / f"{name}.lib", name, g.cond.header, data,
-                             f"planted fault: {ref.cell} {fault.arc}, {fault.what}")
-        timing.submit(pool, libread.read(path), [ref], g.cond.models, k.cin_inv,
-                      then=lambda rows: then(FaultResult(fault, path, rows)))
-    if fault.netlist is not None:
-        bad = fault.netlist(ref)
-        ch.submit(pool, g.lib, g.cond, bad, g.grids[ref.cell], lambda cd: check([cd]), what=("arcs",))
-    else:
-        data = copy.deepcopy(g.data[ref.cell])
-        fault.liberty(data)
-        check([data])
-
-
-def figures(res: SpineResult) -> list[gate.Figure]:
+def figures(res: JobResult) -> list[gate.Figure]:
     """Every gate's figure on every written library: all must be met."""
     out = []
     for (corner, kind), k in res.groups.items():
         if k.ours is not None:
-            out += gate.figures(f"spine.{corner}.{kind}", k.kept, k.shipped_written, k.direct, kind,
+            out += gate.figures(f"written.{corner}.{kind}", k.kept, k.shipped_written, k.direct, kind,
                                 k.left_out)
     return out

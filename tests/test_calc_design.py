@@ -1,4 +1,4 @@
-"""The calculator spine: Yosys maps spine.v, OpenSTA times every arc with
+"""The calculator on the all-cells design: Yosys maps all_cells.v, OpenSTA times every arc with
 report_dcalc, and astel's own dcalc must agree arc by arc, dfrtp_1's clear arc
 (RESET_B->Q) included.
 
@@ -18,16 +18,16 @@ from astel.check import sta, yosys
 from astel.kit import Kit
 from astel.liberty import read as libread
 
-from astel.check.agree import DESIGN, TOP, compare, disagreements, map_spine, spine_sdc, variant
+from astel.check.agree import DESIGN, TOP, compare, disagreements, map_all_cells, all_cells_sdc, variant
 
 CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")
 MAPPED = {"inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1"}    # dfxtp_4: see below
-# Arcs on spine.v: 4 inv_1 + 5 nand2_1 (2 arcs each) + 5 flops' CLK->Q + 1 clkbuf_8
+# Arcs on all_cells.v: 4 inv_1 + 5 nand2_1 (2 arcs each) + 5 flops' CLK->Q + 1 clkbuf_8
 # = 20 arcs of 2 edges, and the clear arc RESET_B->Q of one edge (fall).
 ARCS = 41
 ARCS_NO_RESET = 40      # the variant without q4's reset: no clear arc
 
-# SDC variants of the spec's spine.sdc (fields overridden, then text changed): the
+# SDC variants of the spec's all_cells.sdc (fields overridden, then text changed): the
 # default times the flops off a propagated clock; "ideal" uses set_clock_transition;
 # "extreme" pushes input slews (rst_n's too) and one load beyond the table grids so
 # extrapolation is checked too; "preset_clear" lets the clear arc's slew (2 ns on
@@ -58,30 +58,30 @@ def _extract(hd, cells, path: Path) -> Path:
 @pytest.fixture(scope="module")
 def liberty(hd, tmp_path_factory) -> Path:
     """6-cell extract of the shipped hd tt Liberty."""
-    return _extract(hd, CELLS, tmp_path_factory.mktemp("lib") / "spine_hd_tt.lib")
+    return _extract(hd, CELLS, tmp_path_factory.mktemp("lib") / "all_cells_hd_tt.lib")
 
 
 @pytest.fixture(scope="module")
 def liberty_no_dfrtp(hd, tmp_path_factory) -> Path:
     """The extract without dfrtp_1 (and dfxtp_4), as ASTEL's older libraries are."""
-    return _extract(hd, CELLS[:4], tmp_path_factory.mktemp("lib4") / "spine_hd_tt_4.lib")
+    return _extract(hd, CELLS[:4], tmp_path_factory.mktemp("lib4") / "all_cells_hd_tt_4.lib")
 
 
 @pytest.fixture(scope="module")
 def liberty_dfrtp_only(hd, tmp_path_factory) -> Path:
     """A library whose only flop is dfrtp_1, as hdll is (it has no dfxtp)."""
     return _extract(hd, ("inv_1", "nand2_1", "clkbuf_8", "dfrtp_1"),
-                    tmp_path_factory.mktemp("libr") / "spine_hd_tt_dfrtp.lib")
+                    tmp_path_factory.mktemp("libr") / "all_cells_hd_tt_dfrtp.lib")
 
 
 @pytest.fixture(scope="module")
 def mapped(liberty, hd, tmp_path_factory) -> Path:
-    return map_spine(liberty, hd.cell_name("clkbuf_8"), tmp_path_factory.mktemp("map"))
+    return map_all_cells(liberty, hd.cell_name("clkbuf_8"), tmp_path_factory.mktemp("map"))
 
 
 def _sdc(liberty, tmp_path, variant):
     fields, edit = SDC_VARIANTS[variant]
-    sdc = spine_sdc(liberty, tmp_path / f"spine_{variant}.sdc", **fields)
+    sdc = all_cells_sdc(liberty, tmp_path / f"all_cells_{variant}.sdc", **fields)
     sdc.write_text(edit(sdc.read_text()))
     return sdc
 
@@ -113,7 +113,7 @@ def test_dfflibmap_takes_the_smaller_plain_flop(liberty, hd, tmp_path):
     dfxtp_4 maps and is timed like the others."""
     lib = libread.read(liberty)
     assert lib.cell(hd.cell_name("dfxtp_1")).area < lib.cell(hd.cell_name("dfxtp_4")).area
-    m4 = map_spine(liberty, hd.cell_name("clkbuf_8"), tmp_path, dont_use=(hd.cell_name("dfxtp_1"),))
+    m4 = map_all_cells(liberty, hd.cell_name("clkbuf_8"), tmp_path, dont_use=(hd.cell_name("dfxtp_1"),))
     cells = [i.cell for i in verilog.read(m4).instances]
     assert cells.count(hd.cell_name("dfxtp_4")) == 4 and hd.cell_name("dfxtp_1") not in cells
     pairs, _, _ = compare(liberty, m4, _sdc(liberty, tmp_path, "propagated"))
@@ -167,15 +167,15 @@ def test_clear_arc_slew_reaches_q_only_when_enabled(liberty, mapped, tmp_path):
     assert on == pytest.approx(clear_on, abs=1e-6)
 
 
-def test_spine_without_dfrtp(liberty_no_dfrtp, hd, tmp_path):
-    """A library without a flop with a clear: spine.v as written is one line
+def test_all_cells_without_dfrtp(liberty_no_dfrtp, hd, tmp_path):
+    """A library without a flop with a clear: all_cells.v as written is one line
     naming the Yosys cell and the library; the variant without the reset maps
     and agrees."""
     with pytest.raises(yosys.YosysError) as e:
-        map_spine(liberty_no_dfrtp, hd.cell_name("clkbuf_8"), tmp_path)
+        map_all_cells(liberty_no_dfrtp, hd.cell_name("clkbuf_8"), tmp_path)
     msg = str(e.value)
     assert "$_DFF_PN0_" in msg and liberty_no_dfrtp.name in msg and "\n" not in msg
-    m = map_spine(liberty_no_dfrtp, hd.cell_name("clkbuf_8"), tmp_path, async_reset=False)
+    m = map_all_cells(liberty_no_dfrtp, hd.cell_name("clkbuf_8"), tmp_path, async_reset=False)
     cells = [i.cell for i in verilog.read(m).instances]
     assert cells.count(hd.cell_name("dfxtp_1")) == 5
     pairs, _, _ = compare(liberty_no_dfrtp, m, _sdc(liberty_no_dfrtp, tmp_path, "propagated"))
@@ -186,7 +186,7 @@ def test_dfrtp_as_plain_flop(liberty_dfrtp_only, hd, tmp_path):
     """With dfrtp_1 the only flop, Yosys maps every flop onto it, RESET_B tied
     high but on q4. OpenSTA disables an arc from a tied pin; neither side
     times it, so the one clear arc left is q4's."""
-    m = map_spine(liberty_dfrtp_only, hd.cell_name("clkbuf_8"), tmp_path)
+    m = map_all_cells(liberty_dfrtp_only, hd.cell_name("clkbuf_8"), tmp_path)
     nl = verilog.read(m)
     flops = [i for i in nl.instances if i.cell == hd.cell_name("dfrtp_1")]
     assert len(flops) == 5
@@ -284,7 +284,7 @@ def test_yosys_failure_names_design_and_library(liberty, tmp_path):
     with pytest.raises(yosys.YosysError) as e:
         yosys.map_design(DESIGN, liberty, "not_a_module", tmp_path / "x.v")
     msg = str(e.value)
-    assert "spine.v" in msg and liberty.name in msg and "\n" not in msg
+    assert "all_cells.v" in msg and liberty.name in msg and "\n" not in msg
 
 
 def test_verilog_parser_errors_name_line(tmp_path):
@@ -310,10 +310,10 @@ def test_each_library_the_gates_leave_maps_and_times(hd, tmp_path, cells, want):
     lib = libread.read(lib_path)
     assert variant(lib) == want
     assert lib.cin_inv() == pytest.approx(0.00231 if "inv_1" not in cells else lib.cin_inv())
-    m = map_spine(lib_path, hd.cell_name("clkbuf_8"), tmp_path, **variant(lib))
+    m = map_all_cells(lib_path, hd.cell_name("clkbuf_8"), tmp_path, **variant(lib))
     used = {i.cell for i in verilog.read(m).instances}
     assert used <= set(lib.cells) and (used == set(lib.cells) if want["structural"] else used)
-    pairs, _, _ = compare(lib_path, m, spine_sdc(lib_path, tmp_path / "spine.sdc"))
+    pairs, _, _ = compare(lib_path, m, all_cells_sdc(lib_path, tmp_path / "all_cells.sdc"))
     assert pairs and disagreements(pairs) == []
 
 

@@ -9,50 +9,59 @@ transistor-level runs and the kit's shipped tables.
 ## Two commands on a fresh machine
 
 ```sh
-bash scripts/main.sh    # set up, then the main job on its embedded default (the hd spine at the spec's corners)
+bash scripts/main.sh    # set up, then the main job on its embedded default (hd's cells at the specification's corners)
 bash scripts/test.sh    # set up, then every test (CI runs this through .ci/run)
 ```
 
 `scripts/main.sh` characterises inv_1, nand2_1, clkbuf_8, dfxtp_1, dfxtp_4
-and dfrtp_1 of sky130_fd_sc_hd at the spec's corners (tt 25 C 1.80 V, ss 125 C 1.60 V,
+and dfrtp_1 of sky130_fd_sc_hd at the specification's corners (tt 25 C 1.80 V, ss 125 C 1.60 V,
 ff -40 C 1.95 V, and ss 150 C 1.60 V marked as model extrapolation) from two
 netlists (the kit's schematic, and a Magic extraction of the kit's layout
 that netgen matches to it; ss 150 C from the schematic only) with the kit's
 ngspice model set, checks every library with the independent harness and
 the kit's tables, writes the models the gates keep to
-`samples/astel_sky130_fd_sc_hd__<corner>[_ext].lib` and `reports/spine.md`
+`samples/astel_sky130_fd_sc_hd__<corner>[_ext].lib` and `reports/characterization.md`
 with its histograms and the OpenSTA `report_power` comparison, and lists
 what it left out (GAPS.md). From nothing (no stored result, no model or
 extraction cache) at commit 670c853 on 2026-12-17 it took 1 h 21 min wall on
 8 cores and 38,478 CPU seconds (`/usr/bin/time -v bash scripts/main.sh`,
-7.9 busy cores). A re-run takes every stored deck result from
-`build/spine/results` and redoes nothing (62 s, 6,617 decks reused, for the
-committed report).
+7.9 busy cores; the command was then `python -m astel spine`, now
+`python -m astel characterize`, and its folder `build/spine`). A re-run takes
+every stored deck result from `build/characterize/results` and redoes nothing
+(62 s, 6,617 decks reused, for the committed report at fa460ea).
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`.
 Measured on 2026-12-17 with an empty HOME at commit 0c9f672: 279 tests
 passed in 2458 s (41 min) with `taskset -c 0,1` (2 cores), and 1434 s on 6
 cores (`taskset -c 2-7`, fa460ea). That is inside the 60-minute limit on 2 cores
-and just past the 40-minute target. The fresh spine run is 1560 s of it, the
+and just past the 40-minute target. The fresh characterisation is 1560 s of it, the
 interrupt test's re-run (which now runs the harness inside `characterize`)
 424 s, and the samples' harness 145 s. `scripts/test.sh` prints the 25 slowest tests. It runs ngspice
 afresh on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1
-and dfrtp_1 at tt, both netlists, the planted faults: every arc kind) and
+and dfrtp_1 at tt, both netlists: every arc kind), runs the planted faults
+as patches on a copy, and
 checks every committed sample at its own corner, dfxtp_4 included (OpenSTA,
-Yosys, the calculator, the spec, and a fixed set of independent-harness
-points on fresh direct runs).
+Yosys, the calculator, the specification, and a fixed set of
+independent-harness points on fresh direct runs).
 
 ## Running many corners
 
 ```sh
-python3 -m astel characterize [--libs hd] [--corners ss_105C_1v60 ...] [--netlists schematic extracted] [--cells inv_1 ...] [--out build]
-python3 -m astel spine [--corners ...] [--fresh]
+python3 -m astel characterize [--libs hd] [--corners ss_105C_1v60 ...] [--netlists schematic extracted]
+                              [--cells inv_1 ...] [--out build/characterize] [--samples DIR] [--reports DIR]
+                              [--fresh] [--models ngspice|combined]
 ```
+
+One command characterises, checks and writes: every candidate library goes
+through the independent harness and, where the kit ships the corner, the
+kit's tables; the gates keep what passes (below). `--samples` copies the
+written libraries, `--reports` writes `characterization.md` with its plots
+and OpenSTA `report_power` beside the kit's; `scripts/main.sh` passes both.
 
 - A corner is a name in the kit's spelling: process (`tt`/`ss`/`ff`, the
   model section), temperature (`n40C` is -40 C) and supply (`1v60`). Any
   temperature and supply works; a malformed name is a one-line error giving
-  the form and the defaults (the spec's corners). Units, thresholds and derate
+  the form and the defaults (the specification's corners). Units, thresholds and derate
   come from the library's shipped header (all its shipped corners agree);
   operating conditions, `nom_*` and `voltage_map` are the corner's; each
   cell's grids come from the shipped corner of the same process nearest in
@@ -65,25 +74,28 @@ python3 -m astel spine [--corners ...] [--fresh]
   (hd tt_025C_1v80 and ff_n40C_1v95); elsewhere the report says "no shipped
   table" and the figures rest on the independent harness.
 - One pool runs everything (`astel/pool.py`): extractions first, then every
-  deck longest first (setup/hold values spread over every worker; one deck
-  per value measured 9 % more CPU, `reports/pool.md`), the harness on each
-  library as soon as it is written, the planted faults. It prints a line per
+  deck longest first (setup/hold values spread over every worker, several
+  to a deck), then the harness on each library as soon as it is written.
+  It prints a line per
   finished cell, corner and netlist with the share done. Finished deck
   results are kept under `OUT/results`, keyed by the deck's content (models
   and netlist included), so a re-run or an interrupted run redoes nothing
   already done (`--fresh` starts over). Ctrl-C or SIGTERM stops the workers
   and ngspice within seconds and says so in one line; finished results and
-  earlier Liberty files stay. Defaults: the spec's corners and both
-  netlists; hd and the spine cells (hdll waits for CDL conversion; o21ai_1,
+  earlier Liberty files stay. Defaults: the specification's corners and both
+  netlists; hd and its six built cells (hdll waits for CDL conversion; o21ai_1,
   xor2_1 and mux2i_1 for every sensitising state: GAPS.md).
 - Constraints are found by bisection with a fixed step count, every kind on
   one deck template (`astel/arcs/bisect.py`), values spread over every worker,
-  several to a deck: one deck per value measured 27 % more CPU
-  (`reports/pool.md`), and a bracket taken from a neighbouring entry saves
+  several to a deck. One deck per value cost 27 % more ngspice CPU on
+  dfxtp_1's six tt values (30.5 against 24.0 CPU s: a value run after another
+  in one ngspice starts from a solved circuit) and 9 % more CPU on the whole
+  four-corner job (4959 against 4531 CPU s), `python3 scripts/bench_pool.py`
+  at 9b618f5 (`reports/pool.md`); and a bracket taken from a neighbouring entry saves
   only log2(wide / narrow) of 15 transients (3 of 15 for a bracket 8x
   narrower), while neighbouring entries of the kit's 3x3 grids differ by a
   median 99 ps and up to 1.15 ns (1176 pairs, every constraint table of the
-  seven spine libraries): a bracket narrow enough to pay would miss, and a
+  seven committed libraries at 1804ca8, measured on 2026-12-17): a bracket narrow enough to pay would miss, and a
   miss costs a wide search on top.
 
 ## What is needed
@@ -103,8 +115,11 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   name, never invented), LEF areas, shipped Liberty files and corners, OpenRCX
   rule files.
 - `astel/models.py`: a trimmed per-corner model file (the fet sections the
-  cells use) generated into `~/.cache/astel` (`ASTEL_CACHE`); loads in ~0.05 s
-  instead of ~5 s. Never committed.
+  cells use) generated into `~/.cache/astel` (`ASTEL_CACHE`). An ngspice
+  process loads it with a cell's netlist in 0.2 CPU s (the report's
+  benchmark, `load_cost` of `astel/job.py`, at fa460ea), where the kit's
+  whole tt section takes 18 CPU s (ngspice set, `ngspice -b` of a deck holding
+  only its `.lib` line, 2026-12-17). Never committed.
 - `astel/netlist/`: the kit's schematic subcircuit; Magic extraction of the
   kit layout (with ad/as/pd/ps and parasitic capacitance) checked by netgen.
 - `astel/decks/*.sp`: deck templates. Each deck loads the models once; its
@@ -135,12 +150,11 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   (liberty-parser).
 - `astel/calc/`: NLDM lookup as OpenSTA does it and a per-stage delay/slew
   calculator on a Yosys netlist (the clear arc included, as OpenSTA times it).
-- `astel/check/power.py`: OpenSTA `report_power` on the spine design with
+- `astel/check/power.py`: OpenSTA `report_power` on the all-cells design with
   ASTEL's library and with the kit's, and each flop's internal power rebuilt
   group by group from the Liberty tables (it must sum to report_power's), so
   the difference between the libraries is read per group.
-- `astel/check/`: OpenSTA and Yosys runs, shipped-table comparison, planted
-  faults, and `direct/`, the independent harness: plain hand-style decks
+- `astel/check/`: OpenSTA and Yosys runs, shipped-table comparison, and `direct/`, the independent harness: plain hand-style decks
   (written-out PWL, `.meas` in the deck, `.op` for DC), one point per deck,
   sharing no template, stimulus or measurement code with `astel/arcs/`. It
   reads the written Liberty as a user would (thresholds, derate, functions,
@@ -165,7 +179,7 @@ the `.spiceinit` lines the set needs, which every run folder gets;
 `tests/test_models.py` shows each trimmed file gives bit-identical waveforms
 to the full section at tt, ss and ff. `astel/spec.toml` `[project] model_set`
 names the default, `--models` another; each Liberty's comment names its set.
-The choice is measured: `scripts/model_sets.py` characterises the spine cells'
+The choice is measured: `scripts/model_sets.py` characterises the main cells'
 arcs with both sets at shipped hd corners and compares each class with the
 kit's tables (`reports/model_sets.md`).
 
@@ -195,7 +209,8 @@ and Q's table (`astel/arcs/edges.py` states the bookkeeping). Constraints follow
 `violation_delay_degrade_pct` (10 %): Q takes its new value by the check edge
 + 1.1 x its delay with the event far away; removal: Q never crosses 50 %.
 Recovery/removal take the worse of two histories of the clear (held from the
-start, or having just cleared a high Q: 63-69 ps apart on removal at tt), and
+start, or having just cleared a high Q: 63-69 ps apart on removal at tt in
+the committed samples), and
 CLK's min_pulse_width the worse of Q rising and Q falling; a pulse narrower
 than its full 0-100 % ramp never reaches the rail, so that ramp is the floor
 (the kit writes the same). Pin capacitance is the
@@ -210,20 +225,27 @@ does). Studies behind the settings:
 `python3 scripts/numerics.py` (transient numerics) and
 `python3 scripts/leak_gmin.py` (gmin for leakage).
 
-## Spec, bounds and planted faults
+## Specification and bounds
 
 - `astel/spec.toml` holds every corner, load multiple, SDC value and
-  tolerance the code uses, under the keys of the user's spec
+  tolerance the code uses, under the keys of the specification
   (`shared/SPEC.toml`), plus ASTEL's own decisions in `[project]` (pin
   capacitance 5 %, leakage max(2 %, 0.1 fW), setup/hold probe margin 10 ps,
-  each with its measured reason). `astel/bounds.py` reads it; no gate holds a number of its own.
-- `bash scripts/copy_spec.sh` copies the user's spec into
+  each with its measured reason, and the numeric criteria of the checks
+  themselves: the report_power rebuild's reconciliation, the digits the
+  kit prints, a DC point's supply and ground sides). `astel/bounds.py` reads
+  it. What stays in code are the decks' own settle and state criteria (an
+  output within 2 % of its rail at the end of a window, a DC state's output
+  within 10 % of its rail): each decides only that the circuit reached the
+  state it measures, and one that fails is an error naming the point, never
+  a value.
+- `bash scripts/copy_spec.sh` copies the specification into
   `tests/fixtures/SPEC.toml`. `tests/test_spec.py` compares it with
   `astel/spec.toml`, with corner names as ASTEL parses them, with the derate
   and thresholds of every shipped header and of the written Liberty, with the
   written `max_transition`/`max_capacitance` against the kit's grids and
   convention, with each corner's RC pair and the kit's OpenRCX rules, with the
-  spine design's SDC (rendered from `tests/cases/spine.sdc.in`: clock, input
+  all-cells design's SDC (rendered from `tests/cases/all_cells.sdc.in`: clock, input
   transitions, output loads of 4, 16, 64 x Cin(inv_1) of the library in use)
   and with the flop loads; a changed value in a copy fails, naming it.
 - `tests/test_gates.py` tries every gate just inside (must pass) and just
@@ -234,16 +256,61 @@ does). Studies behind the settings:
   past among cells well inside, in either order, ASTEL above and below the
   kit), the calculator against `report_dcalc`, OpenSTA warnings, Yosys
   `check`, the gap list (missing, garbled, stale rows).
-- Planted faults (`astel/check/faults.py`, one line each): internal energy
-  x1000 on nand2_1 A->Y, `negative_unate` on clkbuf_8 A->X, dfxtp_1 with its
-  output PMOS twice as long. Each is written into a Liberty and must show in
-  the harness as values out of tolerance on its own arc only;
-  `reports/spine.md` lists the value that caught each.
+
+## Tests that catch what they claim
+
+- **Planted faults are patches on a copy**, never code or a switch in the
+  product: `tests/faults/<name>.patch`, each opening with lines saying it is
+  a deliberate test bug and what it breaks. `tests/faultrun.py` copies the
+  project (or, for a netlist fault, the kit: a folder of symlinks with the
+  one file patched, read through `PDK_ROOT`), applies the patch, has the
+  copy characterise the fault's cell (hd, tt, schematic netlist) and takes it
+  from the copy's candidate library; this tree's unchanged harness then
+  checks it against the kit's own netlist. Caught means: values out of
+  tolerance, all on the fault's arc, in each entry it names, with every
+  other row of that cell checked and within tolerance (at least one, so the
+  verdict is never vacuous); a simulator error is no catch. The fixed list
+  (`tests/test_faults.py`, every CI run): internal energy x1000 on nand2_1
+  A->Y (`astel/arcs/edges.py`), `negative_unate` on clkbuf_8 A->X
+  (`astel/liberty/write.py`), dfxtp_1's output PMOS twice as long (the
+  kit's netlist). The o21ai_1 rise/fall swap (A1->Y, where rise exceeds fall
+  by at least 37.9 ps, 10.6x the tolerance) is written and applies, and waits
+  in `GAPS.md` for o21ai_1's every-state arcs. `bash scripts/faults.sh`
+  writes `reports/faults.md`: each fault with the value that caught it.
+- **Mutants** (`tests/mutants/*.patch`, 74): each a deliberate change of one
+  comparison, index, min/max or median in `astel/` (or in the faults'
+  verdict), naming the tests that must fail with it. `tests/test_mutants.py`
+  applies each to a copy of the project, runs its named tests there (no
+  ngspice session run) and requires them to fail, and the same tests to pass
+  unpatched. They cover the median against a mean, max and min; the worst
+  row of every summary; each max/min that is judged, reported or written
+  (recovery/removal histories, min_pulse_width's Q rising and falling,
+  `max_capacitance`, a net's slew in the calculator, the switching load, the
+  nearest shipped corner, the kit split, the report's columns); the NLDM
+  lookup's last interval and `interp1`'s weights; a bound's `<=`; and the 23
+  survivors of a seeded draw of 40 mutants (seed 20261217) by file and line,
+  each with its killing test in `tests/test_survivors.py`. One is
+  equivalent and stands in `GAPS.md` with the reason.
+- **Min and max in both orders** (`tests/test_orders.py`) and
+  **interpolation** (`tests/test_interp.py`: off the grid in both axes with
+  unequal weights, inside the last interval, beyond each end, 1-D, either
+  axis order, on a table whose corners all differ and are no plane, and
+  against OpenSTA `report_dcalc` on such a table within 0.5 %).
+- **One bad item among good ones** (`tests/test_one_bad.py`): for the
+  held-out harness, the kit medians, the calculator against `report_dcalc`,
+  leakage per `when`, pulse widths, setup/hold, recovery/removal and the
+  power rebuild, one item just past its limit (above and below, relative,
+  absolute and the floor) among items inside fails naming that item only.
+- **Garbled or missing input fails** (`tests/test_garbled.py`): a missing
+  Liberty, table, group or report section, an unparsed OpenSTA or ngspice
+  line, a missing tool, a crash and a time-out each raise an error naming
+  what; the kit comparison names any group or table it cannot pair instead
+  of dropping it; a harness that gave a cell no value leaves the cell out.
 
 ## Gates: what is written is what passes
 
 Every cell is characterised into a candidate library (`OUT/candidates/`),
-checked, and only then written (`astel/gate.py`, `astel/spine.py`
+checked, and only then written (`astel/gate.py`, `astel/job.py`
 `write_judged`). Two gates judge each library, a corner and a netlist kind:
 
 - the kit's table, where the kit ships the corner: each arc class's median
@@ -263,13 +330,13 @@ does not check that constraint). Anything else goes a whole cell at a time
 tool can use): a cell with any other harness value out of tolerance, and,
 where a class's median misses, the cell furthest off in that class, again
 until the class is met over the cells kept. The run prints one line per cell left out,
-the Liberty's comment names them, `reports/spine.md` lists them with their
+the Liberty's comment names them, `reports/characterization.md` lists them with their
 errors, and `GAPS.md` holds each as a `model.` row until it passes. A library
 whose every cell is left out is not written, and an earlier file of its name
 is removed. The figures of every gate are then taken again on what was
-written; one that misses (a bug in the leaving out) makes `astel spine` and
-`astel characterize` exit 1 with a line naming the gate, class, corner,
-netlist and value, and fails CI (`tests/test_spine.py`
+written; one that misses (a bug in the leaving out) makes
+`python -m astel characterize` exit 1 with a line naming the gate, class, corner,
+netlist and value, and fails CI (`tests/test_characterize.py`
 `test_written_figures_are_met`; the committed samples against the kit at
 every corner it ships, `tests/test_samples.py`
 `test_sample_meets_the_kit_at_its_corner`). No accuracy gate is a row of

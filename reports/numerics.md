@@ -1,6 +1,6 @@
 # Numerics study: hd tt, schematic netlists
 
-Cells inv_1, nand2_1, clkbuf_8, dfxtp_1; every point of the kit's 7x7 grid of every arc. Made by `python3 scripts/numerics.py`. Error / tol is |ASTEL - harness| over the held-out bound (max(5 %, 2 ps) for delay and transition, max(5 %, 1 fJ) for energy). The setting marked (chosen) is the one `astel/arcs/stimulus.py` uses, which states why.
+Cells inv_1, nand2_1, clkbuf_8, dfxtp_1; every point of the kit's 7x7 grid of every arc. Made by `python3 scripts/numerics.py` on the tree committed as e232546 (2026-12-16). Error / tol is |ASTEL - harness| over the held-out bound (max(5 %, 2 ps) for delay and transition, max(5 %, 1 fJ) for energy). The setting marked (chosen) is the one `astel/arcs/stimulus.py` uses, which states why.
 
 ## The harness is converged
 
@@ -19,12 +19,12 @@ Cells inv_1, nand2_1, clkbuf_8, dfxtp_1; every point of the kit's 7x7 grid of ev
 
 | setting | class | points | worst err / tol | worst point | ngspice CPU s |
 |---|---|---|---|---|---|
-| spine's (1e-4, window/200) | comb_delay | 392 | 0.09 | inv_1 A cell_fall @ 1.5 ns, 1.34 fF: -0.023888 vs -0.023699 | 22 |
-| spine's (1e-4, window/200) | comb_transition | 392 | 1.11 | clkbuf_8 A rise_transition @ 1.5 ns, 0.5 fF: 0.047972 vs 0.045459 | 22 |
-| spine's (1e-4, window/200) | comb_energy | 392 | 0.15 | clkbuf_8 A fall_power @ 0.0231 ns, 21.3 fF: 0.0035483 vs 0.0036972 | 22 |
-| spine's (1e-4, window/200) | clk_q_delay | 98 | 0.04 | dfxtp_1 CLK cell_rise @ 1.5 ns, 0.5 fF: 0.28716 vs 0.28657 | 22 |
-| spine's (1e-4, window/200) | clk_q_transition | 98 | 0.50 | dfxtp_1 CLK rise_transition @ 0.651 ns, 0.5 fF: 0.015831 vs 0.014841 | 22 |
-| spine's (1e-4, window/200) | clk_q_energy | 98 | 0.13 | dfxtp_1 CLK fall_power @ 0.0231 ns, 9 fF: 0.0062102 vs 0.0063389 | 22 |
+| main job's (1e-4, window/200) | comb_delay | 392 | 0.09 | inv_1 A cell_fall @ 1.5 ns, 1.34 fF: -0.023888 vs -0.023699 | 22 |
+| main job's (1e-4, window/200) | comb_transition | 392 | 1.11 | clkbuf_8 A rise_transition @ 1.5 ns, 0.5 fF: 0.047972 vs 0.045459 | 22 |
+| main job's (1e-4, window/200) | comb_energy | 392 | 0.15 | clkbuf_8 A fall_power @ 0.0231 ns, 21.3 fF: 0.0035483 vs 0.0036972 | 22 |
+| main job's (1e-4, window/200) | clk_q_delay | 98 | 0.04 | dfxtp_1 CLK cell_rise @ 1.5 ns, 0.5 fF: 0.28716 vs 0.28657 | 22 |
+| main job's (1e-4, window/200) | clk_q_transition | 98 | 0.50 | dfxtp_1 CLK rise_transition @ 0.651 ns, 0.5 fF: 0.015831 vs 0.014841 | 22 |
+| main job's (1e-4, window/200) | clk_q_energy | 98 | 0.13 | dfxtp_1 CLK fall_power @ 0.0231 ns, 9 fF: 0.0062102 vs 0.0063389 | 22 |
 | 1e-5, edge/20 in 5-50 ps | comb_delay | 392 | 0.48 | nand2_1 A cell_fall @ 0.651 ns, 0.5 fF: 0.023514 vs 0.024484 | 29 |
 | 1e-5, edge/20 in 5-50 ps | comb_transition | 392 | 1.29 | nand2_1 A rise_transition @ 0.651 ns, 0.5 fF: 0.093573 vs 0.087904 | 29 |
 | 1e-5, edge/20 in 5-50 ps | comb_energy | 392 | 0.30 | clkbuf_8 A rise_power @ 0.651 ns, 0.5 fF: 0.031167 vs 0.0307 | 29 |
@@ -57,7 +57,7 @@ Reference: reltol 1e-6, max step a fortieth of the edge within 0.5-5 ps.
 | setting | points | worst diff (ps) | ngspice CPU s |
 |---|---|---|---|
 | reference | 36 | 0 | 1418 |
-| spine's (1e-4, window/200) | 36 | 4.06 | 185 |
+| main job's (1e-4, window/200) | 36 | 4.06 | 185 |
 | 1e-5, edge/20 in 5-50 ps | 36 | 3.39 | 171 |
 | 1e-6, edge/20 in 5-50 ps (chosen) | 36 | 0.95 | 190 |
 | 1e-6, edge/20 in 1-50 ps | 36 | 0.95 | 604 |

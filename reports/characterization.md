@@ -1,6 +1,6 @@
-# Spine report: sky130_fd_sc_hd at tt_025C_1v80, ss_125C_1v60, ff_n40C_1v95, ss_150C_1v60
+# Characterisation report: sky130_fd_sc_hd at tt_025C_1v80, ss_125C_1v60, ff_n40C_1v95, ss_150C_1v60
 
-Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, nand2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel spine`; every number is from ASTEL's own ngspice runs.
+Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, nand2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel spine --out build/spine --samples samples --reports reports` (the main job; the command is now `python -m astel characterize`, `scripts/main.sh`) at commit fa460ea (2026-12-17), from the stored results of its run from nothing at 670c853 (1 h 21 min on 8 cores, 38,478 CPU s); every number is from ASTEL's own ngspice runs. Histogram files were renamed from `spine_*.png` to `hist_*.png` since, and the planted faults, then part of the main job, now run as patches on a copy in the tests (`reports/faults.md`); the file names in the text follow that renaming, and no figure was changed by hand.
 
 ## Corners
 
@@ -379,13 +379,13 @@ Every cell characterised, then the cells written (the gates leave out the rest: 
 | ff_n40C_1v95 | extracted | min_pulse_width | 21 | 0.0 % | +0.0 % | 1e-06 | - | - |
 | ff_n40C_1v95 | extracted | pin_capacitance | 22 | 4.4 % | +4.4 % | 9.389e-05 | 3.8 % | - |
 
-Histograms (tt_025C_1v80 schematic): [comb_delay](spine_tt_025C_1v80_schematic_comb_delay.png), [comb_transition](spine_tt_025C_1v80_schematic_comb_transition.png), [comb_energy](spine_tt_025C_1v80_schematic_comb_energy.png), [clk_q_delay](spine_tt_025C_1v80_schematic_clk_q_delay.png), [clk_q_transition](spine_tt_025C_1v80_schematic_clk_q_transition.png), [clk_q_energy](spine_tt_025C_1v80_schematic_clk_q_energy.png), [clear_delay](spine_tt_025C_1v80_schematic_clear_delay.png), [clear_transition](spine_tt_025C_1v80_schematic_clear_transition.png), [clear_energy](spine_tt_025C_1v80_schematic_clear_energy.png), [hidden_energy](spine_tt_025C_1v80_schematic_hidden_energy.png), [setup_rising](spine_tt_025C_1v80_schematic_setup_rising.png), [hold_rising](spine_tt_025C_1v80_schematic_hold_rising.png), [recovery_rising](spine_tt_025C_1v80_schematic_recovery_rising.png), [removal_rising](spine_tt_025C_1v80_schematic_removal_rising.png), [min_pulse_width](spine_tt_025C_1v80_schematic_min_pulse_width.png), [pin_capacitance](spine_tt_025C_1v80_schematic_pin_capacitance.png)
+Histograms (tt_025C_1v80 schematic): [comb_delay](hist_tt_025C_1v80_schematic_comb_delay.png), [comb_transition](hist_tt_025C_1v80_schematic_comb_transition.png), [comb_energy](hist_tt_025C_1v80_schematic_comb_energy.png), [clk_q_delay](hist_tt_025C_1v80_schematic_clk_q_delay.png), [clk_q_transition](hist_tt_025C_1v80_schematic_clk_q_transition.png), [clk_q_energy](hist_tt_025C_1v80_schematic_clk_q_energy.png), [clear_delay](hist_tt_025C_1v80_schematic_clear_delay.png), [clear_transition](hist_tt_025C_1v80_schematic_clear_transition.png), [clear_energy](hist_tt_025C_1v80_schematic_clear_energy.png), [hidden_energy](hist_tt_025C_1v80_schematic_hidden_energy.png), [setup_rising](hist_tt_025C_1v80_schematic_setup_rising.png), [hold_rising](hist_tt_025C_1v80_schematic_hold_rising.png), [recovery_rising](hist_tt_025C_1v80_schematic_recovery_rising.png), [removal_rising](hist_tt_025C_1v80_schematic_removal_rising.png), [min_pulse_width](hist_tt_025C_1v80_schematic_min_pulse_width.png), [pin_capacitance](hist_tt_025C_1v80_schematic_pin_capacitance.png)
 
-Histograms (tt_025C_1v80 extracted): [comb_delay](spine_tt_025C_1v80_extracted_comb_delay.png), [comb_transition](spine_tt_025C_1v80_extracted_comb_transition.png), [comb_energy](spine_tt_025C_1v80_extracted_comb_energy.png), [clk_q_delay](spine_tt_025C_1v80_extracted_clk_q_delay.png), [clk_q_transition](spine_tt_025C_1v80_extracted_clk_q_transition.png), [clk_q_energy](spine_tt_025C_1v80_extracted_clk_q_energy.png), [clear_delay](spine_tt_025C_1v80_extracted_clear_delay.png), [clear_transition](spine_tt_025C_1v80_extracted_clear_transition.png), [clear_energy](spine_tt_025C_1v80_extracted_clear_energy.png), [hidden_energy](spine_tt_025C_1v80_extracted_hidden_energy.png), [setup_rising](spine_tt_025C_1v80_extracted_setup_rising.png), [hold_rising](spine_tt_025C_1v80_extracted_hold_rising.png), [recovery_rising](spine_tt_025C_1v80_extracted_recovery_rising.png), [removal_rising](spine_tt_025C_1v80_extracted_removal_rising.png), [min_pulse_width](spine_tt_025C_1v80_extracted_min_pulse_width.png), [pin_capacitance](spine_tt_025C_1v80_extracted_pin_capacitance.png)
+Histograms (tt_025C_1v80 extracted): [comb_delay](hist_tt_025C_1v80_extracted_comb_delay.png), [comb_transition](hist_tt_025C_1v80_extracted_comb_transition.png), [comb_energy](hist_tt_025C_1v80_extracted_comb_energy.png), [clk_q_delay](hist_tt_025C_1v80_extracted_clk_q_delay.png), [clk_q_transition](hist_tt_025C_1v80_extracted_clk_q_transition.png), [clk_q_energy](hist_tt_025C_1v80_extracted_clk_q_energy.png), [clear_delay](hist_tt_025C_1v80_extracted_clear_delay.png), [clear_transition](hist_tt_025C_1v80_extracted_clear_transition.png), [clear_energy](hist_tt_025C_1v80_extracted_clear_energy.png), [hidden_energy](hist_tt_025C_1v80_extracted_hidden_energy.png), [setup_rising](hist_tt_025C_1v80_extracted_setup_rising.png), [hold_rising](hist_tt_025C_1v80_extracted_hold_rising.png), [recovery_rising](hist_tt_025C_1v80_extracted_recovery_rising.png), [removal_rising](hist_tt_025C_1v80_extracted_removal_rising.png), [min_pulse_width](hist_tt_025C_1v80_extracted_min_pulse_width.png), [pin_capacitance](hist_tt_025C_1v80_extracted_pin_capacitance.png)
 
-Histograms (ff_n40C_1v95 schematic): [comb_delay](spine_ff_n40C_1v95_schematic_comb_delay.png), [comb_transition](spine_ff_n40C_1v95_schematic_comb_transition.png), [comb_energy](spine_ff_n40C_1v95_schematic_comb_energy.png), [clk_q_delay](spine_ff_n40C_1v95_schematic_clk_q_delay.png), [clk_q_transition](spine_ff_n40C_1v95_schematic_clk_q_transition.png), [clk_q_energy](spine_ff_n40C_1v95_schematic_clk_q_energy.png), [clear_delay](spine_ff_n40C_1v95_schematic_clear_delay.png), [clear_transition](spine_ff_n40C_1v95_schematic_clear_transition.png), [clear_energy](spine_ff_n40C_1v95_schematic_clear_energy.png), [hidden_energy](spine_ff_n40C_1v95_schematic_hidden_energy.png), [setup_rising](spine_ff_n40C_1v95_schematic_setup_rising.png), [hold_rising](spine_ff_n40C_1v95_schematic_hold_rising.png), [recovery_rising](spine_ff_n40C_1v95_schematic_recovery_rising.png), [removal_rising](spine_ff_n40C_1v95_schematic_removal_rising.png), [min_pulse_width](spine_ff_n40C_1v95_schematic_min_pulse_width.png), [pin_capacitance](spine_ff_n40C_1v95_schematic_pin_capacitance.png)
+Histograms (ff_n40C_1v95 schematic): [comb_delay](hist_ff_n40C_1v95_schematic_comb_delay.png), [comb_transition](hist_ff_n40C_1v95_schematic_comb_transition.png), [comb_energy](hist_ff_n40C_1v95_schematic_comb_energy.png), [clk_q_delay](hist_ff_n40C_1v95_schematic_clk_q_delay.png), [clk_q_transition](hist_ff_n40C_1v95_schematic_clk_q_transition.png), [clk_q_energy](hist_ff_n40C_1v95_schematic_clk_q_energy.png), [clear_delay](hist_ff_n40C_1v95_schematic_clear_delay.png), [clear_transition](hist_ff_n40C_1v95_schematic_clear_transition.png), [clear_energy](hist_ff_n40C_1v95_schematic_clear_energy.png), [hidden_energy](hist_ff_n40C_1v95_schematic_hidden_energy.png), [setup_rising](hist_ff_n40C_1v95_schematic_setup_rising.png), [hold_rising](hist_ff_n40C_1v95_schematic_hold_rising.png), [recovery_rising](hist_ff_n40C_1v95_schematic_recovery_rising.png), [removal_rising](hist_ff_n40C_1v95_schematic_removal_rising.png), [min_pulse_width](hist_ff_n40C_1v95_schematic_min_pulse_width.png), [pin_capacitance](hist_ff_n40C_1v95_schematic_pin_capacitance.png)
 
-Histograms (ff_n40C_1v95 extracted): [comb_delay](spine_ff_n40C_1v95_extracted_comb_delay.png), [comb_transition](spine_ff_n40C_1v95_extracted_comb_transition.png), [comb_energy](spine_ff_n40C_1v95_extracted_comb_energy.png), [clk_q_delay](spine_ff_n40C_1v95_extracted_clk_q_delay.png), [clk_q_transition](spine_ff_n40C_1v95_extracted_clk_q_transition.png), [clk_q_energy](spine_ff_n40C_1v95_extracted_clk_q_energy.png), [clear_delay](spine_ff_n40C_1v95_extracted_clear_delay.png), [clear_transition](spine_ff_n40C_1v95_extracted_clear_transition.png), [clear_energy](spine_ff_n40C_1v95_extracted_clear_energy.png), [hidden_energy](spine_ff_n40C_1v95_extracted_hidden_energy.png), [setup_rising](spine_ff_n40C_1v95_extracted_setup_rising.png), [hold_rising](spine_ff_n40C_1v95_extracted_hold_rising.png), [recovery_rising](spine_ff_n40C_1v95_extracted_recovery_rising.png), [removal_rising](spine_ff_n40C_1v95_extracted_removal_rising.png), [min_pulse_width](spine_ff_n40C_1v95_extracted_min_pulse_width.png), [pin_capacitance](spine_ff_n40C_1v95_extracted_pin_capacitance.png)
+Histograms (ff_n40C_1v95 extracted): [comb_delay](hist_ff_n40C_1v95_extracted_comb_delay.png), [comb_transition](hist_ff_n40C_1v95_extracted_comb_transition.png), [comb_energy](hist_ff_n40C_1v95_extracted_comb_energy.png), [clk_q_delay](hist_ff_n40C_1v95_extracted_clk_q_delay.png), [clk_q_transition](hist_ff_n40C_1v95_extracted_clk_q_transition.png), [clk_q_energy](hist_ff_n40C_1v95_extracted_clk_q_energy.png), [clear_delay](hist_ff_n40C_1v95_extracted_clear_delay.png), [clear_transition](hist_ff_n40C_1v95_extracted_clear_transition.png), [clear_energy](hist_ff_n40C_1v95_extracted_clear_energy.png), [hidden_energy](hist_ff_n40C_1v95_extracted_hidden_energy.png), [setup_rising](hist_ff_n40C_1v95_extracted_setup_rising.png), [hold_rising](hist_ff_n40C_1v95_extracted_hold_rising.png), [recovery_rising](hist_ff_n40C_1v95_extracted_recovery_rising.png), [removal_rising](hist_ff_n40C_1v95_extracted_removal_rising.png), [min_pulse_width](hist_ff_n40C_1v95_extracted_min_pulse_width.png), [pin_capacitance](hist_ff_n40C_1v95_extracted_pin_capacitance.png)
 
 The two energy accountings side by side, CLK->Q internal energy against the kit's (median |error| over the kit's grid): as written, in the kit's split (the clock's own share under CLK, the rest on Q), and as it would be with the whole edge on Q (Q's table plus ASTEL's CLK group for the state before the edge, same transition):
 
@@ -600,13 +600,13 @@ The kit's split: a rising clock edge that switches Q books the clock's own share
 
 ## OpenSTA report_power: ASTEL's library beside the kit's
 
-The spine design (`tests/cases/spine.v`, with its async-reset flop) mapped by Yosys onto ASTEL's library, the same netlist and SDC timed and powered by OpenSTA (`astel/check/power.py`) with each library. Each flop's internal power is then rebuilt group by group from the Liberty tables at the calculator's slews and loads and OpenSTA's activities, and must sum to report_power's own figure (it does, to 1e-4), so the difference between the libraries is read group by group.
+The all-cells design (`tests/cases/all_cells.v`, with its async-reset flop) mapped by Yosys onto ASTEL's library, the same netlist and SDC timed and powered by OpenSTA (`astel/check/power.py`) with each library. Each flop's internal power is then rebuilt group by group from the Liberty tables at the calculator's slews and loads and OpenSTA's activities, and must sum to report_power's own figure (it does, to 1e-4), so the difference between the libraries is read group by group.
 
 ### tt_025C_1v80 schematic
 
 report_power on the design without flops.
 
-Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
+Design all_cells_mapped.v, constraints all_cells.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
 report_power:
 
@@ -641,7 +641,7 @@ Rebuild against report_power: every instance reconciled.
 
 report_power on the design of the library's own cells in a chain (no inverter written).
 
-Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
+Design all_cells_mapped.v, constraints all_cells.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
 report_power:
 
@@ -683,7 +683,7 @@ Rebuild against report_power: every instance reconciled.
 
 report_power on the design without flops.
 
-Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
+Design all_cells_mapped.v, constraints all_cells.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
 report_power:
 
@@ -718,7 +718,7 @@ Rebuild against report_power: every instance reconciled.
 
 report_power on the design of the library's own cells in a chain (no inverter written).
 
-Design spine_mapped.v, constraints spine.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
+Design all_cells_mapped.v, constraints all_cells.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
 report_power:
 
@@ -1092,16 +1092,6 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 ## Setup and hold
 
 Bisection on the D-to-CLK offset, 13 steps after a bracket check (the lower bracket must fail). Pass: Q crosses 50 % of its new value by CLK(50 %) + 1.10 x the CLK->Q delay with D far from the edge (the kit's violation_delay_degrade_pct, written on each group), and ends on the new value.
-
-## Planted faults
-
-Each fault is written into a Liberty of its own cell and checked by the harness against the kit's unmodified netlist; it must show as values out of tolerance on its own arc only (`astel/check/faults.py`).
-
-| fault | cell | arc | values out | entries out | caught by (worst) | verdict |
-|---|---|---|---|---|---|---|
-| internal energy written in the wrong unit (x1000) | nand2_1 | A->Y | 36/432 | rise_power | rise_power at 0.5894 ns, 18.16 fF: 35.031 written, 0.035019 direct (19987.1x tol) | caught on its arc |
-| negative_unate written on a non-inverting arc | clkbuf_8 | A->X | 138/216 | cell_fall, cell_rise, fall_power, rise_power | cell_rise at 0.1277 ns, 212 fF: 0.2946 written, -2.405 direct (22.4x tol) | caught on its arc |
-| output PMOS channel length doubled | dfxtp_1 | CLK->Q | 61/162 | cell_rise, rise_power, rise_transition | cell_rise at 0.01321 ns, 128.2 fF: 1.9433 written, 1.0066 direct (18.6x tol) | caught on its arc |
 
 ## Benchmark
 
