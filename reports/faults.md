@@ -16,16 +16,16 @@ are that cell's alone, and for a kit fault the copy's harness checks the copy
 against its own changed netlist. So each fault's cell is also run through this
 tree unpatched, the same way, to show what the gates do without the fault.
 
-Made by `bash scripts/faults.sh` at commit f467721 with uncommitted changes; ASTEL_JOBS=3 on 8 cores; each fault afresh, the
+Made by `bash scripts/faults.sh` at commit f4312df; ASTEL_JOBS=all on 8 cores; each fault afresh, the
 faults of the run sharing one deck store.
 
 | fault | cell | arc | verdict | caught by: entry at point | written | direct | ratio to tolerance | other rows within tolerance | copy's gates | time (s) |
 |---|---|---|---|---|---:|---:|---:|---|---|---:|
-| energy_x1000 | nand2_1 | A->Y | caught | rise_power at 0.6785 ns, 11.77 fF | 24.798 | 0.024785 | 19991.1 | 55/55 | left it out (unpatched: kept) | 18 |
-| sense_negative | clkbuf_8 | A->X | caught | cell_rise at 0.1277 ns, 577.6 fF | 0.59618 | -5.0012 | 22.4 | 6/6 | left it out (unpatched: left out too) | 24 |
-| pmos_l2x | dfxtp_1 | CLK->Q | caught | cell_rise at 0.2137 ns, 128.2 fF | 1.9949 | 1.0604 | 17.6 | 18/18 | left it out (unpatched: left out too) | 22 |
+| energy_x1000 | nand2_1 | A->Y | caught | rise_power at 0.6785 ns, 11.77 fF | 24.798 | 0.024785 | 19991.1 | 55/55 | left it out (unpatched: kept) | 12 |
+| sense_negative | clkbuf_8 | A->X | caught | cell_rise at 0.1277 ns, 577.6 fF | 0.59618 | -5.0012 | 22.4 | 6/6 | left it out (unpatched: left out too) | 14 |
+| pmos_l2x | dfxtp_1 | CLK->Q | caught | cell_rise at 0.2137 ns, 128.2 fF | 1.9949 | 1.0604 | 17.6 | 18/18 | left it out (unpatched: left out too) | 19 |
 
-Total: 64 s wall.
+Total: 44 s wall.
 
 ## energy_x1000
 
@@ -43,7 +43,7 @@ Deliberate test bug (not a fix): nand2_1 A->Y's internal energy written in the w
 - every other row: A->Y cell_rise 4/4 within (worst 0.14x); A->Y cell_fall 4/4 within (worst 0.22x); A->Y rise_transition 4/4 within (worst 0.13x); A->Y fall_transition 4/4 within (worst 0.15x); A->Y fall_power 4/4 within (worst 0.01x); B->Y cell_rise 4/4 within (worst 0.12x); B->Y cell_fall 4/4 within (worst 0.20x); B->Y rise_transition 4/4 within (worst 0.13x); B->Y fall_transition 4/4 within (worst 0.13x); B->Y rise_power 4/4 within (worst 0.04x); B->Y fall_power 4/4 within (worst 0.01x); pin_capacitance rise_capacitance 2/2 within (worst 0.03x); pin_capacitance fall_capacitance 2/2 within (worst 0.01x); pin_capacitance capacitance 2/2 within (worst 0.01x); leakage leakage_power 4/4 within (worst 0.08x); leakage cell_leakage_power 1/1 within (worst 0.00x)
 - the copy's gates: left it out (comb_energy rise_power A->Y at 0.6785 ns, 11.77 fF: written 24.798, direct 0.024785 (19991.11x the tolerance, max(5 %, 1 fJ)); 4 value(s) out)
 - without the patch (this tree, the same run): its gates keep the cell
-- decks: the copy ran 25 (took 0 from the store); the check ran 0, took 18 from the store; 18 s (17 s in the copy)
+- decks: the copy ran 35 (took 0 from the store); the check ran 0, took 18 from the store; 12 s (11 s in the copy)
 
 ## sense_negative
 
@@ -61,7 +61,7 @@ Deliberate test bug (not a fix): negative_unate written on clkbuf_8's non-invert
 - every other row: pin_capacitance rise_capacitance 1/1 within (worst 0.03x); pin_capacitance fall_capacitance 1/1 within (worst 0.02x); pin_capacitance capacitance 1/1 within (worst 0.03x); leakage leakage_power 2/2 within (worst 0.00x); leakage cell_leakage_power 1/1 within (worst 0.00x)
 - the copy's gates: left it out (comb_energy rise_power A->X at 0.6785 ns, 29.6 fF: written 0.080388, direct -0.0098948 (90.28x the tolerance, max(5 %, 1 fJ)); 16 value(s) out)
 - without the patch (this tree, the same run): its gates leave the cell out too (comb_transition 29.4 % from the kit's table, bound 25 % (the library's class at 29.4 %); the cell's classes past their bound: comb_transition 29.4 %)
-- decks: the copy ran 13 (took 0 from the store); the check ran 0, took 9 from the store; 24 s (24 s in the copy)
+- decks: the copy ran 18 (took 0 from the store); the check ran 0, took 9 from the store; 14 s (13 s in the copy)
 
 ## pmos_l2x
 
@@ -79,4 +79,4 @@ Deliberate test bug (not a fix): dfxtp_1's output PMOS with its channel length d
 - every other row: hidden_energy rise_power 6/6 within (worst 0.04x); hidden_energy fall_power 6/6 within (worst 0.47x); pin_capacitance rise_capacitance 2/2 within (worst 0.00x); pin_capacitance fall_capacitance 2/2 within (worst 0.01x); pin_capacitance capacitance 2/2 within (worst 0.00x)
 - the copy's gates: left it out (clk_q_delay 35.7 % from the kit's table, bound 25 % (the library's class at 35.7 %); the cell's classes past their bound: clk_q_delay 35.7 %, clk_q_transition 37.0 %, hidden_energy 58.0 %)
 - without the patch (this tree, the same run): its gates leave the cell out too (clk_q_delay 37.3 % from the kit's table, bound 25 % (the library's class at 37.3 %); the cell's classes past their bound: clk_q_delay 37.3 %, hidden_energy 58.0 %)
-- decks: the copy ran 17 (took 0 from the store); the check ran 13, took 0 from the store; 22 s (18 s in the copy)
+- decks: the copy ran 20 (took 0 from the store); the check ran 13, took 0 from the store; 19 s (16 s in the copy)
