@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .arcs import stimulus
+from .calc.table import interp1
 from .bounds import FLOP_LOAD_MULTIPLES, SHIPPED_DELAY, SHIPPED_POWER
 from .arcs.bisect import DEGRADE, STEPS
 from .check import shipped as sh
@@ -58,6 +59,12 @@ def _probes(rows) -> str:
     ok = sum(r.ok for r in rows)
     far = max(abs(r.err) for r in rows) * 1e3
     return f"{ok}/{len(rows)}, {far:.0f} ps"
+
+
+def fj_at(t: float, tab) -> str:
+    """A 1-D energy table (pJ) read at transition t as a timing tool reads it
+    (linear, extrapolated from the end interval beyond the grid), in fJ."""
+    return "-" if tab is None else f"{interp1(tab.index_1, tab.values, t) * 1e3:.2f}"
 
 
 def median_difference_ps(points, cell: str, cls: str) -> str:
@@ -124,8 +131,7 @@ def flop_sections(res: JobResult) -> list[str]:
                 for w in p.internal_power:
                     if w.related_pin is not None:
                         continue
-                    val = lambda t, tab: "-" if tab is None else \
-                        f"{float(np.interp(t, tab.index_1, tab.values)) * 1e3:.2f}"
+                    val = fj_at
                     mid = lambda tabs: next(iter(tabs.values())).index_1
                     x = float(mid(w.tables)[len(mid(w.tables)) // 2])
                     rows = [r for r in k.direct if r.cell == f and r.cls == "hidden_energy"

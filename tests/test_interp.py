@@ -363,3 +363,18 @@ def test_opensta_reads_the_tables_as_astel_does(tmp_path):
                                 ("ASTEL delay", o.delay, want_d), ("ASTEL slew", o.slew, want_s)):
             assert got == pytest.approx(want, rel=5e-3), f"{what} of {inst} {edge}: {got} vs {want}"
         assert o.delay == pytest.approx(r.delay, rel=5e-3) and o.slew == pytest.approx(r.slew, rel=5e-3)
+
+
+def test_report_reads_a_kit_energy_table_as_a_timing_tool_does():
+    """The report's kit column (hidden power at ASTEL's middle transition): linear
+    inside the last interval and extrapolated beyond either end, as OpenSTA reads
+    a 1-D table, never held at the end value."""
+    from types import SimpleNamespace as NS
+    from astel.report import fj_at
+    tab = NS(index_1=np.array([0.01, 0.1, 0.5, 1.5]), values=np.array([0.004, 0.005, 0.009, 0.020]))
+    # inside the last interval, weights 0.7 / 0.3: 0.009 + 0.3 * 0.011 = 0.0123 pJ
+    assert fj_at(0.8, tab) == "12.30"
+    # beyond the grid on either side: the end interval's line
+    assert fj_at(2.0, tab) == f"{(0.020 + 0.5 * 0.011) * 1e3:.2f}"
+    assert fj_at(0.0, tab) == f"{(0.004 - 0.01 / 0.09 * 0.001) * 1e3:.2f}"
+    assert fj_at(0.8, None) == "-"

@@ -116,7 +116,7 @@ an item that is neither built nor listed.
 | scope.study.big_driver_16x_into_64x | not built | the ranking study is not built |
 | scope.study.temperature | not built | the ranking study is not built |
 | scope.study.energy_delay_plots | not built | the ranking study is not built |
-| scope.faults.o21ai_1_rise_fall_swapped | patch written, not run | o21ai_1 is not characterised: `tests/faults/o21ai_1_swap.patch` (o21ai_1 A1->Y booked with its output edges the wrong way round: cell_rise and cell_fall swapped, the transition and power tables alike) waits for it; measured on ASTEL's own characterisation of o21ai_1 at tt_025C_1v80 (schematic netlist, 25 x 13 grid), cell_rise exceeds cell_fall on A1->Y at every point, by 37.9 ps at the least (0.01 ns, 0.5 fF: 61.0 against 23.1 ps) and 174 ps at the median, at least 10.6x the delay tolerance max(5 %, 2 ps); `tests/test_faults.py::test_o21ai_1_patch_applies_to_a_copy` checks that it applies |
+| scope.faults.o21ai_1_rise_fall_swapped | patch written, not run | o21ai_1 is not characterised with every state: `tests/faults/o21ai_1_swap.patch` (o21ai_1 A1->Y booked with its output edges the wrong way round: cell_rise and cell_fall swapped, the transition and power tables alike) waits for it; measured on ASTEL's own first-state characterisation of o21ai_1 at tt_025C_1v80 (`python -m astel characterize --cells o21ai_1 --corners tt_025C_1v80 --netlists schematic` at f467721 with this change's edits, schematic netlist, 25 x 13 grid), cell_rise exceeds cell_fall on A1->Y at every point, by 37.9 ps at the least (0.01 ns, 0.5 fF: 61.0 against 23.1 ps) and 174 ps at the median, at least 10.6x the delay tolerance max(5 %, 2 ps); `tests/test_faults.py::test_o21ai_1_patch_applies_to_a_copy` checks that it applies |
 | scope.ci_checks.opensta_reads_every_liberty_spef_sdf | Liberty only | every written Liberty reads clean in OpenSTA; no SDF or SPEF is written yet |
 | scope.ci_checks.ngspice_playback_of_models_no_tool_reads | not built | every Liberty entry type is played back by the harness, but the logical-effort model, which no tool reads, is not built |
 | scope.ci_checks.whole_timed_paths | not built | no whole timed path is simulated in ngspice |
@@ -128,6 +128,6 @@ fail CI, with the measured reason.
 
 | id | state | measured |
 |---|---|---|
-| check.clk_q_energy_other_d_share | not caught by value | a CLK->Q energy table holding the clock's share of the other D (D&Q's rise instead of !D&!Q's, or back): the two shares differ by 0.2-1.3 fJ at tt (dfxtp_1, dfxtp_4, dfrtp_1, both netlists, 2026-12-17), under the energy bound max(5 %, 1 fJ); `tests/test_direct_flops.py::test_q_table_with_the_other_d_share_moves_its_row` checks the row moves by the difference. A CLK group holding the other D's share is caught only on extracted dfxtp_1 (1.3 fJ) |
+| check.clk_q_energy_other_d_share | not caught by value | a CLK->Q energy table holding the clock's share of the other D (D&Q's rise instead of !D&!Q's, or back): the two shares differ by 0.2-1.3 fJ at tt (dfxtp_1, dfxtp_4, dfrtp_1, both netlists; measured on the samples committed as they stood at b1ecc79, 2026-12-17, and not measured again on those of 670c853), under the energy bound max(5 %, 1 fJ); `tests/test_direct_flops.py::test_q_table_with_the_other_d_share_moves_its_row` checks the row moves by the difference. A CLK group holding the other D's share is caught only on extracted dfxtp_1 (1.3 fJ) |
 | check.mutant.pulse_265_first_last | equivalent mutant | `tests/mutants/pulse_265_first_last.patch` (min_pulse_width's verdict where value - MARGIN lies below the floor reads its plus-MARGIN probe as `ok[plus[-1]]` for `ok[plus[0]]`, check/direct/pulse.py judge) cannot change behaviour: the probed widths are a sorted set, so at most one equals value + MARGIN and `plus` holds one index; `tests/test_mutants.py` checks it still survives |
 | check.power_rebuild_toggle_flop | not handled | the report_power rebuild (`astel/check/power.py` `net_duties`) propagates duties by passes to a fixed point; a flop whose D is its own Q inverted (a divide-by-two or counter bit) flips its Q duty between 0 and 1 every pass and the rebuild stops with `PowerError` ("net duties ... do not settle in 100 passes") instead of giving a duty (seen on a constructed netlist, 2026-12-17); no test design holds such a flop, and OpenSTA's own treatment of the loop is not yet read or matched |

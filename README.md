@@ -277,7 +277,7 @@ does). Studies behind the settings:
   by at least 37.9 ps, 10.6x the tolerance) is written and applies, and waits
   in `GAPS.md` for o21ai_1's every-state arcs. `bash scripts/faults.sh`
   writes `reports/faults.md`: each fault with the value that caught it.
-- **Mutants** (`tests/mutants/*.patch`, 74): each a deliberate change of one
+- **Mutants** (`tests/mutants/*.patch`, 75): each a deliberate change of one
   comparison, index, min/max or median in `astel/` (or in the faults'
   verdict), naming the tests that must fail with it. `tests/test_mutants.py`
   applies each to a copy of the project, runs its named tests there (no
