@@ -616,7 +616,7 @@ def test_leakage_gmin_agreement_is_the_larger_bound(a, b, agree):
                 leakage._values(state, [deck, deck], [_op(x), _op(y)], VIEW)
 
 
-# --- the lead's additions: the calculator's worst difference and the report's constraint median ---
+# --- the calculator's worst difference against report_dcalc and the report's constraint median ---
 
 def test_worst_dcalc_difference_is_the_largest_in_either_order():
     from types import SimpleNamespace as NS

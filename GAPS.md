@@ -130,4 +130,4 @@ fail CI, with the measured reason.
 |---|---|---|
 | check.clk_q_energy_other_d_share | not caught by value | a CLK->Q energy table holding the clock's share of the other D (D&Q's rise instead of !D&!Q's, or back): the two shares differ by 0.2-1.3 fJ at tt (dfxtp_1, dfxtp_4, dfrtp_1, both netlists; measured on the samples committed as they stood at b1ecc79, 2026-12-17, and not measured again on those of 670c853), under the energy bound max(5 %, 1 fJ); `tests/test_direct_flops.py::test_q_table_with_the_other_d_share_moves_its_row` checks the row moves by the difference. A CLK group holding the other D's share is caught only on extracted dfxtp_1 (1.3 fJ) |
 | check.mutant.pulse_265_first_last | equivalent mutant | `tests/mutants/pulse_265_first_last.patch` (min_pulse_width's verdict where value - MARGIN lies below the floor reads its plus-MARGIN probe as `ok[plus[-1]]` for `ok[plus[0]]`, check/direct/pulse.py judge) cannot change behaviour: the probed widths are a sorted set, so at most one equals value + MARGIN and `plus` holds one index; `tests/test_mutants.py` checks it still survives |
-| check.power_rebuild_toggle_flop | not handled | the report_power rebuild (`astel/check/power.py` `net_duties`) propagates duties by passes to a fixed point; a flop whose D is its own Q inverted (a divide-by-two or counter bit) flips its Q duty between 0 and 1 every pass and the rebuild stops with `PowerError` ("net duties ... do not settle in 100 passes") instead of giving a duty (seen on a constructed netlist, 2026-12-17); no test design holds such a flop, and OpenSTA's own treatment of the loop is not yet read or matched |
+| check.power_rebuild_toggle_flop | not handled | the report_power rebuild (`astel/check/power.py` `net_duties`) propagates duties by passes to a fixed point; a flop whose D is its own Q inverted (a divide-by-two or counter bit) flips its Q duty between 0 and 1 every pass and the rebuild stops with `PowerError` ("net duties ... do not settle in 100 passes") instead of giving a duty (seen on a constructed netlist, 2026-12-17); no test design holds such a flop. OpenSTA's `Power::ensureActivities` (Power.cc) propagates register passes up to a fixed count (`max_activity_passes_`, 100 or 50 by version) and keeps what the last pass leaves, with no warning; that is not matched |

@@ -31,18 +31,18 @@ every stored deck result from `build/characterize/results` and redoes nothing
 (62 s, 6,617 decks reused, for the committed report at fa460ea).
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`.
-Measured on 2026-12-17 with an empty HOME at commit 0c9f672: 279 tests
-passed in 2458 s (41 min) with `taskset -c 0,1` (2 cores), and 1434 s on 6
-cores (`taskset -c 2-7`, fa460ea). That is inside the 60-minute limit on 2 cores
-and just past the 40-minute target. The fresh characterisation is 1560 s of it, the
-interrupt test's re-run (which now runs the harness inside `characterize`)
-424 s, and the samples' harness 145 s. `scripts/test.sh` prints the 25 slowest tests. It runs ngspice
-afresh on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1
-and dfrtp_1 at tt, both netlists: every arc kind), runs the planted faults
-as patches on a copy, and
-checks every committed sample at its own corner, dfxtp_4 included (OpenSTA,
-Yosys, the calculator, the specification, and a fixed set of
-independent-harness points on fresh direct runs).
+Measured on 2026-12-17 with an empty HOME on a clean clone of commit
+3a8c6ac with `taskset -c 0,1` (2 cores): 966 tests passed in 1786 s (30
+min), inside the 40-minute target and the 60-minute limit. The fresh
+characterisation is 1255 s of it, the samples' harness 135 s, the
+interrupt test 65 s and the three planted faults 89 s (the mutants'
+runner, alone on the same two cores: 49 s); `scripts/test.sh` prints the 25 slowest tests. It runs ngspice afresh
+on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1 and dfrtp_1 at tt,
+both netlists: every arc kind), runs the planted faults as patches on a
+copy, applies every mutant to a copy, and checks every committed sample at
+its own corner, dfxtp_4 included (OpenSTA, Yosys, the calculator, the
+specification, and a fixed set of independent-harness points on fresh
+direct runs).
 
 ## Running many corners
 

@@ -94,7 +94,7 @@ values (120 transients) on dfrtp_1 (setup/hold rise and fall; recovery and
 removal under two histories); the 6x6 ss study grid took 2 x 2 recovery
 decks of 72 values at ~13 min each and 2 setup/hold decks of 72 at ~12 min.
 With the gate, every flop at every corner now stands on the gap list for
-constraints between entries: a choice for the lead (the cost above, or
+constraints between entries: a choice still open (the cost above, or
 another reading of the tables between entries).
 
 ## The clear arc: the split in 2 holds; the misses are not interpolation
@@ -124,7 +124,7 @@ there; the 13x13 sub-grid of the same tables, probed by the harness
 tables exactly): 0 of 51 points out for each of cell_fall, fall_transition
 and fall_power at every corner, worst 0.14x (tt), 0.16x (ff), 0.33x (ss).
 
-Chosen: `CLEAR_SPLIT = 2` stays. The lead's misses on the committed samples
+Chosen: `CLEAR_SPLIT = 2` stays. The harness's misses on the committed samples
 (tt 32.7 fF and ff 8.34 fF `fall_transition` at RESET_B 0.9 ns, 1.06x and
 1.74x) were not reproduced at these points with the combined set. A first
 run of this study by mistake put the ngspice set's harness against the
