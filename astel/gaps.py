@@ -1,7 +1,7 @@
 """GAPS.md: the one list of what ASTEL does not yet do. Three kinds of rows:
 `model.<library>.<corner>.<kind>.<cell>`, a model the gates left out of the
 written Liberty; `scope.<item>`, an item of the specification not built yet;
-`check.<name>`, a planted case a check cannot catch (its test stays in and
+`check.<name>`, a test case a check does not catch (the test stays in and
 states what it measures). No accuracy gate is a row: a written model that
 misses fails.
 """

@@ -1,5 +1,5 @@
 """Everything the specification asks ASTEL to build is either built, with the
-test that proves it (astel/scope.py), or a row of GAPS.md with its state;
+test that proves it (tests/scope_items.py), or a row of GAPS.md with its state;
 GAPS.md holds no accuracy gate; a release is refused while it holds a row."""
 from __future__ import annotations
 
@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from astel import gaps, scope
+import scope_items as scope
+from astel import gaps
 
 ROOT = Path(__file__).parents[1]
 SPEC = tomllib.load(open(ROOT / "tests" / "fixtures" / "SPEC.toml", "rb"))

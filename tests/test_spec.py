@@ -417,3 +417,14 @@ def test_limits_one_max_capacitance_off_max_transition(limits_pair, side, k, f):
     else:
         assert len(diffs) == 1 and diffs[0].startswith(f"{name}/Y max_capacitance") \
             and "its worst transition there" in diffs[0], diffs
+
+
+def test_the_build_list_is_not_a_value_but_every_other_key_is():
+    """The spec's [scope] (what to build) is checked by tests/test_scope.py, not
+    copied into astel/spec.toml; a key of any other section missing from
+    astel/spec.toml is still a difference, named."""
+    spec = copy.deepcopy(load())
+    spec["scope"]["formats"] = spec["scope"]["formats"] + ["vcd"]
+    assert sc.values(spec) == []
+    spec["sdc"]["nokit_key"] = 1.0
+    assert sc.values(spec) == ["sdc.nokit_key = 1.0 in the spec, missing from astel/spec.toml"]

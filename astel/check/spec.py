@@ -52,15 +52,22 @@ MAX_TRANSITION_REL = bounds.MAX_TRANSITION_REL
 # astel/spec.toml's section of ASTEL's own decisions, each with its reason: the
 # one section whose keys the specification does not hold.
 OWN_SECTION = "project"
+# The spec's list of what to build: no value the code reads, so not copied into
+# astel/spec.toml; tests/test_scope.py checks each item built (with its proving
+# test) or a row of GAPS.md.
+BUILD_LIST_SECTIONS = ("scope",)
 
 
 def values(spec: dict, ours: dict = OURS) -> list[str]:
-    """Every key of the spec against astel/spec.toml, the one place the code reads,
-    and every key of astel/spec.toml outside [project] against the spec: a value
-    ASTEL holds that the spec lacks is a difference too, not a silent extra."""
+    """Every key of the spec (less its build list, [scope]) against astel/spec.toml,
+    the one place the code reads, and every key of astel/spec.toml outside
+    [project] against the spec: a value ASTEL holds that the spec lacks is a
+    difference too, not a silent extra."""
     mine, theirs = flat(ours), flat(spec)
     out = []
     for k, v in theirs.items():
+        if k.split(".")[0] in BUILD_LIST_SECTIONS:
+            continue
         out += [f"{k} = {v!r} in the spec, missing from astel/spec.toml"] if k not in mine \
             else _diff(k, v, mine[k], "astel/spec.toml")
     out += [f"{k} = {v!r} in astel/spec.toml, missing from the spec" for k, v in mine.items()

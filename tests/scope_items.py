@@ -11,7 +11,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent      # the project, above tests/
 
 JOB = "tests/test_characterize.py::"
 SAMPLES = "tests/test_samples.py::"

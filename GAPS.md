@@ -77,7 +77,7 @@ listed here.
 ## Not built yet
 
 Each item of the specification's `[scope]` (and its cells, corners and
-netlists) that ASTEL does not build yet, with its state. `astel/scope.py`
+netlists) that ASTEL does not build yet, with its state. `tests/scope_items.py`
 names the test that proves each built item; `tests/test_scope.py` fails on
 an item that is neither built nor listed.
 
@@ -116,7 +116,7 @@ an item that is neither built nor listed.
 | scope.study.big_driver_16x_into_64x | not built | the ranking study is not built |
 | scope.study.temperature | not built | the ranking study is not built |
 | scope.study.energy_delay_plots | not built | the ranking study is not built |
-| scope.faults.o21ai_1_rise_fall_swapped | patch written, not run | o21ai_1 is not characterised with every state: `tests/faults/o21ai_1_swap.patch` (o21ai_1 A1->Y booked with its output edges the wrong way round: cell_rise and cell_fall swapped, the transition and power tables alike) waits for it; measured on ASTEL's own first-state characterisation of o21ai_1 at tt_025C_1v80 (`python -m astel characterize --cells o21ai_1 --corners tt_025C_1v80 --netlists schematic` at f467721 with this change's edits, schematic netlist, 25 x 13 grid), cell_rise exceeds cell_fall on A1->Y at every point, by 37.9 ps at the least (0.01 ns, 0.5 fF: 61.0 against 23.1 ps) and 174 ps at the median, at least 10.6x the delay tolerance max(5 %, 2 ps); `tests/test_faults.py::test_o21ai_1_patch_applies_to_a_copy` checks that it applies |
+| scope.faults.o21ai_1_rise_fall_swapped | patch written, not run | o21ai_1 is not yet characterised with every sensitising state, so the fault is not in the fixed list CI runs; `tests/faults/o21ai_1_swap.patch` (A1->Y booked with its output edges the wrong way round) is written, names the arc and its measured rise/fall difference in its header (37.9 ps at the least on ASTEL's first-state tables at tt, `python -m astel characterize --cells o21ai_1 --corners tt_025C_1v80 --netlists schematic` at f467721 with this change's edits), and `tests/test_faults.py::test_o21ai_1_patch_applies_to_a_copy` checks that it applies |
 | scope.ci_checks.opensta_reads_every_liberty_spef_sdf | Liberty only | every written Liberty reads clean in OpenSTA; no SDF or SPEF is written yet |
 | scope.ci_checks.ngspice_playback_of_models_no_tool_reads | not built | every Liberty entry type is played back by the harness, but the logical-effort model, which no tool reads, is not built |
 | scope.ci_checks.whole_timed_paths | not built | no whole timed path is simulated in ngspice |

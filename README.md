@@ -277,7 +277,7 @@ does). Studies behind the settings:
   by at least 37.9 ps, 10.6x the tolerance) is written and applies, and waits
   in `GAPS.md` for o21ai_1's every-state arcs. `bash scripts/faults.sh`
   writes `reports/faults.md`: each fault with the value that caught it.
-- **Mutants** (`tests/mutants/*.patch`, 75): each a deliberate change of one
+- **Mutants** (`tests/mutants/*.patch`, 76): each a deliberate change of one
   comparison, index, min/max or median in `astel/` (or in the faults'
   verdict), naming the tests that must fail with it. `tests/test_mutants.py`
   applies each to a copy of the project, runs its named tests there (no
@@ -348,7 +348,7 @@ every corner it ships, `tests/test_samples.py`
 rows: `model.<library>.<corner>.<kind>.<cell>[.<check>]`, a model (a cell, or
 one timing check of it) left out with its measured error; `scope.<item>`, an item of the spec's `[scope]` (or one of its
 cells, corners or netlists) not built, with its state; `check.<name>`, a
-planted case a check cannot catch, with the measured reason. `astel/scope.py`
+planted case a check cannot catch, with the measured reason. `tests/scope_items.py`
 names, for each built item, the test that proves it; `tests/test_scope.py`
 fails on an item that is neither built nor listed, or both. CI's fresh run
 checks that each model it leaves out is listed and that each kit-gate row it
