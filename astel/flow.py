@@ -54,12 +54,6 @@ def check_kind(kind: str) -> str:
     return kind
 
 
-def netlists(kit: Kit, lib: Library, cells, kind: str) -> list[CellNetlist]:
-    if check_kind(kind) == "schematic":
-        return [schematic(lib, c) for c in cells]
-    return [extracted(kit, lib, c) for c in cells]
-
-
 @dataclass
 class Built:
     kind: str
@@ -115,13 +109,6 @@ def model_set_of(liberty_text: str) -> str:
 def write(lib: Library, cond: Conditions, kind: str, cells: list[CellData], outdir: Path) -> Path:
     name = library_name(lib, cond.name, kind)
     return write_liberty(Path(outdir) / f"{name}.lib", name, cond.header, cells, note(lib, cond, kind))
-
-
-def build(kit: Kit, lib: Library, corner: str, cells, kind: str, outdir: Path) -> Built:
-    cond = conditions(kit, lib, corner)
-    nets = netlists(kit, lib, cells, kind)
-    data = ch.characterize(lib, cond, nets, grids_for(lib, corner, nets))
-    return Built(kind, write(lib, cond, kind, data, outdir), data, nets)
 
 
 # --- one plan for many libraries, corners and netlists ----------------------------------

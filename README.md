@@ -135,7 +135,7 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
 - `astel/corner.py`: a corner from its name (process, temperature, supply, RC
   pair, the extrapolation mark), its operating conditions and grid source.
 - `astel/flow.py`: the run plan (`plan_run`) for libraries x corners x
-  netlists x cells, and `build`, the phased form for one library.
+  netlists x cells; `astel/job.py` runs it with the checks and the gates.
 - `astel/arcs/`: one small module per arc kind: combinational arcs, CLK->Q,
   the clear (RESET_B->Q), hidden power (`hidden.py`), setup/hold and
   recovery/removal (`constraint.py`), min_pulse_width (`pulse_width.py`),
