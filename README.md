@@ -32,10 +32,10 @@ every stored deck result from `build/characterize/results` and redoes nothing
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`.
 Measured on 2026-12-17 with an empty HOME on a clean clone of commit
-3a8c6ac with `taskset -c 0,1` (2 cores): 966 tests passed in 1786 s (30
+b74ed12 with `taskset -c 0,1` (2 cores): 970 tests passed in 1655 s (28
 min), inside the 40-minute target and the 60-minute limit. The fresh
-characterisation is 1255 s of it, the samples' harness 135 s, the
-interrupt test 65 s and the three planted faults 89 s (the mutants'
+characterisation is 1192 s of it, the samples' harness 117 s, the
+interrupt test 59 s and the three planted faults 71 s (the mutants'
 runner, alone on the same two cores: 49 s); `scripts/test.sh` prints the 25 slowest tests. It runs ngspice afresh
 on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1 and dfrtp_1 at tt,
 both netlists: every arc kind), runs the planted faults as patches on a
