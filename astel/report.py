@@ -20,15 +20,16 @@ from .fsutil import atomic_write
 from .job import JobResult
 
 
-def _commit() -> str:
-    """The commit the report was made at (a report names the run that made it)."""
+def commit_of(root: Path = Path(__file__).parent) -> str:
+    """The commit of the tree at `root` (a report names the run that made it), with
+    " with uncommitted changes" where tracked files differ from it."""
     try:
-        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).parent,
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                            capture_output=True, text=True, timeout=30)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=root, capture_output=True, text=True, timeout=30).stdout
     except OSError:
         return "(no git)"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=Path(__file__).parent, capture_output=True, text=True, timeout=30).stdout
     return (r.stdout.strip() or "(no git)") + (" with uncommitted changes" if dirty.strip() else "")
 
 
@@ -131,7 +132,6 @@ def flop_sections(res: JobResult) -> list[str]:
                 for w in p.internal_power:
                     if w.related_pin is not None:
                         continue
-                    val = fj_at
                     mid = lambda tabs: next(iter(tabs.values())).index_1
                     x = float(mid(w.tables)[len(mid(w.tables)) // 2])
                     rows = [r for r in k.direct if r.cell == f and r.cls == "hidden_energy"
@@ -140,9 +140,9 @@ def flop_sections(res: JobResult) -> list[str]:
                     kw = next((g for g in kp if g.related_pin is None), None)
                     kt = kw.tables if kw else {}
                     L.append(f"| {corner} | {kind} | {_short(f)} | {pname} | {w.when or '-'} | "
-                             f"{val(x, w.tables.get('rise_power'))} | {val(x, w.tables.get('fall_power'))} | "
-                             f"{_worst(rows)} | {val(x, kt.get('rise_power')) if kw else '-'} | "
-                             f"{val(x, kt.get('fall_power')) if kw else '-'} |")
+                             f"{fj_at(x, w.tables.get('rise_power'))} | {fj_at(x, w.tables.get('fall_power'))} | "
+                             f"{_worst(rows)} | {fj_at(x, kt.get('rise_power')) if kw else '-'} | "
+                             f"{fj_at(x, kt.get('fall_power')) if kw else '-'} |")
     L += ["", "The kit's split: a rising clock edge that switches Q books the clock's own share "
           "under CLK (rise_power of the `when` D != Q: the D = Q edge with the same D) and the "
           "rest on Q (CLK->Q rise_power and fall_power); the clear's fall with Q high books the "
@@ -172,7 +172,7 @@ def characterization_report(res: JobResult, reports: Path) -> Path:
          "Cells " + ", ".join(sorted({_short(c) for k in res.groups.values() for c in k.candidate.cells})) + "; two netlists: the kit's schematic (plain) "
          "and Magic's extraction of the kit layout (checked against the schematic by netgen). "
          f"Made by `python -m astel characterize --corners {' '.join(res.corners)} --reports "
-         f"{reports}` at commit {_commit()}; every number is from ASTEL's own ngspice runs.", "",
+         f"{reports}` at commit {commit_of()}; every number is from ASTEL's own ngspice runs.", "",
          "## Corners", "",
          "| corner | process | temperature | supply | netlists | grids from | kit's tables | mark |",
          "|---|---|---|---|---|---|---|---|"]

@@ -21,7 +21,6 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -33,6 +32,7 @@ from astel import spice  # noqa: E402
 from astel.check import shipped as sh  # noqa: E402
 from astel.flow import KINDS, MAIN_CELLS, plan_run, shipped_cells  # noqa: E402
 from astel.kit import Kit  # noqa: E402
+from astel.report import commit_of  # noqa: E402
 from astel.liberty import read as libread  # noqa: E402
 from astel.models import SETS  # noqa: E402
 from astel.pool import Interrupted, Pool  # noqa: E402
@@ -41,15 +41,6 @@ from astel.store import Store  # noqa: E402
 # The kit's shipped hd corners, one per process, then three more.
 MAIN = ("tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v60")
 MORE = ("tt_100C_1v80", "ff_100C_1v95", "ss_n40C_1v60")
-
-
-def commit() -> str:
-    """HEAD's hash, with '+' if the tree that ran differs from it."""
-    h = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=ROOT, capture_output=True,
-                       text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return h + ("+uncommitted changes" if dirty else "")
 
 
 def study(kit: Kit, sets, corners, kinds, cells, out: Path, store: Path, progress=None) -> list[dict]:
@@ -234,7 +225,7 @@ def main(argv=None) -> int:
     a = p.parse_args(argv)
     cmd = "ASTEL_JOBS={} python3 scripts/model_sets.py{}".format(
         os.environ.get("ASTEL_JOBS", "(all cores)"), "".join(f" {x}" for x in (argv or sys.argv[1:])))
-    made = commit()
+    made = commit_of(ROOT)
     t0 = time.time()
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
 

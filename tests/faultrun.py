@@ -463,14 +463,6 @@ def report(runs: list[FaultRun], command: str, commit: str, cores: str) -> str:
     return "\n".join(lines)
 
 
-def commit_of(root: Path = ROOT) -> str:
-    h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                       text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
-    return h + (" with uncommitted changes" if dirty else "")
-
-
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="faultrun")
@@ -498,7 +490,8 @@ def main(argv=None) -> int:
         bad += r.problem is not None
     if a.report:
         cores = f"ASTEL_JOBS={os.environ.get('ASTEL_JOBS', 'all')} on {os.cpu_count()} cores"
-        Path(a.report).write_text(report(runs, a.command, commit_of(), cores))
+        from astel.report import commit_of
+        Path(a.report).write_text(report(runs, a.command, commit_of(ROOT), cores))
         print(f"report: {a.report}")
     return 1 if bad else 0
 
