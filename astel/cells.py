@@ -68,7 +68,7 @@ class Sensitization:
     positive: bool           # output follows the pin
 
     def when(self) -> str:
-        return "&".join(p if v else "!" + p for p, v in self.side)
+        return when_of(self.side)
 
 
 def sensitizations(lg: CellLogic, output: str, pin: str) -> list[Sensitization]:
@@ -83,10 +83,24 @@ def sensitizations(lg: CellLogic, output: str, pin: str) -> list[Sensitization]:
     return out
 
 
-def timing_sense(sens: list[Sensitization]) -> str:
-    kinds = {s.positive for s in sens}
-    if kinds == {True}:
-        return "positive_unate"
-    if kinds == {False}:
-        return "negative_unate"
-    return "non_unate"
+def still_states(lg: CellLogic, output: str, pin: str) -> list[tuple[tuple[str, int], ...]]:
+    """Side-input values under which `pin` does not move `output`: where its edges
+    are the pin's own (input-pin internal_power), in the order sensitizations uses."""
+    others = [p for p in lg.inputs if p != pin]
+    out = []
+    for vals in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vals))
+        if evaluate(lg.outputs[output], {**side, pin: 0}) == evaluate(lg.outputs[output], {**side, pin: 1}):
+            out.append(tuple(side.items()))
+    return out
+
+
+def when_of(side: tuple[tuple[str, int], ...]) -> str:
+    """Liberty `when` of a side state: "A2&!B1"."""
+    return "&".join(p if v else "!" + p for p, v in side)
+
+
+def senses(sens: list[Sensitization]) -> list[bool]:
+    """The timing senses (True: positive_unate) of an arc's states, in the order
+    they first appear: one timing group each, as the kit writes them."""
+    return list(dict.fromkeys(s.positive for s in sens))

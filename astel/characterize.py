@@ -19,7 +19,8 @@ from .arcs.constraint import (CLEAR_KINDS, D_KINDS, HISTORIES, ConstraintPoint, 
 from .arcs.hidden import clear_share, clock_shares, hidden_results, hidden_sweep, split_groups
 from .arcs.leakage import leakage_results, leakage_sweep
 from .arcs.pulse_width import DATA, PulsePoint, larger_over_data, pulse_results, pulse_sweep
-from .cells import CellLogic, logic, sensitizations, timing_sense
+from .arcs.input_power import input_power_results, input_power_sweep
+from .cells import CellLogic, logic, senses, sensitizations, still_states
 from .corner import Conditions
 from .kit import Library
 from .liberty.header import Grids
@@ -127,9 +128,16 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
         else:
             for out in lg.outputs:
                 for pin in lg.inputs:
-                    sens = sensitizations(lg, out, pin)[0]
-                    pts = [CombPoint(sens, s, l) for s, l in grid_points(grids.slews, grids.loads)]
-                    parts[f"comb:{pin}:{out}"] = comb_sweep(net, lg, cond, pts, f"{tag} {pin}->{out}")
+                    # every side state that sensitises the pin, each its own sweep
+                    for sens in sensitizations(lg, out, pin):
+                        pts = [CombPoint(sens, s, l) for s, l in grid_points(grids.slews, grids.loads)]
+                        parts[f"comb:{pin}:{out}:{sens.when()}"] = comb_sweep(
+                            net, lg, cond, pts, f"{tag} {pin}->{out} when({sens.when() or '1'})")
+                    still = still_states(lg, out, pin)
+                    if still:
+                        parts[f"input:{pin}:{out}"] = input_power_sweep(
+                            net, lg, cond, pin, out, still, grids.slews, float(grids.loads[0]),
+                            f"{tag} {pin} input power")
     if "arcs" in what and lg.sequential:
         load0 = float(grids.loads[0])
         if lg.ff.clear:
@@ -161,13 +169,55 @@ def plan(lib: Library, cond: Conditions, net: CellNetlist, grids: Grids,
     return Job(net.cell, net, lg, grids, parts)
 
 
+def _grid(g: Grids, rows: list[dict], keys) -> dict[str, np.ndarray]:
+    return {k: np.array([r[k] for r in rows], float).reshape(len(g.slews), len(g.loads)) for k in keys}
+
+
 def _add_arc(cd: CellData, g: Grids, rows: list[dict], pin: str, out: str, sense: str,
              timing_type: str) -> None:
     """The timing and internal_power groups of one arc, from its per-point rows."""
-    grid = lambda keys: {k: np.array([r[k] for r in rows], float).reshape(len(g.slews), len(g.loads))
-                         for k in keys}
-    cd.timing.append(TimingArc(pin, out, sense, timing_type, g.slews, g.loads, grid(COMB_KEYS)))
-    cd.power.append(PowerArc(pin, out, g.slews, g.loads, grid(POWER_KEYS)))
+    cd.timing.append(TimingArc(pin, out, sense, timing_type, g.slews, g.loads, _grid(g, rows, COMB_KEYS)))
+    cd.power.append(PowerArc(pin, out, g.slews, g.loads, _grid(g, rows, POWER_KEYS)))
+
+
+def largest(tables: list[dict[str, np.ndarray]], keys) -> dict[str, np.ndarray]:
+    """Point by point, the largest of each table over states: the worst case a
+    timing tool must see (and, for energy, the same choice, stated)."""
+    return {k: np.max(np.stack([t[k] for t in tables]), axis=0) for k in keys}
+
+
+def spread(states: list[tuple[str, dict[str, np.ndarray]]], keys, g: Grids) -> dict[str, dict]:
+    """Per table, what the largest over states hides: the widest gap between the
+    largest and smallest state at any point, where, and the state that is largest
+    there."""
+    out = {}
+    for k in keys:
+        st = np.stack([t[k] for _, t in states])
+        gap = st.max(axis=0) - st.min(axis=0)
+        i, j = np.unravel_index(int(np.argmax(gap)), gap.shape)
+        top = int(np.argmax(st[:, i, j]))
+        out[k] = {"gap": float(gap[i, j]), "rel": float(gap[i, j] / abs(st[top, i, j])) if st[top, i, j] else 0.0,
+                  "slew": float(g.slews[i]), "load": float(g.loads[j]), "worst": states[top][0],
+                  "n": len(states)}
+    return out
+
+
+def _add_states(cd: CellData, g: Grids, lg: CellLogic, pin: str, out: str,
+                per_state: dict[str, list[dict]]) -> None:
+    """One pin's arc from every sensitising state: a timing group per sense (the
+    largest over that sense's states), one internal_power group (the largest
+    over every state, per output edge), and the spread each hides."""
+    sens = sensitizations(lg, out, pin)
+    tabs = {s.when(): _grid(g, per_state[s.when()], COMB_KEYS + POWER_KEYS) for s in sens}
+    for positive in senses(sens):
+        mine = [(s.when() or "1", tabs[s.when()]) for s in sens if s.positive == positive]
+        sense = "positive_unate" if positive else "negative_unate"
+        cd.timing.append(TimingArc(pin, out, sense, "combinational", g.slews, g.loads,
+                                   largest([t for _, t in mine], COMB_KEYS)))
+        cd.spread.append({"arc": f"{pin}->{out}", "group": sense, **spread(mine, COMB_KEYS, g)})
+    every = [(s.when() or "1", tabs[s.when()]) for s in sens]
+    cd.power.append(PowerArc(pin, out, g.slews, g.loads, largest([t for _, t in every], POWER_KEYS)))
+    cd.spread.append({"arc": f"{pin}->{out}", "group": "internal_power", **spread(every, POWER_KEYS, g)})
 
 
 def cap_point(g: Grids) -> int:
@@ -227,15 +277,22 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
             raise ValueError(f"{job.cell}: {what} slews {list(axis)} differ from {key}'s "
                              f"{list(got)}: the share would be taken between different axes")
 
+    comb: dict[tuple[str, str], dict[str, list[dict]]] = {}
     for key, sw in job.parts.items():
         res = results[key]
         if key.startswith("comb:"):
-            _, pin, out = key.split(":")
+            _, pin, out, when = key.split(":")
             rows = comb_results(sw, res, cond)
-            _add_arc(cd, g, rows, pin, out, timing_sense(sensitizations(lg, out, pin)), "combinational")
-            mid = rows[cap_point(g)]
-            pins[pin].rise_capacitance = float(mid["rise_capacitance"])
-            pins[pin].fall_capacitance = float(mid["fall_capacitance"])
+            comb.setdefault((pin, out), {})[when] = rows
+            if when == sensitizations(lg, out, pin)[0].when():
+                # the pin's capacitance: its first sensitising state (the harness's definition)
+                mid = rows[cap_point(g)]
+                pins[pin].rise_capacitance = float(mid["rise_capacitance"])
+                pins[pin].fall_capacitance = float(mid["fall_capacitance"])
+        elif key.startswith("input:"):
+            _, pin, out = key.split(":")
+            for when, tabs in input_power_results(sw, res, cond).items():
+                cd.power.append(PowerArc(None, pin, sw.extra["slews"], None, tabs, when))
         elif key == "clk":
             rows = clk_results(sw, res, cond, lg)
             clk = lg.ff.clocked_on
@@ -301,6 +358,8 @@ def assemble(job: Job, results: dict, cond: Conditions, area: float) -> CellData
             arc.tables[table] = larger_over_data(pulse_results(sw, res), len(g.pulse))
         elif key == "leakage":
             cd.leakage = leakage_results(sw, res, cond)
+    for (pin, out), per_state in comb.items():
+        _add_states(cd, g, lg, pin, out, per_state)
     for o in lg.outputs:
         if any(a.pin == o for a in cd.timing):
             pins[o].max_capacitance = max_capacitance(cd, o, max_tr)

@@ -25,7 +25,7 @@ from .pool import Interrupted
 
 # Defaults: the specification's corners and both netlists. Libraries and cells
 # are what ASTEL builds today (hd; flow.MAIN_CELLS); hdll waits for CDL
-# conversion, and o21ai_1, xor2_1 and mux2i_1 for their every-state arcs.
+# conversion.
 DEFAULT_LIBS = ("hd",)
 
 

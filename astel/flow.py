@@ -27,7 +27,13 @@ from .netlist.extract import extract_cell, lvs
 from .netlist.schematic import CellNetlist, save, schematic
 
 # The cells the main job characterises by default: what ASTEL builds in hd today.
-MAIN_CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")
+MAIN_CELLS = ("inv_1", "nand2_1", "o21ai_1", "xor2_1", "mux2i_1", "clkbuf_8", "dfxtp_1", "dfxtp_4",
+              "dfrtp_1")
+# The state choice of combinational arcs, stated in every Liberty's comment.
+STATES = ("combinational arcs: a timing group per related pin and timing_sense, each table the "
+          "largest over the side-input states of that sense; output internal_power per related "
+          "pin, the largest over every sensitising state; input-pin internal_power per still "
+          "state (when)")
 TT_CORNER = "tt_025C_1v80"        # the typical corner, where CI characterises afresh
 KINDS = ("schematic", "extracted")
 
@@ -93,7 +99,7 @@ def note(lib: Library, cond: Conditions, kind: str) -> str:
     extrapolation mark where the corner lies outside the models' range."""
     s = (f"{library_name(lib, cond.name, kind)}: {lib.name} {kind} netlists, corner {cond.name} "
          f"({cond.process}, {cond.temp:g} C, {cond.vdd:g} V); grids from the kit's {cond.grid_source}"
-         f"; models: {cond.model_set} set")
+         f"; models: {cond.model_set} set; {STATES}")
     return s + (f"; {cond.extrapolation.upper()}" if cond.extrapolation else "")
 
 

@@ -52,6 +52,16 @@ def _worst(rows) -> str:
     return f"{w.ratio:.2f} ({len(rows)}{f', {out} out' if out else ''})"
 
 
+def _head(what: str, cols: list[str]) -> list[str]:
+    """A per-cell table's head: corner, netlist, the cell, then `cols`."""
+    return [f"| corner | netlist | {what} | " + " | ".join(cols) + " |", "|---|---|---|" + "---|" * len(cols)]
+
+
+def _worst_per(rows, classes) -> list[str]:
+    """_worst over each (name, classes) column."""
+    return [_worst([r for r in rows if r.cls in cls]) for _, cls in classes]
+
+
 def _probes(rows) -> str:
     """Constraint probes: entries passing the gate, and the widest distance
     between the written value and the harness's own boundary (ps)."""
@@ -86,13 +96,11 @@ def flop_sections(res: JobResult) -> list[str]:
          "and pin capacitance; for each constraint, the table entries whose written value "
          f"+ {MARGIN*1e3:g} ps passes and - {MARGIN*1e3:g} ps fails, and the widest distance from "
          "the written value to the harness's own boundary.", "",
-         "| corner | netlist | flop | " + " | ".join(n for n, _ in FLOP_CLASSES) + " | "
-         + " | ".join(CONSTRAINTS) + " |",
-         "|---|---|---|" + "---|" * (len(FLOP_CLASSES) + len(CONSTRAINTS))]
+         *_head("flop", [n for n, _ in FLOP_CLASSES] + list(CONSTRAINTS))]
     for (corner, kind), k in res.groups.items():
         for f in flops:
             mine = [r for r in k.direct if r.cell == f]
-            cols = [_worst([r for r in mine if r.cls in cls]) for _, cls in FLOP_CLASSES]
+            cols = _worst_per(mine, FLOP_CLASSES)
             cols += [_probes([r for r in mine if r.cls == c]) for c in CONSTRAINTS]
             L.append(f"| {corner} | {kind} | {_short(f)} | " + " | ".join(cols) + " |")
     L += ["", f"Constraints by bisection ({STEPS} steps after a bracket check), one deck template "
@@ -162,6 +170,67 @@ def flop_sections(res: JobResult) -> list[str]:
             L += [f"### {corner} {kind}", ""] + ([f"report_power {k.power_note}.", ""] if k.power_note else []) + [
                   k.power.markdown(),
                   f"Rebuild against report_power: {'every instance reconciled' if not bad else f'{len(bad)} not reconciled'}.", ""]
+    return L
+
+
+COMB_CLASSES = (("delay", ("comb_delay",)), ("transition", ("comb_transition",)),
+                ("energy", ("comb_energy",)), ("input-pin energy", ("input_energy",)),
+                ("pin cap", ("pin_capacitance",)), ("groups", ("comb_sense", "input_states")))
+KIT_COMB = ("comb_delay", "comb_transition", "comb_energy", "input_energy")
+
+
+def _gap(s: dict, unit: float, name: str) -> str:
+    """One table's spread over states: the widest gap, relative to the largest, where."""
+    return (f"{s['gap'] * unit:.3g} {name} ({s['rel'] * 100:.0f} %) at {s['slew']:.4g} ns, "
+            f"{s['load'] * 1e3:.3g} fF, largest {s['worst']}")
+
+
+def comb_sections(res: JobResult) -> list[str]:
+    """Per combinational cell, corner and netlist: the harness's worst per entry
+    type, the medians against the kit's tables, and the spread between side
+    states that each table's largest value hides."""
+    combs = sorted({c for k in res.groups.values() for c, x in k.candidate.cells.items() if not x.ff})
+    L = ["## Combinational cells", "",
+         "Each input pin is characterised under every side-input state that sensitises it. "
+         "A timing group per (related_pin, timing_sense), as the kit writes them, holds point "
+         "by point the largest value over the states of its sense; the output's internal_power "
+         "per related pin the largest over every sensitising state; an input pin's own "
+         "internal_power one group per state in which its edges leave the output still "
+         "(`when`). The harness (`astel/check/direct/timing.py`, `input_power.py`) runs every "
+         "state itself, takes the largest, and checks that each sense the function implies has "
+         "exactly one group.", "",
+         "Against the independent harness: worst |error| / tolerance (points, out of bound) "
+         "per entry type; against the kit's tables (where it ships the corner): the cell's "
+         "median |relative error| per class.", "",
+         *_head("cell", [n for n, _ in COMB_CLASSES] + [f"kit: {x}" for x in KIT_COMB])]
+    for (corner, kind), k in res.groups.items():
+        for c in combs:
+            cols = _worst_per([r for r in k.direct if r.cell == c], COMB_CLASSES)
+            med = sh.medians([p for p in k.shipped if p.cell == c]) if k.shipped is not None else {}
+            cols += [f"{med[x]['median_rel'] * 100:.1f} %" if x in med else "-" for x in KIT_COMB]
+            L.append(f"| {corner} | {kind} | {_short(c)} | " + " | ".join(cols) + " |")
+    L += ["", "### What the largest over states hides", "",
+          "Per arc and group with more than one state: the widest gap between the largest and "
+          "the smallest state at any grid point (relative to the largest), where, and which "
+          "state is the largest there. Delay in ps, energy in fJ.", "",
+          "| corner | netlist | cell | arc | group | states | cell_rise | cell_fall | rise_power | fall_power |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, kind), k in res.groups.items():
+        if k.group is None:
+            continue
+        for c in combs:
+            cd = k.group.data.get(c)
+            for s in (cd.spread if cd else []):
+                n = next(iter(v["n"] for v in s.values() if isinstance(v, dict)))
+                if n < 2:
+                    continue
+                cols = [_gap(s[x], 1e3, "ps") if x in s else "-" for x in ("cell_rise", "cell_fall")]
+                cols += [_gap(s[x], 1e3, "fJ") if x in s else "-" for x in ("rise_power", "fall_power")]
+                L.append(f"| {corner} | {kind} | {_short(c)} | {s['arc']} | {s['group']} | {n} | "
+                         + " | ".join(cols) + " |")
+    L += ["", "Planted fault on these cells: o21ai_1 A1->Y with its rise and fall swapped "
+          "(`tests/faults/o21ai_1_swap.patch`), caught by value on its own arc: "
+          "[faults.md](faults.md).", ""]
     return L
 
 
@@ -280,6 +349,7 @@ def characterization_report(res: JobResult, reports: Path) -> Path:
           "ramp, over VDD, at the middle transition and load of the pin's delay table (other "
           "inputs sensitising; a flop's D with the clock low and settled; a clear at the middle "
           "of its clear arc's table, falling with Q high and rising with Q low).", ""]
+    L += comb_sections(res)
     L += flop_sections(res)
     L += ["## Leakage per state", "",
           "DC operating points (gmin 1e-18 S; the flop's stored state set from a loading "

@@ -85,7 +85,8 @@ def cpu(f):
 
 
 def harness_values(lib, nets, models, grids):
-    """Per (cell, arc, slew, load) on the kit grid: the harness's measured entries."""
+    """Per (cell, arc, side state, slew, load) on the kit grid: the harness's measured
+    entries (a gate's arc in every state that sensitises it; side None on a flop)."""
     v = view(lib)
     decks = []
     for arc in htiming.arcs_of(lib, nets):
@@ -94,8 +95,12 @@ def harness_values(lib, nets, models, grids):
         g = grids[arc.cell.name]
         decks += [make(arc, v, models, float(s), float(l)) for s in g.slews for l in g.loads]
     res = hrun.run(decks)
-    return {(d.info["arc"].cell.name, d.info["arc"].tm.related_pin, d.info["slew"], d.info["load"]):
-            htiming.measured(d, r, v) for d, r in zip(decks, res)}, decks
+    return {_key(d): htiming.measured(d, r, v) for d, r in zip(decks, res)}, decks
+
+
+def _key(d):
+    a = d.info["arc"]
+    return a.cell.name, a.tm.related_pin, a.side, d.info["slew"], d.info["load"]
 
 
 def tighten(deck):
@@ -132,7 +137,7 @@ def main(argv=None) -> int:
     worst = {}
     for d, r in zip(pick, tight):
         got = htiming.measured(d, r, view(lib))
-        base = ref[(d.info["arc"].cell.name, d.info["arc"].tm.related_pin, d.info["slew"], d.info["load"])]
+        base = ref[_key(d)]
         for k, q in ENTRIES.items():
             e = abs(base[k] - got[k]) / tol_for(q, got[k])
             if e >= worst.get(k, (0, ""))[0]:
@@ -157,20 +162,21 @@ def main(argv=None) -> int:
             if lg.sequential:
                 pts = [ClkPoint(float(s), float(l)) for s in g.slews for l in g.loads]
                 sweeps.append(apply(var, clk_sweep(net, lg, cond, pts, f"{net.cell} CLK->Q"), True))
-                owners.append((net, lg, lg.ff.clocked_on, True))
+                owners.append((net, lg, lg.ff.clocked_on, None, True))
                 continue
             for out in lg.outputs:
                 for pin in lg.inputs:
-                    sens = sensitizations(lg, out, pin)[0]
-                    pts = [CombPoint(sens, float(s), float(l)) for s in g.slews for l in g.loads]
-                    sweeps.append(apply(var, comb_sweep(net, lg, cond, pts, f"{net.cell} {pin}"), False))
-                    owners.append((net, lg, pin, False))
+                    for sens in sensitizations(lg, out, pin):
+                        pts = [CombPoint(sens, float(s), float(l)) for s in g.slews for l in g.loads]
+                        sweeps.append(apply(var, comb_sweep(net, lg, cond, pts,
+                                                            f"{net.cell} {pin} when({sens.when()})"), False))
+                        owners.append((net, lg, pin, tuple(sens.side), False))
         res, c = cpu(lambda: spice.run_all(sweeps))
         per_cls = {}
-        for sw, (net, lg, pin, seq), r in zip(sweeps, owners, res):
+        for sw, (net, lg, pin, side, seq), r in zip(sweeps, owners, res):
             rows = clk_results(sw, r, cond, lg) if seq else comb_results(sw, r, cond)
             for p, row in zip(sw.extra["points"], rows):
-                h = ref[(net.cell, pin, p.slew, p.load)]
+                h = ref[(net.cell, pin, side, p.slew, p.load)]
                 for k, q in ENTRIES.items():
                     cls = ("clk_q_" if seq else "comb_") + q
                     e = abs(row[k] - h[k]) / tol_for(q, h[k])

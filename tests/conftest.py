@@ -1,10 +1,12 @@
 """One characterisation run (astel/job.py) per test session, on CI's fixed sample: hd's inv_1, nand2_1,
-clkbuf_8, dfxtp_1 and dfrtp_1 (every arc kind: combinational, CLK->Q, the
-clear, hidden power, setup/hold, recovery/removal, min_pulse_width) at tt
-25 C, schematic and extracted netlists; ngspice
+xor2_1, clkbuf_8, dfxtp_1 and dfrtp_1 (every arc kind: combinational, a
+non-unate input with a group per sense (xor2_1), input-pin power on a gate
+(nand2_1), CLK->Q, the clear, hidden power, setup/hold, recovery/removal,
+min_pulse_width) at tt 25 C, schematic and extracted netlists; ngspice
 afresh, models written afresh into this session's own cache. dfxtp_4 (dfxtp_1's
-arcs on a bigger output stage) and the other corners are checked through their
-committed samples (test_samples.py), to keep CI inside its 2-core budget."""
+arcs on a bigger output stage), o21ai_1 and mux2i_1 (more states of the same
+arc kinds) and the other corners are checked through their committed samples
+(test_samples.py), to keep CI inside its 2-core budget."""
 from __future__ import annotations
 
 import os
@@ -12,7 +14,7 @@ import os
 import pytest
 
 CI_CORNERS = ("tt_025C_1v80",)
-CI_CELLS = ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1")
+CI_CELLS = ("inv_1", "nand2_1", "xor2_1", "clkbuf_8", "dfxtp_1", "dfrtp_1")
 
 
 @pytest.fixture(scope="session")

@@ -78,18 +78,15 @@ class Fault:
 FAULTS = (
     Fault("energy_x1000", "source", "nand2_1", "A->Y", ("rise_power",), ("rise_power",),
           ("arcs", "constraints", "leakage"), ("all",)),
-    Fault("sense_negative", "source", "clkbuf_8", "A->X", ("cell_rise", "cell_fall"), ARC_ENTRIES,
-          ("arcs", "constraints", "leakage"), ("all",)),
+    # a wrong sense also fails the harness's sense pairing on the same arc
+    Fault("sense_negative", "source", "clkbuf_8", "A->X", ("cell_rise", "cell_fall"),
+          ARC_ENTRIES + ("timing_sense",), ("arcs", "constraints", "leakage"), ("all",)),
     Fault("pmos_l2x", "kit", "dfxtp_1", "CLK->Q", ("cell_rise",), ARC_ENTRIES,
           ("arcs",), ("timing", "hidden", "capacitance")),
-)
-# Waits for o21ai_1 (GAPS.md scope.faults.o21ai_1_rise_fall_swapped): only
-# applied to a copy until ASTEL characterises o21ai_1.
-WAITING = (
     Fault("o21ai_1_swap", "source", "o21ai_1", "A1->Y", ("cell_rise", "cell_fall"), ARC_ENTRIES,
           ("arcs", "constraints", "leakage"), ("all",)),
 )
-BY_NAME = {f.name: f for f in FAULTS + WAITING}
+BY_NAME = {f.name: f for f in FAULTS}
 
 
 # --- the verdict ------------------------------------------------------------------

@@ -23,7 +23,8 @@ FAULTS = "tests/test_faults.py::test_fault_caught_on_its_own_arc"   # patches on
 # item -> the test (file::function) that proves it built
 BUILT: dict[str, str] = {
     **{f"cells.sky130_fd_sc_hd.{c}": HD_CELL
-       for c in ("inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1")},
+       for c in ("inv_1", "nand2_1", "o21ai_1", "xor2_1", "mux2i_1", "clkbuf_8", "dfxtp_1", "dfxtp_4",
+                 "dfrtp_1")},
     **{f"corners.sky130_fd_sc_hd.{c}": SAMPLES + "test_samples_cover_the_spec_corners_and_are_small"
        for c in ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95", "ss_150C_1v60")},
     "netlists.sky130_fd_sc_hd.schematic": JOB + "test_opensta_reads_written_liberty_clean",
@@ -32,10 +33,11 @@ BUILT: dict[str, str] = {
        for g in ("operating_conditions", "pg_pin", "related_pin", "timing_sense", "timing_type", "ff",
                  "when", "function")},
     **{f"arc_types.{a}": ENTRY_TYPES
-       for a in ("combinational", "rising_edge", "clear", "setup_rising", "hold_rising",
-                 "recovery_rising", "removal_rising", "min_pulse_width")},
+       for a in ("combinational", "combinational_non_unate", "rising_edge", "clear", "setup_rising",
+                 "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")},
     "power.output_internal_power": ENTRY_TYPES,
     "power.hidden_power_per_when": ENTRY_TYPES,
+    "power.input_pin_internal_power": ENTRY_TYPES,
     "power.leakage_power_per_when": ENTRY_TYPES,
     "formats.liberty": SAMPLES + "test_sample_reads_maps_and_times",
     "calculator.per_instance_delay": JOB + "test_yosys_maps_and_dcalc_agrees_with_opensta",
@@ -46,6 +48,7 @@ BUILT: dict[str, str] = {
     "faults.energy_unit_x1000": FAULTS,
     "faults.negative_unate_on_non_inverting_arc": FAULTS,
     "faults.dfxtp_1_output_pmos_length_x2": FAULTS,
+    "faults.o21ai_1_rise_fall_swapped": FAULTS,
     "ci_checks.fresh_ngspice_sample": ENTRY_TYPES,
     "ci_checks.yosys_maps_every_library": SAMPLES + "test_sample_reads_maps_and_times",
     "ci_checks.kit_median_per_arc_class": SAMPLES + "test_sample_meets_the_kit_at_its_corner",

@@ -82,6 +82,8 @@ ENTRY_TYPES = {
     ("comb_delay", "cell_rise"), ("comb_delay", "cell_fall"),
     ("comb_transition", "rise_transition"), ("comb_transition", "fall_transition"),
     ("comb_energy", "rise_power"), ("comb_energy", "fall_power"),
+    ("comb_sense", "timing_sense"),
+    ("input_energy", "rise_power"), ("input_energy", "fall_power"), ("input_states", "when"),
     ("clk_q_delay", "cell_rise"), ("clk_q_delay", "cell_fall"),
     ("clk_q_transition", "rise_transition"), ("clk_q_transition", "fall_transition"),
     ("clk_q_energy", "rise_power"), ("clk_q_energy", "fall_power"),
@@ -102,15 +104,23 @@ def test_harness_checks_every_entry_type(job_result, kind):
     s = job_result.at(kind).direct_summary
     assert set(s) == ENTRY_TYPES
     n = {k: v["n"] for k, v in s.items()}
-    # CI's fixed sample (harness.submit sample=True): 4 points per combinational arc
-    # (inv_1, nand2_1 x2, clkbuf_8, the last cell among them), a flop's middle clock
-    # or clear slew at each of the 3 loads (between entries), every pin, every
-    # leakage state, each constraint table's centre, one hidden-power point per `when`
-    assert all(n[k] == 4 * 4 for k in n if k[0].startswith("comb_")), n
+    # CI's fixed sample (harness.submit sample=True): 4 points per combinational timing
+    # group (inv_1, nand2_1 x2, xor2_1 x4: a group per sense of A and B, clkbuf_8; the
+    # last cell among them), the output power once per related pin at the same 4
+    # points (1 + 2 + 2 + 1), one sense-pairing row per (related pin, sense), a flop's
+    # middle clock or clear slew at each of the 3 loads (between entries), every
+    # pin, every leakage state, each constraint table's centre, one hidden-power
+    # point per `when` and one input-power point per `when` (nand2_1 A "!B", B "!A")
+    for q in ("delay", "transition"):
+        assert all(n[k] == 8 * 4 for k in n if k[0] == f"comb_{q}"), n
+    assert all(n[k] == 6 * 4 for k in n if k[0] == "comb_energy"), n
+    assert n[("comb_sense", "timing_sense")] == 1 + 2 + 4 + 1
+    assert n[("input_energy", "rise_power")] == n[("input_energy", "fall_power")] == 2
+    assert n[("input_states", "when")] == 2          # one still state each of nand2_1's A and B
     assert all(n[k] == 3 * 2 for k in n if k[0].startswith("clk_q_")), n
     assert all(n[k] == 3 for k in n if k[0].startswith("clear_")), n
-    assert n[("pin_capacitance", "rise_capacitance")] == 1 + 2 + 1 + 2 + 3     # every input pin
-    assert n[("leakage", "leakage_power")] == 2 + 4 + 2 + 8 + 12      # every when
+    assert n[("pin_capacitance", "rise_capacitance")] == 1 + 2 + 2 + 1 + 2 + 3     # every input pin
+    assert n[("leakage", "leakage_power")] == 2 + 4 + 4 + 2 + 8 + 12      # every when
     # the centre of every table, and one point between entries on each of dfrtp_1's
     # (the flop with every constraint kind)
     assert all(n[(k, t)] == 2 + 1 for k in ("setup_rising", "hold_rising")
@@ -227,3 +237,9 @@ def test_report_holds_every_section(job_result, tmp_path):
     for (c, kd), k in job_result.groups.items():
         for m in k.left_out:
             assert f"| {c} | {kd} | {m.short} | {m.gate} |" in text, m
+    # the combinational section: xor2_1's A->X has a group per sense (one state each)
+    # and one output power group over both states, whose spread is reported
+    assert "## Combinational cells" in text and "### What the largest over states hides" in text
+    for kd in KINDS:
+        assert f"| tt_025C_1v80 | {kd} | xor2_1 | A->X | internal_power | 2 |" in text, kd
+        assert f"| tt_025C_1v80 | {kd} | xor2_1 | A->X | positive_unate |" not in text, kd

@@ -8,7 +8,7 @@ import pytest
 from astel.kit import Kit
 from astel.netlist.extract import extract_cell, lvs, parse_lvs_report, schematic_subckt
 
-CELLS = ["inv_1", "nand2_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1"]
+CELLS = ["inv_1", "nand2_1", "o21ai_1", "xor2_1", "mux2i_1", "clkbuf_8", "dfxtp_1", "dfxtp_4", "dfrtp_1"]
 
 
 @pytest.fixture(scope="module")

@@ -19,7 +19,7 @@ import faultrun as fr
 from astel.check import sta
 from astel.check.direct.rows import Row
 
-NAMES = ("energy_x1000", "sense_negative", "pmos_l2x")     # the fixed list, same on every run
+NAMES = ("energy_x1000", "sense_negative", "pmos_l2x", "o21ai_1_swap")     # the fixed list, same on every run
 FIRST = "Deliberate test bug (not a fix): "
 
 
@@ -47,7 +47,7 @@ def fault_runs(tmp_path_factory):
 def test_the_fixed_list():
     assert tuple(f.name for f in fr.FAULTS) == NAMES
     on_disk = sorted(p.stem for p in fr.FAULT_DIR.glob("*.patch"))
-    assert on_disk == sorted(fr.BY_NAME), "every patch is a fault of the list or waits in WAITING"
+    assert on_disk == sorted(fr.BY_NAME), "every patch is a fault of the list"
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -80,6 +80,13 @@ def test_fault_moves_the_right_way(fault_runs, name):
         # a wrong sense pairs each output edge with the other input edge: every delay far off
         delay = [x for x in mine if x.entry in ("cell_rise", "cell_fall")]
         assert delay and all(not x.ok and x.ratio > 3 for x in delay)
+    elif name == "o21ai_1_swap":
+        # A1->Y rises slower than it falls at every point: cell_rise written with the fall
+        # delay is short of the direct rise, cell_fall written with the rise is past it
+        rise = [x for x in mine if x.entry == "cell_rise"]
+        fall = [x for x in mine if x.entry == "cell_fall"]
+        assert rise and all(x.err < 0 and not x.ok for x in rise)
+        assert fall and all(x.err > 0 and not x.ok for x in fall)
     else:
         raise AssertionError(f"{name}: no direction stated")
 
@@ -116,8 +123,8 @@ def test_patch_says_it_is_a_deliberate_bug(name):
     assert [e.strip() for e in entries.split(",")] == list(f.entries)
 
 
-def test_o21ai_1_patch_applies_to_a_copy(tmp_path):
-    """It waits for o21ai_1 (GAPS.md); until then it must still apply."""
+def test_o21ai_1_patch_changes_a_copy_only(tmp_path):
+    """The swap is in the copy's combinational arcs and nowhere in this tree."""
     f = fr.BY_NAME["o21ai_1_swap"]
     src, env = fr.planted_copy(f, tmp_path)
     text = (src / "astel" / "arcs" / "combinational.py").read_text()

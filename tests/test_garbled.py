@@ -183,6 +183,24 @@ def test_kit_comparison_pairs_by_when():
     assert pts and max(abs(pt.rel) for pt in pts) == 0.0
 
 
+def test_kit_comparison_pairs_by_sense():
+    """A related pin with a positive_unate and a negative_unate group (hd xor2_1 A
+    and B, mux2i_1 S) is paired group by group on its timing_sense: the kit
+    against itself is off by nothing, though the two groups of each pin differ."""
+    hd = Kit().library("hd")
+    kit = libread.parse(libread.extract_cells(hd.shipped_liberty_text("tt_025C_1v80"),
+                                              [hd.cell_name(c) for c in ("xor2_1", "mux2i_1")], "hd"),
+                        "hd kit")
+    for cell, out, pin in (("xor2_1", "X", "A"), ("xor2_1", "X", "B"), ("mux2i_1", "Y", "S")):
+        groups = [t for t in kit.cells[hd.cell_name(cell)].pins[out].timing if t.related_pin == pin]
+        assert sorted(t.timing_sense for t in groups) == ["negative_unate", "positive_unate"]
+        a, b = (t.tables["cell_rise"].values for t in groups)
+        assert float(np.max(np.abs(a - b))) > 1e-3, (cell, pin)
+    pts = sh.compare(kit, kit)
+    assert len([p for p in pts if p.cls == "comb_delay"]) == (4 + 4) * 2 * 49
+    assert max(abs(pt.rel) for pt in pts) == 0.0
+
+
 def test_liberty_with_a_table_removed_fails_the_calculator_gate(kit_liberty, tmp_path):
     """inv_1 without its cell_rise: OpenSTA warns on reading it, and report_dcalc
     gives that edge no Delay, which is an error naming the arc (ASTEL's calculator

@@ -9,7 +9,7 @@ import pytest
 
 from astel import gaps
 from astel.arcs.combinational import CombPoint, comb_sweep
-from astel.cells import LOGIC, evaluate, sensitizations, timing_sense
+from astel.cells import LOGIC, evaluate, senses, sensitizations
 from astel.corner import conditions
 from astel.fsutil import atomic_write
 from astel.kit import Kit
@@ -55,8 +55,8 @@ def test_atomic_write_keeps_old_file_on_failure(tmp_path):
 
 def test_logic_and_senses():
     assert evaluate("!(A&B)", {"A": 1, "B": 1}) == 0
-    assert timing_sense(sensitizations(LOGIC["xor2_1"], "X", "A")) == "non_unate"
-    assert timing_sense(sensitizations(LOGIC["clkbuf_8"], "X", "A")) == "positive_unate"
+    assert senses(sensitizations(LOGIC["xor2_1"], "X", "A")) == [True, False]
+    assert senses(sensitizations(LOGIC["clkbuf_8"], "X", "A")) == [True]
     assert [s.when() for s in sensitizations(LOGIC["nand2_1"], "Y", "A")] == ["B"]
 
 

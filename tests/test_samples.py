@@ -140,6 +140,10 @@ def entry_types(lib) -> set:
             out |= {(f"comb_{q}", t) for q, ts in (("delay", ("cell_rise", "cell_fall")),
                                                     ("transition", ("rise_transition", "fall_transition")),
                                                     ("energy", ("rise_power", "fall_power"))) for t in ts}
+            out.add(("comb_sense", "timing_sense"))
+            if any(not w.related_pin for p in c.pins.values() for w in p.internal_power):
+                out |= {("input_energy", "rise_power"), ("input_energy", "fall_power"),
+                        ("input_states", "when")}
             continue
         out |= {(f"clk_q_{q}", t) for q, ts in (("delay", ("cell_rise", "cell_fall")),
                                                  ("transition", ("rise_transition", "fall_transition")),

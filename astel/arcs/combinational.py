@@ -15,7 +15,7 @@ from ..corner import Conditions
 from ..netlist.schematic import CellNetlist, port_nodes
 from ..spice import Sweep
 from .edges import edge_values, meas_block
-from .stimulus import T_START, options, tmax, tstep, window
+from .stimulus import COMB_OHMS, T_START, options, tmax, tstep, window
 
 
 @dataclass(frozen=True)
@@ -32,7 +32,7 @@ def comb_sweep(net: CellNetlist, lg: CellLogic, cond: Conditions, points: list[C
         raise ValueError(f"{title}: one arc (input pin, output) per sweep")
     ramp = np.array([cond.ramp(p.slew) * 1e-9 for p in points])
     cl = np.array([p.load for p in points])
-    tp = window(ramp, cl, net.cell)
+    tp = window(ramp, cl, net.cell, ohms=COMB_OHMS)
     n = len(points)
     pts = {"temp": [cond.temp] * n, "tr": ramp, "cl": cl * 1e-12,
            "tstep": tstep(tp), "tmax": tmax(ramp), "tstop": T_START + 2 * tp + ramp,

@@ -13,15 +13,26 @@ def strength(cell: str) -> float:
     return float(m.group(1)) if m else 1.0
 
 
-def window(ramp_s: np.ndarray, load_pf: np.ndarray, cell: str, intrinsic_s: float = 0.3e-9) -> np.ndarray:
+def window(ramp_s: np.ndarray, load_pf: np.ndarray, cell: str, intrinsic_s: float = 0.3e-9,
+           ohms: float = 80e3) -> np.ndarray:
     """Time (s) from an input edge until the output has surely settled.
 
     ~80 kohm per unit drive covers a weak x1 pull-up settling to 2 % of the
     rail twice over, a margin for the slow corners and the extracted
     netlists' wiring; a window too short shows up as a named settle error,
-    never a value.
+    never a value. A gate's windows take COMB_OHMS (below).
     """
-    return 2 * intrinsic_s + 1.5 * ramp_s + 80e3 / strength(cell) * load_pf * 1e-12
+    return 2 * intrinsic_s + 1.5 * ramp_s + ohms / strength(cell) * load_pf * 1e-12
+
+
+# A gate's output through a stack of two PMOS (o21ai_1 A1/A2, xor2_1, mux2i_1)
+# is still charging at 80 kohm's window end at ss 125 C and heavy loads while
+# already within 2 % of the rail: o21ai_1 A1->Y at 0.0137 ns and 116.6 fF drew
+# 1.1 uA there, which the leakage read at the window's end took off over the
+# whole window (rise_power 0.1388 pJ against 0.1581 with the window doubled and
+# 0.1582 with it four times; the harness 0.1582, 2.5x the energy bound). Twice
+# the resistance per unit drive for every gate's sweep.
+COMB_OHMS = 160e3
 
 
 # A flop's internal nodes settle well after Q: at ss 125 C on the extracted

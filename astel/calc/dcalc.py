@@ -205,6 +205,7 @@ class ArcResult:
     slew: float         # ns, output slew
     in_slew: float      # ns, input slew looked up with
     load: float         # pF
+    sense: str | None = None    # timing_sense of the timing group the arc comes from
 
     @property
     def key(self):
@@ -212,7 +213,12 @@ class ArcResult:
 
 
 def _edge_pairs(t):
-    """(input edge, output edge) pairs an arc can produce (OpenSTA's LibertyBuilder)."""
+    """(input edge, output edge) pairs one timing group produces, as OpenSTA's
+    LibertyBuilder makes them (liberty/LibertyBuilder.cc, makeCombinationalArcs):
+    positive_unate rise->rise and fall->fall, negative_unate rise->fall and
+    fall->rise, non_unate both input edges into each output edge. Each group is
+    taken on its own: a pin with a positive_unate and a negative_unate group
+    (xor2_1 A) gets the four pairs, each from its own group's tables."""
     outs = {"combinational_rise": (RISE,), "combinational_fall": (FALL,),
             "clear": (FALL,), "preset": (RISE,)}.get(t.timing_type, EDGES)
     if t.timing_type == "rising_edge":
@@ -348,6 +354,7 @@ def propagate(netlist, library, constraints: Constraints) -> Propagation:
                     s_in, c = slew[inet][ie], load(onet, oe)
                     r = ArcResult(inst.name, inst.cell, t.related_pin, opin, ie, oe,
                                   lookup(dt, s_in, c, w), lookup(st, s_in, c, w), s_in, c)
+                    r.sense = t.timing_sense       # which group the edge came from (agree.pair)
                     results.append(r)
                     prev = out_slew.setdefault(onet, {})
                     if t.timing_type in ASYNC_OUTPUT_EDGE and not constraints.preset_clear_arcs:

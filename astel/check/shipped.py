@@ -12,9 +12,11 @@ from ..liberty.read import Library
 
 # Arc classes as a timing engineer reads them, named as the harness names them:
 # combinational, CLK->Q and the clear apart, each constraint kind apart;
-# energy is internal_power (hidden: an input pin's own groups).
-CLASSES = ("comb_delay", "comb_transition", "comb_energy", "clk_q_delay", "clk_q_transition",
-           "clk_q_energy", "clear_delay", "clear_transition", "clear_energy", "hidden_energy",
+# energy is internal_power (an input pin's own groups: hidden on a flop, input
+# on a combinational cell, where they hold only edges that leave the output still).
+CLASSES = ("comb_delay", "comb_transition", "comb_energy", "input_energy", "clk_q_delay",
+           "clk_q_transition", "clk_q_energy", "clear_delay", "clear_transition", "clear_energy",
+           "hidden_energy",
            "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
            "pin_capacitance")
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
@@ -69,7 +71,7 @@ def power_class(cell, related_pin: str | None) -> str:
     arc, the clear's arc, or a combinational arc."""
     ff = cell.ff or {}
     if related_pin is None:
-        return "hidden_energy"
+        return "hidden_energy" if cell.ff else "input_energy"
     if related_pin == ff.get("clocked_on"):
         return "clk_q_energy"
     if related_pin == (ff.get("clear") or "").lstrip("!"):
@@ -96,9 +98,13 @@ def _when(w: str | None) -> str | None:
 
 def _counterparts(groups: list, mine) -> list:
     """The kit's groups for one of ours, in the kit's order: those with its
-    related_pin (and timing_type); of them, those with its `when` where any has it."""
+    related_pin (and timing_type); of them, those with its timing_sense where
+    any has it (xor2_1 A->X: a positive_unate and a negative_unate group
+    each), then those with its `when` where any has it."""
     same = [g for g in groups if g.related_pin == mine.related_pin
             and getattr(g, "timing_type", None) == getattr(mine, "timing_type", None)]
+    sense = [g for g in same if getattr(g, "timing_sense", None) == getattr(mine, "timing_sense", None)]
+    same = sense or same
     when = [g for g in same if _when(g.when) == _when(mine.when)]
     return when if mine.when is not None and when else same
 

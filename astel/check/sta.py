@@ -13,6 +13,12 @@ slew table, each headed by the axis values it looked up, e.g.
 
 The axis lines give the input slew and load OpenSTA used. -digits defaults to
 2 in OpenSTA, so ask for enough (6 keeps the load to 1 aF).
+
+Each timing group is its own graph edge, printed under its own `Library:`,
+`Cell:`, `Arc sense:` and `Arc type:` lines, then one block per arc of the
+group; a pin with a positive_unate and a negative_unate group prints two such
+edges (astel/check/agree.py says how they pair). The sense is kept on each
+record, so a record says which group it came from.
 """
 from __future__ import annotations
 
@@ -46,6 +52,7 @@ class DcalcRecord:
     slew: float           # ns, output slew
     in_slew: float | None  # ns, input slew OpenSTA looked up with
     load: float | None    # pF, total output net capacitance
+    sense: str | None = None  # the arc's timing group's timing_sense (`Arc sense:`), None if not printed
 
     @property
     def key(self):
@@ -118,6 +125,9 @@ def delay_arcs(netlist, library):
     return arcs
 
 
+# `Arc sense:` values OpenSTA prints (liberty/TimingArc.cc, timing_sense_name_map);
+# "unknown" is a group that states none, kept as None.
+SENSES = ("positive_unate", "negative_unate", "non_unate", "none")
 _VALUE = re.compile(r"^(Delay|Slew) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -136,7 +146,7 @@ def parse_dcalc(text: str, cells: dict) -> list[DcalcRecord]:
             raise StaError(f"sta: report_dcalc: unparsed arc mark {MARK} {head!r}")
         inst, frm, to = words
         where = f"report_dcalc {inst}/{frm} -> {inst}/{to}"
-        cur, edge = None, None
+        cur, edge, sense = None, None, None
         axes = {}
         n0 = len(recs)
 
@@ -152,6 +162,19 @@ def parse_dcalc(text: str, cells: dict) -> list[DcalcRecord]:
                 edge = line.strip()
                 cur = {"from_edge": EDGE[m.group(2)], "to_edge": EDGE[m.group(4)]}
                 axes = {}
+                continue
+            if line.startswith("Library:"):       # a new graph edge (timing group) starts
+                if cur is not None:
+                    unfinished()
+                sense = None
+                continue
+            if line.startswith("Arc sense"):
+                m = re.match(r"^Arc sense: (\w+)\s*$", line)
+                if m is None or m.group(1) not in SENSES + ("unknown",):
+                    raise StaError(f"sta: {where}: unparsed line {line.strip()!r}")
+                if cur is not None:
+                    unfinished()
+                sense = None if m.group(1) == "unknown" else m.group(1)
                 continue
             m = re.match(r"^[-|]+\s+(\w+) = (\S+)", line)
             if m:
@@ -178,7 +201,7 @@ def parse_dcalc(text: str, cells: dict) -> list[DcalcRecord]:
             if "delay" in cur and "slew" in cur:
                 recs.append(DcalcRecord(inst, cells[inst], frm, to, cur["from_edge"],
                                         cur["to_edge"], cur["delay"], cur["slew"],
-                                        cur.get("in_slew"), cur.get("load")))
+                                        cur.get("in_slew"), cur.get("load"), sense))
                 cur = None
         if cur is not None:
             unfinished()
@@ -190,6 +213,14 @@ def parse_dcalc(text: str, cells: dict) -> list[DcalcRecord]:
 def run_dcalc(liberty_paths, verilog, top: str, sdc, arcs, *, digits: int = 6,
               timeout: float = 300.0) -> list[DcalcRecord]:
     """report_dcalc for each (instance, cell, from_pin, to_pin) in `arcs`; parsed records."""
+    out = dcalc_text(liberty_paths, verilog, top, sdc, arcs, digits=digits, timeout=timeout)
+    return records(out, arcs)
+
+
+def dcalc_text(liberty_paths, verilog, top: str, sdc, arcs, *, digits: int = 6,
+               timeout: float = 300.0) -> str:
+    """OpenSTA's output for report_dcalc on each arc of `arcs`, each report after
+    a MARK line naming the arc (what parse_dcalc reads)."""
     paths = [liberty_paths] if isinstance(liberty_paths, (str, Path)) else list(liberty_paths)
     reports = []
     for inst, _cell, frm, to in arcs:
@@ -198,7 +229,11 @@ def run_dcalc(liberty_paths, verilog, top: str, sdc, arcs, *, digits: int = 6,
     script = Template(TEMPLATE.read_text()).substitute(
         read_liberty="\n".join(f"read_liberty {{{_tcl_path(p)}}}" for p in paths),
         verilog=_tcl_path(verilog), top=top, sdc=_tcl_path(sdc), reports="\n".join(reports))
-    out = _run(script, f"time {verilog} (top {top}) with {', '.join(map(str, paths))}", timeout)
+    return _run(script, f"time {verilog} (top {top}) with {', '.join(map(str, paths))}", timeout)
+
+
+def records(out: str, arcs) -> list[DcalcRecord]:
+    """parse_dcalc on dcalc_text's output; an arc of `arcs` without a record is a StaError."""
     recs = parse_dcalc(out, {a[0]: a[1] for a in arcs})
     got = {(r.instance, r.from_pin, r.to_pin) for r in recs}
     lost = [a for a in arcs if (a[0], a[2], a[3]) not in got]

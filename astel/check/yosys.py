@@ -29,8 +29,21 @@ def _first_error(log: str) -> str:
 _DFF = re.compile(r"\(type (\$_DFF_([PN])([PN])([01])_)\) cannot be legalized")
 
 
-def _explain(line: str) -> str:
-    """Yosys's own error, plus what a flop it could not legalise needs from the library."""
+# ABC's mapper (Yosys 0.69 `abc -liberty` runs &nf) dies on SIGSEGV (status B = 11)
+# on a library with no buffer cell, measured on sky130 hd cut to inv_1, nand2_1,
+# xor2_1, mux2i_1 and o21ai_1; ABC's older `map` maps the same library.
+OLD_MAPPER = "+strash;dch,-f;map;topo"
+
+
+def _explain(line: str, log: str = "") -> str:
+    """Yosys's own error, plus what a flop it could not legalise needs from the
+    library, or what ABC said before it stopped."""
+    if "ABC failed with status B" in line:
+        return (f"{line} (ABC stopped on SIGSEGV, as its default mapper does on a library "
+                f"without a buffer cell; map_design(..., abc_script=OLD_MAPPER) maps one)")
+    if "ABC script did not complete" in line:
+        said = [l.strip() for l in log.splitlines() if "cannot be used" in l or "Error" in l]
+        return f"{line} (ABC: {said[-1]})" if said else line
     m = _DFF.search(line)
     if m is None:
         return line
@@ -54,13 +67,15 @@ def unmapped_cells(json_path) -> dict:
 
 
 def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use=(),
-               defines=(), timeout: float = 300.0) -> Path:
+               defines=(), abc_script: str | None = None, timeout: float = 300.0) -> Path:
     """Synthesise `top` from `verilog` onto the cells of `liberty`; write `out_verilog`.
 
     buffer: optional (cell, in_pin, out_pin); Yosys `insbuf` puts one on each
       direct net-to-net connection (assigns to ports), so buffers get timed too.
     dont_use: cell names (globs) kept out of dfflibmap and abc.
     defines: Verilog macro names defined for read_verilog (design variants).
+    abc_script: ABC commands for `abc -script` in place of Yosys's default
+      (OLD_MAPPER, for a library without a buffer cell).
     A design Yosys cannot put wholly onto the library's cells (a flop with an
     asynchronous clear and no dfrtp_1 in the library; a $display left as a
     $print cell, found in Yosys's JSON) is a one-line error naming the Yosys
@@ -80,6 +95,9 @@ def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use
         if not re.fullmatch(r"[A-Za-z_]\w*", d):
             raise YosysError(f"yosys: cannot map {what}: define {d!r} is not a macro name")
     du = "".join(f" -dont_use {c}" for c in dont_use)
+    if abc_script is not None and not re.fullmatch(r"\+[\w,;-]+", abc_script):
+        raise YosysError(f"yosys: cannot map {what}: ABC script {abc_script!r} is not "
+                         f"+command;command,-option...")
     insbuf = ""
     if buffer is not None:
         cell, pin_in, pin_out = buffer
@@ -87,6 +105,7 @@ def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use
     script = Template(TEMPLATE.read_text()).substitute(
         liberty=liberty.resolve(), verilog=verilog.resolve(), top=top,
         out=out.resolve(), dont_use=du, insbuf=insbuf,
+        abc_script=f" -script {abc_script}" if abc_script else "",
         defines="".join(f" -D{d}" for d in defines), json=out.with_suffix(".json").resolve())
     out.parent.mkdir(parents=True, exist_ok=True)
     ys = atomic_write(out.with_suffix(".ys"), script)
@@ -103,7 +122,8 @@ def map_design(verilog, liberty, top: str, out_verilog, *, buffer=None, dont_use
     except subprocess.TimeoutExpired:
         raise YosysError(f"yosys: cannot map {what}: no result after {timeout:.0f} s") from None
     if r.returncode != 0 or not out.is_file():
-        raise YosysError(f"yosys: cannot map {what}: {_explain(_first_error(r.stderr + r.stdout))}")
+        log = r.stderr + r.stdout
+        raise YosysError(f"yosys: cannot map {what}: {_explain(_first_error(log), log)}")
     left = unmapped_cells(out.with_suffix(".json"))
     if left:
         kind, names = sorted(left.items())[0]

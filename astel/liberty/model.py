@@ -65,6 +65,9 @@ class CellData:
     leakage: list[tuple[str, float]] = field(default_factory=list)   # (when, nW)
     ff: dict[str, str] | None = None
     netlist_kind: str = "schematic"
+    # per combinational arc and group, what the largest over states hides
+    # (characterize.spread); for reports, not written to Liberty
+    spread: list[dict] = field(default_factory=list)
 
     def pin(self, name: str) -> PinData:
         return next(p for p in self.pins if p.name == name)

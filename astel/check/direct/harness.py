@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from ...liberty.read import Library
 from ...netlist.schematic import CellNetlist
-from . import capacitance, clear, constraint, hidden, leakage, pulse, recovery, timing
+from . import capacitance, clear, constraint, hidden, input_power, leakage, pulse, recovery, timing
 from .rows import Row
 
 
@@ -19,14 +19,17 @@ def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, 
            sample: bool = False) -> None:
     """Delay, transition and internal energy (points between table entries, off
     the grid in both axes and in the last interval; flops' CLK->Q and clear arcs
-    also at 4, 16, 64 x Cin(inv_1)), hidden power (index_1 midpoints, per
-    `when`), pin capacitance, setup/hold, recovery/removal and min_pulse_width
-    probes at every entry and between entries, and leakage, all into the run's
-    pool; then(rows) once every part is in. A sample (CI's check of a committed
-    library) takes fewer timing points (4 per combinational arc, the last cell's
-    among them; a flop's middle slew at each load multiple), the middle hidden-power point per `when`, the centre entry of every
-    constraint table, and one point between entries (beyond the centre) on each
-    constraint table of one flop: the one with the most constraint groups."""
+    also at 4, 16, 64 x Cin(inv_1)), the sense pairing of combinational cells,
+    hidden power (flops) and input-pin internal energy (combinational cells),
+    both at index_1 midpoints per `when`, pin capacitance, setup/hold,
+    recovery/removal and min_pulse_width probes at every entry and between
+    entries, and leakage, all into the run's pool; then(rows) once every part
+    is in. A sample (CI's check of a committed library) takes fewer timing
+    points (4 per combinational arc, the last cell's among them; a flop's middle
+    slew at each load multiple), the middle hidden-power and input-power point
+    per `when`, the centre entry of every constraint table, and one point
+    between entries (beyond the centre) on each constraint table of one flop:
+    the one with the most constraint groups."""
     from ...pool import join
     rich = richest(lib, nets)
     few = [rich] if rich is not None else []
@@ -34,6 +37,7 @@ def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, 
         lambda then: timing.submit(pool, lib, nets, models, cin_inv, then=then, sample=sample),
         lambda then: clear.submit(pool, lib, nets, models, cin_inv, then=then, sample=sample),
         lambda then: hidden.submit(pool, lib, nets, models, then=then, sample=sample),
+        lambda then: input_power.submit(pool, lib, nets, models, then=then, sample=sample),
         lambda then: capacitance.submit(pool, lib, nets, models, then=then),
         lambda then: constraint.submit(pool, lib, nets, models, then=then,
                                        only=constraint.centre if sample else None),

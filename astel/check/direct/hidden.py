@@ -145,18 +145,31 @@ def deck(c: Cell, net: CellNetlist, models, v: View, pin: str, g: InternalPower,
                                  share=share))
 
 
+def held(v: View, level: int, at: float, vmin: float, vmax: float) -> bool:
+    """An output that must not move held `level`: at its rail (within the lower
+    slew threshold) at the first edge, and never past the far slew threshold."""
+    lo, hi = v.lower * v.vdd, v.upper * v.vdd
+    kept = (vmin > hi) if level else (vmax < lo)
+    return kept and abs(at - level * v.vdd) <= lo
+
+
+def edge_energies(res: dict, v: View) -> dict[str, float]:
+    """rise_power and fall_power (pJ): VDD x the charge VPWR and VPB deliver in each
+    edge's window (q_up_*, q_dn_*)."""
+    e = lambda k: -v.vdd * (res[f"q_{k}_vpwr"] + res[f"q_{k}_vpb"]) * 1e12
+    return {"rise_power": e("up"), "fall_power": e("dn")}
+
+
 def measured(d: runner.Deck, res: dict, v: View) -> dict[str, float]:
     """rise_power and fall_power (pJ); Q must hold its state through both edges."""
-    q, lo, hi = d.info["q"], v.lower * v.vdd, v.upper * v.vdd
-    held = (res["q_min"] > hi) if q else (res["q_max"] < lo)
-    if not held or abs(res["q_at"] - q * v.vdd) > lo:
+    q = d.info["q"]
+    if not held(v, q, res["q_at"], res["q_min"], res["q_max"]):
         c, g = d.info["cell"], d.info["group"]
         raise runner.HarnessError(
             f"{c.name} pin {d.info['pin']} when {when_text(g)}: Q moved (stored {q}: "
             f"{res['q_at']:.3f} V at the edge, {res['q_min']:.3f} to {res['q_max']:.3f} V after): "
             f"not a hidden-power state ({d.title})")
-    e = lambda k: -v.vdd * (res[f"q_{k}_vpwr"] + res[f"q_{k}_vpb"]) * 1e12
-    return {"rise_power": e("up"), "fall_power": e("dn")}
+    return edge_energies(res, v)
 
 
 def decks(lib: Library, nets: list[CellNetlist], models, sample: bool = False) -> list[runner.Deck]:

@@ -5,6 +5,11 @@ Bounds come from astel/bounds.py (the spec): delay and transition max(5 %,
 5 %, leakage 2 %; setup/hold, recovery/removal and min_pulse_width: the
 written value plus the margin must pass and minus it fail (a pulse width
 whose minus lies below its pin's full ramp, the floor: plus must pass).
+Input-pin internal energy of combinational cells (input_energy) takes the
+energy bound as hidden power does. The sense pairing (comb_sense, entry
+timing_sense) is a count: the groups written for a (related pin, output,
+sense) must equal the groups the function implies (one where some state
+shows the sense, none where none does).
 """
 from __future__ import annotations
 
@@ -21,6 +26,11 @@ def bound_text(cls: str) -> str:
         return HELDOUT[q].text(HELDOUT_UNIT.get(q, ""))
     if cls in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising"):
         return f"value + {MARGIN*1e3:g} ps passes, - {MARGIN*1e3:g} ps fails"
+    if cls == "comb_sense":
+        return ("one group without when per (related pin, output, sense) the function implies, "
+                "none for a sense it does not")
+    if cls == "input_states":
+        return "one input-pin group per state the function leaves the output still in"
     if cls == "min_pulse_width":
         return (f"value + {MARGIN*1e3:g} ps passes, - {MARGIN*1e3:g} ps fails "
                 f"(where - {MARGIN*1e3:g} ps lies below the pin's ramp, the floor: + passes)")
@@ -33,8 +43,9 @@ def tol_for(quantity: str, direct: float) -> float:
 
 @dataclass
 class Row:
-    cls: str         # comb_delay, clk_q_transition, clear_delay, hidden_energy, pin_capacitance,
-                     # leakage, setup_rising, recovery_rising, min_pulse_width ...
+    cls: str         # comb_delay, clk_q_transition, clear_delay, hidden_energy, input_energy,
+                     # pin_capacitance, leakage, setup_rising, recovery_rising, min_pulse_width,
+                     # comb_sense ...
     entry: str       # the Liberty entry: cell_rise, rise_power, fall_capacitance, ...
     cell: str
     arc: str         # "A->Y", "CLK->Q", "pin A", "when !A", "D vs CLK"

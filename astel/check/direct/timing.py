@@ -20,9 +20,36 @@ state no `when` covers; a group without `when` holds everywhere) at the
 clock's transition, plus Q's CLK->Q table. Their sum (pin_share) is the
 Liberty's energy per event, checked against the direct run of the event; a
 share booked twice or dropped, or the other D's share, is off by its size.
+
+Every sensitising state (a combinational cell's group without `when`): the
+written function, evaluated through view.value_of, gives every side state
+(each other input's level) in which the related pin moves the output, and the
+sense it moves it with (sense_states). A positive_unate or negative_unate
+group's tables hold, point by point, the largest value over every state that
+shows its sense: each such state is its own deck at the group's points, and
+the row's direct value is the largest of them (the point names the state
+that gave it). A group whose sense no state shows is run in every state of
+the other sense with its edges paired as written: its values come out far
+off, as a wrong sense always did here, and the sense pairing fails it too.
+The output's internal_power group of the related pin (no
+`when`) holds the largest over every state of that pin, both senses
+together, per output edge: checked once per (related pin, output), at the
+points of its first timing group. A group with `when` is run in that state
+alone; a non_unate group without `when`, in the first sensitising state (as
+before the states were enumerated); a flop's groups as ever.
+
+Sense pairing (pairing): for every (related pin, output) of a combinational
+cell, each sense some state shows must have exactly one group without `when`,
+and no group without `when` may carry a sense no state shows (non_unate
+included): row class comb_sense, entry timing_sense, the Liberty's count of
+groups beside the count the function implies (1 or 0). A missing or extra
+group fails the row, and a failing row leaves the cell out at the gate.
+Groups with `when` are state-specific and stand outside the pairing (each is
+still run in its own state, which must move the output).
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
 import numpy as np
@@ -33,8 +60,8 @@ from ...liberty.read import Cell, Library, Timing
 from ...netlist.schematic import CellNetlist
 from . import run as runner
 from .rows import Row, tol_for
-from .view import (FRACTIONS, View, at_position, flop, inactive, lattice_positions, nodes, pwl,
-                   side_state, value_of, view)
+from .view import (FRACTIONS, View, at_position, flop, inactive, inputs, lattice_positions, nodes,
+                   pwl, side_state, value_of, view)
 
 RELTOL = 1e-6
 T0 = 0.1          # ns, first edge
@@ -43,6 +70,8 @@ SETUP_GAP = 1.0   # ns from D's ramp end to CLK's ramp start
 FLOP_LOADS = FLOP_LOAD_MULTIPLES   # x Cin(inv_1): the load-sensitive method (the spec's)
 COMB_POINTS = 36  # per combinational arc, between entries (view.lattice_positions)
 SAMPLE_POINTS = 4  # per combinational arc in a sample check (CI on committed libraries)
+SENSES = ("positive_unate", "negative_unate")
+PAIRING_TOL = 0.5  # the sense pairing's group counts are whole: |written - implied| <= 0.5 is equal
 
 
 def maxstep_ps(ramp_ns: float) -> float:
@@ -111,6 +140,90 @@ class Arc:
     net: CellNetlist
     pin: str          # output
     tm: Timing
+    side: tuple | None = None   # ((pin, level), ...): the side state run; None: as the group says
+    follows: bool | None = None  # with side: the output follows the related pin (positive_unate)
+
+
+# --- sensitising states ------------------------------------------------------------
+
+def state_text(side: dict[str, int]) -> str:
+    return ",".join(f"{p}={x}" for p, x in side.items()) or "no other inputs"
+
+
+def sense_states(cell: Cell, out: str, related: str) -> dict[str, list[dict[str, int]]]:
+    """Every side state (each other input's level; pins in the cell's order,
+    the first the slowest to change, 0 before 1) in which `related` moves
+    `out`, under the sense it moves it with: the written function's, through
+    view.value_of."""
+    f = cell.pins[out].function
+    if not f:
+        raise runner.HarnessError(f"{cell.name} {related}->{out}: no function to find its states")
+    others = [p for p in inputs(cell) if p != related]
+    got: dict[str, list[dict[str, int]]] = {s: [] for s in SENSES}
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        try:
+            lo, hi = value_of(f, {**side, related: 0}), value_of(f, {**side, related: 1})
+        except (KeyError, SyntaxError) as e:
+            raise runner.HarnessError(f"{cell.name} {out} = {f}: not a function of its inputs "
+                                      f"{', '.join(inputs(cell))} ({e})") from None
+        if lo != hi:
+            got["positive_unate" if hi else "negative_unate"].append(side)
+    return got
+
+
+def by_states(tm: Timing) -> bool:
+    """A group run over every state of its sense: combinational, no `when`,
+    positive_unate or negative_unate."""
+    return tm.timing_type == "combinational" and tm.when is None and tm.timing_sense in SENSES
+
+
+def largest(cands: list[tuple[str, dict[str, float]]], entry: str) -> tuple[float, str]:
+    """The largest `entry` over (state, measured) pairs, and the state that gave it
+    (the first such state on a tie)."""
+    if not cands:
+        raise runner.HarnessError(f"no state measured for {entry}")
+    best = max(range(len(cands)), key=lambda i: (cands[i][1][entry], -i))
+    return cands[best][1][entry], cands[best][0]
+
+
+def pairing(lib: Library, nets: list[CellNetlist]) -> list[Row]:
+    """The sense pairing of every combinational cell of `nets` (see the module's
+    text): per (related pin, output) and sense, the groups written without
+    `when` beside the groups the function implies."""
+    out = []
+    for net in nets:
+        c = lib.cell(net.cell)
+        if c.ff:
+            continue
+        for oname, o in c.pins.items():
+            if o.direction != "output" or not o.function:
+                continue
+            comb = [t for t in o.timing if t.timing_type == "combinational" and t.when is None]
+            related = inputs(c) + [r for r in dict.fromkeys(t.related_pin for t in comb)
+                                   if r not in inputs(c)]
+            for rel in related:
+                states = sense_states(c, oname, rel) if rel in inputs(c) else {}
+                mine = [t for t in comb if t.related_pin == rel]
+                senses = list(SENSES) + [s for s in dict.fromkeys(str(t.timing_sense) for t in mine)
+                                         if s not in SENSES]
+                for sense in senses:
+                    written = sum(str(t.timing_sense) == sense for t in mine)
+                    shown = states.get(sense, [])
+                    if not written and not shown:
+                        continue
+                    if not written:       # a sense the function implies, no group for it
+                        text = f"{sense}: no group; the function implies one"
+                    elif not shown:
+                        text = f"{sense}: {written} group(s); no state shows it"
+                    else:
+                        text = f"{sense}: {written} group(s) for {len(shown)} state(s)"
+                    if shown:
+                        text += f" ({'; '.join(state_text(x) for x in shown)})"
+                    out.append(Row("comb_sense", "timing_sense", c.name, f"{rel}->{oname}", text,
+                                   float(written), float(bool(shown)), PAIRING_TOL))
+    return out
+
 
 
 def _common(v: View, net: CellNetlist, models, title: str) -> dict:
@@ -121,9 +234,18 @@ def _common(v: View, net: CellNetlist, models, title: str) -> dict:
 
 def comb_deck(arc: Arc, v: View, models, slew: float, load: float) -> runner.Deck:
     c, tm = arc.cell, arc.tm
-    side, follows = side_state(c, arc.pin, tm.related_pin, tm.when)
-    if tm.timing_sense in ("positive_unate", "negative_unate"):
-        follows = tm.timing_sense == "positive_unate"     # pair edges as written
+    if arc.side is not None:         # one of every sensitising state, edges paired as the arc says
+        side = dict(arc.side)
+        f = c.pins[arc.pin].function
+        lo, hi = (value_of(f, {**side, tm.related_pin: x}) for x in (0, 1))
+        if lo == hi:
+            raise runner.HarnessError(f"{c.name} {tm.related_pin}->{arc.pin}: {state_text(side)} "
+                                      f"does not sensitise {arc.pin} = {f}")
+        follows = hi == 1 if arc.follows is None else arc.follows
+    else:
+        side, follows = side_state(c, arc.pin, tm.related_pin, tm.when)
+        if tm.timing_sense in SENSES:
+            follows = tm.timing_sense == "positive_unate"     # pair edges as written
     ramp = v.ramp_ns(slew)
     where = f"{c.name} {tm.related_pin}->{arc.pin}"
     settle = settle_ns(ramp, tm, slew, load, where)
@@ -248,59 +370,175 @@ def measured(deck: runner.Deck, res: dict, v: View) -> dict[str, float]:
     return out
 
 
+def stated(c: Cell, tm: Timing) -> bool:
+    """A group checked over every state of its sense: a combinational cell's (no
+    `ff`) combinational group without `when`, positive_unate or negative_unate."""
+    return not c.ff and by_states(tm)
+
+
 def arcs_of(lib: Library, nets: list[CellNetlist]) -> list[Arc]:
+    """Every combinational and rising_edge group; a group run over states, once per
+    state that shows its sense, edges paired as its sense says. A sense no state
+    shows (clkbuf_8 written negative_unate): once per state of the other sense,
+    edges still paired as written, so its values come out far off (as they did
+    before the states were enumerated) beside the sense pairing's failing row; a
+    related pin that moves the output in no state is an error."""
     out = []
     for net in nets:
         c = lib.cell(net.cell)
         for pname, p in c.pins.items():
             for tm in p.timing:
-                if tm.timing_type in ("combinational", "rising_edge"):
+                if tm.timing_type not in ("combinational", "rising_edge"):
+                    continue
+                if not stated(c, tm):
                     out.append(Arc(c, net, pname, tm))
+                    continue
+                states = sense_states(c, pname, tm.related_pin)
+                sides = states[tm.timing_sense] or [x for s in SENSES for x in states[s]]
+                if not sides:
+                    raise runner.HarnessError(
+                        f"{c.name} {tm.related_pin}->{pname}: no side state moves {pname} = "
+                        f"{p.function}, for the group's {tm.timing_sense}")
+                out += [Arc(c, net, pname, tm, tuple(side.items()), tm.timing_sense == SENSES[0])
+                        for side in sides]
     return out
+
+
+def _key(arc: Arc, slew: float, load: float) -> tuple:
+    return arc.cell.name, arc.pin, arc.tm.related_pin, arc.side, arc.follows, slew, load
 
 
 def decks(lib: Library, nets: list[CellNetlist], models, cin_inv: float,
           sample: bool = False) -> list[runner.Deck]:
     """Every held-out point; a sample: SAMPLE_POINTS per combinational arc and a
-    flop's middle clock slew at each load multiple."""
+    flop's middle clock slew at each load multiple. A group run over states: one
+    deck per state at each of its points (info groups: the groups whose timing
+    rows it feeds); the related pin's output internal_power: every state of
+    either sense at its first group's points (info power), a deck the timing
+    groups already run shared."""
     v = view(lib)
-    out = []
+    n = SAMPLE_POINTS if sample else COMB_POINTS
+    out: list[runner.Deck] = []
+    keyed: dict[tuple, runner.Deck] = {}
+    firsts: dict[tuple, Arc] = {}          # (cell, output, related) -> its first stated arc
     for arc in arcs_of(lib, nets):
         seq = arc.tm.timing_type == "rising_edge"
         if seq:
-            pts = flop_points(arc.tm, cin_inv, sample)
-        else:
-            pts = comb_points(arc.tm, SAMPLE_POINTS if sample else COMB_POINTS)
-        make = clk_deck if seq else comb_deck
-        out += [make(arc, v, models, s, l) for s, l in pts]
+            out += [clk_deck(arc, v, models, s, l) for s, l in flop_points(arc.tm, cin_inv, sample)]
+            continue
+        if arc.side is None:
+            out += [comb_deck(arc, v, models, s, l) for s, l in comb_points(arc.tm, n)]
+            continue
+        firsts.setdefault((arc.cell.name, arc.pin, arc.tm.related_pin), arc)
+        for s, l in comb_points(arc.tm, n):
+            k = _key(arc, s, l)
+            if k in keyed:
+                keyed[k].info["groups"].append(arc.tm)
+                continue
+            d = comb_deck(arc, v, models, s, l)
+            d.info.update(groups=[arc.tm], power=False)
+            keyed[k] = d
+            out.append(d)
+    for first in firsts.values():
+        c, rel = first.cell, first.tm.related_pin
+        groups = [t for t in c.pins[first.pin].timing if t.related_pin == rel and stated(c, t)]
+        pts = comb_points(first.tm, n)
+        for sense, sides in sense_states(c, first.pin, rel).items():
+            tm = next((t for t in groups if t.timing_sense == sense), first.tm)
+            for side in sides:
+                arc = Arc(c, first.net, first.pin, tm, tuple(side.items()), sense == SENSES[0])
+                for s, l in pts:
+                    k = _key(arc, s, l)
+                    if k not in keyed:
+                        d = comb_deck(arc, v, models, s, l)
+                        d.info.update(groups=[], power=False)
+                        keyed[k] = d
+                        out.append(d)
+                    keyed[k].info["power"] = True
+    return out
+
+
+def _where(s: float, l: float) -> str:
+    return f"{s:.4g} ns, {l*1e3:.4g} fF"
+
+
+def _states_text(cands: list, who: str) -> str:
+    return f"worst of {len(cands)} states: {who}" if len(cands) > 1 else f"state {who}"
+
+
+def _group_rows(arc: Arc, s: float, l: float, got: dict[str, float]) -> list[Row]:
+    """A group run in one state (its `when`'s, a non_unate group's first, a flop's)."""
+    out = []
+    seq = arc.tm.timing_type == "rising_edge"
+    power = next((w for w in arc.cell.pins[arc.pin].internal_power
+                  if w.related_pin == arc.tm.related_pin and w.when == arc.tm.when), None)
+    for entry, q in ENTRIES:
+        src = power if q == "energy" else arc.tm
+        if src is None or entry not in src.tables:
+            raise runner.HarnessError(f"{arc.cell.name} {arc.tm.related_pin}->{arc.pin}: "
+                                      f"no {entry} table to check")
+        val = lookup(src.tables[entry], s, l, f"{arc.cell.name} {entry}")
+        where = _where(s, l)
+        if seq and q == "energy":       # the event: the clock's share + Q's table
+            share, when = pin_share(arc.cell, arc.tm.related_pin,
+                                    clk_event_state(arc.cell, entry == "rise_power"),
+                                    "rise_power", s)
+            val += share
+            where += f" ({arc.tm.related_pin} when {when} + {arc.pin})"
+        out.append(Row(("clk_q_" if seq else "comb_") + q, entry, arc.cell.name,
+                       f"{arc.tm.related_pin}->{arc.pin}" + (f" when {arc.tm.when}" if arc.tm.when else ""),
+                       where, val, got[entry], tol_for(q, got[entry]), at=(s, l)))
     return out
 
 
 def rows(lib: Library, decks: list[runner.Deck], results: list[dict]) -> list[Row]:
+    """A group run in one state: its rows from that deck. A group run over states:
+    per point and entry, the largest over its states' decks; the output
+    internal_power of a related pin: per point and entry, the largest over every
+    state of either sense."""
     v = view(lib)
     out = []
+    timed: dict[int, tuple[Timing, Arc, dict]] = {}
+    powered: dict[tuple, tuple[Arc, dict]] = {}
     for deck, res in zip(decks, results):
         arc, s, l = deck.info["arc"], deck.info["slew"], deck.info["load"]
         got = measured(deck, res, v)
-        seq = arc.tm.timing_type == "rising_edge"
+        if "groups" not in deck.info:
+            out += _group_rows(arc, s, l, got)
+            continue
+        st = state_text(dict(arc.side))
+        for tm in deck.info["groups"]:
+            timed.setdefault(id(tm), (tm, arc, {}))[2].setdefault((s, l), []).append((st, got))
+        if deck.info["power"]:
+            powered.setdefault((arc.cell.name, arc.pin, arc.tm.related_pin),
+                               (arc, {}))[1].setdefault((s, l), []).append((st, got))
+    for tm, arc, pts in timed.values():
+        name, path = arc.cell.name, f"{tm.related_pin}->{arc.pin}"
+        for (s, l), cands in pts.items():
+            for entry, q in ENTRIES:
+                if q == "energy":
+                    continue
+                if entry not in tm.tables:
+                    raise runner.HarnessError(f"{name} {path} {tm.timing_sense}: no {entry} table to check")
+                direct, who = largest(cands, entry)
+                val = lookup(tm.tables[entry], s, l, f"{name} {path} {entry}")
+                out.append(Row("comb_" + q, entry, name, path,
+                               f"{_where(s, l)}, {tm.timing_sense}, {_states_text(cands, who)}",
+                               val, direct, tol_for(q, direct), at=(s, l)))
+    for arc, pts in powered.values():
+        name, rel, path = arc.cell.name, arc.tm.related_pin, f"{arc.tm.related_pin}->{arc.pin}"
         power = next((w for w in arc.cell.pins[arc.pin].internal_power
-                      if w.related_pin == arc.tm.related_pin and w.when == arc.tm.when), None)
-        for entry, q in ENTRIES:
-            src = power if q == "energy" else arc.tm
-            if src is None or entry not in src.tables:
-                raise runner.HarnessError(f"{arc.cell.name} {arc.tm.related_pin}->{arc.pin}: "
-                                          f"no {entry} table to check")
-            val = lookup(src.tables[entry], s, l, f"{arc.cell.name} {entry}")
-            where = f"{s:.4g} ns, {l*1e3:.4g} fF"
-            if seq and q == "energy":       # the event: the clock's share + Q's table
-                share, when = pin_share(arc.cell, arc.tm.related_pin,
-                                        clk_event_state(arc.cell, entry == "rise_power"),
-                                        "rise_power", s)
-                val += share
-                where += f" ({arc.tm.related_pin} when {when} + {arc.pin})"
-            out.append(Row(("clk_q_" if seq else "comb_") + q, entry, arc.cell.name,
-                           f"{arc.tm.related_pin}->{arc.pin}" + (f" when {arc.tm.when}" if arc.tm.when else ""),
-                           where, val, got[entry], tol_for(q, got[entry]), at=(s, l)))
+                      if w.related_pin == rel and w.when is None), None)
+        for (s, l), cands in pts.items():
+            for entry in ("rise_power", "fall_power"):
+                if power is None or entry not in power.tables:
+                    raise runner.HarnessError(f"{name} {path}: no {entry} table (internal_power "
+                                              f"without when) to check")
+                direct, who = largest(cands, entry)
+                val = lookup(power.tables[entry], s, l, f"{name} {path} {entry}")
+                out.append(Row("comb_energy", entry, name, path,
+                               f"{_where(s, l)}, {_states_text(cands, who)}",
+                               val, direct, tol_for("energy", direct), at=(s, l)))
     return out
 
 
@@ -308,9 +546,11 @@ def submit(pool, lib: Library, nets: list[CellNetlist], models, cin_inv: float, 
            sample: bool = False) -> None:
     """Rows for every combinational and rising_edge arc of `nets`' cells in `lib`, at
     points the tables never saw (between entries of both axes, the last interval
-    included; flops also at 4/16/64 x Cin(inv_1))."""
+    included; flops also at 4/16/64 x Cin(inv_1)), and the sense pairing of
+    every combinational cell."""
     ds = decks(lib, nets, models, cin_inv, sample)
-    runner.submit(pool, ds, lambda res: then(rows(lib, ds, res)))
+    paired = pairing(lib, nets)
+    runner.submit(pool, ds, lambda res: then(rows(lib, ds, res) + paired))
 
 
 def check(lib: Library, nets: list[CellNetlist], models, cin_inv: float) -> list[Row]:

@@ -64,15 +64,14 @@ listed here.
 | model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_1.setup_rising | left out by the harness gate | setup_rising rise_constraint D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): written 0.17471, direct 0.15971 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 2 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
 | model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): written -0.05056, direct -0.06556 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
 | model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.03684 ns (between entries): written 0.18902, direct 0.17402 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
-| model.sky130_fd_sc_hd.tt_025C_1v80.extracted.inv_1 | left out by the kit gate | comb_delay 14.7 % from the kit's table, bound 10 % (the library's class at 10.2 %); the cell's classes past their bound: comb_delay 14.7 %, comb_transition 11.7 %; with the ngspice model set the extracted cell's rise runs slower and its fall faster than the kit's table (reports/model_sets.md); the library's class misses with it, meets without it |
 | model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfrtp_1 | left out by the kit gate | clear_transition 13.2 % from the kit's table, bound 10 % (the library's class at 13.2 %); the cell's classes past their bound: clear_transition 13.2 %; with the ngspice model set the clear's fall transition runs 11-14 % faster than the kit's table at every shipped corner (reports/model_sets.md) |
 | model.sky130_fd_sc_hd.tt_025C_1v80.extracted.dfxtp_4 | left out by the kit gate | clk_q_transition 14.7 % from the kit's table, bound 10 % (the library's class at 10.7 %); the cell's classes past their bound: clk_q_transition 14.7 %; with the ngspice model set the flop's Q transition runs faster than the kit's table (reports/model_sets.md) |
 | model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_1.setup_rising | left out by the harness gate | setup_rising rise_constraint D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): written 0.067002, direct 0.052002 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
 | model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_1.hold_rising | left out by the harness gate | hold_rising rise_constraint D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): written -0.02308, direct -0.03808 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
 | model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_1.min_pulse_width | left out by the harness gate | min_pulse_width rise_constraint CLK high pulse at CLK 0.1357 ns (between entries): written 0.2792, direct 0.2642 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out; the kit's 3x3 constraint grid read between its entries misses the 10 ps probe margin (reports/grids.md: a timing tool's bilinear read of a curve that bends like log(transition); 10-16 points an axis would be needed at ss) |
-| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.inv_1 | left out by the kit gate | comb_delay 13.1 % from the kit's table, bound 10 % (the library's class at 10.4 %); the cell's classes past their bound: comb_delay 13.1 %; with the ngspice model set the extracted cell's rise runs slower and its fall faster than the kit's table (reports/model_sets.md); the library's class misses with it, meets without it |
 | model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfrtp_1 | left out by the kit gate | clear_transition 11.3 % from the kit's table, bound 10 % (the library's class at 11.3 %); the cell's classes past their bound: clear_transition 11.3 %; with the ngspice model set the clear's fall transition runs 11-14 % faster than the kit's table at every shipped corner (reports/model_sets.md) |
 | model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.dfxtp_4 | left out by the kit gate | clk_q_transition 16.8 % from the kit's table, bound 10 % (the library's class at 12.0 %); the cell's classes past their bound: clk_q_transition 16.8 %; with the ngspice model set the flop's Q transition runs faster than the kit's table (reports/model_sets.md) |
+| model.sky130_fd_sc_hd.ff_n40C_1v95.extracted.o21ai_1 | left out by the harness gate | leakage leakage_power when !A1&!A2&!B1 at DC, gmin 1e-18 S: written 1.4478e-06, direct 1.7108e-06 (2.63x the tolerance, max(2 %, 0.0001 pW)); 1 value(s) out; the state leaks 1.4-1.7 fW, a supply current of 7.4-8.8e-16 A at -40 C, where a double-precision op resolves ~1e-16 A and the two sides of a DC point differ by up to 5e-17 A (astel/arcs/leakage.py): the 0.1 fW floor of the bound sits at that resolution |
 
 ## Not built yet
 
@@ -83,13 +82,10 @@ an item that is neither built nor listed.
 
 | id | state | reason |
 |---|---|---|
-| scope.cells.sky130_fd_sc_hd.o21ai_1 | not characterised | needs every sensitising state of each input (a timing group per sense) and input-pin internal power |
-| scope.cells.sky130_fd_sc_hd.xor2_1 | not characterised | non-unate: a positive_unate and a negative_unate group per input, as the kit writes them |
-| scope.cells.sky130_fd_sc_hd.mux2i_1 | not characterised | S is non-unate (two groups, as the kit writes them); A0/A1 need every state |
 | scope.cells.sky130_fd_sc_hdll.inv_1 | not characterised | hdll ships CDL only: its conversion to a simulation netlist is not built |
-| scope.cells.sky130_fd_sc_hdll.o21ai_1 | not characterised | as hdll inv_1, and every sensitising state as hd o21ai_1 |
-| scope.cells.sky130_fd_sc_hdll.xor2_1 | not characterised | as hdll inv_1, and non-unate groups as hd xor2_1 |
-| scope.cells.sky130_fd_sc_hdll.mux2i_1 | not characterised | as hdll inv_1, and non-unate groups as hd mux2i_1 |
+| scope.cells.sky130_fd_sc_hdll.o21ai_1 | not characterised | as hdll inv_1 (every sensitising state is built, as for hd o21ai_1) |
+| scope.cells.sky130_fd_sc_hdll.xor2_1 | not characterised | as hdll inv_1 (a group per sense is built, as for hd xor2_1) |
+| scope.cells.sky130_fd_sc_hdll.mux2i_1 | not characterised | as hdll inv_1 (a group per sense is built, as for hd mux2i_1) |
 | scope.cells.sky130_fd_sc_hdll.clkbuf_8 | not characterised | as hdll inv_1 |
 | scope.cells.sky130_fd_sc_hdll.dfrtp_1 | not characterised | as hdll inv_1 |
 | scope.cells.sky130_fd_sc_hdll.nand2_1 | not characterised | as hdll inv_1 |
@@ -98,8 +94,6 @@ an item that is neither built nor listed.
 | scope.corners.sky130_fd_sc_hdll.ff_n40C_1v95 | not run | no hdll netlist yet (CDL conversion) |
 | scope.corners.sky130_fd_sc_hdll.ss_150C_1v60 | not run | no hdll netlist yet (CDL conversion) |
 | scope.netlists.sky130_fd_sc_hdll.schematic | not built | the kit's hdll CDL is not yet converted (join lines, M to X with model names, narrow nfets to the special model, sa/sb/sd measured) |
-| scope.arc_types.combinational_non_unate | not built | xor2_1 and mux2i_1 S: no cell with a non-unate combinational arc is characterised |
-| scope.power.input_pin_internal_power | built for flops only | flops' input pins carry hidden power per `when`; combinational cells carry no input-pin internal_power (the kit writes it on every input) |
 | scope.formats.sdf | not built | no SDF is written |
 | scope.formats.spef | not built | no SPEF is written (OpenRCX with the kit's rules is the intended source) |
 | scope.calculator.per_instance_energy | not built | the calculator computes delay and slew per instance, no energy |
@@ -116,7 +110,6 @@ an item that is neither built nor listed.
 | scope.study.big_driver_16x_into_64x | not built | the ranking study is not built |
 | scope.study.temperature | not built | the ranking study is not built |
 | scope.study.energy_delay_plots | not built | the ranking study is not built |
-| scope.faults.o21ai_1_rise_fall_swapped | patch written, not run | o21ai_1 is not yet characterised with every sensitising state, so the fault is not in the fixed list CI runs; `tests/faults/o21ai_1_swap.patch` (A1->Y booked with its output edges the wrong way round) is written, names the arc and its measured rise/fall difference in its header (37.9 ps at the least on ASTEL's first-state tables at tt, `python -m astel characterize --cells o21ai_1 --corners tt_025C_1v80 --netlists schematic` at f467721 with this change's edits), and `tests/test_faults.py::test_o21ai_1_patch_applies_to_a_copy` checks that it applies |
 | scope.ci_checks.opensta_reads_every_liberty_spef_sdf | Liberty only | every written Liberty reads clean in OpenSTA; no SDF or SPEF is written yet |
 | scope.ci_checks.ngspice_playback_of_models_no_tool_reads | not built | every Liberty entry type is played back by the harness, but the logical-effort model, which no tool reads, is not built |
 | scope.ci_checks.whole_timed_paths | not built | no whole timed path is simulated in ngspice |
@@ -129,5 +122,7 @@ fail CI, with the measured reason.
 | id | state | measured |
 |---|---|---|
 | check.clk_q_energy_other_d_share | not caught by value | a CLK->Q energy table holding the clock's share of the other D (D&Q's rise instead of !D&!Q's, or back): the two shares differ by 0.2-1.3 fJ at tt (dfxtp_1, dfxtp_4, dfrtp_1, both netlists; measured on the samples committed as they stood at b1ecc79, 2026-12-17, and not measured again on those of 670c853), under the energy bound max(5 %, 1 fJ); `tests/test_direct_flops.py::test_q_table_with_the_other_d_share_moves_its_row` checks the row moves by the difference. A CLK group holding the other D's share is caught only on extracted dfxtp_1 (1.3 fJ) |
+| check.comb_energy_smallest_state | not caught by value where the states differ by less than the bound | a gate's output internal_power written as the smallest over the related pin's sensitising states instead of the largest: the harness takes the largest over its own runs of every state, so it catches the swap only where the states differ by more than max(5 %, 1 fJ). At tt, schematic (the main job's candidate library at commit 9cb77d6 with this change's edits, 2026-12-17; `pytest -s tests/test_states.py::test_output_power_smallest_state_caught` prints it): mux2i_1 A0->Y rise_power never (0.61-0.79 fJ apart), its fall_power and o21ai_1 B1->Y at the 51-70 fF loads not (1.5-2.2 fJ against 4.1-6.0 fJ); caught at the light loads (1.5-2.0 fJ against 1 fJ) and on xor2_1 at every point (6.8-21 fJ) |
+| check.comb_delay_smallest_state | not caught by value where the states differ by less than the bound | the same for a timing table: `tests/test_states.py::test_smallest_state_table_caught` takes only points where the states differ by more than max(5 %, 2 ps) (mux2i_1 A0->Y 6.2-24.1 ps, o21ai_1 B1->Y 8.3-83.2 ps at tt, schematic); o21ai_1 B1->Y cell_rise is not among them: its three states lie at most 5.0 ps (2 %) apart over the grid (tt, schematic; `reports/characterization.md`, 'What the largest over states hides'), and at the harness's sample points under max(5 %, 2 ps), so written as the smallest it would pass there |
 | check.mutant.pulse_265_first_last | equivalent mutant | `tests/mutants/pulse_265_first_last.patch` (min_pulse_width's verdict where value - MARGIN lies below the floor reads its plus-MARGIN probe as `ok[plus[-1]]` for `ok[plus[0]]`, check/direct/pulse.py judge) cannot change behaviour: the probed widths are a sorted set, so at most one equals value + MARGIN and `plus` holds one index; `tests/test_mutants.py` checks it still survives |
 | check.power_rebuild_toggle_flop | not handled | the report_power rebuild (`astel/check/power.py` `net_duties`) propagates duties by passes to a fixed point; a flop whose D is its own Q inverted (a divide-by-two or counter bit) flips its Q duty between 0 and 1 every pass and the rebuild stops with `PowerError` ("net duties ... do not settle in 100 passes") instead of giving a duty (seen on a constructed netlist, 2026-12-17); no test design holds such a flop. OpenSTA's `Power::ensureActivities` (Power.cc) propagates register passes up to a fixed count (`max_activity_passes_`, 100 or 50 by version) and keeps what the last pass leaves, with no warning; that is not matched |

@@ -13,8 +13,8 @@ bash scripts/main.sh    # set up, then the main job on its embedded default (hd'
 bash scripts/test.sh    # set up, then every test (CI runs this through .ci/run)
 ```
 
-`scripts/main.sh` characterises inv_1, nand2_1, clkbuf_8, dfxtp_1, dfxtp_4
-and dfrtp_1 of sky130_fd_sc_hd at the specification's corners (tt 25 C 1.80 V, ss 125 C 1.60 V,
+`scripts/main.sh` characterises inv_1, nand2_1, o21ai_1, xor2_1, mux2i_1,
+clkbuf_8, dfxtp_1, dfxtp_4 and dfrtp_1 of sky130_fd_sc_hd at the specification's corners (tt 25 C 1.80 V, ss 125 C 1.60 V,
 ff -40 C 1.95 V, and ss 150 C 1.60 V marked as model extrapolation) from two
 netlists (the kit's schematic, and a Magic extraction of the kit's layout
 that netgen matches to it; ss 150 C from the schematic only) with the kit's
@@ -22,13 +22,21 @@ ngspice model set, checks every library with the independent harness and
 the kit's tables, writes the models the gates keep to
 `samples/astel_sky130_fd_sc_hd__<corner>[_ext].lib` and `reports/characterization.md`
 with its histograms and the OpenSTA `report_power` comparison, and lists
-what it left out (GAPS.md). From nothing (no stored result, no model or
-extraction cache) at commit 670c853 on 2026-12-17 it took 1 h 21 min wall on
-8 cores and 38,478 CPU seconds (`/usr/bin/time -v bash scripts/main.sh`,
-7.9 busy cores; the command was then `python -m astel spine`, now
-`python -m astel characterize`, and its folder `build/spine`). A re-run takes
-every stored deck result from `build/characterize/results` and redoes nothing
-(62 s, 6,617 decks reused, for the committed report at fa460ea).
+what it left out (GAPS.md). With the six cells it then had, from nothing
+(no stored result, no model or extraction cache) at commit 670c853 on
+2026-12-17 it took 1 h 21 min wall on 8 cores and 38,478 CPU seconds
+(`/usr/bin/time -v bash scripts/main.sh`; the command was then
+`python -m astel spine`). The nine cells' samples and report (2026-12-17,
+committed with the change that added o21ai_1, xor2_1 and mux2i_1) come from
+the same command run three times on one result store, not from one run
+from nothing: a first pass (a copy of the tree with the harness of the
+time) stopped after 56 min on 5 cores (not timed); a
+second, 1 h 35 min wall on 7 cores and 38,545 CPU s (`/usr/bin/time -v`),
+which left the three gates out at ss for an energy window too short
+(`astel/arcs/stimulus.py` COMB_OHMS); and a third after that fix, 24 min
+and 9,023 CPU s with 4,235 decks taken from the store. One run of the nine
+cells from nothing has not been timed. A re-run takes every stored deck
+result from `build/characterize/results` and redoes nothing.
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`.
 Measured on 2026-12-17 with an empty HOME on a clean clone of commit
@@ -37,8 +45,9 @@ min), inside the 40-minute target and the 60-minute limit. The fresh
 characterisation is 1192 s of it, the samples' harness 117 s, the
 interrupt test 59 s and the three planted faults 71 s (the mutants'
 runner, alone on the same two cores: 49 s); `scripts/test.sh` prints the 25 slowest tests. It runs ngspice afresh
-on CI's fixed sample (inv_1, nand2_1, clkbuf_8, dfxtp_1 and dfrtp_1 at tt,
-both netlists: every arc kind), runs the planted faults as patches on a
+on CI's fixed sample (inv_1, nand2_1, xor2_1, clkbuf_8, dfxtp_1 and dfrtp_1
+at tt, both netlists: every arc kind, xor2_1's group per sense and nand2_1's
+input-pin power among them), runs the planted faults as patches on a
 copy, applies every mutant to a copy, and checks every committed sample at
 its own corner, dfxtp_4 included (OpenSTA, Yosys, the calculator, the
 specification, and a fixed set of independent-harness points on fresh
@@ -80,11 +89,14 @@ and OpenSTA `report_power` beside the kit's; `scripts/main.sh` passes both.
   finished cell, corner and netlist with the share done. Finished deck
   results are kept under `OUT/results`, keyed by the deck's content (models
   and netlist included), so a re-run or an interrupted run redoes nothing
-  already done (`--fresh` starts over). Ctrl-C or SIGTERM stops the workers
+  already done (`--fresh` starts over), provided it has as many workers: a
+  sweep is cut into one deck per worker (`ASTEL_JOBS`), so another count
+  makes other decks (seen on 2026-12-17: a re-run with 8 workers after one
+  with 7 ran the flops' sweeps again). Ctrl-C or SIGTERM stops the workers
   and ngspice within seconds and says so in one line; finished results and
   earlier Liberty files stay. Defaults: the specification's corners and both
-  netlists; hd and its six built cells (hdll waits for CDL conversion; o21ai_1,
-  xor2_1 and mux2i_1 for every sensitising state: GAPS.md).
+  netlists; hd and its nine built cells (hdll waits for CDL conversion:
+  GAPS.md).
 - Constraints are found by bisection with a fixed step count, every kind on
   one deck template (`astel/arcs/bisect.py`), values spread over every worker,
   several to a deck. One deck per value cost 27 % more ngspice CPU on
@@ -142,7 +154,8 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   all three by bisection on one deck (`bisect.py`, fixed step count),
   leakage per `when` state from a DC operating point (gmin 1e-18 S, a
   flop's stored state set by `.nodeset` from a loading transient); `edges.py`
-  holds the energy bookkeeping; `stimulus.py` the numerics (reltol 1e-6, max
+  holds the energy bookkeeping; `input_power.py` a gate's input-pin power
+  per still state; `stimulus.py` the numerics (reltol 1e-6, max
   step a twentieth of the input edge within 5-50 ps, chosen by
   `scripts/numerics.py`, see `reports/numerics.md`).
 - `astel/liberty/`: header values read from the kit's Liberty (units,
@@ -163,9 +176,14 @@ Data flows one way: kit -> netlist -> deck -> ngspice -> table -> Liberty -> che
   fixed rule (`direct/view.py`): combinational arcs on a lattice off the grid
   in both axes with the last cell always among them, flops' CLK->Q and clear
   arcs at 4, 16, 64 x Cin(inv_1) at a slew in every interval and on a lattice
-  between the table's loads; a flop edge that switches Q as the pin's share
-  plus Q's table against one direct run of the event; hidden power per
-  `when`; pin capacitance at its defining point; setup, hold, recovery,
+  between the table's loads; a combinational group in every side state
+  that shows its sense (each its own deck; the largest must match the
+  table), the output's internal_power as the largest over every
+  sensitising state, and one group per sense the function implies, no
+  more, no fewer (`comb_sense`); a flop edge that switches Q as the pin's
+  share plus Q's table against one direct run of the event; hidden power per
+  `when`, and a gate's input-pin power per `when` with the output held
+  (`direct/input_power.py`); pin capacitance at its defining point; setup, hold, recovery,
   removal and min_pulse_width by probes at the written value +-10 ps, at
   every entry and inside every cell of each table (read between entries as
   a timing tool reads it); leakage per `when` by `.op`.
@@ -182,6 +200,26 @@ names the default, `--models` another; each Liberty's comment names its set.
 The choice is measured: `scripts/model_sets.py` characterises the main cells'
 arcs with both sets at shipped hd corners and compares each class with the
 kit's tables (`reports/model_sets.md`).
+
+Combinational cells are characterised under every side-input state that
+sensitises each input (o21ai_1 B1 under A1A2 = 01, 10, 11; xor2_1 A under B
+low and high; mux2i_1 S under A0 != A1), one sweep per state. Timing groups
+are written as the kit writes them, one per related pin and `timing_sense`
+(xor2_1 A->X and B->X, mux2i_1 S->Y: a `positive_unate` and a
+`negative_unate` group), each table the largest value over the states of its
+sense at every point: the worst case a timing tool must see. The output's
+`internal_power` is one group per related pin, as the kit writes it, each
+table the largest over every sensitising state per output edge (the same
+choice, stated in every Liberty's comment). `reports/characterization.md`
+gives per arc what the largest hides: the widest gap between states, where
+and which state is largest. An input pin's own `internal_power` (1-D over its
+transition) holds the energy of its edges in each state that leaves the
+output still, one group per state with its `when` (nand2_1 A "!B"; o21ai_1
+A1 "!A2&!B1", "A2&!B1", "A2&B1"): an edge in a sensitising state is booked
+whole on the output's arc, so a group without `when` would count the pin
+twice there (`astel/arcs/input_power.py`). Inputs every state of which moves
+the output (inv_1, clkbuf_8, xor2_1) have none. Leakage is written for every
+input state.
 
 Table grids are the kit's own for each cell; combinational arcs split each
 slew interval in 4 and each load interval in 2 (measured need: the held-out
@@ -273,11 +311,11 @@ does). Studies behind the settings:
   (`tests/test_faults.py`, every CI run): internal energy x1000 on nand2_1
   A->Y (`astel/arcs/edges.py`), `negative_unate` on clkbuf_8 A->X
   (`astel/liberty/write.py`), dfxtp_1's output PMOS twice as long (the
-  kit's netlist). The o21ai_1 rise/fall swap (A1->Y, where rise exceeds fall
-  by at least 37.9 ps, 10.6x the tolerance) is written and applies, and waits
-  in `GAPS.md` for o21ai_1's every-state arcs. `bash scripts/faults.sh`
+  kit's netlist), o21ai_1 A1->Y's rise and fall swapped
+  (`astel/arcs/combinational.py`; rise exceeds fall there by at least
+  37.9 ps, 10.6x the tolerance). `bash scripts/faults.sh`
   writes `reports/faults.md`: each fault with the value that caught it.
-- **Mutants** (`tests/mutants/*.patch`, 76): each a deliberate change of one
+- **Mutants** (`tests/mutants/*.patch`, 94): each a deliberate change of one
   comparison, index, min/max or median in `astel/` (or in the faults'
   verdict), naming the tests that must fail with it. `tests/test_mutants.py`
   applies each to a copy of the project, runs its named tests there (no
@@ -286,7 +324,10 @@ does). Studies behind the settings:
   row of every summary; each max/min that is judged, reported or written
   (recovery/removal histories, min_pulse_width's Q rising and falling,
   `max_capacitance`, a net's slew in the calculator, the switching load, the
-  nearest shipped corner, the kit split, the report's columns); the NLDM
+  nearest shipped corner, the kit split, the report's columns, the largest
+  over a gate's states in characterisation and in the harness, a sense
+  written under the other, the sense pairing and input-pin coverage, the
+  calculator's and the kit comparison's pairing of a pin's two groups); the NLDM
   lookup's last interval and `interp1`'s weights; a bound's `<=`; and the 23
   survivors of a seeded draw of 40 mutants (seed 20261217) by file and line,
   each with its killing test in `tests/test_survivors.py`. One is

@@ -1,6 +1,6 @@
 # Characterisation report: sky130_fd_sc_hd at tt_025C_1v80, ss_125C_1v60, ff_n40C_1v95, ss_150C_1v60
 
-Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, nand2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel spine --out build/spine --samples samples --reports reports` (the main job; the command is now `python -m astel characterize`, `scripts/main.sh`) at commit fa460ea (2026-12-17), from the stored results of its run from nothing at 670c853 (1 h 21 min on 8 cores, 38,478 CPU s); every number is from ASTEL's own ngspice runs. Histogram files were renamed from `spine_*.png` to `hist_*.png` since, and the planted faults, then part of the main job, now run as patches on a copy in the tests (`reports/faults.md`); the file names in the text follow that renaming, and no figure was changed by hand.
+Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, mux2i_1, nand2_1, o21ai_1, xor2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel characterize --corners tt_025C_1v80 ss_125C_1v60 ff_n40C_1v95 ss_150C_1v60 --reports reports` at commit 9cb77d6 with uncommitted changes; every number is from ASTEL's own ngspice runs.
 
 ## Corners
 
@@ -25,7 +25,6 @@ Every cell is characterised and judged before it is written (`astel/gate.py`): a
 | tt_025C_1v80 | extracted | dfxtp_1 setup_rising | harness | setup_rising rise_constraint D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): written 0.17471, direct 0.15971 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 2 value(s) out |
 | tt_025C_1v80 | extracted | dfxtp_1 hold_rising | harness | hold_rising rise_constraint D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): written -0.05056, direct -0.06556 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out |
 | tt_025C_1v80 | extracted | dfxtp_1 min_pulse_width | harness | min_pulse_width rise_constraint CLK high pulse at CLK 0.03684 ns (between entries): written 0.18902, direct 0.17402 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out |
-| tt_025C_1v80 | extracted | inv_1 | kit | comb_delay 14.7 % from the kit's table, bound 10 % (the library's class at 10.2 %); the cell's classes past their bound: comb_delay 14.7 %, comb_transition 11.7 % |
 | tt_025C_1v80 | extracted | dfrtp_1 | kit | clear_transition 13.2 % from the kit's table, bound 10 % (the library's class at 13.2 %); the cell's classes past their bound: clear_transition 13.2 % |
 | tt_025C_1v80 | extracted | dfxtp_4 | kit | clk_q_transition 14.7 % from the kit's table, bound 10 % (the library's class at 10.7 %); the cell's classes past their bound: clk_q_transition 14.7 % |
 | ss_125C_1v60 | schematic | dfxtp_1 setup_rising | harness | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.12, direct 1.105 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out |
@@ -53,10 +52,10 @@ Every cell is characterised and judged before it is written (`astel/gate.py`): a
 | ff_n40C_1v95 | schematic | dfrtp_1 | kit | clk_q_delay 41.1 % from the kit's table, bound 25 % (the library's class at 38.4 %); the cell's classes past their bound: clk_q_delay 41.1 % |
 | ff_n40C_1v95 | schematic | dfxtp_1 | kit | clk_q_delay 39.9 % from the kit's table, bound 25 % (the library's class at 37.9 %); the cell's classes past their bound: clk_q_delay 39.9 % |
 | ff_n40C_1v95 | schematic | dfxtp_4 | kit | clk_q_delay 37.2 % from the kit's table, bound 25 % (the library's class at 37.2 %); the cell's classes past their bound: clk_q_delay 37.2 %, clk_q_transition 26.8 %, hidden_energy 51.2 % |
+| ff_n40C_1v95 | extracted | o21ai_1 | harness | leakage leakage_power when !A1&!A2&!B1 at DC, gmin 1e-18 S: written 1.4478e-06, direct 1.7108e-06 (2.63x the tolerance, max(2 %, 0.0001 pW)); 1 value(s) out |
 | ff_n40C_1v95 | extracted | dfxtp_1 setup_rising | harness | setup_rising rise_constraint D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): written 0.067002, direct 0.052002 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out |
 | ff_n40C_1v95 | extracted | dfxtp_1 hold_rising | harness | hold_rising rise_constraint D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): written -0.02308, direct -0.03808 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 1 value(s) out |
 | ff_n40C_1v95 | extracted | dfxtp_1 min_pulse_width | harness | min_pulse_width rise_constraint CLK high pulse at CLK 0.1357 ns (between entries): written 0.2792, direct 0.2642 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes)); 4 value(s) out |
-| ff_n40C_1v95 | extracted | inv_1 | kit | comb_delay 13.1 % from the kit's table, bound 10 % (the library's class at 10.4 %); the cell's classes past their bound: comb_delay 13.1 % |
 | ff_n40C_1v95 | extracted | dfrtp_1 | kit | clear_transition 11.3 % from the kit's table, bound 10 % (the library's class at 11.3 %); the cell's classes past their bound: clear_transition 11.3 % |
 | ff_n40C_1v95 | extracted | dfxtp_4 | kit | clk_q_transition 16.8 % from the kit's table, bound 10 % (the library's class at 12.0 %); the cell's classes past their bound: clk_q_transition 16.8 % |
 | ss_150C_1v60 | schematic | dfxtp_1 setup_rising | harness | setup_rising fall_constraint D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): written 1.0342, direct 1.0192 (1.50x the tolerance, value + 10 ps passes, - 10 ps fails); 4 value(s) out |
@@ -75,13 +74,13 @@ Every cell is characterised and judged before it is written (`astel/gate.py`): a
 
 | corner | netlist | Cin(inv_1.A) | flop held-out loads 4/16/64 x Cin |
 |---|---|---|---|
-| tt_025C_1v80 | schematic | 2.002 fF | 8.01, 32.04, 128.16 fF |
-| tt_025C_1v80 | extracted | 2.334 fF | 9.34, 37.34, 149.36 fF |
-| ss_125C_1v60 | schematic | 1.983 fF | 7.93, 31.73, 126.94 fF |
-| ss_125C_1v60 | extracted | 2.313 fF | 9.25, 37.01, 148.02 fF |
-| ff_n40C_1v95 | schematic | 2.015 fF | 8.06, 32.24, 128.97 fF |
-| ff_n40C_1v95 | extracted | 2.362 fF | 9.45, 37.80, 151.19 fF |
-| ss_150C_1v60 | schematic | 2.006 fF | 8.02, 32.09, 128.36 fF |
+| tt_025C_1v80 | schematic | 2.002 fF | 8.01, 32.04, 128.15 fF |
+| tt_025C_1v80 | extracted | 2.331 fF | 9.32, 37.30, 149.19 fF |
+| ss_125C_1v60 | schematic | 1.984 fF | 7.93, 31.74, 126.94 fF |
+| ss_125C_1v60 | extracted | 2.313 fF | 9.25, 37.00, 148.01 fF |
+| ff_n40C_1v95 | schematic | 2.015 fF | 8.06, 32.24, 128.96 fF |
+| ff_n40C_1v95 | extracted | 2.362 fF | 9.45, 37.79, 151.17 fF |
+| ss_150C_1v60 | schematic | 2.003 fF | 8.01, 32.05, 128.22 fF |
 
 ## Every entry type against the independent harness
 
@@ -89,26 +88,30 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 
 | corner | netlist | class | entry | points | out of bound | worst err / tol | bound | worst point |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | schematic | comb_delay | cell_rise | 144 | 0 | 0.16 | max(5 %, 2 ps) | inv_1 A->Y at 1.163 ns, 32.02 fF: 0.74378 vs 0.74981 |
-| tt_025C_1v80 | schematic | comb_delay | cell_fall | 144 | 0 | 0.60 | max(5 %, 2 ps) | inv_1 A->Y at 1.378 ns, 3.107 fF: 0.017956 vs 0.019152 |
-| tt_025C_1v80 | schematic | comb_transition | rise_transition | 144 | 0 | 0.21 | max(5 %, 2 ps) | inv_1 A->Y at 0.2986 ns, 11.43 fF: 0.13915 vs 0.13769 |
-| tt_025C_1v80 | schematic | comb_transition | fall_transition | 144 | 0 | 0.20 | max(5 %, 2 ps) | inv_1 A->Y at 0.3854 ns, 47.46 fF: 0.21657 vs 0.21441 |
-| tt_025C_1v80 | schematic | comb_energy | rise_power | 144 | 0 | 0.08 | max(5 %, 1 fJ) | nand2_1 B->Y at 1.068 ns, 0.9025 fF: 0.010687 vs 0.010767 |
-| tt_025C_1v80 | schematic | comb_energy | fall_power | 144 | 0 | 0.11 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.9013 ns, 16.29 fF: 0.011768 vs 0.011658 |
-| tt_025C_1v80 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.35 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 8.01 fF: 0.31851 vs 0.32417 |
+| tt_025C_1v80 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.35 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 8.01 fF: 0.3185 vs 0.32417 |
 | tt_025C_1v80 | schematic | clk_q_delay | cell_fall | 81 | 0 | 0.42 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 32.04 fF: 0.3334 vs 0.34052 |
-| tt_025C_1v80 | schematic | clk_q_transition | rise_transition | 81 | 0 | 0.17 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 32.04 fF: 0.082813 vs 0.082103 |
+| tt_025C_1v80 | schematic | clk_q_transition | rise_transition | 81 | 0 | 0.17 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 32.04 fF: 0.082809 vs 0.082099 |
 | tt_025C_1v80 | schematic | clk_q_transition | fall_transition | 81 | 0 | 0.18 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.8596 ns, 8.01 fF: 0.026528 vs 0.026892 |
 | tt_025C_1v80 | schematic | clk_q_energy | rise_power | 81 | 0 | 0.04 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.3688 ns, 1.252 fF (CLK when D&!Q + Q): 0.035566 vs 0.035492 |
-| tt_025C_1v80 | schematic | clk_q_energy | fall_power | 81 | 0 | 0.24 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.01321 ns, 32.04 fF (CLK when !D&Q + Q): -0.015076 vs -0.014837 |
+| tt_025C_1v80 | schematic | clk_q_energy | fall_power | 81 | 0 | 0.24 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.01321 ns, 32.04 fF (CLK when !D&Q + Q): -0.015074 vs -0.014834 |
+| tt_025C_1v80 | schematic | comb_delay | cell_rise | 540 | 0 | 0.16 | max(5 %, 2 ps) | inv_1 A->Y at 0.5894 ns, 19.13 fF, negative_unate, state no other inputs: 0.40737 vs 0.41065 |
+| tt_025C_1v80 | schematic | comb_delay | cell_fall | 540 | 0 | 0.62 | max(5 %, 2 ps) | inv_1 A->Y at 1.378 ns, 3.107 fF, negative_unate, state no other inputs: 0.017918 vs 0.019152 |
+| tt_025C_1v80 | schematic | comb_transition | rise_transition | 540 | 0 | 0.20 | max(5 %, 2 ps) | inv_1 A->Y at 0.2986 ns, 11.43 fF, negative_unate, state no other inputs: 0.13907 vs 0.13769 |
+| tt_025C_1v80 | schematic | comb_transition | fall_transition | 540 | 0 | 0.21 | max(5 %, 2 ps) | inv_1 A->Y at 0.3854 ns, 47.46 fF, negative_unate, state no other inputs: 0.21665 vs 0.21441 |
+| tt_025C_1v80 | schematic | comb_energy | rise_power | 432 | 0 | 0.12 | max(5 %, 1 fJ) | o21ai_1 A2->Y at 1.068 ns, 0.8382 fF, state A1=0,B1=1: 0.010772 vs 0.010893 |
+| tt_025C_1v80 | schematic | comb_energy | fall_power | 432 | 0 | 0.11 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.091 ns, 34.57 fF, state no other inputs: -0.016168 vs -0.016061 |
+| tt_025C_1v80 | schematic | comb_sense | timing_sense | 15 | 0 | 0.00 | one group without when per (related pin, output, sense) the function implies, none for a sense it does not | inv_1 A->Y at negative_unate: 1 group(s) for 1 state(s) (no other inputs): 1 vs 1 |
 | tt_025C_1v80 | schematic | clear_delay | cell_fall | 51 | 0 | 0.14 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 1.204 ns, 8.17 fF: 0.56858 vs 0.57257 |
-| tt_025C_1v80 | schematic | clear_transition | fall_transition | 51 | 0 | 0.19 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 1.305 ns, 32.04 fF: 0.12961 vs 0.12842 |
-| tt_025C_1v80 | schematic | clear_energy | fall_power | 51 | 0 | 0.02 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.1331 ns, 4.895 fF (RESET_B when Q + Q): 0.0085683 vs 0.0085897 |
+| tt_025C_1v80 | schematic | clear_transition | fall_transition | 51 | 0 | 0.18 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 1.305 ns, 32.04 fF: 0.1296 vs 0.12842 |
+| tt_025C_1v80 | schematic | clear_energy | fall_power | 51 | 0 | 0.02 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.1066 ns, 8.01 fF (RESET_B when Q + Q): 0.0037387 vs 0.0037626 |
 | tt_025C_1v80 | schematic | hidden_energy | rise_power | 120 | 0 | 0.05 | max(5 %, 1 fJ) | dfxtp_1 CLK when !D&!Q at 0.988 ns: 0.0070511 vs 0.0069996 |
 | tt_025C_1v80 | schematic | hidden_energy | fall_power | 132 | 0 | 0.48 | max(5 %, 1 fJ) | dfxtp_1 CLK when D&Q at 0.988 ns: 0.012133 vs 0.011652 |
-| tt_025C_1v80 | schematic | pin_capacitance | rise_capacitance | 11 | 0 | 0.04 | 5 % | dfrtp_1 pin RESET_B at slew=0.1225ns load=0.009351pF: 0.0019938 vs 0.0019975 |
-| tt_025C_1v80 | schematic | pin_capacitance | fall_capacitance | 11 | 0 | 0.03 | 5 % | dfxtp_4 pin CLK at slew=0.1225ns load=0.01653pF: 0.0012657 vs 0.0012635 |
-| tt_025C_1v80 | schematic | pin_capacitance | capacitance | 11 | 0 | 0.03 | 5 % | clkbuf_8 pin A at slew=0.1225ns load=0.02132pF: 0.0033583 vs 0.0033533 |
+| tt_025C_1v80 | schematic | input_energy | rise_power | 360 | 0 | 0.14 | max(5 %, 1 fJ) | o21ai_1 B1 when !A1&!A2 at 1.351 ns: -0.0020924 vs -0.0019555 |
+| tt_025C_1v80 | schematic | input_energy | fall_power | 360 | 0 | 0.05 | max(5 %, 1 fJ) | mux2i_1 S when A0&A1 at 0.03885 ns: 0.011296 vs 0.011349 |
+| tt_025C_1v80 | schematic | input_states | when | 15 | 0 | 0.00 | one input-pin group per state the function leaves the output still in | nand2_1 pin A at when !B: 1 vs 1 |
+| tt_025C_1v80 | schematic | pin_capacitance | rise_capacitance | 19 | 0 | 0.04 | 5 % | dfrtp_1 pin RESET_B at slew=0.1225ns load=0.009351pF: 0.0019938 vs 0.0019975 |
+| tt_025C_1v80 | schematic | pin_capacitance | fall_capacitance | 19 | 0 | 0.03 | 5 % | dfxtp_4 pin CLK at slew=0.1225ns load=0.01653pF: 0.0012657 vs 0.0012635 |
+| tt_025C_1v80 | schematic | pin_capacitance | capacitance | 19 | 0 | 0.03 | 5 % | clkbuf_8 pin A at slew=0.1225ns load=0.02132pF: 0.0033588 vs 0.0033532 |
 | tt_025C_1v80 | schematic | setup_rising | rise_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): 0.1147 vs 0.099702 |
 | tt_025C_1v80 | schematic | setup_rising | fall_constraint | 39 | 0 | 1.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.7211 ns, D 1.04 ns (between entries): 0.34787 vs 0.35787 |
 | tt_025C_1v80 | schematic | hold_rising | rise_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): -0.035599 vs -0.050599 |
@@ -117,28 +120,32 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 | tt_025C_1v80 | schematic | removal_rising | rise_constraint | 13 | 2 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 RESET_B vs CLK at CLK 0.1357 ns, RESET_B 0.7211 ns (between entries): 0.40313 vs 0.41813 |
 | tt_025C_1v80 | schematic | min_pulse_width | rise_constraint | 21 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK high pulse at CLK 0.1357 ns (between entries): 0.28174 vs 0.26674 |
 | tt_025C_1v80 | schematic | min_pulse_width | fall_constraint | 28 | 8 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK low pulse at CLK 0.03684 ns (between entries): 0.15786 vs 0.14286 |
-| tt_025C_1v80 | schematic | leakage | leakage_power | 36 | 0 | 0.08 | max(2 %, 0.0001 pW) | nand2_1 when !A&!B at DC, gmin 1e-18 S: 5.5709e-05 vs 5.5625e-05 |
-| tt_025C_1v80 | schematic | leakage | cell_leakage_power | 6 | 0 | 0.00 | max(2 %, 0.0001 pW) | clkbuf_8 cell at mean of 2 when states: 0.0078784 vs 0.0078787 |
-| tt_025C_1v80 | extracted | comb_delay | cell_rise | 144 | 0 | 0.15 | max(5 %, 2 ps) | inv_1 A->Y at 1.163 ns, 32.02 fF: 0.75241 vs 0.75821 |
-| tt_025C_1v80 | extracted | comb_delay | cell_fall | 144 | 0 | 0.46 | max(5 %, 2 ps) | inv_1 A->Y at 1.378 ns, 3.107 fF: 0.039361 vs 0.040295 |
-| tt_025C_1v80 | extracted | comb_transition | rise_transition | 144 | 0 | 0.19 | max(5 %, 2 ps) | nand2_1 A->Y at 0.2986 ns, 10.93 fF: 0.14337 vs 0.14201 |
-| tt_025C_1v80 | extracted | comb_transition | fall_transition | 144 | 0 | 0.19 | max(5 %, 2 ps) | inv_1 A->Y at 0.3854 ns, 47.46 fF: 0.21876 vs 0.21666 |
-| tt_025C_1v80 | extracted | comb_energy | rise_power | 144 | 0 | 0.11 | max(5 %, 1 fJ) | nand2_1 B->Y at 1.068 ns, 0.9025 fF: 0.013047 vs 0.013158 |
-| tt_025C_1v80 | extracted | comb_energy | fall_power | 144 | 0 | 0.09 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.9013 ns, 16.29 fF: 0.025471 vs 0.025354 |
-| tt_025C_1v80 | extracted | clk_q_delay | cell_rise | 81 | 0 | 0.30 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 9.335 fF: 0.48803 vs 0.4955 |
-| tt_025C_1v80 | extracted | clk_q_delay | cell_fall | 81 | 0 | 0.33 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 37.34 fF: 0.53458 vs 0.54348 |
+| tt_025C_1v80 | schematic | leakage | leakage_power | 56 | 0 | 0.12 | max(2 %, 0.0001 pW) | o21ai_1 when !A1&!A2&!B1 at DC, gmin 1e-18 S: 7.2009e-05 vs 7.2178e-05 |
+| tt_025C_1v80 | schematic | leakage | cell_leakage_power | 9 | 0 | 0.01 | max(2 %, 0.0001 pW) | o21ai_1 cell at mean of 8 when states: 0.00055847 vs 0.00055858 |
+| tt_025C_1v80 | extracted | clk_q_delay | cell_rise | 81 | 0 | 0.30 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 9.325 fF: 0.48801 vs 0.49548 |
+| tt_025C_1v80 | extracted | clk_q_delay | cell_fall | 81 | 0 | 0.33 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 37.3 fF: 0.53454 vs 0.54344 |
 | tt_025C_1v80 | extracted | clk_q_transition | rise_transition | 81 | 0 | 0.18 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.1447 ns, 25.22 fF: 0.073997 vs 0.073329 |
-| tt_025C_1v80 | extracted | clk_q_transition | fall_transition | 81 | 0 | 0.20 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.3729 ns, 9.335 fF: 0.035102 vs 0.035509 |
+| tt_025C_1v80 | extracted | clk_q_transition | fall_transition | 81 | 0 | 0.20 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.07019 ns, 9.325 fF: 0.035086 vs 0.035485 |
 | tt_025C_1v80 | extracted | clk_q_energy | rise_power | 81 | 0 | 0.05 | max(5 %, 1 fJ) | dfrtp_1 CLK->Q at 0.01596 ns, 2.661 fF (CLK when RESET_B&D&!Q + Q): 0.041097 vs 0.041192 |
-| tt_025C_1v80 | extracted | clk_q_energy | fall_power | 81 | 0 | 0.22 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.04022 ns, 37.34 fF (CLK when !D&Q + Q): -0.0018585 vs -0.0016419 |
+| tt_025C_1v80 | extracted | clk_q_energy | fall_power | 81 | 0 | 0.21 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.01321 ns, 37.3 fF (CLK when !D&Q + Q): -0.0015966 vs -0.0013834 |
+| tt_025C_1v80 | extracted | comb_delay | cell_rise | 540 | 0 | 0.15 | max(5 %, 2 ps) | inv_1 A->Y at 1.163 ns, 32.02 fF, negative_unate, state no other inputs: 0.75238 vs 0.75821 |
+| tt_025C_1v80 | extracted | comb_delay | cell_fall | 540 | 0 | 0.49 | max(5 %, 2 ps) | inv_1 A->Y at 1.378 ns, 3.107 fF, negative_unate, state no other inputs: 0.039306 vs 0.040295 |
+| tt_025C_1v80 | extracted | comb_transition | rise_transition | 540 | 0 | 0.20 | max(5 %, 2 ps) | inv_1 A->Y at 0.2986 ns, 11.43 fF, negative_unate, state no other inputs: 0.14466 vs 0.14326 |
+| tt_025C_1v80 | extracted | comb_transition | fall_transition | 540 | 0 | 0.18 | max(5 %, 2 ps) | inv_1 A->Y at 0.3854 ns, 47.46 fF, negative_unate, state no other inputs: 0.21861 vs 0.21666 |
+| tt_025C_1v80 | extracted | comb_energy | rise_power | 432 | 0 | 0.22 | max(5 %, 1 fJ) | o21ai_1 A2->Y at 1.068 ns, 0.8382 fF, state A1=0,B1=1: 0.014263 vs 0.014488 |
+| tt_025C_1v80 | extracted | comb_energy | fall_power | 432 | 0 | 0.26 | max(5 %, 1 fJ) | mux2i_1 A1->Y at 1.068 ns, 0.8247 fF, worst of 2 states: A0=0,S=1: 0.0010961 vs 0.0013583 |
+| tt_025C_1v80 | extracted | comb_sense | timing_sense | 15 | 0 | 0.00 | one group without when per (related pin, output, sense) the function implies, none for a sense it does not | inv_1 A->Y at negative_unate: 1 group(s) for 1 state(s) (no other inputs): 1 vs 1 |
 | tt_025C_1v80 | extracted | clear_delay | cell_fall | 51 | 0 | 0.12 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 1.204 ns, 8.17 fF: 0.66018 vs 0.6642 |
 | tt_025C_1v80 | extracted | clear_transition | fall_transition | 51 | 0 | 0.20 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 1.204 ns, 8.17 fF: 0.090198 vs 0.09113 |
 | tt_025C_1v80 | extracted | clear_energy | fall_power | 51 | 0 | 0.05 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.3212 ns, 20.16 fF (RESET_B when Q + Q): -0.0041053 vs -0.0040525 |
 | tt_025C_1v80 | extracted | hidden_energy | rise_power | 120 | 0 | 0.07 | max(5 %, 1 fJ) | dfxtp_1 CLK when !D&!Q at 0.4286 ns: 0.018508 vs 0.018439 |
 | tt_025C_1v80 | extracted | hidden_energy | fall_power | 132 | 0 | 0.76 | max(5 %, 1 fJ) | dfxtp_4 CLK when D&Q at 0.988 ns: 0.023236 vs 0.022384 |
-| tt_025C_1v80 | extracted | pin_capacitance | rise_capacitance | 11 | 0 | 0.04 | 5 % | inv_1 pin A at slew=0.1225ns load=0.009521pF: 0.0024357 vs 0.0024305 |
-| tt_025C_1v80 | extracted | pin_capacitance | fall_capacitance | 11 | 0 | 0.02 | 5 % | dfrtp_1 pin CLK at slew=0.1225ns load=0.009351pF: 0.0017965 vs 0.0017945 |
-| tt_025C_1v80 | extracted | pin_capacitance | capacitance | 11 | 0 | 0.03 | 5 % | inv_1 pin A at slew=0.1225ns load=0.009521pF: 0.0023338 vs 0.0023306 |
+| tt_025C_1v80 | extracted | input_energy | rise_power | 360 | 0 | 0.26 | max(5 %, 1 fJ) | o21ai_1 B1 when !A1&!A2 at 1.351 ns: -0.0015236 vs -0.00126 |
+| tt_025C_1v80 | extracted | input_energy | fall_power | 360 | 0 | 0.02 | max(5 %, 1 fJ) | o21ai_1 A2 when A1&!B1 at 0.0111 ns: 0.004218 vs 0.0042358 |
+| tt_025C_1v80 | extracted | input_states | when | 15 | 0 | 0.00 | one input-pin group per state the function leaves the output still in | nand2_1 pin A at when !B: 1 vs 1 |
+| tt_025C_1v80 | extracted | pin_capacitance | rise_capacitance | 19 | 0 | 0.03 | 5 % | dfrtp_1 pin RESET_B at slew=0.1225ns load=0.009351pF: 0.0038806 vs 0.0038861 |
+| tt_025C_1v80 | extracted | pin_capacitance | fall_capacitance | 19 | 0 | 0.04 | 5 % | mux2i_1 pin A0 at slew=0.1225ns load=0.00586pF: 0.0020895 vs 0.0020857 |
+| tt_025C_1v80 | extracted | pin_capacitance | capacitance | 19 | 0 | 0.02 | 5 % | mux2i_1 pin A0 at slew=0.1225ns load=0.00586pF: 0.0022028 vs 0.0022007 |
 | tt_025C_1v80 | extracted | setup_rising | rise_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): 0.17471 vs 0.15971 |
 | tt_025C_1v80 | extracted | setup_rising | fall_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 1.04 ns, D 0.03684 ns (between entries): -0.029631 vs -0.044631 |
 | tt_025C_1v80 | extracted | hold_rising | rise_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): -0.05056 vs -0.06556 |
@@ -147,28 +154,32 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 | tt_025C_1v80 | extracted | removal_rising | rise_constraint | 13 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 RESET_B vs CLK at CLK 0.03684 ns, RESET_B 0.1357 ns (between entries): 0.31009 vs 0.29509 |
 | tt_025C_1v80 | extracted | min_pulse_width | rise_constraint | 21 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK high pulse at CLK 0.03684 ns (between entries): 0.18902 vs 0.17402 |
 | tt_025C_1v80 | extracted | min_pulse_width | fall_constraint | 28 | 8 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK low pulse at CLK 0.03684 ns (between entries): 0.24671 vs 0.23171 |
-| tt_025C_1v80 | extracted | leakage | leakage_power | 36 | 0 | 0.27 | max(2 %, 0.0001 pW) | nand2_1 when !A&!B at DC, gmin 1e-18 S: 1.5294e-05 vs 1.5212e-05 |
-| tt_025C_1v80 | extracted | leakage | cell_leakage_power | 6 | 0 | 0.01 | max(2 %, 0.0001 pW) | clkbuf_8 cell at mean of 2 when states: 0.0077032 vs 0.0077018 |
-| ss_125C_1v60 | schematic | comb_delay | cell_rise | 144 | 0 | 0.24 | max(5 %, 2 ps) | inv_1 A->Y at 1.144 ns, 6.26 fF: 0.46713 vs 0.47289 |
-| ss_125C_1v60 | schematic | comb_delay | cell_fall | 144 | 0 | 0.28 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF: 0.64553 vs 0.65464 |
-| ss_125C_1v60 | schematic | comb_transition | rise_transition | 144 | 0 | 0.28 | max(5 %, 2 ps) | inv_1 A->Y at 0.6753 ns, 17.62 fF: 0.32823 vs 0.32364 |
-| ss_125C_1v60 | schematic | comb_transition | fall_transition | 144 | 0 | 0.25 | max(5 %, 2 ps) | nand2_1 A->Y at 0.262 ns, 8.777 fF: 0.15216 vs 0.15025 |
-| ss_125C_1v60 | schematic | comb_energy | rise_power | 144 | 0 | 0.11 | max(5 %, 1 fJ) | nand2_1 B->Y at 1.937 ns, 2.105 fF: 0.0095607 vs 0.0096745 |
-| ss_125C_1v60 | schematic | comb_energy | fall_power | 144 | 0 | 0.11 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.01525 ns, 45.34 fF: -0.024833 vs -0.024692 |
-| ss_125C_1v60 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.53 | max(5 %, 2 ps) | dfrtp_1 CLK->Q at 3.54 ns, 7.934 fF: 0.97207 vs 0.9987 |
+| tt_025C_1v80 | extracted | leakage | leakage_power | 56 | 0 | 0.27 | max(2 %, 0.0001 pW) | nand2_1 when !A&!B at DC, gmin 1e-18 S: 1.5294e-05 vs 1.5212e-05 |
+| tt_025C_1v80 | extracted | leakage | cell_leakage_power | 9 | 0 | 0.01 | max(2 %, 0.0001 pW) | clkbuf_8 cell at mean of 2 when states: 0.0077032 vs 0.0077018 |
+| ss_125C_1v60 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.53 | max(5 %, 2 ps) | dfrtp_1 CLK->Q at 3.54 ns, 7.934 fF: 0.97208 vs 0.99871 |
 | ss_125C_1v60 | schematic | clk_q_delay | cell_fall | 81 | 0 | 0.60 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 3.54 ns, 7.934 fF: 0.86858 vs 0.89554 |
 | ss_125C_1v60 | schematic | clk_q_transition | rise_transition | 81 | 0 | 0.20 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.2751 ns, 38.48 fF: 0.16009 vs 0.15854 |
 | ss_125C_1v60 | schematic | clk_q_transition | fall_transition | 81 | 0 | 0.18 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.01786 ns, 4.567 fF: 0.038905 vs 0.039264 |
 | ss_125C_1v60 | schematic | clk_q_energy | rise_power | 81 | 0 | 0.06 | max(5 %, 1 fJ) | dfrtp_1 CLK->Q at 0.0562 ns, 7.934 fF (CLK when RESET_B&D&!Q + Q): 0.024523 vs 0.024595 |
 | ss_125C_1v60 | schematic | clk_q_energy | fall_power | 81 | 0 | 0.24 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.2751 ns, 38.48 fF (CLK when !D&Q + Q): -0.020387 vs -0.02015 |
+| ss_125C_1v60 | schematic | comb_delay | cell_rise | 540 | 0 | 0.24 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF, negative_unate, state no other inputs: 0.93893 vs 0.95056 |
+| ss_125C_1v60 | schematic | comb_delay | cell_fall | 540 | 0 | 0.28 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF, negative_unate, state no other inputs: 0.64542 vs 0.65464 |
+| ss_125C_1v60 | schematic | comb_transition | rise_transition | 540 | 0 | 0.28 | max(5 %, 2 ps) | inv_1 A->Y at 0.6753 ns, 17.62 fF, negative_unate, state no other inputs: 0.32821 vs 0.32364 |
+| ss_125C_1v60 | schematic | comb_transition | fall_transition | 540 | 0 | 0.24 | max(5 %, 2 ps) | inv_1 A->Y at 0.1127 ns, 5.45 fF, negative_unate, state no other inputs: 0.051351 vs 0.050745 |
+| ss_125C_1v60 | schematic | comb_energy | rise_power | 432 | 0 | 0.16 | max(5 %, 1 fJ) | o21ai_1 A1->Y at 0.3232 ns, 0.6593 fF, state A2=0,B1=1: 0.0090612 vs 0.0092261 |
+| ss_125C_1v60 | schematic | comb_energy | fall_power | 432 | 0 | 0.14 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.01525 ns, 45.34 fF, state no other inputs: -0.024867 vs -0.024696 |
+| ss_125C_1v60 | schematic | comb_sense | timing_sense | 15 | 0 | 0.00 | one group without when per (related pin, output, sense) the function implies, none for a sense it does not | inv_1 A->Y at negative_unate: 1 group(s) for 1 state(s) (no other inputs): 1 vs 1 |
 | ss_125C_1v60 | schematic | clear_delay | cell_fall | 51 | 0 | 0.20 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 3.805 ns, 11.76 fF: 1.5989 vs 1.6148 |
 | ss_125C_1v60 | schematic | clear_transition | fall_transition | 51 | 0 | 0.34 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 0.4282 ns, 0.5979 fF: 0.035574 vs 0.034895 |
 | ss_125C_1v60 | schematic | clear_energy | fall_power | 51 | 0 | 0.04 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.248 ns, 6.592 fF (RESET_B when Q + Q): 0.0043136 vs 0.0043517 |
 | ss_125C_1v60 | schematic | hidden_energy | rise_power | 120 | 0 | 0.04 | max(5 %, 1 fJ) | dfrtp_1 D when RESET_B&!CLK at 2.979 ns: 0.0065874 vs 0.0065453 |
 | ss_125C_1v60 | schematic | hidden_energy | fall_power | 132 | 0 | 0.37 | max(5 %, 1 fJ) | dfxtp_1 CLK when D&Q at 0.3753 ns: 0.008892 vs 0.0085238 |
-| ss_125C_1v60 | schematic | pin_capacitance | rise_capacitance | 11 | 0 | 0.04 | 5 % | clkbuf_8 pin A at slew=0.2236ns load=0.03155pF: 0.0035286 vs 0.0035209 |
-| ss_125C_1v60 | schematic | pin_capacitance | fall_capacitance | 11 | 0 | 0.06 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0018919 vs 0.0018974 |
-| ss_125C_1v60 | schematic | pin_capacitance | capacitance | 11 | 0 | 0.03 | 5 % | dfxtp_4 pin D at slew=0.2236ns load=0.0241pF: 0.0010085 vs 0.0010102 |
+| ss_125C_1v60 | schematic | input_energy | rise_power | 360 | 0 | 0.18 | max(5 %, 1 fJ) | o21ai_1 B1 when !A1&!A2 at 2.02 ns: -0.0018728 vs -0.0016916 |
+| ss_125C_1v60 | schematic | input_energy | fall_power | 360 | 0 | 0.08 | max(5 %, 1 fJ) | mux2i_1 S when A0&A1 at 0.02475 ns: 0.0095162 vs 0.0096007 |
+| ss_125C_1v60 | schematic | input_states | when | 15 | 0 | 0.00 | one input-pin group per state the function leaves the output still in | nand2_1 pin A at when !B: 1 vs 1 |
+| ss_125C_1v60 | schematic | pin_capacitance | rise_capacitance | 19 | 0 | 0.04 | 5 % | clkbuf_8 pin A at slew=0.2236ns load=0.03155pF: 0.0035275 vs 0.0035209 |
+| ss_125C_1v60 | schematic | pin_capacitance | fall_capacitance | 19 | 0 | 0.06 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0018919 vs 0.0018974 |
+| ss_125C_1v60 | schematic | pin_capacitance | capacitance | 19 | 0 | 0.04 | 5 % | clkbuf_8 pin A at slew=0.2236ns load=0.03155pF: 0.0034055 vs 0.0033995 |
 | ss_125C_1v60 | schematic | setup_rising | rise_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.063 ns, D 0.3969 ns (between entries): 0.15002 vs 0.16502 |
 | ss_125C_1v60 | schematic | setup_rising | fall_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): 1.12 vs 1.105 |
 | ss_125C_1v60 | schematic | hold_rising | rise_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): -0.42788 vs -0.41288 |
@@ -177,28 +188,32 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 | ss_125C_1v60 | schematic | removal_rising | rise_constraint | 13 | 2 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): 1.281 vs 1.296 |
 | ss_125C_1v60 | schematic | min_pulse_width | rise_constraint | 21 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK high pulse at CLK 0.063 ns (between entries): 0.28946 vs 0.27446 |
 | ss_125C_1v60 | schematic | min_pulse_width | fall_constraint | 28 | 8 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK low pulse at CLK 0.063 ns (between entries): 0.34991 vs 0.33491 |
-| ss_125C_1v60 | schematic | leakage | leakage_power | 36 | 0 | 0.01 | max(2 %, 0.0001 pW) | nand2_1 when !A&!B at DC, gmin 1e-18 S: 0.00048611 vs 0.00048604 |
-| ss_125C_1v60 | schematic | leakage | cell_leakage_power | 6 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 cell at mean of 12 when states: 0.013202 vs 0.013201 |
-| ss_125C_1v60 | extracted | comb_delay | cell_rise | 144 | 0 | 0.22 | max(5 %, 2 ps) | inv_1 A->Y at 1.57 ns, 31.67 fF: 1.0909 vs 1.1033 |
-| ss_125C_1v60 | extracted | comb_delay | cell_fall | 144 | 0 | 0.25 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF: 0.67245 vs 0.68091 |
-| ss_125C_1v60 | extracted | comb_transition | rise_transition | 144 | 0 | 0.26 | max(5 %, 2 ps) | inv_1 A->Y at 0.6753 ns, 17.62 fF: 0.33761 vs 0.33322 |
-| ss_125C_1v60 | extracted | comb_transition | fall_transition | 144 | 0 | 0.24 | max(5 %, 2 ps) | inv_1 A->Y at 0.262 ns, 9.798 fF: 0.10896 vs 0.10767 |
-| ss_125C_1v60 | extracted | comb_energy | rise_power | 144 | 0 | 0.16 | max(5 %, 1 fJ) | nand2_1 B->Y at 1.937 ns, 2.105 fF: 0.011643 vs 0.011802 |
-| ss_125C_1v60 | extracted | comb_energy | fall_power | 144 | 0 | 0.14 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.01525 ns, 45.34 fF: -0.013213 vs -0.013075 |
-| ss_125C_1v60 | extracted | clk_q_delay | cell_rise | 81 | 0 | 0.45 | max(5 %, 2 ps) | dfrtp_1 CLK->Q at 3.54 ns, 9.251 fF: 1.5163 vs 1.5512 |
-| ss_125C_1v60 | extracted | clk_q_delay | cell_fall | 81 | 0 | 0.48 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 3.54 ns, 37.01 fF: 1.4769 vs 1.5132 |
-| ss_125C_1v60 | extracted | clk_q_transition | rise_transition | 81 | 0 | 0.24 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.8897 ns, 37.01 fF: 0.16844 vs 0.16646 |
-| ss_125C_1v60 | extracted | clk_q_transition | fall_transition | 81 | 0 | 0.21 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.8897 ns, 148 fF: 0.30513 vs 0.30194 |
+| ss_125C_1v60 | schematic | leakage | leakage_power | 56 | 0 | 0.01 | max(2 %, 0.0001 pW) | nand2_1 when !A&!B at DC, gmin 1e-18 S: 0.00048611 vs 0.00048604 |
+| ss_125C_1v60 | schematic | leakage | cell_leakage_power | 9 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 cell at mean of 12 when states: 0.013202 vs 0.013201 |
+| ss_125C_1v60 | extracted | clk_q_delay | cell_rise | 81 | 0 | 0.45 | max(5 %, 2 ps) | dfrtp_1 CLK->Q at 3.54 ns, 9.25 fF: 1.5163 vs 1.5512 |
+| ss_125C_1v60 | extracted | clk_q_delay | cell_fall | 81 | 0 | 0.48 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 3.54 ns, 37 fF: 1.4768 vs 1.5131 |
+| ss_125C_1v60 | extracted | clk_q_transition | rise_transition | 81 | 0 | 0.24 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.8897 ns, 37 fF: 0.16843 vs 0.16645 |
+| ss_125C_1v60 | extracted | clk_q_transition | fall_transition | 81 | 0 | 0.21 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.8897 ns, 148 fF: 0.3051 vs 0.3019 |
 | ss_125C_1v60 | extracted | clk_q_energy | rise_power | 81 | 0 | 0.10 | max(5 %, 1 fJ) | dfrtp_1 CLK->Q at 0.01786 ns, 3.309 fF (CLK when RESET_B&D&!Q + Q): 0.034145 vs 0.034309 |
-| ss_125C_1v60 | extracted | clk_q_energy | fall_power | 81 | 0 | 0.33 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 2.507 ns, 37.01 fF (CLK when !D&Q + Q): -0.00089199 vs -0.00056624 |
+| ss_125C_1v60 | extracted | clk_q_energy | fall_power | 81 | 0 | 0.33 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 2.507 ns, 37 fF (CLK when !D&Q + Q): -0.00088736 vs -0.00056169 |
+| ss_125C_1v60 | extracted | comb_delay | cell_rise | 540 | 0 | 0.22 | max(5 %, 2 ps) | inv_1 A->Y at 3.648 ns, 56.93 fF, negative_unate, state no other inputs: 2.2479 vs 2.2734 |
+| ss_125C_1v60 | extracted | comb_delay | cell_fall | 540 | 0 | 0.25 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF, negative_unate, state no other inputs: 0.67248 vs 0.68091 |
+| ss_125C_1v60 | extracted | comb_transition | rise_transition | 540 | 0 | 0.48 | max(5 %, 2 ps) | mux2i_1 A1->Y at 0.03185 ns, 0.5825 fF, negative_unate, worst of 2 states: A0=0,S=1: 0.12903 vs 0.13223 |
+| ss_125C_1v60 | extracted | comb_transition | fall_transition | 540 | 0 | 0.23 | max(5 %, 2 ps) | inv_1 A->Y at 0.262 ns, 9.798 fF, negative_unate, state no other inputs: 0.10892 vs 0.10767 |
+| ss_125C_1v60 | extracted | comb_energy | rise_power | 432 | 0 | 0.35 | max(5 %, 1 fJ) | o21ai_1 A1->Y at 0.03185 ns, 0.5848 fF, state A2=0,B1=1: 0.011837 vs 0.012188 |
+| ss_125C_1v60 | extracted | comb_energy | fall_power | 432 | 0 | 0.33 | max(5 %, 1 fJ) | mux2i_1 A1->Y at 0.7513 ns, 1.073 fF, worst of 2 states: A0=0,S=1: -2.2149e-06 vs 0.00032614 |
+| ss_125C_1v60 | extracted | comb_sense | timing_sense | 15 | 0 | 0.00 | one group without when per (related pin, output, sense) the function implies, none for a sense it does not | inv_1 A->Y at negative_unate: 1 group(s) for 1 state(s) (no other inputs): 1 vs 1 |
 | ss_125C_1v60 | extracted | clear_delay | cell_fall | 51 | 0 | 0.20 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 3.805 ns, 11.76 fF: 1.8899 vs 1.9092 |
-| ss_125C_1v60 | extracted | clear_transition | fall_transition | 51 | 0 | 0.22 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 4.207 ns, 9.251 fF: 0.22026 vs 0.22265 |
-| ss_125C_1v60 | extracted | clear_energy | fall_power | 51 | 0 | 0.08 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.5301 ns, 9.251 fF (RESET_B when Q + Q): 0.010633 vs 0.010712 |
+| ss_125C_1v60 | extracted | clear_transition | fall_transition | 51 | 0 | 0.22 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 4.207 ns, 9.25 fF: 0.22025 vs 0.22265 |
+| ss_125C_1v60 | extracted | clear_energy | fall_power | 51 | 0 | 0.08 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.5301 ns, 9.25 fF (RESET_B when Q + Q): 0.010634 vs 0.010714 |
 | ss_125C_1v60 | extracted | hidden_energy | rise_power | 120 | 0 | 0.07 | max(5 %, 1 fJ) | dfxtp_1 CLK when !D&!Q at 0.3753 ns: 0.015017 vs 0.014951 |
 | ss_125C_1v60 | extracted | hidden_energy | fall_power | 132 | 0 | 0.72 | max(5 %, 1 fJ) | dfxtp_1 CLK when D&Q at 2.979 ns: 0.019919 vs 0.019198 |
-| ss_125C_1v60 | extracted | pin_capacitance | rise_capacitance | 11 | 0 | 0.05 | 5 % | dfrtp_1 pin D at slew=0.2236ns load=0.0137pF: 0.0020822 vs 0.0020874 |
-| ss_125C_1v60 | extracted | pin_capacitance | fall_capacitance | 11 | 0 | 0.05 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0037909 vs 0.0038003 |
-| ss_125C_1v60 | extracted | pin_capacitance | capacitance | 11 | 0 | 0.02 | 5 % | dfxtp_1 pin D at slew=0.2236ns load=0.01316pF: 0.0016775 vs 0.0016791 |
+| ss_125C_1v60 | extracted | input_energy | rise_power | 360 | 0 | 0.37 | max(5 %, 1 fJ) | o21ai_1 B1 when !A1&!A2 at 2.02 ns: -0.0013631 vs -0.00099492 |
+| ss_125C_1v60 | extracted | input_energy | fall_power | 360 | 0 | 0.04 | max(5 %, 1 fJ) | o21ai_1 A2 when A1&!B1 at 0.01475 ns: 0.0034921 vs 0.0035315 |
+| ss_125C_1v60 | extracted | input_states | when | 15 | 0 | 0.00 | one input-pin group per state the function leaves the output still in | nand2_1 pin A at when !B: 1 vs 1 |
+| ss_125C_1v60 | extracted | pin_capacitance | rise_capacitance | 19 | 0 | 0.05 | 5 % | nand2_1 pin A at slew=0.2236ns load=0.01264pF: 0.0022697 vs 0.0022639 |
+| ss_125C_1v60 | extracted | pin_capacitance | fall_capacitance | 19 | 0 | 0.05 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0037909 vs 0.0038003 |
+| ss_125C_1v60 | extracted | pin_capacitance | capacitance | 19 | 0 | 0.03 | 5 % | nand2_1 pin A at slew=0.2236ns load=0.01264pF: 0.0022775 vs 0.0022744 |
 | ss_125C_1v60 | extracted | setup_rising | rise_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.063 ns, D 0.3969 ns (between entries): 0.24279 vs 0.25779 |
 | ss_125C_1v60 | extracted | setup_rising | fall_constraint | 39 | 9 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): 1.368 vs 1.353 |
 | ss_125C_1v60 | extracted | hold_rising | rise_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.063 ns, D 0.3969 ns (between entries): -0.1438 vs -0.1588 |
@@ -207,28 +222,32 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 | ss_125C_1v60 | extracted | removal_rising | rise_constraint | 13 | 4 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): 1.5675 vs 1.5825 |
 | ss_125C_1v60 | extracted | min_pulse_width | rise_constraint | 21 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK high pulse at CLK 0.063 ns (between entries): 0.41323 vs 0.39823 |
 | ss_125C_1v60 | extracted | min_pulse_width | fall_constraint | 28 | 8 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK low pulse at CLK 0.063 ns (between entries): 0.54895 vs 0.53395 |
-| ss_125C_1v60 | extracted | leakage | leakage_power | 36 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 when !CLK&D&RESET_B&Q at DC, gmin 1e-18 S: 0.11607 vs 0.11607 |
-| ss_125C_1v60 | extracted | leakage | cell_leakage_power | 6 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 cell at mean of 12 when states: 0.12818 vs 0.12818 |
-| ff_n40C_1v95 | schematic | comb_delay | cell_rise | 144 | 0 | 0.16 | max(5 %, 2 ps) | clkbuf_8 A->X at 0.9013 ns, 18.4 fF: 0.10228 vs 0.10311 |
-| ff_n40C_1v95 | schematic | comb_delay | cell_fall | 144 | 0 | 0.68 | max(5 %, 2 ps) | nand2_1 B->Y at 0.9013 ns, 8.461 fF: 0.018002 vs 0.019353 |
-| ff_n40C_1v95 | schematic | comb_transition | rise_transition | 144 | 0 | 0.24 | max(5 %, 2 ps) | clkbuf_8 A->X at 1.163 ns, 120.3 fF: 0.11969 vs 0.11828 |
-| ff_n40C_1v95 | schematic | comb_transition | fall_transition | 144 | 0 | 0.17 | max(5 %, 2 ps) | clkbuf_8 A->X at 0.9013 ns, 18.4 fF: 0.044116 vs 0.04449 |
-| ff_n40C_1v95 | schematic | comb_energy | rise_power | 144 | 0 | 0.07 | max(5 %, 1 fJ) | clkbuf_8 A->X at 1.068 ns, 1.101 fF: 0.054571 vs 0.054368 |
-| ff_n40C_1v95 | schematic | comb_energy | fall_power | 144 | 0 | 0.23 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.9013 ns, 18.4 fF: 0.019393 vs 0.019162 |
-| ff_n40C_1v95 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.61 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 8.061 fF: 0.11072 vs 0.11421 |
-| ff_n40C_1v95 | schematic | clk_q_delay | cell_fall | 81 | 0 | 0.80 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 1.136 ns, 8.061 fF: 0.084025 vs 0.087538 |
-| ff_n40C_1v95 | schematic | clk_q_transition | rise_transition | 81 | 0 | 0.17 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.01321 ns, 8.061 fF: 0.021428 vs 0.021081 |
-| ff_n40C_1v95 | schematic | clk_q_transition | fall_transition | 81 | 0 | 0.25 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.01321 ns, 129 fF: 0.093089 vs 0.09192 |
+| ss_125C_1v60 | extracted | leakage | leakage_power | 56 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 when !CLK&D&RESET_B&Q at DC, gmin 1e-18 S: 0.11607 vs 0.11607 |
+| ss_125C_1v60 | extracted | leakage | cell_leakage_power | 9 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 cell at mean of 12 when states: 0.12818 vs 0.12818 |
+| ff_n40C_1v95 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.61 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 8.06 fF: 0.11072 vs 0.11422 |
+| ff_n40C_1v95 | schematic | clk_q_delay | cell_fall | 81 | 0 | 0.80 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 1.136 ns, 8.06 fF: 0.084023 vs 0.087541 |
+| ff_n40C_1v95 | schematic | clk_q_transition | rise_transition | 81 | 0 | 0.17 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.01321 ns, 8.06 fF: 0.021427 vs 0.021079 |
+| ff_n40C_1v95 | schematic | clk_q_transition | fall_transition | 81 | 0 | 0.25 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.01321 ns, 129 fF: 0.093083 vs 0.091914 |
 | ff_n40C_1v95 | schematic | clk_q_energy | rise_power | 81 | 0 | 0.09 | max(5 %, 1 fJ) | dfrtp_1 CLK->Q at 0.3688 ns, 1.118 fF (CLK when RESET_B&D&!Q + Q): 0.023298 vs 0.023199 |
-| ff_n40C_1v95 | schematic | clk_q_energy | fall_power | 81 | 0 | 0.20 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.01321 ns, 32.24 fF (CLK when !D&Q + Q): -0.017896 vs -0.017692 |
-| ff_n40C_1v95 | schematic | clear_delay | cell_fall | 51 | 0 | 0.13 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 0.3245 ns, 8.061 fF: 0.21151 vs 0.2129 |
+| ff_n40C_1v95 | schematic | clk_q_energy | fall_power | 81 | 0 | 0.21 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.01321 ns, 32.24 fF (CLK when !D&Q + Q): -0.017891 vs -0.017685 |
+| ff_n40C_1v95 | schematic | comb_delay | cell_rise | 540 | 0 | 0.16 | max(5 %, 2 ps) | inv_1 A->Y at 0.5894 ns, 22.58 fF, negative_unate, state no other inputs: 0.36055 vs 0.36346 |
+| ff_n40C_1v95 | schematic | comb_delay | cell_fall | 540 | 0 | 0.68 | max(5 %, 2 ps) | nand2_1 B->Y at 0.9013 ns, 8.461 fF, negative_unate, state A=1: 0.018001 vs 0.019353 |
+| ff_n40C_1v95 | schematic | comb_transition | rise_transition | 540 | 0 | 0.24 | max(5 %, 2 ps) | clkbuf_8 A->X at 1.163 ns, 120.3 fF, positive_unate, state no other inputs: 0.11971 vs 0.11828 |
+| ff_n40C_1v95 | schematic | comb_transition | fall_transition | 540 | 0 | 0.17 | max(5 %, 2 ps) | clkbuf_8 A->X at 0.9013 ns, 18.4 fF, positive_unate, state no other inputs: 0.044119 vs 0.04449 |
+| ff_n40C_1v95 | schematic | comb_energy | rise_power | 432 | 0 | 0.10 | max(5 %, 1 fJ) | o21ai_1 A2->Y at 1.068 ns, 0.8687 fF, state A1=0,B1=1: 0.017621 vs 0.017716 |
+| ff_n40C_1v95 | schematic | comb_energy | fall_power | 432 | 0 | 0.23 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.9013 ns, 18.4 fF, state no other inputs: 0.019397 vs 0.019164 |
+| ff_n40C_1v95 | schematic | comb_sense | timing_sense | 15 | 0 | 0.00 | one group without when per (related pin, output, sense) the function implies, none for a sense it does not | inv_1 A->Y at negative_unate: 1 group(s) for 1 state(s) (no other inputs): 1 vs 1 |
+| ff_n40C_1v95 | schematic | clear_delay | cell_fall | 51 | 0 | 0.13 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 0.3245 ns, 8.06 fF: 0.21151 vs 0.21289 |
 | ff_n40C_1v95 | schematic | clear_transition | fall_transition | 51 | 0 | 0.18 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 0.3212 ns, 24.01 fF: 0.071293 vs 0.070667 |
-| ff_n40C_1v95 | schematic | clear_energy | fall_power | 51 | 0 | 0.04 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.7479 ns, 8.061 fF (RESET_B when Q + Q): 0.00658 vs 0.0065397 |
+| ff_n40C_1v95 | schematic | clear_energy | fall_power | 51 | 0 | 0.04 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.7479 ns, 8.06 fF (RESET_B when Q + Q): 0.0065813 vs 0.0065398 |
 | ff_n40C_1v95 | schematic | hidden_energy | rise_power | 120 | 0 | 0.15 | max(5 %, 1 fJ) | dfxtp_1 CLK when !D&!Q at 0.988 ns: 0.012478 vs 0.012324 |
 | ff_n40C_1v95 | schematic | hidden_energy | fall_power | 132 | 0 | 0.63 | max(5 %, 1 fJ) | dfxtp_4 CLK when D&Q at 0.988 ns: 0.018384 vs 0.017754 |
-| ff_n40C_1v95 | schematic | pin_capacitance | rise_capacitance | 11 | 0 | 0.02 | 5 % | dfxtp_4 pin D at slew=0.1225ns load=0.01904pF: 0.0011754 vs 0.0011769 |
-| ff_n40C_1v95 | schematic | pin_capacitance | fall_capacitance | 11 | 0 | 0.03 | 5 % | dfxtp_1 pin CLK at slew=0.1225ns load=0.01039pF: 0.0013353 vs 0.0013372 |
-| ff_n40C_1v95 | schematic | pin_capacitance | capacitance | 11 | 0 | 0.02 | 5 % | dfxtp_1 pin CLK at slew=0.1225ns load=0.01039pF: 0.001376 vs 0.0013772 |
+| ff_n40C_1v95 | schematic | input_energy | rise_power | 360 | 0 | 0.11 | max(5 %, 1 fJ) | o21ai_1 B1 when !A1&!A2 at 1.351 ns: -0.0022179 vs -0.0021042 |
+| ff_n40C_1v95 | schematic | input_energy | fall_power | 360 | 0 | 0.05 | max(5 %, 1 fJ) | mux2i_1 S when A0&A1 at 0.8901 ns: 0.020005 vs 0.019955 |
+| ff_n40C_1v95 | schematic | input_states | when | 15 | 0 | 0.00 | one input-pin group per state the function leaves the output still in | nand2_1 pin A at when !B: 1 vs 1 |
+| ff_n40C_1v95 | schematic | pin_capacitance | rise_capacitance | 19 | 0 | 0.02 | 5 % | dfxtp_4 pin D at slew=0.1225ns load=0.01904pF: 0.0011754 vs 0.0011769 |
+| ff_n40C_1v95 | schematic | pin_capacitance | fall_capacitance | 19 | 0 | 0.03 | 5 % | dfxtp_1 pin CLK at slew=0.1225ns load=0.01039pF: 0.0013353 vs 0.0013372 |
+| ff_n40C_1v95 | schematic | pin_capacitance | capacitance | 19 | 0 | 0.02 | 5 % | dfxtp_1 pin CLK at slew=0.1225ns load=0.01039pF: 0.001376 vs 0.0013772 |
 | ff_n40C_1v95 | schematic | setup_rising | rise_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): 0.030221 vs 0.015221 |
 | ff_n40C_1v95 | schematic | setup_rising | fall_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 1.04 ns, D 0.03684 ns (between entries): 0.20425 vs 0.18925 |
 | ff_n40C_1v95 | schematic | hold_rising | rise_constraint | 39 | 0 | 1.00 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): -0.002547 vs 0.007453 |
@@ -237,28 +256,32 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 | ff_n40C_1v95 | schematic | removal_rising | rise_constraint | 13 | 1 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 RESET_B vs CLK at CLK 0.1357 ns, RESET_B 0.7211 ns (between entries): 0.29832 vs 0.31332 |
 | ff_n40C_1v95 | schematic | min_pulse_width | rise_constraint | 21 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK high pulse at CLK 0.1357 ns (between entries): 0.24943 vs 0.23443 |
 | ff_n40C_1v95 | schematic | min_pulse_width | fall_constraint | 28 | 8 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK low pulse at CLK 0.1357 ns (between entries): 0.26813 vs 0.25313 |
-| ff_n40C_1v95 | schematic | leakage | leakage_power | 36 | 0 | 0.03 | max(2 %, 0.0001 pW) | nand2_1 when !A&B at DC, gmin 1e-18 S: 5.3621e-05 vs 5.3585e-05 |
-| ff_n40C_1v95 | schematic | leakage | cell_leakage_power | 6 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 cell at mean of 12 when states: 0.063619 vs 0.063621 |
-| ff_n40C_1v95 | extracted | comb_delay | cell_rise | 144 | 0 | 0.15 | max(5 %, 2 ps) | inv_1 A->Y at 0.5894 ns, 22.58 fF: 0.36616 vs 0.36896 |
-| ff_n40C_1v95 | extracted | comb_delay | cell_fall | 144 | 0 | 0.61 | max(5 %, 2 ps) | nand2_1 B->Y at 0.9013 ns, 8.461 fF: 0.027692 vs 0.02892 |
-| ff_n40C_1v95 | extracted | comb_transition | rise_transition | 144 | 0 | 0.23 | max(5 %, 2 ps) | clkbuf_8 A->X at 1.163 ns, 120.3 fF: 0.12541 vs 0.12397 |
-| ff_n40C_1v95 | extracted | comb_transition | fall_transition | 144 | 0 | 0.16 | max(5 %, 2 ps) | nand2_1 A->Y at 0.3854 ns, 55.42 fF: 0.25013 vs 0.24821 |
-| ff_n40C_1v95 | extracted | comb_energy | rise_power | 144 | 0 | 0.07 | max(5 %, 1 fJ) | nand2_1 B->Y at 1.068 ns, 0.929 fF: 0.021297 vs 0.021372 |
-| ff_n40C_1v95 | extracted | comb_energy | fall_power | 144 | 0 | 0.14 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.9013 ns, 18.4 fF: 0.034915 vs 0.034668 |
-| ff_n40C_1v95 | extracted | clk_q_delay | cell_rise | 81 | 0 | 0.41 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 9.45 fF: 0.22773 vs 0.23249 |
-| ff_n40C_1v95 | extracted | clk_q_delay | cell_fall | 81 | 0 | 0.49 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 37.8 fF: 0.25591 vs 0.2623 |
+| ff_n40C_1v95 | schematic | leakage | leakage_power | 56 | 0 | 0.30 | max(2 %, 0.0001 pW) | o21ai_1 when A1&A2&!B1 at DC, gmin 1e-18 S: 5.3475e-05 vs 5.3801e-05 |
+| ff_n40C_1v95 | schematic | leakage | cell_leakage_power | 9 | 0 | 0.01 | max(2 %, 0.0001 pW) | o21ai_1 cell at mean of 8 when states: 0.0014791 vs 0.0014793 |
+| ff_n40C_1v95 | extracted | clk_q_delay | cell_rise | 81 | 0 | 0.41 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 9.448 fF: 0.22773 vs 0.23249 |
+| ff_n40C_1v95 | extracted | clk_q_delay | cell_fall | 81 | 0 | 0.49 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 1.136 ns, 37.79 fF: 0.25591 vs 0.26229 |
 | ff_n40C_1v95 | extracted | clk_q_transition | rise_transition | 81 | 0 | 0.21 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.1447 ns, 29.55 fF: 0.059554 vs 0.058921 |
-| ff_n40C_1v95 | extracted | clk_q_transition | fall_transition | 81 | 0 | 0.22 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.07019 ns, 9.45 fF: 0.02585 vs 0.026296 |
-| ff_n40C_1v95 | extracted | clk_q_energy | rise_power | 81 | 0 | 0.05 | max(5 %, 1 fJ) | dfxtp_1 CLK->Q at 1.136 ns, 9.45 fF (CLK when D&!Q + Q): 0.065451 vs 0.065276 |
-| ff_n40C_1v95 | extracted | clk_q_energy | fall_power | 81 | 0 | 0.19 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.01321 ns, 37.8 fF (CLK when !D&Q + Q): -0.0034285 vs -0.0032417 |
+| ff_n40C_1v95 | extracted | clk_q_transition | fall_transition | 81 | 0 | 0.22 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.2137 ns, 9.448 fF: 0.025846 vs 0.02629 |
+| ff_n40C_1v95 | extracted | clk_q_energy | rise_power | 81 | 0 | 0.05 | max(5 %, 1 fJ) | dfxtp_1 CLK->Q at 1.136 ns, 9.448 fF (CLK when D&!Q + Q): 0.065448 vs 0.06527 |
+| ff_n40C_1v95 | extracted | clk_q_energy | fall_power | 81 | 0 | 0.19 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.01321 ns, 37.79 fF (CLK when !D&Q + Q): -0.0034158 vs -0.0032279 |
+| ff_n40C_1v95 | extracted | comb_delay | cell_rise | 540 | 0 | 0.15 | max(5 %, 2 ps) | inv_1 A->Y at 0.5894 ns, 22.58 fF, negative_unate, state no other inputs: 0.36615 vs 0.36895 |
+| ff_n40C_1v95 | extracted | comb_delay | cell_fall | 540 | 0 | 0.61 | max(5 %, 2 ps) | nand2_1 B->Y at 0.9013 ns, 8.461 fF, negative_unate, state A=1: 0.027695 vs 0.02892 |
+| ff_n40C_1v95 | extracted | comb_transition | rise_transition | 540 | 0 | 0.23 | max(5 %, 2 ps) | clkbuf_8 A->X at 1.163 ns, 120.3 fF, positive_unate, state no other inputs: 0.1254 vs 0.12397 |
+| ff_n40C_1v95 | extracted | comb_transition | fall_transition | 540 | 0 | 0.16 | max(5 %, 2 ps) | nand2_1 A->Y at 0.3854 ns, 55.42 fF, negative_unate, state B=1: 0.25022 vs 0.24821 |
+| ff_n40C_1v95 | extracted | comb_energy | rise_power | 432 | 0 | 0.16 | max(5 %, 1 fJ) | o21ai_1 A2->Y at 1.068 ns, 0.8687 fF, state A1=0,B1=1: 0.02117 vs 0.021336 |
+| ff_n40C_1v95 | extracted | comb_energy | fall_power | 432 | 0 | 0.18 | max(5 %, 1 fJ) | mux2i_1 A1->Y at 1.068 ns, 0.8559 fF, worst of 2 states: A0=0,S=1: 0.0060908 vs 0.0062668 |
+| ff_n40C_1v95 | extracted | comb_sense | timing_sense | 15 | 0 | 0.00 | one group without when per (related pin, output, sense) the function implies, none for a sense it does not | inv_1 A->Y at negative_unate: 1 group(s) for 1 state(s) (no other inputs): 1 vs 1 |
 | ff_n40C_1v95 | extracted | clear_delay | cell_fall | 51 | 0 | 0.11 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 0.3212 ns, 24.01 fF: 0.28992 vs 0.29146 |
 | ff_n40C_1v95 | extracted | clear_transition | fall_transition | 51 | 0 | 0.30 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 1.204 ns, 9.324 fF: 0.079738 vs 0.080944 |
-| ff_n40C_1v95 | extracted | clear_energy | fall_power | 51 | 0 | 0.03 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.5662 ns, 9.45 fF (RESET_B when Q + Q): 0.016435 vs 0.016407 |
+| ff_n40C_1v95 | extracted | clear_energy | fall_power | 51 | 0 | 0.03 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.1066 ns, 9.448 fF (RESET_B when Q + Q): 0.015841 vs 0.015868 |
 | ff_n40C_1v95 | extracted | hidden_energy | rise_power | 120 | 0 | 0.17 | max(5 %, 1 fJ) | dfxtp_4 CLK when !D&!Q at 0.988 ns: 0.02302 vs 0.022824 |
 | ff_n40C_1v95 | extracted | hidden_energy | fall_power | 132 | 0 | 0.74 | max(5 %, 1 fJ) | dfxtp_4 CLK when D&Q at 0.1859 ns: 0.027231 vs 0.026257 |
-| ff_n40C_1v95 | extracted | pin_capacitance | rise_capacitance | 11 | 0 | 0.02 | 5 % | clkbuf_8 pin A at slew=0.1225ns load=0.02431pF: 0.0043663 vs 0.0043623 |
-| ff_n40C_1v95 | extracted | pin_capacitance | fall_capacitance | 11 | 0 | 0.02 | 5 % | dfxtp_1 pin CLK at slew=0.1225ns load=0.01039pF: 0.0018653 vs 0.0018673 |
-| ff_n40C_1v95 | extracted | pin_capacitance | capacitance | 11 | 0 | 0.02 | 5 % | dfxtp_1 pin D at slew=0.1225ns load=0.01039pF: 0.0018191 vs 0.0018207 |
+| ff_n40C_1v95 | extracted | input_energy | rise_power | 360 | 0 | 0.20 | max(5 %, 1 fJ) | o21ai_1 B1 when !A1&!A2 at 1.351 ns: -0.0015697 vs -0.0013684 |
+| ff_n40C_1v95 | extracted | input_energy | fall_power | 360 | 0 | 0.04 | max(5 %, 1 fJ) | mux2i_1 S when A0&A1 at 0.5862 ns: 0.020643 vs 0.020606 |
+| ff_n40C_1v95 | extracted | input_states | when | 15 | 0 | 0.00 | one input-pin group per state the function leaves the output still in | nand2_1 pin A at when !B: 1 vs 1 |
+| ff_n40C_1v95 | extracted | pin_capacitance | rise_capacitance | 19 | 0 | 0.02 | 5 % | clkbuf_8 pin A at slew=0.1225ns load=0.02431pF: 0.0043669 vs 0.0043623 |
+| ff_n40C_1v95 | extracted | pin_capacitance | fall_capacitance | 19 | 0 | 0.02 | 5 % | dfxtp_1 pin CLK at slew=0.1225ns load=0.01039pF: 0.0018653 vs 0.0018673 |
+| ff_n40C_1v95 | extracted | pin_capacitance | capacitance | 19 | 0 | 0.02 | 5 % | dfxtp_1 pin D at slew=0.1225ns load=0.01039pF: 0.0018191 vs 0.0018207 |
 | ff_n40C_1v95 | extracted | setup_rising | rise_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.1357 ns, D 0.7211 ns (between entries): 0.067002 vs 0.052002 |
 | ff_n40C_1v95 | extracted | setup_rising | fall_constraint | 39 | 0 | 0.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): 0.10723 vs 0.11223 |
 | ff_n40C_1v95 | extracted | hold_rising | rise_constraint | 39 | 3 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 D vs CLK at CLK 0.03684 ns, D 0.1357 ns (between entries): -0.028426 vs -0.043426 |
@@ -267,28 +290,32 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 | ff_n40C_1v95 | extracted | removal_rising | rise_constraint | 13 | 2 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 RESET_B vs CLK at CLK 0.1357 ns, RESET_B 0.7211 ns (between entries): 0.36518 vs 0.38018 |
 | ff_n40C_1v95 | extracted | min_pulse_width | rise_constraint | 21 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK high pulse at CLK 0.1357 ns (between entries): 0.2792 vs 0.2642 |
 | ff_n40C_1v95 | extracted | min_pulse_width | fall_constraint | 28 | 8 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK low pulse at CLK 0.03684 ns (between entries): 0.17148 vs 0.15648 |
-| ff_n40C_1v95 | extracted | leakage | leakage_power | 36 | 0 | 0.16 | max(2 %, 0.0001 pW) | nand2_1 when !A&!B at DC, gmin 1e-18 S: 8.4991e-07 vs 8.3426e-07 |
-| ff_n40C_1v95 | extracted | leakage | cell_leakage_power | 6 | 0 | 0.00 | max(2 %, 0.0001 pW) | nand2_1 cell at mean of 4 when states: 0.0027098 vs 0.0027099 |
-| ss_150C_1v60 | schematic | comb_delay | cell_rise | 144 | 0 | 0.25 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF: 0.84328 vs 0.85416 |
-| ss_150C_1v60 | schematic | comb_delay | cell_fall | 144 | 0 | 0.27 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF: 0.63546 vs 0.64407 |
-| ss_150C_1v60 | schematic | comb_transition | rise_transition | 144 | 0 | 0.28 | max(5 %, 2 ps) | inv_1 A->Y at 0.262 ns, 9.798 fF: 0.16202 vs 0.1598 |
-| ss_150C_1v60 | schematic | comb_transition | fall_transition | 144 | 0 | 0.23 | max(5 %, 2 ps) | nand2_1 A->Y at 0.262 ns, 8.777 fF: 0.15817 vs 0.15635 |
-| ss_150C_1v60 | schematic | comb_energy | rise_power | 144 | 0 | 0.11 | max(5 %, 1 fJ) | nand2_1 B->Y at 1.937 ns, 2.105 fF: 0.010144 vs 0.010258 |
-| ss_150C_1v60 | schematic | comb_energy | fall_power | 144 | 0 | 0.12 | max(5 %, 1 fJ) | clkbuf_8 A->X at 0.01525 ns, 45.34 fF: -0.024483 vs -0.024343 |
-| ss_150C_1v60 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.51 | max(5 %, 2 ps) | dfrtp_1 CLK->Q at 3.54 ns, 8.022 fF: 0.94916 vs 0.97415 |
-| ss_150C_1v60 | schematic | clk_q_delay | cell_fall | 81 | 0 | 0.57 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 3.54 ns, 8.022 fF: 0.85042 vs 0.87526 |
+| ff_n40C_1v95 | extracted | leakage | leakage_power | 56 | 1 | 2.63 | max(2 %, 0.0001 pW) | o21ai_1 when !A1&!A2&!B1 at DC, gmin 1e-18 S: 1.4478e-06 vs 1.7108e-06 |
+| ff_n40C_1v95 | extracted | leakage | cell_leakage_power | 9 | 0 | 0.01 | max(2 %, 0.0001 pW) | o21ai_1 cell at mean of 8 when states: 0.0014374 vs 0.0014376 |
+| ss_150C_1v60 | schematic | clk_q_delay | cell_rise | 81 | 0 | 0.51 | max(5 %, 2 ps) | dfrtp_1 CLK->Q at 3.54 ns, 8.014 fF: 0.94906 vs 0.97405 |
+| ss_150C_1v60 | schematic | clk_q_delay | cell_fall | 81 | 0 | 0.57 | max(5 %, 2 ps) | dfxtp_1 CLK->Q at 3.54 ns, 8.014 fF: 0.85037 vs 0.8752 |
 | ss_150C_1v60 | schematic | clk_q_transition | rise_transition | 81 | 0 | 0.22 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.2751 ns, 38.48 fF: 0.15577 vs 0.1541 |
 | ss_150C_1v60 | schematic | clk_q_transition | fall_transition | 81 | 0 | 0.18 | max(5 %, 2 ps) | dfxtp_4 CLK->Q at 0.01786 ns, 4.567 fF: 0.039033 vs 0.039392 |
-| ss_150C_1v60 | schematic | clk_q_energy | rise_power | 81 | 0 | 0.06 | max(5 %, 1 fJ) | dfrtp_1 CLK->Q at 0.0562 ns, 8.022 fF (CLK when RESET_B&D&!Q + Q): 0.024763 vs 0.024837 |
+| ss_150C_1v60 | schematic | clk_q_energy | rise_power | 81 | 0 | 0.06 | max(5 %, 1 fJ) | dfrtp_1 CLK->Q at 0.0562 ns, 8.014 fF (CLK when RESET_B&D&!Q + Q): 0.024752 vs 0.024827 |
 | ss_150C_1v60 | schematic | clk_q_energy | fall_power | 81 | 0 | 0.29 | max(5 %, 1 fJ) | dfxtp_4 CLK->Q at 0.2751 ns, 38.48 fF (CLK when !D&Q + Q): -0.020125 vs -0.019839 |
+| ss_150C_1v60 | schematic | comb_delay | cell_rise | 540 | 0 | 0.25 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF, negative_unate, state no other inputs: 0.84327 vs 0.85416 |
+| ss_150C_1v60 | schematic | comb_delay | cell_fall | 540 | 0 | 0.27 | max(5 %, 2 ps) | inv_1 A->Y at 2.658 ns, 11.26 fF, negative_unate, state no other inputs: 0.63539 vs 0.64407 |
+| ss_150C_1v60 | schematic | comb_transition | rise_transition | 540 | 0 | 0.27 | max(5 %, 2 ps) | inv_1 A->Y at 0.262 ns, 9.798 fF, negative_unate, state no other inputs: 0.16195 vs 0.1598 |
+| ss_150C_1v60 | schematic | comb_transition | fall_transition | 540 | 0 | 0.25 | max(5 %, 2 ps) | nand2_1 A->Y at 0.262 ns, 8.777 fF, negative_unate, state B=1: 0.15832 vs 0.15635 |
+| ss_150C_1v60 | schematic | comb_energy | rise_power | 432 | 0 | 0.17 | max(5 %, 1 fJ) | o21ai_1 A1->Y at 0.3232 ns, 0.6593 fF, state A2=0,B1=1: 0.0092182 vs 0.0093871 |
+| ss_150C_1v60 | schematic | comb_energy | fall_power | 432 | 0 | 0.14 | max(5 %, 1 fJ) | mux2i_1 S->Y at 0.03185 ns, 0.5825 fF, worst of 2 states: A0=1,A1=0: 0.012226 vs 0.012365 |
+| ss_150C_1v60 | schematic | comb_sense | timing_sense | 15 | 0 | 0.00 | one group without when per (related pin, output, sense) the function implies, none for a sense it does not | inv_1 A->Y at negative_unate: 1 group(s) for 1 state(s) (no other inputs): 1 vs 1 |
 | ss_150C_1v60 | schematic | clear_delay | cell_fall | 51 | 0 | 0.20 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 3.805 ns, 11.76 fF: 1.4973 vs 1.5123 |
 | ss_150C_1v60 | schematic | clear_transition | fall_transition | 51 | 0 | 0.40 | max(5 %, 2 ps) | dfrtp_1 RESET_B->Q at 0.4282 ns, 0.5979 fF: 0.036234 vs 0.035436 |
 | ss_150C_1v60 | schematic | clear_energy | fall_power | 51 | 0 | 0.04 | max(5 %, 1 fJ) | dfrtp_1 RESET_B->Q at 0.03917 ns, 18.3 fF (RESET_B when Q + Q): -0.010008 vs -0.0099648 |
 | ss_150C_1v60 | schematic | hidden_energy | rise_power | 120 | 0 | 0.05 | max(5 %, 1 fJ) | dfrtp_1 D when RESET_B&!CLK at 2.979 ns: 0.0069747 vs 0.0069281 |
 | ss_150C_1v60 | schematic | hidden_energy | fall_power | 132 | 0 | 0.36 | max(5 %, 1 fJ) | dfxtp_1 CLK when D&Q at 0.3753 ns: 0.0089919 vs 0.0086301 |
-| ss_150C_1v60 | schematic | pin_capacitance | rise_capacitance | 11 | 0 | 0.03 | 5 % | dfxtp_1 pin D at slew=0.2236ns load=0.01316pF: 0.0010653 vs 0.0010671 |
-| ss_150C_1v60 | schematic | pin_capacitance | fall_capacitance | 11 | 0 | 0.04 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0019138 vs 0.0019176 |
-| ss_150C_1v60 | schematic | pin_capacitance | capacitance | 11 | 0 | 0.02 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0019239 vs 0.001926 |
+| ss_150C_1v60 | schematic | input_energy | rise_power | 360 | 0 | 0.19 | max(5 %, 1 fJ) | o21ai_1 B1 when !A1&!A2 at 2.02 ns: -0.0019021 vs -0.0017161 |
+| ss_150C_1v60 | schematic | input_energy | fall_power | 360 | 0 | 0.10 | max(5 %, 1 fJ) | mux2i_1 S when A0&A1 at 0.01138 ns: 0.0097878 vs 0.0098868 |
+| ss_150C_1v60 | schematic | input_states | when | 15 | 0 | 0.00 | one input-pin group per state the function leaves the output still in | nand2_1 pin A at when !B: 1 vs 1 |
+| ss_150C_1v60 | schematic | pin_capacitance | rise_capacitance | 19 | 0 | 0.03 | 5 % | dfxtp_1 pin D at slew=0.2236ns load=0.01316pF: 0.0010653 vs 0.0010671 |
+| ss_150C_1v60 | schematic | pin_capacitance | fall_capacitance | 19 | 0 | 0.04 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0019138 vs 0.0019176 |
+| ss_150C_1v60 | schematic | pin_capacitance | capacitance | 19 | 0 | 0.02 | 5 % | dfrtp_1 pin RESET_B at slew=0.2236ns load=0.0137pF: 0.0019239 vs 0.001926 |
 | ss_150C_1v60 | schematic | setup_rising | rise_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.063 ns, D 0.3969 ns (between entries): 0.14725 vs 0.16225 |
 | ss_150C_1v60 | schematic | setup_rising | fall_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): 1.0342 vs 1.0192 |
 | ss_150C_1v60 | schematic | hold_rising | rise_constraint | 39 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails | dfxtp_1 D vs CLK at CLK 0.3969 ns, D 3.15 ns (between entries): -0.40539 vs -0.39039 |
@@ -297,8 +324,8 @@ The harness (`astel/check/direct/`) writes its own decks as a SPICE user would (
 | ss_150C_1v60 | schematic | removal_rising | rise_constraint | 13 | 2 | 1.50 | value + 10 ps passes, - 10 ps fails | dfrtp_1 RESET_B vs CLK at CLK 0.3969 ns, RESET_B 3.15 ns (between entries): 1.2019 vs 1.2169 |
 | ss_150C_1v60 | schematic | min_pulse_width | rise_constraint | 21 | 6 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK high pulse at CLK 0.063 ns (between entries): 0.28588 vs 0.27088 |
 | ss_150C_1v60 | schematic | min_pulse_width | fall_constraint | 28 | 8 | 1.50 | value + 10 ps passes, - 10 ps fails (where - 10 ps lies below the pin's ramp, the floor: + passes) | dfxtp_1 CLK low pulse at CLK 0.063 ns (between entries): 0.34394 vs 0.32894 |
-| ss_150C_1v60 | schematic | leakage | leakage_power | 36 | 0 | 0.00 | max(2 %, 0.0001 pW) | dfrtp_1 when !CLK&D&RESET_B&Q at DC, gmin 1e-18 S: 0.034317 vs 0.034315 |
-| ss_150C_1v60 | schematic | leakage | cell_leakage_power | 6 | 0 | 0.00 | max(2 %, 0.0001 pW) | clkbuf_8 cell at mean of 2 when states: 0.095769 vs 0.09577 |
+| ss_150C_1v60 | schematic | leakage | leakage_power | 56 | 0 | 0.00 | max(2 %, 0.0001 pW) | o21ai_1 when !A1&!A2&!B1 at DC, gmin 1e-18 S: 0.0024369 vs 0.0024368 |
+| ss_150C_1v60 | schematic | leakage | cell_leakage_power | 9 | 0 | 0.00 | max(2 %, 0.0001 pW) | clkbuf_8 cell at mean of 2 when states: 0.095769 vs 0.09577 |
 
 Units: ns, pJ, pF, nW. For setup/hold the harness value is its own boundary (the smallest probe, in 5 ps steps, from which every later one passes).
 
@@ -314,9 +341,10 @@ Every cell characterised, then the cells written (the gates leave out the rest: 
 
 | corner | netlist | arc class | points | median abs rel err | median signed | median abs | written: median abs rel err | bound |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | schematic | comb_delay | 392 | 14.1 % | -12.8 % | 0.0263 | 14.1 % | 25 % |
-| tt_025C_1v80 | schematic | comb_transition | 392 | 14.6 % | -14.5 % | 0.01258 | 14.6 % | 25 % |
-| tt_025C_1v80 | schematic | comb_energy | 392 | 13.0 % | -4.6 % | 0.004323 | 13.0 % | 50 % |
+| tt_025C_1v80 | schematic | comb_delay | 1470 | 16.3 % | -16.0 % | 0.02948 | 16.3 % | 25 % |
+| tt_025C_1v80 | schematic | comb_transition | 1470 | 15.8 % | -15.8 % | 0.01966 | 15.8 % | 25 % |
+| tt_025C_1v80 | schematic | comb_energy | 1176 | 17.0 % | -1.6 % | 0.004297 | 17.0 % | 50 % |
+| tt_025C_1v80 | schematic | input_energy | 210 | 17.1 % | -13.6 % | 0.0007008 | 17.1 % | 50 % |
 | tt_025C_1v80 | schematic | clk_q_delay | 294 | 36.1 % | -36.1 % | 0.1508 | - | 25 % |
 | tt_025C_1v80 | schematic | clk_q_transition | 294 | 24.2 % | -24.2 % | 0.01206 | - | 25 % |
 | tt_025C_1v80 | schematic | clk_q_energy | 294 | 19.1 % | -19.1 % | 0.006163 | - | 50 % |
@@ -329,10 +357,11 @@ Every cell characterised, then the cells written (the gates leave out the rest: 
 | tt_025C_1v80 | schematic | recovery_rising | 9 | 83.0 % | +83.0 % | 0.2987 | - | - |
 | tt_025C_1v80 | schematic | removal_rising | 9 | 28.4 % | -28.4 % | 0.1749 | - | - |
 | tt_025C_1v80 | schematic | min_pulse_width | 21 | 0.0 % | +0.0 % | 1e-06 | - | - |
-| tt_025C_1v80 | schematic | pin_capacitance | 22 | 25.5 % | -25.5 % | 0.0004645 | 15.0 % | - |
-| tt_025C_1v80 | extracted | comb_delay | 392 | 10.2 % | -5.6 % | 0.01727 | 8.3 % | 10 % |
-| tt_025C_1v80 | extracted | comb_transition | 392 | 7.8 % | -2.7 % | 0.007517 | 7.5 % | 10 % |
-| tt_025C_1v80 | extracted | comb_energy | 392 | 6.9 % | +1.7 % | 0.003539 | 10.9 % | 50 % |
+| tt_025C_1v80 | schematic | pin_capacitance | 38 | 18.4 % | -18.4 % | 0.0004531 | 15.5 % | - |
+| tt_025C_1v80 | extracted | comb_delay | 1470 | 7.3 % | -3.4 % | 0.01282 | 7.3 % | 10 % |
+| tt_025C_1v80 | extracted | comb_transition | 1470 | 6.4 % | -3.1 % | 0.00689 | 6.4 % | 10 % |
+| tt_025C_1v80 | extracted | comb_energy | 1176 | 19.2 % | +4.2 % | 0.004156 | 19.2 % | 50 % |
+| tt_025C_1v80 | extracted | input_energy | 210 | 5.2 % | -1.2 % | 0.0002214 | 5.2 % | 50 % |
 | tt_025C_1v80 | extracted | clk_q_delay | 294 | 4.4 % | -3.5 % | 0.01649 | 3.8 % | 10 % |
 | tt_025C_1v80 | extracted | clk_q_transition | 294 | 9.2 % | -7.8 % | 0.006242 | 3.9 % | 10 % |
 | tt_025C_1v80 | extracted | clk_q_energy | 294 | 6.8 % | +6.8 % | 0.002628 | 10.0 % | 50 % |
@@ -345,10 +374,11 @@ Every cell characterised, then the cells written (the gates leave out the rest: 
 | tt_025C_1v80 | extracted | recovery_rising | 9 | 28.9 % | +28.9 % | 0.08711 | - | - |
 | tt_025C_1v80 | extracted | removal_rising | 9 | 5.6 % | -5.6 % | 0.03584 | - | - |
 | tt_025C_1v80 | extracted | min_pulse_width | 21 | 0.0 % | +0.0 % | 1e-06 | - | - |
-| tt_025C_1v80 | extracted | pin_capacitance | 22 | 4.5 % | +4.5 % | 7.681e-05 | 2.5 % | - |
-| ff_n40C_1v95 | schematic | comb_delay | 392 | 13.1 % | -12.5 % | 0.02187 | 13.1 % | 25 % |
-| ff_n40C_1v95 | schematic | comb_transition | 392 | 12.5 % | -12.5 % | 0.009408 | 12.5 % | 25 % |
-| ff_n40C_1v95 | schematic | comb_energy | 392 | 10.3 % | -3.4 % | 0.00475 | 10.3 % | 50 % |
+| tt_025C_1v80 | extracted | pin_capacitance | 38 | 3.2 % | +3.2 % | 7.981e-05 | 2.5 % | - |
+| ff_n40C_1v95 | schematic | comb_delay | 1470 | 13.9 % | -13.6 % | 0.02283 | 13.9 % | 25 % |
+| ff_n40C_1v95 | schematic | comb_transition | 1470 | 15.3 % | -15.2 % | 0.01694 | 15.3 % | 25 % |
+| ff_n40C_1v95 | schematic | comb_energy | 1176 | 15.0 % | -0.7 % | 0.004721 | 15.0 % | 50 % |
+| ff_n40C_1v95 | schematic | input_energy | 210 | 17.0 % | -12.9 % | 0.0007962 | 17.0 % | 50 % |
 | ff_n40C_1v95 | schematic | clk_q_delay | 294 | 38.4 % | -38.4 % | 0.1051 | - | 25 % |
 | ff_n40C_1v95 | schematic | clk_q_transition | 294 | 23.3 % | -23.3 % | 0.0098 | - | 25 % |
 | ff_n40C_1v95 | schematic | clk_q_energy | 294 | 17.3 % | -17.3 % | 0.006755 | - | 50 % |
@@ -361,10 +391,11 @@ Every cell characterised, then the cells written (the gates leave out the rest: 
 | ff_n40C_1v95 | schematic | recovery_rising | 9 | 213.8 % | +213.8 % | 0.2759 | - | - |
 | ff_n40C_1v95 | schematic | removal_rising | 9 | 31.4 % | -31.4 % | 0.1209 | - | - |
 | ff_n40C_1v95 | schematic | min_pulse_width | 21 | 0.0 % | +0.0 % | 1e-06 | - | - |
-| ff_n40C_1v95 | schematic | pin_capacitance | 22 | 26.4 % | -26.4 % | 0.0005043 | 14.3 % | - |
-| ff_n40C_1v95 | extracted | comb_delay | 392 | 10.4 % | -7.4 % | 0.01542 | 8.9 % | 10 % |
-| ff_n40C_1v95 | extracted | comb_transition | 392 | 6.1 % | -3.0 % | 0.005015 | 5.7 % | 10 % |
-| ff_n40C_1v95 | extracted | comb_energy | 392 | 7.0 % | +1.4 % | 0.004109 | 9.1 % | 50 % |
+| ff_n40C_1v95 | schematic | pin_capacitance | 38 | 19.1 % | -19.1 % | 0.0004909 | 14.5 % | - |
+| ff_n40C_1v95 | extracted | comb_delay | 1470 | 8.1 % | -4.3 % | 0.01135 | 8.2 % | 10 % |
+| ff_n40C_1v95 | extracted | comb_transition | 1470 | 6.5 % | -5.6 % | 0.008035 | 6.6 % | 10 % |
+| ff_n40C_1v95 | extracted | comb_energy | 1176 | 13.4 % | +4.0 % | 0.004846 | 10.6 % | 50 % |
+| ff_n40C_1v95 | extracted | input_energy | 210 | 5.7 % | -1.2 % | 0.0002582 | 7.4 % | 50 % |
 | ff_n40C_1v95 | extracted | clk_q_delay | 294 | 6.0 % | -6.0 % | 0.01612 | 5.7 % | 10 % |
 | ff_n40C_1v95 | extracted | clk_q_transition | 294 | 8.5 % | -8.5 % | 0.004607 | 6.1 % | 10 % |
 | ff_n40C_1v95 | extracted | clk_q_energy | 294 | 6.4 % | +6.4 % | 0.003222 | 8.4 % | 50 % |
@@ -377,15 +408,15 @@ Every cell characterised, then the cells written (the gates leave out the rest: 
 | ff_n40C_1v95 | extracted | recovery_rising | 9 | 81.6 % | +81.6 % | 0.08673 | - | - |
 | ff_n40C_1v95 | extracted | removal_rising | 9 | 7.7 % | -7.7 % | 0.02741 | - | - |
 | ff_n40C_1v95 | extracted | min_pulse_width | 21 | 0.0 % | +0.0 % | 1e-06 | - | - |
-| ff_n40C_1v95 | extracted | pin_capacitance | 22 | 4.4 % | +4.4 % | 9.389e-05 | 3.8 % | - |
+| ff_n40C_1v95 | extracted | pin_capacitance | 38 | 4.3 % | +4.3 % | 9.993e-05 | 4.2 % | - |
 
-Histograms (tt_025C_1v80 schematic): [comb_delay](hist_tt_025C_1v80_schematic_comb_delay.png), [comb_transition](hist_tt_025C_1v80_schematic_comb_transition.png), [comb_energy](hist_tt_025C_1v80_schematic_comb_energy.png), [clk_q_delay](hist_tt_025C_1v80_schematic_clk_q_delay.png), [clk_q_transition](hist_tt_025C_1v80_schematic_clk_q_transition.png), [clk_q_energy](hist_tt_025C_1v80_schematic_clk_q_energy.png), [clear_delay](hist_tt_025C_1v80_schematic_clear_delay.png), [clear_transition](hist_tt_025C_1v80_schematic_clear_transition.png), [clear_energy](hist_tt_025C_1v80_schematic_clear_energy.png), [hidden_energy](hist_tt_025C_1v80_schematic_hidden_energy.png), [setup_rising](hist_tt_025C_1v80_schematic_setup_rising.png), [hold_rising](hist_tt_025C_1v80_schematic_hold_rising.png), [recovery_rising](hist_tt_025C_1v80_schematic_recovery_rising.png), [removal_rising](hist_tt_025C_1v80_schematic_removal_rising.png), [min_pulse_width](hist_tt_025C_1v80_schematic_min_pulse_width.png), [pin_capacitance](hist_tt_025C_1v80_schematic_pin_capacitance.png)
+Histograms (tt_025C_1v80 schematic): [comb_delay](hist_tt_025C_1v80_schematic_comb_delay.png), [comb_transition](hist_tt_025C_1v80_schematic_comb_transition.png), [comb_energy](hist_tt_025C_1v80_schematic_comb_energy.png), [input_energy](hist_tt_025C_1v80_schematic_input_energy.png), [clk_q_delay](hist_tt_025C_1v80_schematic_clk_q_delay.png), [clk_q_transition](hist_tt_025C_1v80_schematic_clk_q_transition.png), [clk_q_energy](hist_tt_025C_1v80_schematic_clk_q_energy.png), [clear_delay](hist_tt_025C_1v80_schematic_clear_delay.png), [clear_transition](hist_tt_025C_1v80_schematic_clear_transition.png), [clear_energy](hist_tt_025C_1v80_schematic_clear_energy.png), [hidden_energy](hist_tt_025C_1v80_schematic_hidden_energy.png), [setup_rising](hist_tt_025C_1v80_schematic_setup_rising.png), [hold_rising](hist_tt_025C_1v80_schematic_hold_rising.png), [recovery_rising](hist_tt_025C_1v80_schematic_recovery_rising.png), [removal_rising](hist_tt_025C_1v80_schematic_removal_rising.png), [min_pulse_width](hist_tt_025C_1v80_schematic_min_pulse_width.png), [pin_capacitance](hist_tt_025C_1v80_schematic_pin_capacitance.png)
 
-Histograms (tt_025C_1v80 extracted): [comb_delay](hist_tt_025C_1v80_extracted_comb_delay.png), [comb_transition](hist_tt_025C_1v80_extracted_comb_transition.png), [comb_energy](hist_tt_025C_1v80_extracted_comb_energy.png), [clk_q_delay](hist_tt_025C_1v80_extracted_clk_q_delay.png), [clk_q_transition](hist_tt_025C_1v80_extracted_clk_q_transition.png), [clk_q_energy](hist_tt_025C_1v80_extracted_clk_q_energy.png), [clear_delay](hist_tt_025C_1v80_extracted_clear_delay.png), [clear_transition](hist_tt_025C_1v80_extracted_clear_transition.png), [clear_energy](hist_tt_025C_1v80_extracted_clear_energy.png), [hidden_energy](hist_tt_025C_1v80_extracted_hidden_energy.png), [setup_rising](hist_tt_025C_1v80_extracted_setup_rising.png), [hold_rising](hist_tt_025C_1v80_extracted_hold_rising.png), [recovery_rising](hist_tt_025C_1v80_extracted_recovery_rising.png), [removal_rising](hist_tt_025C_1v80_extracted_removal_rising.png), [min_pulse_width](hist_tt_025C_1v80_extracted_min_pulse_width.png), [pin_capacitance](hist_tt_025C_1v80_extracted_pin_capacitance.png)
+Histograms (tt_025C_1v80 extracted): [comb_delay](hist_tt_025C_1v80_extracted_comb_delay.png), [comb_transition](hist_tt_025C_1v80_extracted_comb_transition.png), [comb_energy](hist_tt_025C_1v80_extracted_comb_energy.png), [input_energy](hist_tt_025C_1v80_extracted_input_energy.png), [clk_q_delay](hist_tt_025C_1v80_extracted_clk_q_delay.png), [clk_q_transition](hist_tt_025C_1v80_extracted_clk_q_transition.png), [clk_q_energy](hist_tt_025C_1v80_extracted_clk_q_energy.png), [clear_delay](hist_tt_025C_1v80_extracted_clear_delay.png), [clear_transition](hist_tt_025C_1v80_extracted_clear_transition.png), [clear_energy](hist_tt_025C_1v80_extracted_clear_energy.png), [hidden_energy](hist_tt_025C_1v80_extracted_hidden_energy.png), [setup_rising](hist_tt_025C_1v80_extracted_setup_rising.png), [hold_rising](hist_tt_025C_1v80_extracted_hold_rising.png), [recovery_rising](hist_tt_025C_1v80_extracted_recovery_rising.png), [removal_rising](hist_tt_025C_1v80_extracted_removal_rising.png), [min_pulse_width](hist_tt_025C_1v80_extracted_min_pulse_width.png), [pin_capacitance](hist_tt_025C_1v80_extracted_pin_capacitance.png)
 
-Histograms (ff_n40C_1v95 schematic): [comb_delay](hist_ff_n40C_1v95_schematic_comb_delay.png), [comb_transition](hist_ff_n40C_1v95_schematic_comb_transition.png), [comb_energy](hist_ff_n40C_1v95_schematic_comb_energy.png), [clk_q_delay](hist_ff_n40C_1v95_schematic_clk_q_delay.png), [clk_q_transition](hist_ff_n40C_1v95_schematic_clk_q_transition.png), [clk_q_energy](hist_ff_n40C_1v95_schematic_clk_q_energy.png), [clear_delay](hist_ff_n40C_1v95_schematic_clear_delay.png), [clear_transition](hist_ff_n40C_1v95_schematic_clear_transition.png), [clear_energy](hist_ff_n40C_1v95_schematic_clear_energy.png), [hidden_energy](hist_ff_n40C_1v95_schematic_hidden_energy.png), [setup_rising](hist_ff_n40C_1v95_schematic_setup_rising.png), [hold_rising](hist_ff_n40C_1v95_schematic_hold_rising.png), [recovery_rising](hist_ff_n40C_1v95_schematic_recovery_rising.png), [removal_rising](hist_ff_n40C_1v95_schematic_removal_rising.png), [min_pulse_width](hist_ff_n40C_1v95_schematic_min_pulse_width.png), [pin_capacitance](hist_ff_n40C_1v95_schematic_pin_capacitance.png)
+Histograms (ff_n40C_1v95 schematic): [comb_delay](hist_ff_n40C_1v95_schematic_comb_delay.png), [comb_transition](hist_ff_n40C_1v95_schematic_comb_transition.png), [comb_energy](hist_ff_n40C_1v95_schematic_comb_energy.png), [input_energy](hist_ff_n40C_1v95_schematic_input_energy.png), [clk_q_delay](hist_ff_n40C_1v95_schematic_clk_q_delay.png), [clk_q_transition](hist_ff_n40C_1v95_schematic_clk_q_transition.png), [clk_q_energy](hist_ff_n40C_1v95_schematic_clk_q_energy.png), [clear_delay](hist_ff_n40C_1v95_schematic_clear_delay.png), [clear_transition](hist_ff_n40C_1v95_schematic_clear_transition.png), [clear_energy](hist_ff_n40C_1v95_schematic_clear_energy.png), [hidden_energy](hist_ff_n40C_1v95_schematic_hidden_energy.png), [setup_rising](hist_ff_n40C_1v95_schematic_setup_rising.png), [hold_rising](hist_ff_n40C_1v95_schematic_hold_rising.png), [recovery_rising](hist_ff_n40C_1v95_schematic_recovery_rising.png), [removal_rising](hist_ff_n40C_1v95_schematic_removal_rising.png), [min_pulse_width](hist_ff_n40C_1v95_schematic_min_pulse_width.png), [pin_capacitance](hist_ff_n40C_1v95_schematic_pin_capacitance.png)
 
-Histograms (ff_n40C_1v95 extracted): [comb_delay](hist_ff_n40C_1v95_extracted_comb_delay.png), [comb_transition](hist_ff_n40C_1v95_extracted_comb_transition.png), [comb_energy](hist_ff_n40C_1v95_extracted_comb_energy.png), [clk_q_delay](hist_ff_n40C_1v95_extracted_clk_q_delay.png), [clk_q_transition](hist_ff_n40C_1v95_extracted_clk_q_transition.png), [clk_q_energy](hist_ff_n40C_1v95_extracted_clk_q_energy.png), [clear_delay](hist_ff_n40C_1v95_extracted_clear_delay.png), [clear_transition](hist_ff_n40C_1v95_extracted_clear_transition.png), [clear_energy](hist_ff_n40C_1v95_extracted_clear_energy.png), [hidden_energy](hist_ff_n40C_1v95_extracted_hidden_energy.png), [setup_rising](hist_ff_n40C_1v95_extracted_setup_rising.png), [hold_rising](hist_ff_n40C_1v95_extracted_hold_rising.png), [recovery_rising](hist_ff_n40C_1v95_extracted_recovery_rising.png), [removal_rising](hist_ff_n40C_1v95_extracted_removal_rising.png), [min_pulse_width](hist_ff_n40C_1v95_extracted_min_pulse_width.png), [pin_capacitance](hist_ff_n40C_1v95_extracted_pin_capacitance.png)
+Histograms (ff_n40C_1v95 extracted): [comb_delay](hist_ff_n40C_1v95_extracted_comb_delay.png), [comb_transition](hist_ff_n40C_1v95_extracted_comb_transition.png), [comb_energy](hist_ff_n40C_1v95_extracted_comb_energy.png), [input_energy](hist_ff_n40C_1v95_extracted_input_energy.png), [clk_q_delay](hist_ff_n40C_1v95_extracted_clk_q_delay.png), [clk_q_transition](hist_ff_n40C_1v95_extracted_clk_q_transition.png), [clk_q_energy](hist_ff_n40C_1v95_extracted_clk_q_energy.png), [clear_delay](hist_ff_n40C_1v95_extracted_clear_delay.png), [clear_transition](hist_ff_n40C_1v95_extracted_clear_transition.png), [clear_energy](hist_ff_n40C_1v95_extracted_clear_energy.png), [hidden_energy](hist_ff_n40C_1v95_extracted_hidden_energy.png), [setup_rising](hist_ff_n40C_1v95_extracted_setup_rising.png), [hold_rising](hist_ff_n40C_1v95_extracted_hold_rising.png), [recovery_rising](hist_ff_n40C_1v95_extracted_recovery_rising.png), [removal_rising](hist_ff_n40C_1v95_extracted_removal_rising.png), [min_pulse_width](hist_ff_n40C_1v95_extracted_min_pulse_width.png), [pin_capacitance](hist_ff_n40C_1v95_extracted_pin_capacitance.png)
 
 The two energy accountings side by side, CLK->Q internal energy against the kit's (median |error| over the kit's grid): as written, in the kit's split (the clock's own share under CLK, the rest on Q), and as it would be with the whole edge on Q (Q's table plus ASTEL's CLK group for the state before the edge, same transition):
 
@@ -400,13 +431,136 @@ Internal energy follows the kit's accounting (supply energy of the edge less lea
 
 Pin capacitance is defined as the charge the pin's source delivers over its linear ramp, over VDD, at the middle transition and load of the pin's delay table (other inputs sensitising; a flop's D with the clock low and settled; a clear at the middle of its clear arc's table, falling with Q high and rising with Q low).
 
+## Combinational cells
+
+Each input pin is characterised under every side-input state that sensitises it. A timing group per (related_pin, timing_sense), as the kit writes them, holds point by point the largest value over the states of its sense; the output's internal_power per related pin the largest over every sensitising state; an input pin's own internal_power one group per state in which its edges leave the output still (`when`). The harness (`astel/check/direct/timing.py`, `input_power.py`) runs every state itself, takes the largest, and checks that each sense the function implies has exactly one group.
+
+Against the independent harness: worst |error| / tolerance (points, out of bound) per entry type; against the kit's tables (where it ships the corner): the cell's median |relative error| per class.
+
+| corner | netlist | cell | delay | transition | energy | input-pin energy | pin cap | groups | kit: comb_delay | kit: comb_transition | kit: comb_energy | kit: input_energy |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | schematic | clkbuf_8 | 0.10 (72) | 0.20 (72) | 0.11 (72) | - | 0.04 (3) | 0.00 (1) | 17.9 % | 29.4 % | 14.8 % | - |
+| tt_025C_1v80 | schematic | inv_1 | 0.62 (72) | 0.21 (72) | 0.03 (72) | - | 0.02 (3) | 0.00 (1) | 15.5 % | 13.6 % | 7.0 % | - |
+| tt_025C_1v80 | schematic | mux2i_1 | 0.19 (288) | 0.14 (288) | 0.08 (216) | 0.10 (288) | 0.01 (9) | 0.00 (10) | 19.5 % | 16.4 % | 27.1 % | 38.6 % |
+| tt_025C_1v80 | schematic | nand2_1 | 0.44 (144) | 0.18 (144) | 0.08 (144) | 0.09 (96) | 0.04 (6) | 0.00 (4) | 11.2 % | 10.9 % | 16.2 % | 11.9 % |
+| tt_025C_1v80 | schematic | o21ai_1 | 0.40 (216) | 0.17 (216) | 0.12 (216) | 0.14 (336) | 0.03 (9) | 0.00 (10) | 14.3 % | 14.7 % | 9.9 % | 14.4 % |
+| tt_025C_1v80 | schematic | xor2_1 | 0.19 (288) | 0.17 (288) | 0.08 (144) | - | 0.02 (6) | 0.00 (4) | 17.0 % | 16.8 % | 25.7 % | - |
+| tt_025C_1v80 | extracted | clkbuf_8 | 0.08 (72) | 0.19 (72) | 0.09 (72) | - | 0.02 (3) | 0.00 (1) | 5.8 % | 15.4 % | 5.0 % | - |
+| tt_025C_1v80 | extracted | inv_1 | 0.49 (72) | 0.20 (72) | 0.02 (72) | - | 0.01 (3) | 0.00 (1) | 14.7 % | 11.7 % | 1.4 % | - |
+| tt_025C_1v80 | extracted | mux2i_1 | 0.14 (288) | 0.17 (288) | 0.26 (216) | 0.26 (288) | 0.04 (9) | 0.00 (10) | 8.5 % | 6.8 % | 52.5 % | 11.5 % |
+| tt_025C_1v80 | extracted | nand2_1 | 0.31 (144) | 0.19 (144) | 0.11 (144) | 0.12 (96) | 0.01 (6) | 0.00 (4) | 8.9 % | 6.4 % | 28.5 % | 1.1 % |
+| tt_025C_1v80 | extracted | o21ai_1 | 0.21 (216) | 0.17 (216) | 0.22 (216) | 0.26 (336) | 0.02 (9) | 0.00 (10) | 9.2 % | 7.4 % | 26.2 % | 5.0 % |
+| tt_025C_1v80 | extracted | xor2_1 | 0.14 (288) | 0.17 (288) | 0.13 (144) | - | 0.02 (6) | 0.00 (4) | 2.3 % | 1.9 % | 11.1 % | - |
+| ss_125C_1v60 | schematic | clkbuf_8 | 0.11 (72) | 0.25 (72) | 0.14 (72) | - | 0.04 (3) | 0.00 (1) | - | - | - | - |
+| ss_125C_1v60 | schematic | inv_1 | 0.28 (72) | 0.28 (72) | 0.02 (72) | - | 0.02 (3) | 0.00 (1) | - | - | - | - |
+| ss_125C_1v60 | schematic | mux2i_1 | 0.16 (288) | 0.19 (288) | 0.14 (216) | 0.13 (288) | 0.03 (9) | 0.00 (10) | - | - | - | - |
+| ss_125C_1v60 | schematic | nand2_1 | 0.24 (144) | 0.26 (144) | 0.11 (144) | 0.11 (96) | 0.02 (6) | 0.00 (4) | - | - | - | - |
+| ss_125C_1v60 | schematic | o21ai_1 | 0.20 (216) | 0.25 (216) | 0.16 (216) | 0.18 (336) | 0.03 (9) | 0.00 (10) | - | - | - | - |
+| ss_125C_1v60 | schematic | xor2_1 | 0.17 (288) | 0.22 (288) | 0.14 (144) | - | 0.02 (6) | 0.00 (4) | - | - | - | - |
+| ss_125C_1v60 | extracted | clkbuf_8 | 0.09 (72) | 0.23 (72) | 0.15 (72) | - | 0.02 (3) | 0.00 (1) | - | - | - | - |
+| ss_125C_1v60 | extracted | inv_1 | 0.25 (72) | 0.26 (72) | 0.02 (72) | - | 0.02 (3) | 0.00 (1) | - | - | - | - |
+| ss_125C_1v60 | extracted | mux2i_1 | 0.21 (288) | 0.48 (288) | 0.33 (216) | 0.35 (288) | 0.02 (9) | 0.00 (10) | - | - | - | - |
+| ss_125C_1v60 | extracted | nand2_1 | 0.21 (144) | 0.25 (144) | 0.15 (144) | 0.17 (96) | 0.05 (6) | 0.00 (4) | - | - | - | - |
+| ss_125C_1v60 | extracted | o21ai_1 | 0.17 (216) | 0.19 (216) | 0.35 (216) | 0.37 (336) | 0.04 (9) | 0.00 (10) | - | - | - | - |
+| ss_125C_1v60 | extracted | xor2_1 | 0.20 (288) | 0.25 (288) | 0.27 (144) | - | 0.01 (6) | 0.00 (4) | - | - | - | - |
+| ff_n40C_1v95 | schematic | clkbuf_8 | 0.16 (72) | 0.24 (72) | 0.23 (72) | - | 0.02 (3) | 0.00 (1) | 21.3 % | 29.1 % | 11.0 % | - |
+| ff_n40C_1v95 | schematic | inv_1 | 0.65 (72) | 0.18 (72) | 0.10 (72) | - | 0.01 (3) | 0.00 (1) | 13.3 % | 10.8 % | 6.1 % | - |
+| ff_n40C_1v95 | schematic | mux2i_1 | 0.38 (288) | 0.13 (288) | 0.05 (216) | 0.08 (288) | 0.02 (9) | 0.00 (10) | 16.0 % | 21.5 % | 25.7 % | 40.0 % |
+| ff_n40C_1v95 | schematic | nand2_1 | 0.68 (144) | 0.19 (144) | 0.10 (144) | 0.07 (96) | 0.01 (6) | 0.00 (4) | 10.4 % | 9.3 % | 12.3 % | 12.4 % |
+| ff_n40C_1v95 | schematic | o21ai_1 | 0.52 (216) | 0.16 (216) | 0.10 (216) | 0.11 (336) | 0.02 (9) | 0.00 (10) | 7.3 % | 9.3 % | 8.6 % | 14.8 % |
+| ff_n40C_1v95 | schematic | xor2_1 | 0.41 (288) | 0.17 (288) | 0.05 (144) | - | 0.01 (6) | 0.00 (4) | 17.2 % | 17.7 % | 20.9 % | - |
+| ff_n40C_1v95 | extracted | clkbuf_8 | 0.12 (72) | 0.23 (72) | 0.15 (72) | - | 0.02 (3) | 0.00 (1) | 8.5 % | 16.2 % | 4.9 % | - |
+| ff_n40C_1v95 | extracted | inv_1 | 0.59 (72) | 0.19 (72) | 0.09 (72) | - | 0.01 (3) | 0.00 (1) | 13.1 % | 7.7 % | 1.3 % | - |
+| ff_n40C_1v95 | extracted | mux2i_1 | 0.35 (288) | 0.14 (288) | 0.18 (216) | 0.20 (288) | 0.02 (9) | 0.00 (10) | 12.2 % | 9.2 % | 26.2 % | 17.4 % |
+| ff_n40C_1v95 | extracted | nand2_1 | 0.61 (144) | 0.18 (144) | 0.09 (144) | 0.10 (96) | 0.02 (6) | 0.00 (4) | 9.0 % | 4.0 % | 20.3 % | 1.0 % |
+| ff_n40C_1v95 | extracted | o21ai_1 | 0.47 (216) | 0.13 (216) | 0.16 (216) | 0.20 (336) | 0.02 (9) | 0.00 (10) | 7.8 % | 5.5 % | 19.3 % | 4.9 % |
+| ff_n40C_1v95 | extracted | xor2_1 | 0.37 (288) | 0.16 (288) | 0.07 (144) | - | 0.01 (6) | 0.00 (4) | 4.6 % | 5.1 % | 10.0 % | - |
+| ss_150C_1v60 | schematic | clkbuf_8 | 0.10 (72) | 0.24 (72) | 0.14 (72) | - | 0.02 (3) | 0.00 (1) | - | - | - | - |
+| ss_150C_1v60 | schematic | inv_1 | 0.27 (72) | 0.27 (72) | 0.03 (72) | - | 0.02 (3) | 0.00 (1) | - | - | - | - |
+| ss_150C_1v60 | schematic | mux2i_1 | 0.16 (288) | 0.17 (288) | 0.14 (216) | 0.13 (288) | 0.01 (9) | 0.00 (10) | - | - | - | - |
+| ss_150C_1v60 | schematic | nand2_1 | 0.23 (144) | 0.25 (144) | 0.11 (144) | 0.11 (96) | 0.02 (6) | 0.00 (4) | - | - | - | - |
+| ss_150C_1v60 | schematic | o21ai_1 | 0.20 (216) | 0.20 (216) | 0.17 (216) | 0.19 (336) | 0.02 (9) | 0.00 (10) | - | - | - | - |
+| ss_150C_1v60 | schematic | xor2_1 | 0.17 (288) | 0.19 (288) | 0.14 (144) | - | 0.02 (6) | 0.00 (4) | - | - | - | - |
+
+### What the largest over states hides
+
+Per arc and group with more than one state: the widest gap between the largest and the smallest state at any grid point (relative to the largest), where, and which state is the largest there. Delay in ps, energy in fJ.
+
+| corner | netlist | cell | arc | group | states | cell_rise | cell_fall | rise_power | fall_power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | schematic | mux2i_1 | A0->Y | negative_unate | 2 | 65 ps (17 %) at 1.5 ns, 0.5 fF, largest A1&!S | 57.7 ps (267 %) at 1.5 ns, 0.5 fF, largest !A1&!S | - | - |
+| tt_025C_1v80 | schematic | mux2i_1 | A0->Y | internal_power | 2 | - | - | 0.881 fJ (9 %) at 0.01232 ns, 0.5 fF, largest A1&!S | 1.86 fJ (334 %) at 0.05313 ns, 0.5 fF, largest !A1&!S |
+| tt_025C_1v80 | schematic | mux2i_1 | A1->Y | negative_unate | 2 | 65 ps (17 %) at 1.5 ns, 0.5 fF, largest A0&S | 57.9 ps (268 %) at 1.5 ns, 0.5 fF, largest !A0&S | - | - |
+| tt_025C_1v80 | schematic | mux2i_1 | A1->Y | internal_power | 2 | - | - | 0.752 fJ (8 %) at 0.01 ns, 0.5 fF, largest A0&S | 1.74 fJ (257 %) at 0.05313 ns, 0.5 fF, largest !A0&S |
+| tt_025C_1v80 | schematic | mux2i_1 | S->Y | internal_power | 2 | - | - | 14.4 fJ (64 %) at 1.5 ns, 0.5 fF, largest !A0&A1 | 14.4 fJ (235 %) at 0.4286 ns, 5.86 fF, largest A0&!A1 |
+| tt_025C_1v80 | schematic | o21ai_1 | B1->Y | negative_unate | 3 | 4.83 ps (2 %) at 1.5 ns, 0.5 fF, largest A1&!A2 | 91.5 ps (11 %) at 1.5 ns, 80.6 fF, largest A1&!A2 | - | - |
+| tt_025C_1v80 | schematic | o21ai_1 | B1->Y | internal_power | 3 | - | - | 2.18 fJ (2 %) at 0.1859 ns, 80.6 fF, largest A1&!A2 | 1.63 fJ (593 %) at 0.04312 ns, 0.5 fF, largest A1&!A2 |
+| tt_025C_1v80 | schematic | xor2_1 | A->X | internal_power | 2 | - | - | 12.8 fJ (87 %) at 0.2291 ns, 0.5 fF, largest B | 21.6 fJ (20 %) at 1.5 ns, 76.9 fF, largest !B |
+| tt_025C_1v80 | schematic | xor2_1 | B->X | internal_power | 2 | - | - | 9.27 fJ (7 %) at 0.1225 ns, 76.9 fF, largest A | 18.9 fJ (18 %) at 1.5 ns, 76.9 fF, largest !A |
+| tt_025C_1v80 | extracted | mux2i_1 | A0->Y | negative_unate | 2 | 91.5 ps (20 %) at 1.5 ns, 0.5 fF, largest A1&!S | 58.5 ps (112 %) at 1.5 ns, 0.5 fF, largest !A1&!S | - | - |
+| tt_025C_1v80 | extracted | mux2i_1 | A0->Y | internal_power | 2 | - | - | 2.08 fJ (16 %) at 0.02305 ns, 0.5 fF, largest A1&!S | 1.92 fJ (272 %) at 0.06547 ns, 0.5 fF, largest !A1&!S |
+| tt_025C_1v80 | extracted | mux2i_1 | A1->Y | negative_unate | 2 | 90.1 ps (20 %) at 1.5 ns, 0.5 fF, largest A0&S | 74.6 ps (108 %) at 1.5 ns, 0.5 fF, largest !A0&S | - | - |
+| tt_025C_1v80 | extracted | mux2i_1 | A1->Y | internal_power | 2 | - | - | 1.59 fJ (12 %) at 0.01518 ns, 0.5 fF, largest A0&S | 3.24 fJ (3 %) at 0.0994 ns, 68.7 fF, largest !A0&S |
+| tt_025C_1v80 | extracted | mux2i_1 | S->Y | internal_power | 2 | - | - | 16.2 fJ (58 %) at 1.5 ns, 0.5 fF, largest !A0&A1 | 16.7 fJ (93 %) at 0.4286 ns, 1.71 fF, largest A0&!A1 |
+| tt_025C_1v80 | extracted | o21ai_1 | B1->Y | negative_unate | 3 | 3.43 ps (1 %) at 1.5 ns, 0.764 fF, largest A1&!A2 | 92.9 ps (11 %) at 1.5 ns, 80.6 fF, largest A1&!A2 | - | - |
+| tt_025C_1v80 | extracted | o21ai_1 | B1->Y | internal_power | 3 | - | - | 2.2 fJ (2 %) at 0.1859 ns, 80.6 fF, largest A1&!A2 | 1.85 fJ (234 %) at 0.08067 ns, 0.5 fF, largest A1&!A2 |
+| tt_025C_1v80 | extracted | xor2_1 | A->X | internal_power | 2 | - | - | 11.9 fJ (62 %) at 0.3479 ns, 0.761 fF, largest B | 24.9 fJ (25 %) at 1.5 ns, 76.9 fF, largest !B |
+| tt_025C_1v80 | extracted | xor2_1 | B->X | internal_power | 2 | - | - | 8.33 fJ (6 %) at 0.1859 ns, 76.9 fF, largest A | 22.9 fJ (23 %) at 1.5 ns, 76.9 fF, largest !A |
+| ss_125C_1v60 | schematic | mux2i_1 | A0->Y | negative_unate | 2 | 164 ps (22 %) at 5 ns, 0.5 fF, largest A1&!S | 204 ps (44 %) at 5 ns, 0.5 fF, largest !A1&!S | - | - |
+| ss_125C_1v60 | schematic | mux2i_1 | A0->Y | internal_power | 2 | - | - | 0.456 fJ (6 %) at 0.0365 ns, 0.5 fF, largest A1&!S | 1.61 fJ (368 %) at 0.07937 ns, 0.5 fF, largest !A1&!S |
+| ss_125C_1v60 | schematic | mux2i_1 | A1->Y | negative_unate | 2 | 164 ps (22 %) at 5 ns, 0.5 fF, largest A0&S | 204 ps (44 %) at 5 ns, 0.5 fF, largest !A0&S | - | - |
+| ss_125C_1v60 | schematic | mux2i_1 | A1->Y | internal_power | 2 | - | - | 0.333 fJ (4 %) at 0.0365 ns, 0.5 fF, largest A0&S | 1.51 fJ (280 %) at 0.07937 ns, 0.5 fF, largest !A0&S |
+| ss_125C_1v60 | schematic | mux2i_1 | S->Y | internal_power | 2 | - | - | 12.7 fJ (64 %) at 5 ns, 0.5 fF, largest !A0&A1 | 12 fJ (573 %) at 1.057 ns, 8.45 fF, largest A0&!A1 |
+| ss_125C_1v60 | schematic | o21ai_1 | B1->Y | negative_unate | 3 | 19.7 ps (3 %) at 5 ns, 0.5 fF, largest A1&!A2 | 468 ps (26 %) at 0.01 ns, 166 fF, largest A1&!A2 | - | - |
+| ss_125C_1v60 | schematic | o21ai_1 | B1->Y | internal_power | 3 | - | - | 1.82 fJ (1 %) at 1.37 ns, 166 fF, largest A1&!A2 | 1.39 fJ (1013 %) at 0.06126 ns, 0.5 fF, largest A1&!A2 |
+| ss_125C_1v60 | schematic | xor2_1 | A->X | internal_power | 2 | - | - | 10.6 fJ (88 %) at 0.63 ns, 0.5 fF, largest B | 18.6 fJ (10 %) at 5 ns, 162 fF, largest !B |
+| ss_125C_1v60 | schematic | xor2_1 | B->X | internal_power | 2 | - | - | 8.19 fJ (4 %) at 0.2897 ns, 162 fF, largest A | 16.3 fJ (9 %) at 5 ns, 162 fF, largest !A |
+| ss_125C_1v60 | extracted | mux2i_1 | A0->Y | negative_unate | 2 | 235 ps (25 %) at 5 ns, 0.5 fF, largest A1&!S | 203 ps (36 %) at 5 ns, 0.5 fF, largest !A1&!S | - | - |
+| ss_125C_1v60 | extracted | mux2i_1 | A0->Y | internal_power | 2 | - | - | 1.43 fJ (1 %) at 0.3753 ns, 143 fF, largest A1&!S | 1.71 fJ (1 %) at 2.299 ns, 143 fF, largest !A1&!S |
+| ss_125C_1v60 | extracted | mux2i_1 | A1->Y | negative_unate | 2 | 231 ps (24 %) at 5 ns, 0.5 fF, largest A0&S | 256 ps (41 %) at 5 ns, 0.5 fF, largest !A0&S | - | - |
+| ss_125C_1v60 | extracted | mux2i_1 | A1->Y | internal_power | 2 | - | - | 1.14 fJ (11 %) at 0.02817 ns, 0.5 fF, largest A0&S | 2.85 fJ (2 %) at 0.02175 ns, 143 fF, largest !A0&S |
+| ss_125C_1v60 | extracted | mux2i_1 | S->Y | internal_power | 2 | - | - | 14 fJ (58 %) at 5 ns, 0.5 fF, largest !A0&A1 | 13.9 fJ (96 %) at 0.8162 ns, 2.06 fF, largest A0&!A1 |
+| ss_125C_1v60 | extracted | o21ai_1 | B1->Y | negative_unate | 3 | 13.6 ps (2 %) at 5 ns, 0.5 fF, largest A1&!A2 | 472 ps (26 %) at 0.01 ns, 166 fF, largest A1&!A2 | - | - |
+| ss_125C_1v60 | extracted | o21ai_1 | B1->Y | internal_power | 3 | - | - | 1.84 fJ (1 %) at 1.37 ns, 166 fF, largest A1&!A2 | 1.63 fJ (1 %) at 0.01 ns, 166 fF, largest A1&!A2 |
+| ss_125C_1v60 | extracted | xor2_1 | A->X | internal_power | 2 | - | - | 9.76 fJ (62 %) at 0.8162 ns, 0.5 fF, largest B | 21.1 fJ (11 %) at 5 ns, 162 fF, largest !B |
+| ss_125C_1v60 | extracted | xor2_1 | B->X | internal_power | 2 | - | - | 7.35 fJ (3 %) at 0.3753 ns, 162 fF, largest A | 19.5 fJ (10 %) at 5 ns, 162 fF, largest !A |
+| ff_n40C_1v95 | schematic | mux2i_1 | A0->Y | negative_unate | 2 | 35.8 ps (10 %) at 1.5 ns, 0.5 fF, largest A1&!S | 19.1 ps (12 %) at 1.5 ns, 0.777 fF, largest !A1&!S | - | - |
+| ff_n40C_1v95 | schematic | mux2i_1 | A0->Y | internal_power | 2 | - | - | 1.23 fJ (11 %) at 0.01 ns, 0.5 fF, largest A1&!S | 2.02 fJ (396 %) at 0.035 ns, 0.5 fF, largest !A1&!S |
+| ff_n40C_1v95 | schematic | mux2i_1 | A1->Y | negative_unate | 2 | 35.9 ps (10 %) at 1.5 ns, 0.5 fF, largest A0&S | 19.1 ps (12 %) at 1.5 ns, 0.5 fF, largest !A0&S | - | - |
+| ff_n40C_1v95 | schematic | mux2i_1 | A1->Y | internal_power | 2 | - | - | 1.07 fJ (10 %) at 0.01 ns, 0.5 fF, largest A0&S | 1.88 fJ (310 %) at 0.0284 ns, 0.5 fF, largest !A0&S |
+| ff_n40C_1v95 | schematic | mux2i_1 | S->Y | internal_power | 2 | - | - | 21.6 fJ (51 %) at 1.5 ns, 0.5 fF, largest !A0&A1 | 16.1 fJ (573 %) at 0.1509 ns, 10.9 fF, largest A0&!A1 |
+| ff_n40C_1v95 | schematic | o21ai_1 | B1->Y | negative_unate | 3 | 4.64 ps (2 %) at 1.5 ns, 0.5 fF, largest A1&!A2 | 66.6 ps (11 %) at 1.5 ns, 114 fF, largest A1&!A2 | - | - |
+| ff_n40C_1v95 | schematic | o21ai_1 | B1->Y | internal_power | 3 | - | - | 2.5 fJ (1 %) at 0.0994 ns, 114 fF, largest A1&!A2 | 1.79 fJ (536 %) at 0.0284 ns, 0.5 fF, largest A1&!A2 |
+| ff_n40C_1v95 | schematic | xor2_1 | A->X | internal_power | 2 | - | - | 14.4 fJ (85 %) at 0.08067 ns, 0.5 fF, largest B | 29.2 fJ (17 %) at 1.5 ns, 106 fF, largest !B |
+| ff_n40C_1v95 | schematic | xor2_1 | B->X | internal_power | 2 | - | - | 10.1 fJ (5 %) at 0.05313 ns, 106 fF, largest A | 27.5 fJ (16 %) at 1.5 ns, 106 fF, largest !A |
+| ff_n40C_1v95 | extracted | mux2i_1 | A0->Y | negative_unate | 2 | 52.9 ps (13 %) at 1.5 ns, 0.5 fF, largest A1&!S | 16.8 ps (66 %) at 0.6507 ns, 0.5 fF, largest !A1&!S | - | - |
+| ff_n40C_1v95 | extracted | mux2i_1 | A0->Y | internal_power | 2 | - | - | 2.63 fJ (18 %) at 0.01 ns, 0.5 fF, largest A1&!S | 2.06 fJ (276 %) at 0.05313 ns, 0.5 fF, largest !A1&!S |
+| ff_n40C_1v95 | extracted | mux2i_1 | A1->Y | negative_unate | 2 | 52 ps (13 %) at 1.5 ns, 0.5 fF, largest A0&S | 25.7 ps (21 %) at 1.5 ns, 1.21 fF, largest !A0&S | - | - |
+| ff_n40C_1v95 | extracted | mux2i_1 | A1->Y | internal_power | 2 | - | - | 2.04 fJ (13 %) at 0.01 ns, 0.5 fF, largest A0&S | 3.66 fJ (2 %) at 0.2291 ns, 98.9 fF, largest !A0&S |
+| ff_n40C_1v95 | extracted | mux2i_1 | S->Y | internal_power | 2 | - | - | 22.8 fJ (48 %) at 1.5 ns, 0.5 fF, largest !A0&A1 | 18.7 fJ (93 %) at 0.1859 ns, 1.88 fF, largest A0&!A1 |
+| ff_n40C_1v95 | extracted | o21ai_1 | B1->Y | negative_unate | 3 | 3.39 ps (1 %) at 1.5 ns, 0.5 fF, largest A1&A2 | 67.4 ps (11 %) at 1.5 ns, 114 fF, largest A1&!A2 | - | - |
+| ff_n40C_1v95 | extracted | o21ai_1 | B1->Y | internal_power | 3 | - | - | 2.53 fJ (1 %) at 0.1225 ns, 114 fF, largest A1&!A2 | 2.03 fJ (250 %) at 0.04312 ns, 0.5 fF, largest A1&!A2 |
+| ff_n40C_1v95 | extracted | xor2_1 | A->X | internal_power | 2 | - | - | 13.4 fJ (63 %) at 0.1225 ns, 0.5 fF, largest B | 32.4 fJ (19 %) at 1.5 ns, 106 fF, largest !B |
+| ff_n40C_1v95 | extracted | xor2_1 | B->X | internal_power | 2 | - | - | 9.16 fJ (4 %) at 0.08067 ns, 106 fF, largest A | 31.6 fJ (19 %) at 1.5 ns, 106 fF, largest !A |
+| ss_150C_1v60 | schematic | mux2i_1 | A0->Y | negative_unate | 2 | 144 ps (23 %) at 5 ns, 0.5 fF, largest A1&!S | 195 ps (41 %) at 5 ns, 0.5 fF, largest !A1&!S | - | - |
+| ss_150C_1v60 | schematic | mux2i_1 | A0->Y | internal_power | 2 | - | - | 0.406 fJ (5 %) at 0.02817 ns, 0.5 fF, largest A1&!S | 1.66 fJ (405 %) at 0.07937 ns, 0.5 fF, largest !A1&!S |
+| ss_150C_1v60 | schematic | mux2i_1 | A1->Y | negative_unate | 2 | 143 ps (22 %) at 5 ns, 0.5 fF, largest A0&S | 196 ps (41 %) at 5 ns, 0.5 fF, largest !A0&S | - | - |
+| ss_150C_1v60 | schematic | mux2i_1 | A1->Y | internal_power | 2 | - | - | 0.288 fJ (4 %) at 0.02817 ns, 0.5 fF, largest A0&S | 1.56 fJ (303 %) at 0.07937 ns, 0.5 fF, largest !A0&S |
+| ss_150C_1v60 | schematic | mux2i_1 | S->Y | internal_power | 2 | - | - | 14.1 fJ (61 %) at 5 ns, 0.5 fF, largest !A0&A1 | 12.1 fJ (313 %) at 1.057 ns, 13.5 fF, largest A0&!A1 |
+| ss_150C_1v60 | schematic | o21ai_1 | B1->Y | negative_unate | 3 | 24.9 ps (5 %) at 5 ns, 0.5 fF, largest A1&!A2 | 489 ps (26 %) at 0.01 ns, 166 fF, largest A1&!A2 | - | - |
+| ss_150C_1v60 | schematic | o21ai_1 | B1->Y | internal_power | 3 | - | - | 1.9 fJ (1 %) at 1.057 ns, 166 fF, largest A1&!A2 | 1.44 fJ (953 %) at 0.07937 ns, 0.5 fF, largest A1&!A2 |
+| ss_150C_1v60 | schematic | xor2_1 | A->X | internal_power | 2 | - | - | 10.8 fJ (88 %) at 0.4862 ns, 0.5 fF, largest B | 20 fJ (11 %) at 5 ns, 162 fF, largest !B |
+| ss_150C_1v60 | schematic | xor2_1 | B->X | internal_power | 2 | - | - | 8.31 fJ (4 %) at 0.2897 ns, 162 fF, largest A | 17.7 fJ (9 %) at 5 ns, 162 fF, largest !A |
+
+Planted fault on these cells: o21ai_1 A1->Y with its rise and fall swapped (`tests/faults/o21ai_1_swap.patch`), caught by value on its own arc: [faults.md](faults.md).
+
 ## Flops
 
 Per flop, corner and netlist, against the independent harness: worst |error| / tolerance (points, out of bound) for CLK->Q and RESET_B->Q (delay, transition, energy at 4, 16, 64 x Cin(inv_1)), hidden power per `when` and pin capacitance; for each constraint, the table entries whose written value + 10 ps passes and - 10 ps fails, and the widest distance from the written value to the harness's own boundary.
 
 | corner | netlist | flop | CLK->Q | RESET_B->Q | hidden power | pin cap | setup_rising | hold_rising | recovery_rising | removal_rising | min_pulse_width |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | schematic | dfrtp_1 | 0.38 (162) | 0.19 (153) | 0.47 (108) | 0.04 (9) | 25/26, 15 ps | 25/26, 15 ps | 9/13, 15 ps | 11/13, 15 ps | 15/21, 15 ps |
+| tt_025C_1v80 | schematic | dfrtp_1 | 0.38 (162) | 0.18 (153) | 0.47 (108) | 0.04 (9) | 25/26, 15 ps | 25/26, 15 ps | 9/13, 15 ps | 11/13, 15 ps | 15/21, 15 ps |
 | tt_025C_1v80 | schematic | dfxtp_1 | 0.40 (162) | - | 0.48 (72) | 0.03 (6) | 25/26, 15 ps | 25/26, 15 ps | - | - | 10/14, 15 ps |
 | tt_025C_1v80 | schematic | dfxtp_4 | 0.42 (162) | - | 0.47 (72) | 0.03 (6) | 25/26, 15 ps | 25/26, 15 ps | - | - | 10/14, 15 ps |
 | tt_025C_1v80 | extracted | dfrtp_1 | 0.26 (162) | 0.20 (153) | 0.66 (108) | 0.03 (9) | 24/26, 15 ps | 25/26, 15 ps | 9/13, 15 ps | 10/13, 15 ps | 15/21, 15 ps |
@@ -420,7 +574,7 @@ Per flop, corner and netlist, against the independent harness: worst |error| / t
 | ss_125C_1v60 | extracted | dfxtp_4 | 0.48 (162) | - | 0.70 (72) | 0.02 (6) | 21/26, 15 ps | 22/26, 15 ps | - | - | 10/14, 15 ps |
 | ff_n40C_1v95 | schematic | dfrtp_1 | 0.71 (162) | 0.18 (153) | 0.63 (108) | 0.02 (9) | 23/26, 15 ps | 24/26, 15 ps | 9/13, 15 ps | 12/13, 15 ps | 15/21, 15 ps |
 | ff_n40C_1v95 | schematic | dfxtp_1 | 0.80 (162) | - | 0.63 (72) | 0.03 (6) | 23/26, 15 ps | 25/26, 15 ps | - | - | 10/14, 15 ps |
-| ff_n40C_1v95 | schematic | dfxtp_4 | 0.72 (162) | - | 0.63 (72) | 0.02 (6) | 23/26, 15 ps | 26/26, 10 ps | - | - | 10/14, 15 ps |
+| ff_n40C_1v95 | schematic | dfxtp_4 | 0.73 (162) | - | 0.63 (72) | 0.02 (6) | 23/26, 15 ps | 26/26, 10 ps | - | - | 10/14, 15 ps |
 | ff_n40C_1v95 | extracted | dfrtp_1 | 0.39 (162) | 0.30 (153) | 0.64 (108) | 0.02 (9) | 25/26, 15 ps | 25/26, 15 ps | 9/13, 15 ps | 11/13, 15 ps | 15/21, 15 ps |
 | ff_n40C_1v95 | extracted | dfxtp_1 | 0.43 (162) | - | 0.70 (72) | 0.02 (6) | 25/26, 15 ps | 25/26, 15 ps | - | - | 10/14, 15 ps |
 | ff_n40C_1v95 | extracted | dfxtp_4 | 0.49 (162) | - | 0.74 (72) | 0.02 (6) | 25/26, 15 ps | 25/26, 15 ps | - | - | 10/14, 15 ps |
@@ -616,18 +770,18 @@ report_power:
 | Sequential | switching | 0 | 0 | 0 |
 | Sequential | leakage | 0 | 0 | 0 |
 | Sequential | total | 0 | 0 | 0 |
-| Combinational | internal | 8.586 | 10.48 | -1.897 |
-| Combinational | switching | 11.4 | 11.48 | -0.08593 |
+| Combinational | internal | 8.596 | 10.48 | -1.887 |
+| Combinational | switching | 11.4 | 11.48 | -0.08588 |
 | Combinational | leakage | 5.231e-05 | 5.831e-05 | -6.006e-06 |
-| Combinational | total | 19.98 | 21.96 | -1.983 |
+| Combinational | total | 19.99 | 21.96 | -1.973 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 8.586 | 10.48 | -1.897 |
-| Total | switching | 11.4 | 11.48 | -0.08593 |
+| Total | internal | 8.596 | 10.48 | -1.887 |
+| Total | switching | 11.4 | 11.48 | -0.08588 |
 | Total | leakage | 5.231e-05 | 5.831e-05 | -6.006e-06 |
-| Total | total | 19.98 | 21.96 | -1.983 |
+| Total | total | 19.99 | 21.96 | -1.973 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
@@ -639,7 +793,7 @@ Rebuild against report_power: every instance reconciled.
 
 ### tt_025C_1v80 extracted
 
-report_power on the design of the library's own cells in a chain (no inverter written).
+report_power on the design with q4 a plain flop (no dfrtp_1 written).
 
 Design all_cells_mapped.v, constraints all_cells.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
@@ -647,35 +801,51 @@ report_power:
 
 | group | component | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|
-| Sequential | internal | 10.89 | 8.829 | 2.064 |
-| Sequential | switching | 0.273 | 0.2694 | 0.003627 |
-| Sequential | leakage | 1.415e-05 | 8.359e-06 | 5.794e-06 |
-| Sequential | total | 11.17 | 9.098 | 2.068 |
-| Combinational | internal | 8.002 | 7.23 | 0.7721 |
-| Combinational | switching | 13.64 | 13.62 | 0.0205 |
-| Combinational | leakage | 2.305e-05 | 3.153e-05 | -8.472e-06 |
-| Combinational | total | 21.64 | 20.85 | 0.7926 |
+| Sequential | internal | 56.42 | 45.14 | 11.28 |
+| Sequential | switching | 1.534 | 1.525 | 0.009691 |
+| Sequential | leakage | 6.948e-05 | 4.192e-05 | 2.756e-05 |
+| Sequential | total | 57.95 | 46.67 | 11.29 |
+| Combinational | internal | 5.624 | 5.034 | 0.59 |
+| Combinational | switching | 23.5 | 23.45 | 0.05342 |
+| Combinational | leakage | 1.681e-05 | 4.56e-05 | -2.879e-05 |
+| Combinational | total | 29.12 | 28.48 | 0.6434 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 18.9 | 16.06 | 2.836 |
-| Total | switching | 13.91 | 13.89 | 0.02413 |
-| Total | leakage | 3.721e-05 | 3.988e-05 | -2.679e-06 |
-| Total | total | 32.81 | 29.95 | 2.861 |
+| Total | internal | 62.04 | 50.17 | 11.87 |
+| Total | switching | 25.03 | 24.97 | 0.06311 |
+| Total | leakage | 8.629e-05 | 8.752e-05 | -1.229e-06 |
+| Total | total | 87.07 | 75.15 | 11.93 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
 | instance | cell | group | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|---|
-| u3 | dfxtp_1 (Q=s3) | CLK | 9.673 | 7.96 | 1.713 |
-| u3 | dfxtp_1 (Q=s3) | CLK->Q | 0.8587 | 0.7717 | 0.08699 |
-| u3 | dfxtp_1 (Q=s3) | D | 0.3619 | 0.09734 | 0.2645 |
-| u3 | dfxtp_1 (Q=s3) | **all groups** | 10.89 | 8.829 | 2.064 |
-| **all** |  | CLK | 9.673 | 7.96 | 1.713 |
-| **all** |  | CLK->Q | 0.8587 | 0.7717 | 0.08699 |
-| **all** |  | D | 0.3619 | 0.09734 | 0.2645 |
-| **all** |  | **all groups** | 10.89 | 8.829 | 2.064 |
+| _13_ | dfxtp_1 (Q=q4) | CLK | 9.673 | 7.96 | 1.713 |
+| _13_ | dfxtp_1 (Q=q4) | CLK->Q | 0.8534 | 0.7573 | 0.09618 |
+| _13_ | dfxtp_1 (Q=q4) | D | 0.3595 | 0.09458 | 0.265 |
+| _13_ | dfxtp_1 (Q=q4) | **all groups** | 10.89 | 8.812 | 2.074 |
+| _14_ | dfxtp_1 (Q=q0) | CLK | 9.673 | 7.96 | 1.713 |
+| _14_ | dfxtp_1 (Q=q0) | CLK->Q | 0.8585 | 0.7713 | 0.08719 |
+| _14_ | dfxtp_1 (Q=q0) | D | 0.3587 | 0.09409 | 0.2646 |
+| _14_ | dfxtp_1 (Q=q0) | **all groups** | 10.89 | 8.825 | 2.065 |
+| _15_ | dfxtp_1 (Q=q1) | CLK | 9.922 | 7.96 | 1.962 |
+| _15_ | dfxtp_1 (Q=q1) | CLK->Q | 1.067 | 0.9468 | 0.1205 |
+| _15_ | dfxtp_1 (Q=q1) | D | 0.4483 | 0.1176 | 0.3307 |
+| _15_ | dfxtp_1 (Q=q1) | **all groups** | 11.44 | 9.024 | 2.413 |
+| _16_ | dfxtp_1 (Q=q2) | CLK | 9.629 | 7.96 | 1.669 |
+| _16_ | dfxtp_1 (Q=q2) | CLK->Q | 1.067 | 0.9466 | 0.1202 |
+| _16_ | dfxtp_1 (Q=q2) | D | 0.4484 | 0.1176 | 0.3307 |
+| _16_ | dfxtp_1 (Q=q2) | **all groups** | 11.14 | 9.024 | 2.12 |
+| _17_ | dfxtp_1 (Q=q3) | CLK | 9.971 | 7.96 | 2.012 |
+| _17_ | dfxtp_1 (Q=q3) | CLK->Q | 1.47 | 1.327 | 0.1427 |
+| _17_ | dfxtp_1 (Q=q3) | D | 0.618 | 0.1682 | 0.4498 |
+| _17_ | dfxtp_1 (Q=q3) | **all groups** | 12.06 | 9.455 | 2.604 |
+| **all** |  | CLK | 48.87 | 39.8 | 9.068 |
+| **all** |  | CLK->Q | 5.316 | 4.749 | 0.5668 |
+| **all** |  | D | 2.233 | 0.5921 | 1.641 |
+| **all** |  | **all groups** | 56.42 | 45.14 | 11.28 |
 
 Rebuild against report_power: every instance reconciled.
 
@@ -693,18 +863,18 @@ report_power:
 | Sequential | switching | 0 | 0 | 0 |
 | Sequential | leakage | 0 | 0 | 0 |
 | Sequential | total | 0 | 0 | 0 |
-| Combinational | internal | 10.34 | 12.25 | -1.908 |
-| Combinational | switching | 13.47 | 13.56 | -0.09252 |
+| Combinational | internal | 10.35 | 12.25 | -1.897 |
+| Combinational | switching | 13.46 | 13.56 | -0.09238 |
 | Combinational | leakage | 0.0001807 | 0.0002108 | -3.003e-05 |
-| Combinational | total | 23.8 | 25.8 | -2.001 |
+| Combinational | total | 23.81 | 25.8 | -1.989 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 10.34 | 12.25 | -1.908 |
-| Total | switching | 13.47 | 13.56 | -0.09252 |
+| Total | internal | 10.35 | 12.25 | -1.897 |
+| Total | switching | 13.46 | 13.56 | -0.09238 |
 | Total | leakage | 0.0001807 | 0.0002108 | -3.003e-05 |
-| Total | total | 23.8 | 25.8 | -2.001 |
+| Total | total | 23.81 | 25.8 | -1.989 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
@@ -716,7 +886,7 @@ Rebuild against report_power: every instance reconciled.
 
 ### ff_n40C_1v95 extracted
 
-report_power on the design of the library's own cells in a chain (no inverter written).
+report_power on the design with q4 a plain flop (no dfrtp_1 written).
 
 Design all_cells_mapped.v, constraints all_cells.sdc; input activity 0.2 per clock period, rst_n 0.0 (duty 1.0), clock 2 per period (duty from its waveform).
 
@@ -724,35 +894,51 @@ report_power:
 
 | group | component | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|
-| Sequential | internal | 12.68 | 10.24 | 2.44 |
-| Sequential | switching | 0.3321 | 0.3186 | 0.01341 |
-| Sequential | leakage | 5.458e-05 | 1.45e-05 | 4.008e-05 |
-| Sequential | total | 13.01 | 10.55 | 2.453 |
-| Combinational | internal | 9.143 | 8.241 | 0.9014 |
-| Combinational | switching | 16.23 | 16.18 | 0.05245 |
-| Combinational | leakage | 7.837e-05 | 9.42e-05 | -1.584e-05 |
-| Combinational | total | 25.38 | 24.42 | 0.9538 |
+| Sequential | internal | 65.66 | 52.29 | 13.37 |
+| Sequential | switching | 1.881 | 1.803 | 0.07831 |
+| Sequential | leakage | 0.0002677 | 7.251e-05 | 0.0001951 |
+| Sequential | total | 67.54 | 54.09 | 13.45 |
+| Combinational | internal | 6.324 | 5.66 | 0.6641 |
+| Combinational | switching | 27.99 | 27.89 | 0.1048 |
+| Combinational | leakage | 5.742e-05 | 6.703e-05 | -9.607e-06 |
+| Combinational | total | 34.31 | 33.55 | 0.7689 |
 | Clock | internal | 0 | 0 | 0 |
 | Clock | switching | 0 | 0 | 0 |
 | Clock | leakage | 0 | 0 | 0 |
 | Clock | total | 0 | 0 | 0 |
-| Total | internal | 21.82 | 18.48 | 3.341 |
-| Total | switching | 16.56 | 16.5 | 0.06586 |
-| Total | leakage | 0.0001329 | 0.0001087 | 2.425e-05 |
-| Total | total | 38.38 | 34.98 | 3.407 |
+| Total | internal | 71.98 | 57.95 | 14.04 |
+| Total | switching | 29.87 | 29.69 | 0.1831 |
+| Total | leakage | 0.0003251 | 0.0001395 | 0.0001855 |
+| Total | total | 101.9 | 87.64 | 14.22 |
 
 Sequential internal power by instance and Liberty group (tables at ASTEL's calculator's slews and loads, OpenSTA's activities):
 
 | instance | cell | group | ASTEL (uW) | kit (uW) | ASTEL - kit (uW) |
 |---|---|---|---|---|---|
-| u3 | dfxtp_1 (Q=s3) | CLK | 11.27 | 9.259 | 2.01 |
-| u3 | dfxtp_1 (Q=s3) | CLK->Q | 0.9868 | 0.8674 | 0.1193 |
-| u3 | dfxtp_1 (Q=s3) | D | 0.4192 | 0.1089 | 0.3103 |
-| u3 | dfxtp_1 (Q=s3) | **all groups** | 12.68 | 10.24 | 2.44 |
-| **all** |  | CLK | 11.27 | 9.259 | 2.01 |
-| **all** |  | CLK->Q | 0.9868 | 0.8674 | 0.1193 |
-| **all** |  | D | 0.4192 | 0.1089 | 0.3103 |
-| **all** |  | **all groups** | 12.68 | 10.24 | 2.44 |
+| _13_ | dfxtp_1 (Q=q4) | CLK | 11.27 | 9.259 | 2.01 |
+| _13_ | dfxtp_1 (Q=q4) | CLK->Q | 0.9819 | 0.8479 | 0.134 |
+| _13_ | dfxtp_1 (Q=q4) | D | 0.4168 | 0.1071 | 0.3097 |
+| _13_ | dfxtp_1 (Q=q4) | **all groups** | 12.67 | 10.21 | 2.454 |
+| _14_ | dfxtp_1 (Q=q0) | CLK | 11.27 | 9.259 | 2.01 |
+| _14_ | dfxtp_1 (Q=q0) | CLK->Q | 0.9868 | 0.8673 | 0.1195 |
+| _14_ | dfxtp_1 (Q=q0) | D | 0.4156 | 0.1066 | 0.3091 |
+| _14_ | dfxtp_1 (Q=q0) | **all groups** | 12.67 | 10.23 | 2.439 |
+| _15_ | dfxtp_1 (Q=q1) | CLK | 11.57 | 9.259 | 2.313 |
+| _15_ | dfxtp_1 (Q=q1) | CLK->Q | 1.228 | 1.06 | 0.1676 |
+| _15_ | dfxtp_1 (Q=q1) | D | 0.5197 | 0.1333 | 0.3864 |
+| _15_ | dfxtp_1 (Q=q1) | **all groups** | 13.32 | 10.45 | 2.867 |
+| _16_ | dfxtp_1 (Q=q2) | CLK | 11.22 | 9.259 | 1.957 |
+| _16_ | dfxtp_1 (Q=q2) | CLK->Q | 1.227 | 1.06 | 0.1675 |
+| _16_ | dfxtp_1 (Q=q2) | D | 0.5198 | 0.1334 | 0.3863 |
+| _16_ | dfxtp_1 (Q=q2) | **all groups** | 12.96 | 10.45 | 2.511 |
+| _17_ | dfxtp_1 (Q=q3) | CLK | 11.63 | 9.259 | 2.374 |
+| _17_ | dfxtp_1 (Q=q3) | CLK->Q | 1.687 | 1.489 | 0.1989 |
+| _17_ | dfxtp_1 (Q=q3) | D | 0.7148 | 0.1866 | 0.5282 |
+| _17_ | dfxtp_1 (Q=q3) | **all groups** | 14.04 | 10.93 | 3.101 |
+| **all** |  | CLK | 56.96 | 46.3 | 10.66 |
+| **all** |  | CLK->Q | 6.111 | 5.324 | 0.7875 |
+| **all** |  | D | 2.587 | 0.6669 | 1.92 |
+| **all** |  | **all groups** | 65.66 | 52.29 | 13.37 |
 
 Rebuild against report_power: every instance reconciled.
 
@@ -801,11 +987,34 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 | inv_1 | !A | 0.198 | 0.198 | 0.1958 | 1.01 |
 | inv_1 | A | 1.503 | 1.504 | 10.46 | 0.144 |
 | inv_1 | cell_leakage_power | 0.8507 | 0.8508 | 5.327 | 0.16 |
+| mux2i_1 | !A0&!A1&!S | 0.4516 | 0.4517 | 0.5004 | 0.902 |
+| mux2i_1 | !A0&!A1&S | 1.757 | 1.757 | 9.401 | 0.187 |
+| mux2i_1 | !A0&A1&!S | 0.5863 | 0.5861 | 0.6906 | 0.849 |
+| mux2i_1 | !A0&A1&S | 3.186 | 3.186 | 11.52 | 0.277 |
+| mux2i_1 | A0&!A1&!S | 1.881 | 1.88 | 2.869 | 0.655 |
+| mux2i_1 | A0&!A1&S | 1.892 | 1.892 | 9.591 | 0.197 |
+| mux2i_1 | A0&A1&!S | 3.157 | 3.157 | 2.412 | 1.31 |
+| mux2i_1 | A0&A1&S | 4.462 | 4.462 | 10.14 | 0.44 |
+| mux2i_1 | cell_leakage_power | 2.172 | 2.172 | 5.891 | 0.369 |
 | nand2_1 | !A&!B | 0.05571 | 0.05563 | 0.03006 | 1.85 |
 | nand2_1 | !A&B | 0.1981 | 0.1981 | 0.2796 | 0.708 |
 | nand2_1 | A&!B | 0.1901 | 0.19 | 0.2199 | 0.864 |
 | nand2_1 | A&B | 3.007 | 3.007 | 7.942 | 0.379 |
 | nand2_1 | cell_leakage_power | 0.8627 | 0.8627 | 2.118 | 0.407 |
+| o21ai_1 | !A1&!A2&!B1 | 0.07201 | 0.07218 | 0.05897 | 1.22 |
+| o21ai_1 | !A1&!A2&B1 | 0.3395 | 0.3395 | 0.5413 | 0.627 |
+| o21ai_1 | !A1&A2&!B1 | 0.198 | 0.1981 | 0.3116 | 0.635 |
+| o21ai_1 | !A1&A2&B1 | 1.612 | 1.612 | 2.84 | 0.568 |
+| o21ai_1 | A1&!A2&!B1 | 0.198 | 0.1981 | 0.3116 | 0.635 |
+| o21ai_1 | A1&!A2&B1 | 0.2871 | 0.2872 | 2.932 | 0.0979 |
+| o21ai_1 | A1&A2&!B1 | 0.1981 | 0.1981 | 0.3116 | 0.636 |
+| o21ai_1 | A1&A2&B1 | 1.564 | 1.564 | 1.067 | 1.47 |
+| o21ai_1 | cell_leakage_power | 0.5585 | 0.5586 | 1.047 | 0.534 |
+| xor2_1 | !A&!B | 1.9 | 1.9 | 9.526 | 0.199 |
+| xor2_1 | !A&B | 1.892 | 1.891 | 3.39 | 0.558 |
+| xor2_1 | A&!B | 0.5751 | 0.5748 | 1.623 | 0.354 |
+| xor2_1 | A&B | 1.753 | 1.753 | 2.572 | 0.682 |
+| xor2_1 | cell_leakage_power | 1.53 | 1.53 | 4.278 | 0.358 |
 
 ### tt_025C_1v80 extracted
 
@@ -848,11 +1057,34 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 | inv_1 | !A | 0.1812 | 0.1812 | 0.1958 | 0.926 |
 | inv_1 | A | 1.487 | 1.487 | 10.46 | 0.142 |
 | inv_1 | cell_leakage_power | 0.834 | 0.8339 | 5.327 | 0.157 |
+| mux2i_1 | !A0&!A1&!S | 0.3773 | 0.3771 | 0.5004 | 0.754 |
+| mux2i_1 | !A0&!A1&S | 1.683 | 1.683 | 9.401 | 0.179 |
+| mux2i_1 | !A0&A1&!S | 0.5015 | 0.5014 | 0.6906 | 0.726 |
+| mux2i_1 | !A0&A1&S | 3.105 | 3.105 | 11.52 | 0.27 |
+| mux2i_1 | A0&!A1&!S | 1.798 | 1.798 | 2.869 | 0.627 |
+| mux2i_1 | A0&!A1&S | 1.807 | 1.807 | 9.591 | 0.188 |
+| mux2i_1 | A0&A1&!S | 3.086 | 3.086 | 2.412 | 1.28 |
+| mux2i_1 | A0&A1&S | 4.393 | 4.392 | 10.14 | 0.433 |
+| mux2i_1 | cell_leakage_power | 2.094 | 2.094 | 5.891 | 0.355 |
 | nand2_1 | !A&!B | 0.01529 | 0.01521 | 0.03006 | 0.509 |
 | nand2_1 | !A&B | 0.1813 | 0.1813 | 0.2796 | 0.648 |
 | nand2_1 | A&!B | 0.1389 | 0.1389 | 0.2199 | 0.632 |
 | nand2_1 | A&B | 2.971 | 2.972 | 7.942 | 0.374 |
 | nand2_1 | cell_leakage_power | 0.8267 | 0.8267 | 2.118 | 0.39 |
+| o21ai_1 | !A1&!A2&!B1 | 0.02669 | 0.02677 | 0.05897 | 0.453 |
+| o21ai_1 | !A1&!A2&B1 | 0.2719 | 0.2719 | 0.5413 | 0.502 |
+| o21ai_1 | !A1&A2&!B1 | 0.1813 | 0.1813 | 0.3116 | 0.582 |
+| o21ai_1 | !A1&A2&B1 | 1.577 | 1.577 | 2.84 | 0.555 |
+| o21ai_1 | A1&!A2&!B1 | 0.1814 | 0.1813 | 0.3116 | 0.582 |
+| o21ai_1 | A1&!A2&B1 | 0.2214 | 0.2215 | 2.932 | 0.0755 |
+| o21ai_1 | A1&A2&!B1 | 0.1812 | 0.1812 | 0.3116 | 0.582 |
+| o21ai_1 | A1&A2&B1 | 1.509 | 1.509 | 1.067 | 1.41 |
+| o21ai_1 | cell_leakage_power | 0.5187 | 0.5187 | 1.047 | 0.496 |
+| xor2_1 | !A&!B | 1.848 | 1.848 | 9.526 | 0.194 |
+| xor2_1 | !A&B | 1.807 | 1.807 | 3.39 | 0.533 |
+| xor2_1 | A&!B | 0.494 | 0.4941 | 1.623 | 0.304 |
+| xor2_1 | A&B | 1.655 | 1.655 | 2.572 | 0.643 |
+| xor2_1 | cell_leakage_power | 1.451 | 1.451 | 4.278 | 0.339 |
 
 ### ss_125C_1v60 schematic
 
@@ -895,11 +1127,34 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 | inv_1 | !A | 2.534 | 2.534 | - | - |
 | inv_1 | A | 3.062 | 3.062 | - | - |
 | inv_1 | cell_leakage_power | 2.798 | 2.798 | - | - |
+| mux2i_1 | !A0&!A1&!S | 5.554 | 5.554 | - | - |
+| mux2i_1 | !A0&!A1&S | 6.082 | 6.082 | - | - |
+| mux2i_1 | !A0&A1&!S | 7.163 | 7.163 | - | - |
+| mux2i_1 | !A0&A1&S | 8.269 | 8.269 | - | - |
+| mux2i_1 | A0&!A1&!S | 7.742 | 7.741 | - | - |
+| mux2i_1 | A0&!A1&S | 7.69 | 7.69 | - | - |
+| mux2i_1 | A0&A1&!S | 6.35 | 6.35 | - | - |
+| mux2i_1 | A0&A1&S | 6.877 | 6.877 | - | - |
+| mux2i_1 | cell_leakage_power | 6.966 | 6.966 | - | - |
 | nand2_1 | !A&!B | 0.4861 | 0.486 | - | - |
 | nand2_1 | !A&B | 2.534 | 2.534 | - | - |
 | nand2_1 | A&!B | 2.095 | 2.095 | - | - |
 | nand2_1 | A&B | 6.123 | 6.123 | - | - |
 | nand2_1 | cell_leakage_power | 2.809 | 2.809 | - | - |
+| o21ai_1 | !A1&!A2&!B1 | 0.8 | 0.8 | - | - |
+| o21ai_1 | !A1&!A2&B1 | 4.082 | 4.082 | - | - |
+| o21ai_1 | !A1&A2&!B1 | 2.534 | 2.534 | - | - |
+| o21ai_1 | !A1&A2&B1 | 4.288 | 4.289 | - | - |
+| o21ai_1 | A1&!A2&!B1 | 2.534 | 2.534 | - | - |
+| o21ai_1 | A1&!A2&B1 | 3.373 | 3.373 | - | - |
+| o21ai_1 | A1&A2&!B1 | 2.534 | 2.534 | - | - |
+| o21ai_1 | A1&A2&B1 | 1.981 | 1.981 | - | - |
+| o21ai_1 | cell_leakage_power | 2.766 | 2.766 | - | - |
+| xor2_1 | !A&!B | 8.13 | 8.13 | - | - |
+| xor2_1 | !A&B | 7.69 | 7.69 | - | - |
+| xor2_1 | A&!B | 7.214 | 7.214 | - | - |
+| xor2_1 | A&B | 4.923 | 4.923 | - | - |
+| xor2_1 | cell_leakage_power | 6.989 | 6.989 | - | - |
 
 ### ss_125C_1v60 extracted
 
@@ -942,11 +1197,34 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 | inv_1 | !A | 16.94 | 16.94 | - | - |
 | inv_1 | A | 23.34 | 23.34 | - | - |
 | inv_1 | cell_leakage_power | 20.14 | 20.14 | - | - |
+| mux2i_1 | !A0&!A1&!S | 32.14 | 32.14 | - | - |
+| mux2i_1 | !A0&!A1&S | 39.32 | 39.32 | - | - |
+| mux2i_1 | !A0&A1&!S | 61.32 | 61.32 | - | - |
+| mux2i_1 | !A0&A1&S | 79.31 | 79.31 | - | - |
+| mux2i_1 | A0&!A1&!S | 42.6 | 42.6 | - | - |
+| mux2i_1 | A0&!A1&S | 67.78 | 67.78 | - | - |
+| mux2i_1 | A0&A1&!S | 31.5 | 31.5 | - | - |
+| mux2i_1 | A0&A1&S | 39.11 | 39.11 | - | - |
+| mux2i_1 | cell_leakage_power | 49.14 | 49.14 | - | - |
 | nand2_1 | !A&!B | 16.4 | 16.4 | - | - |
 | nand2_1 | !A&B | 16.94 | 16.94 | - | - |
 | nand2_1 | A&!B | 26.77 | 26.77 | - | - |
 | nand2_1 | A&B | 14.32 | 14.32 | - | - |
 | nand2_1 | cell_leakage_power | 18.61 | 18.61 | - | - |
+| o21ai_1 | !A1&!A2&!B1 | 16.68 | 16.68 | - | - |
+| o21ai_1 | !A1&!A2&B1 | 43.05 | 43.05 | - | - |
+| o21ai_1 | !A1&A2&!B1 | 16.94 | 16.94 | - | - |
+| o21ai_1 | !A1&A2&B1 | 19.48 | 19.48 | - | - |
+| o21ai_1 | A1&!A2&!B1 | 16.94 | 16.94 | - | - |
+| o21ai_1 | A1&!A2&B1 | 25.09 | 25.09 | - | - |
+| o21ai_1 | A1&A2&!B1 | 16.94 | 16.94 | - | - |
+| o21ai_1 | A1&A2&B1 | 18.53 | 18.53 | - | - |
+| o21ai_1 | cell_leakage_power | 21.71 | 21.71 | - | - |
+| xor2_1 | !A&!B | 39.82 | 39.82 | - | - |
+| xor2_1 | !A&B | 66.65 | 66.65 | - | - |
+| xor2_1 | A&!B | 63.99 | 63.99 | - | - |
+| xor2_1 | A&B | 76.19 | 76.19 | - | - |
+| xor2_1 | cell_leakage_power | 61.66 | 61.66 | - | - |
 
 ### ff_n40C_1v95 schematic
 
@@ -989,11 +1267,34 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 | inv_1 | !A | 0.05357 | 0.05357 | 0.01726 | 3.1 |
 | inv_1 | A | 5.41 | 5.41 | 6.274 | 0.862 |
 | inv_1 | cell_leakage_power | 2.732 | 2.732 | 3.146 | 0.868 |
+| mux2i_1 | !A0&!A1&!S | 0.1442 | 0.145 | 0.04072 | 3.54 |
+| mux2i_1 | !A0&!A1&S | 5.501 | 5.501 | 6.284 | 0.875 |
+| mux2i_1 | !A0&A1&!S | 0.1888 | 0.189 | 0.05698 | 3.31 |
+| mux2i_1 | !A0&A1&S | 11.22 | 11.22 | 12.93 | 0.868 |
+| mux2i_1 | A0&!A1&!S | 5.867 | 5.867 | 6.61 | 0.888 |
+| mux2i_1 | A0&!A1&S | 5.545 | 5.545 | 6.3 | 0.88 |
+| mux2i_1 | A0&A1&!S | 10.87 | 10.87 | 12.41 | 0.876 |
+| mux2i_1 | A0&A1&S | 16.23 | 16.23 | 18.65 | 0.87 |
+| mux2i_1 | cell_leakage_power | 6.946 | 6.946 | 7.911 | 0.878 |
 | nand2_1 | !A&!B | 0.03756 | 0.03755 | 0.008118 | 4.63 |
 | nand2_1 | !A&B | 0.05362 | 0.05358 | 0.02275 | 2.36 |
 | nand2_1 | A&!B | 0.08156 | 0.08157 | 0.02437 | 3.35 |
 | nand2_1 | A&B | 10.82 | 10.82 | 12.43 | 0.87 |
 | nand2_1 | cell_leakage_power | 2.748 | 2.748 | 3.121 | 0.88 |
+| o21ai_1 | !A1&!A2&!B1 | 0.04104 | 0.04115 | 7.621 | 0.00539 |
+| o21ai_1 | !A1&!A2&B1 | 0.1236 | 0.1237 | 0.04591 | 2.69 |
+| o21ai_1 | !A1&A2&!B1 | 0.05371 | 0.0538 | 0.02515 | 2.14 |
+| o21ai_1 | !A1&A2&B1 | 5.506 | 5.506 | 6.214 | 0.886 |
+| o21ai_1 | A1&!A2&!B1 | 0.05355 | 0.0538 | 0.02518 | 2.13 |
+| o21ai_1 | A1&!A2&B1 | 0.4994 | 0.4994 | 0.4805 | 1.04 |
+| o21ai_1 | A1&A2&!B1 | 0.05348 | 0.0538 | 0.02509 | 2.13 |
+| o21ai_1 | A1&A2&B1 | 5.502 | 5.503 | 6.208 | 0.886 |
+| o21ai_1 | cell_leakage_power | 1.479 | 1.479 | 2.581 | 0.573 |
+| xor2_1 | !A&!B | 5.517 | 5.517 | 6.313 | 0.874 |
+| xor2_1 | !A&B | 5.545 | 5.545 | 6.268 | 0.885 |
+| xor2_1 | A&!B | 0.5101 | 0.5107 | 0.5598 | 0.911 |
+| xor2_1 | A&B | 6.1 | 6.1 | 7.342 | 0.831 |
+| xor2_1 | cell_leakage_power | 4.418 | 4.418 | 5.121 | 0.863 |
 
 ### ff_n40C_1v95 extracted
 
@@ -1036,11 +1337,34 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 | inv_1 | !A | 0.03414 | 0.03415 | 0.01726 | 1.98 |
 | inv_1 | A | 5.39 | 5.39 | 6.274 | 0.859 |
 | inv_1 | cell_leakage_power | 2.712 | 2.712 | 3.146 | 0.862 |
+| mux2i_1 | !A0&!A1&!S | 0.069 | 0.06923 | 0.04072 | 1.69 |
+| mux2i_1 | !A0&!A1&S | 5.425 | 5.425 | 6.284 | 0.863 |
+| mux2i_1 | !A0&A1&!S | 0.0917 | 0.09218 | 0.05698 | 1.61 |
+| mux2i_1 | !A0&A1&S | 11.13 | 11.13 | 12.93 | 0.861 |
+| mux2i_1 | A0&!A1&!S | 5.775 | 5.776 | 6.61 | 0.874 |
+| mux2i_1 | A0&!A1&S | 5.448 | 5.448 | 6.3 | 0.865 |
+| mux2i_1 | A0&A1&!S | 10.8 | 10.8 | 12.41 | 0.87 |
+| mux2i_1 | A0&A1&S | 16.16 | 16.16 | 18.65 | 0.866 |
+| mux2i_1 | cell_leakage_power | 6.863 | 6.863 | 7.911 | 0.867 |
 | nand2_1 | !A&!B | 0.0008499 | 0.0008343 | 0.008118 | 0.105 |
 | nand2_1 | !A&B | 0.03411 | 0.03415 | 0.02275 | 1.5 |
 | nand2_1 | A&!B | 0.02376 | 0.02378 | 0.02437 | 0.975 |
 | nand2_1 | A&B | 10.78 | 10.78 | 12.43 | 0.867 |
 | nand2_1 | cell_leakage_power | 2.71 | 2.71 | 3.121 | 0.868 |
+| o21ai_1 | !A1&!A2&!B1 | 0.001448 | 0.001711 | 7.621 | 0.00019 |
+| o21ai_1 | !A1&!A2&B1 | 0.04667 | 0.04683 | 0.04591 | 1.02 |
+| o21ai_1 | !A1&A2&!B1 | 0.03423 | 0.03438 | 0.02515 | 1.36 |
+| o21ai_1 | !A1&A2&B1 | 5.467 | 5.467 | 6.214 | 0.88 |
+| o21ai_1 | A1&!A2&!B1 | 0.0341 | 0.03438 | 0.02518 | 1.35 |
+| o21ai_1 | A1&!A2&B1 | 0.4274 | 0.4277 | 0.4805 | 0.889 |
+| o21ai_1 | A1&A2&!B1 | 0.03426 | 0.03438 | 0.02509 | 1.37 |
+| o21ai_1 | A1&A2&B1 | 5.454 | 5.455 | 6.208 | 0.879 |
+| o21ai_1 | cell_leakage_power | 1.437 | 1.438 | 2.581 | 0.557 |
+| xor2_1 | !A&!B | 5.458 | 5.459 | 6.313 | 0.865 |
+| xor2_1 | !A&B | 5.448 | 5.448 | 6.268 | 0.869 |
+| xor2_1 | A&!B | 0.4188 | 0.4195 | 0.5598 | 0.748 |
+| xor2_1 | A&B | 6.003 | 6.003 | 7.342 | 0.818 |
+| xor2_1 | cell_leakage_power | 4.332 | 4.333 | 5.121 | 0.846 |
 
 ### ss_150C_1v60 schematic
 
@@ -1083,11 +1407,34 @@ DC operating points (gmin 1e-18 S; the flop's stored state set from a loading tr
 | inv_1 | !A | 7.492 | 7.492 | - | - |
 | inv_1 | A | 15.11 | 15.11 | - | - |
 | inv_1 | cell_leakage_power | 11.3 | 11.3 | - | - |
+| mux2i_1 | !A0&!A1&!S | 16.45 | 16.45 | - | - |
+| mux2i_1 | !A0&!A1&S | 24.06 | 24.06 | - | - |
+| mux2i_1 | !A0&A1&!S | 21.15 | 21.15 | - | - |
+| mux2i_1 | !A0&A1&S | 41.35 | 41.35 | - | - |
+| mux2i_1 | A0&!A1&!S | 33.74 | 33.74 | - | - |
+| mux2i_1 | A0&!A1&S | 28.77 | 28.77 | - | - |
+| mux2i_1 | A0&A1&!S | 25.79 | 25.79 | - | - |
+| mux2i_1 | A0&A1&S | 33.4 | 33.4 | - | - |
+| mux2i_1 | cell_leakage_power | 28.09 | 28.09 | - | - |
 | nand2_1 | !A&!B | 1.465 | 1.465 | - | - |
 | nand2_1 | !A&B | 7.492 | 7.492 | - | - |
 | nand2_1 | A&!B | 6.17 | 6.17 | - | - |
 | nand2_1 | A&B | 30.21 | 30.21 | - | - |
 | nand2_1 | cell_leakage_power | 11.33 | 11.33 | - | - |
+| o21ai_1 | !A1&!A2&!B1 | 2.437 | 2.437 | - | - |
+| o21ai_1 | !A1&!A2&B1 | 12.08 | 12.08 | - | - |
+| o21ai_1 | !A1&A2&!B1 | 7.492 | 7.492 | - | - |
+| o21ai_1 | !A1&A2&B1 | 21.46 | 21.46 | - | - |
+| o21ai_1 | A1&!A2&!B1 | 7.492 | 7.492 | - | - |
+| o21ai_1 | A1&!A2&B1 | 17.5 | 17.5 | - | - |
+| o21ai_1 | A1&A2&!B1 | 7.492 | 7.492 | - | - |
+| o21ai_1 | A1&A2&B1 | 9.545 | 9.545 | - | - |
+| o21ai_1 | cell_leakage_power | 10.69 | 10.69 | - | - |
+| xor2_1 | !A&!B | 30.09 | 30.09 | - | - |
+| xor2_1 | !A&B | 28.77 | 28.77 | - | - |
+| xor2_1 | A&!B | 26.13 | 26.13 | - | - |
+| xor2_1 | A&B | 24.97 | 24.97 | - | - |
+| xor2_1 | cell_leakage_power | 27.49 | 27.49 | - | - |
 
 ## Setup and hold
 
@@ -1095,10 +1442,10 @@ Bisection on the D-to-CLK offset, 13 steps after a bracket check (the lower brac
 
 ## Benchmark
 
-This run's own figures (6617 decks taken from stored results, so not a full run); phased against one pool at four corners: [pool.md](pool.md).
+This run's own figures (4811 decks taken from stored results, so not a full run); phased against one pool at four corners: [pool.md](pool.md).
 
-- ngspice processes started: 0
-- transients run: 0
-- ngspice CPU seconds: 0; whole job wall clock: 38 s
-- model + netlist loading: 0.204 CPU s a process, no ngspice run
-- busy cores: 0.1 (all child CPU time over the wall clock; one pool for extraction, characterisation, harness and faults)
+- ngspice processes started: 9280
+- transients run: 53912
+- ngspice CPU seconds: 9449; whole job wall clock: 1412 s
+- model + netlist loading: 0.220 CPU s a process, 21.6 % of the ngspice CPU time
+- busy cores: 6.7 (all child CPU time over the wall clock; one pool for extraction, characterisation and harness)
