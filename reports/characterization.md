@@ -1,6 +1,6 @@
 # Characterisation report: sky130_fd_sc_hd at tt_025C_1v80, ss_125C_1v60, ff_n40C_1v95, ss_150C_1v60
 
-Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, mux2i_1, nand2_1, o21ai_1, xor2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel characterize --corners tt_025C_1v80 ss_125C_1v60 ff_n40C_1v95 ss_150C_1v60 --reports reports` at commit 9cb77d6 with uncommitted changes; every number is from ASTEL's own ngspice runs.
+Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, mux2i_1, nand2_1, o21ai_1, xor2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel characterize --out build/characterize --samples samples --reports reports` (the main job, `scripts/main.sh`; ASTEL_JOBS=7) on 2026-12-17 from the tree committed as c888eb1 (the run stamped it 9cb77d6 with uncommitted changes: the edits were committed after the run), on a result store two earlier passes of the same command had filled (README: the main job); every number is from ASTEL's own ngspice runs. This header line was edited by hand to say so; no figure was changed.
 
 ## Corners
 

@@ -16,7 +16,7 @@ are that cell's alone, and for a kit fault the copy's harness checks the copy
 against its own changed netlist. So each fault's cell is also run through this
 tree unpatched, the same way, to show what the gates do without the fault.
 
-Made by `bash scripts/faults.sh` at commit 9cb77d6 with uncommitted changes; ASTEL_JOBS=all on 8 cores; each fault afresh, the
+Made by `bash scripts/faults.sh` on 2026-12-17 from the tree committed as c888eb1 (stamped 9cb77d6 with uncommitted changes: committed after the run; this line edited by hand to say so); ASTEL_JOBS=all on 8 cores; each fault afresh, the
 faults of the run sharing one deck store.
 
 | fault | cell | arc | verdict | caught by: entry at point | written | direct | ratio to tolerance | other rows within tolerance | copy's gates | time (s) |
