@@ -59,7 +59,6 @@ BUILT: dict[str, str] = {
     "reports.error_histograms_per_arc_class": JOB + "test_report_holds_every_section",
     "reports.energy_accountings_compared": JOB + "test_report_holds_every_section",
     "reports.extrapolation_marked": SAMPLES + "test_sample_follows_the_spec_at_its_corner",
-    "reports.model_set_compared": "tests/test_models.py::test_model_set_report_compares_both_sets_and_names_the_default",
 }
 
 

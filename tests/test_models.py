@@ -239,6 +239,13 @@ def test_model_set_report_compares_both_sets_and_names_the_default():
     rows = {tuple(c.strip() for c in line.split("|")[1:5]) for line in text.splitlines()
             if line.startswith("| combined |") or line.startswith("| ngspice |")}
     gated = [c for c in sh.CLASSES if sh.bound(c, "extracted") is not None]
+    cells = re.search(r"^Cells: (.*?) \(", text, re.M).group(1).split(", ")
+    if "o21ai_1" not in cells:
+        # made before the gates' every-state arcs and input-pin power: the study
+        # stands in GAPS.md for them, and holds every other gated class
+        from astel import gaps
+        assert "scope.reports.model_set_compared" in gaps.listed()
+        gated.remove("input_energy")
     for ms in ("combined", "ngspice"):
         for corner in ("tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v60"):
             for kind in ("schematic", "extracted"):

@@ -110,6 +110,7 @@ an item that is neither built nor listed.
 | scope.study.big_driver_16x_into_64x | not built | the ranking study is not built |
 | scope.study.temperature | not built | the ranking study is not built |
 | scope.study.energy_delay_plots | not built | the ranking study is not built |
+| scope.reports.model_set_compared | built for six cells | `reports/model_sets.md` (`scripts/model_sets.py`, made at 879f538) compares the two model sets on inv_1, nand2_1, clkbuf_8 and the three flops; o21ai_1, xor2_1, mux2i_1 and the input_energy class (input-pin power of gates) came after it and are not in it (`tests/test_models.py` checks every other gated class) |
 | scope.ci_checks.opensta_reads_every_liberty_spef_sdf | Liberty only | every written Liberty reads clean in OpenSTA; no SDF or SPEF is written yet |
 | scope.ci_checks.ngspice_playback_of_models_no_tool_reads | not built | every Liberty entry type is played back by the harness, but the logical-effort model, which no tool reads, is not built |
 | scope.ci_checks.whole_timed_paths | not built | no whole timed path is simulated in ngspice |
