@@ -40,11 +40,14 @@ result from `build/characterize/results` and redoes nothing.
 
 `.ci/run` runs `scripts/test.sh` on a clean clone and prints `GAPS.md`.
 Measured on 2026-12-17 with an empty HOME on a clean clone of commit
-b74ed12 with `taskset -c 0,1` (2 cores): 970 tests passed in 1655 s (28
-min), inside the 40-minute target and the 60-minute limit. The fresh
-characterisation is 1192 s of it, the samples' harness 117 s, the
-interrupt test 59 s and the three planted faults 71 s (the mutants'
-runner, alone on the same two cores: 49 s); `scripts/test.sh` prints the 25 slowest tests. It runs ngspice afresh
+a88f3bf with `taskset -c 0,1` (2 cores): 1093 tests passed in 2702 s (45
+min, `.ci/run`'s own clock 2704 s): inside the specification's 60-minute
+limit, past the 40-minute target. The fresh characterisation is 1953 s of
+it (1192 s at b74ed12, before xor2_1 joined CI's sample, the gates' windows
+doubled and the harness ran every state; how the 761 s split between these
+was not measured), the samples' harness 251 s, the four planted
+faults 142 s and the interrupt tests 77 s; `scripts/test.sh` prints the 25
+slowest tests. It runs ngspice afresh
 on CI's fixed sample (inv_1, nand2_1, xor2_1, clkbuf_8, dfxtp_1 and dfrtp_1
 at tt, both netlists: every arc kind, xor2_1's group per sense and nand2_1's
 input-pin power among them), runs the planted faults as patches on a
