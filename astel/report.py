@@ -228,9 +228,9 @@ def comb_sections(res: JobResult) -> list[str]:
                 cols += [_gap(s[x], 1e3, "fJ") if x in s else "-" for x in ("rise_power", "fall_power")]
                 L.append(f"| {corner} | {kind} | {_short(c)} | {s['arc']} | {s['group']} | {n} | "
                          + " | ".join(cols) + " |")
-    L += ["", "Planted fault on these cells: o21ai_1 A1->Y with its rise and fall swapped "
-          "(`tests/faults/o21ai_1_swap.patch`), caught by value on its own arc: "
-          "[faults.md](faults.md).", ""]
+    L += ["", "o21ai_1 A1->Y with its rise and fall swapped, a deliberate test bug patched "
+          "into a copy of the project, is caught by value on its own arc; the tests' report of "
+          "such bugs, in this folder, gives the value that caught it.", ""]
     return L
 
 

@@ -1,6 +1,6 @@
 # Characterisation report: sky130_fd_sc_hd at tt_025C_1v80, ss_125C_1v60, ff_n40C_1v95, ss_150C_1v60
 
-Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, mux2i_1, nand2_1, o21ai_1, xor2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel characterize --out build/characterize --samples samples --reports reports` (the main job, `scripts/main.sh`; ASTEL_JOBS=7) on 2026-12-17 from the tree committed as c888eb1 (the run stamped it 9cb77d6 with uncommitted changes: the edits were committed after the run), on a result store two earlier passes of the same command had filled (README: the main job); every number is from ASTEL's own ngspice runs. This header line was edited by hand to say so; no figure was changed.
+Cells clkbuf_8, dfrtp_1, dfxtp_1, dfxtp_4, inv_1, mux2i_1, nand2_1, o21ai_1, xor2_1; two netlists: the kit's schematic (plain) and Magic's extraction of the kit layout (checked against the schematic by netgen). Made by `python -m astel characterize --out build/characterize --samples samples --reports reports` (the main job, `scripts/main.sh`; ASTEL_JOBS=7) on 2026-12-17 from the tree committed as c888eb1 (the run stamped it 9cb77d6 with uncommitted changes: the edits were committed after the run), on a result store two earlier passes of the same command had filled (README: the main job); every number is from ASTEL's own ngspice runs. This header line, and the sentence on the rise/fall swap (reworded in `astel/report.py` after the run), were edited by hand; no figure was changed.
 
 ## Corners
 
@@ -552,7 +552,7 @@ Per arc and group with more than one state: the widest gap between the largest a
 | ss_150C_1v60 | schematic | xor2_1 | A->X | internal_power | 2 | - | - | 10.8 fJ (88 %) at 0.4862 ns, 0.5 fF, largest B | 20 fJ (11 %) at 5 ns, 162 fF, largest !B |
 | ss_150C_1v60 | schematic | xor2_1 | B->X | internal_power | 2 | - | - | 8.31 fJ (4 %) at 0.2897 ns, 162 fF, largest A | 17.7 fJ (9 %) at 5 ns, 162 fF, largest !A |
 
-Planted fault on these cells: o21ai_1 A1->Y with its rise and fall swapped (`tests/faults/o21ai_1_swap.patch`), caught by value on its own arc: [faults.md](faults.md).
+o21ai_1 A1->Y with its rise and fall swapped, a deliberate test bug patched into a copy of the project, is caught by value on its own arc; the tests' report of such bugs, in this folder, gives the value that caught it.
 
 ## Flops
 
